@@ -1,0 +1,81 @@
+# Ashledger: build, benches and checks. Everything is made from source into build/.
+#
+#   make tables    ngspice sweeps -> sizing/tables/*.csv (committed; regenerate after a kit change)
+#   make sizes     print every block's device sizes from the tables
+#   make rtl       controller bench (Verilator, around the ideal charge model) and reset test (Icarus)
+#   make cosim     the controller as a d_cosim library for the transistor benches
+#   make convert   the whole converter at typical: signoff sim of adc_dc at tt
+#   make test      pytest
+#   make check     pytest, then signoff run on every configuration in signoff/
+#   make review    the corner runs of design review R2, R3, R4 (outside CI; results in docs/review.md)
+
+PYTHON ?= python3
+BUILD  := build
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CONFIGS := $(sort $(wildcard signoff/ashledger.toml))
+
+.PHONY: all tables sizes rtl rtl-run cosim convert test check review clean
+all: rtl cosim
+
+tables:
+	$(PYTHON) sizing/tables.py
+
+sizes:
+	@for s in sizing/size_*.py; do echo "== $$s"; $(PYTHON) $$s || exit 1; done
+
+# ---- controller bench and reset test ----------------------------------------------------------
+RTL_INC := $(BUILD)/rtl/inc
+VFLAGS  := --binary --timing -Wno-fatal -Wno-WIDTH -Wno-UNUSEDSIGNAL --x-assign unique --x-initial unique
+
+rtl: $(BUILD)/rtl/Vtb_ash_ctrl $(BUILD)/rtl/tb_reset
+
+$(RTL_INC)/core_map.svh: tb/gen_tb_include.py cells/ash_core.spice rtl/ash_ctrl.sv \
+                         tests/cases/thesis_tables.txt model/settings.py model/core_netlist.py \
+                         model/thesis_tables.py
+	$(PYTHON) tb/gen_tb_include.py $(RTL_INC)
+
+$(BUILD)/rtl/Vtb_ash_ctrl: tb/tb_ash_ctrl.sv rtl/ash_ctrl.sv $(RTL_INC)/core_map.svh
+	verilator $(VFLAGS) -I$(RTL_INC) tb/tb_ash_ctrl.sv rtl/ash_ctrl.sv --top-module tb_ash_ctrl \
+	  -Mdir $(BUILD)/rtl/obj -o ../Vtb_ash_ctrl > $(BUILD)/rtl/verilator.log 2>&1 \
+	  || { tail -30 $(BUILD)/rtl/verilator.log; exit 1; }
+
+$(BUILD)/rtl/tb_reset: tb/tb_reset.sv rtl/ash_ctrl.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ tb/tb_reset.sv rtl/ash_ctrl.sv
+
+rtl-run: rtl
+	sh tb/rtl_bench.sh
+
+# ---- the controller for d_cosim ---------------------------------------------------------------
+# vlnggen names its library after a .v source and these are .sv, so it writes '.so': renamed here.
+# The deck's bridges assume the wrapper's port order below; the build fails if it differs.
+cosim: $(BUILD)/cosim/ash_ctrl_cosim.so
+
+$(BUILD)/cosim/ash_ctrl_cosim.so: rtl/ash_ctrl_cosim.sv rtl/ash_ctrl.sv
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cp rtl/ash_ctrl_cosim.sv rtl/ash_ctrl.sv $(BUILD)/cosim/
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ash_ctrl_cosim ash_ctrl_cosim.sv ash_ctrl.sv \
+	  > vlnggen.log 2>&1 || { tail -30 vlnggen.log; exit 1; }
+	grep -q 'VL_DATA([0-9]*,din,3,0)' $(BUILD)/cosim/_obj_dir/inputs.h
+	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*,[0-9]*,0)' $(BUILD)/cosim/_obj_dir/outputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ')" = "sw_o,29,0) st_o,16,0) "
+	mv $(BUILD)/cosim/.so $@
+
+# ---- the converter at typical ----------------------------------------------------------------
+convert: cosim
+	signoff sim signoff/ashledger.toml adc_dc --corner tt
+
+# ---- tests and sign-off ---------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test rtl cosim
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+review:
+	$(PYTHON) tools/review_runs.py
+
+clean:
+	rm -rf $(BUILD)
