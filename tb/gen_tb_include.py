@@ -51,7 +51,7 @@ def main(outdir):
     L.append("localparam int SW_B [NS] = '{" + ", ".join(str(ix[b]) for _, _, b in switches) + "};")
     L.append("localparam int SW_G [NS] = '{" + ", ".join(str(gix[g]) for g, _, _ in switches) + "};")
     L.append("localparam int G_BIT [NG] = '{" + ", ".join(str(bit_of[g]) for g in groups) + "};")
-    for g in ("sp_bd", "sp_bx", "sc_tv", "rc_tv"):
+    for g in ("sp_bd", "sp_bx", "sc_tv", "rc_tv", "cn_v"):
         L.append(f"localparam int G_{g.upper()} = {gix[g]};")
     L.append("// node names, for messages")
     L.append("localparam string NODE_NAME [NN] = '{" + ", ".join(f'"{n}"' for n in nodes) + "};")

@@ -14,6 +14,7 @@ if [ -z "$failures" ] || [ -z "$codes" ] || [ -z "$unknowns" ]; then
   echo "a figure is missing from the bench output" >&2
   exit 1
 fi
+echo "$out" | grep '^r8_' || { echo "the R8 comparison printed nothing" >&2; exit 1; }
 echo "failures = $failures"
 echo "codes_checked = $codes"
 echo "reset_unknowns = $unknowns"

@@ -11,7 +11,8 @@
 // Runs: (1) equal capacitors, ideal op-amp: every code 0..1023 at the centre of its bin, in a
 // scrambled order; (2) mismatched capacitors (alpha 0.1%, beta -0.15%): the tables to first order,
 // and codes of a gain-corrected input (the sample is taken on C_sc, the reference on C_rc, so the
-// converter's gain is C_sc/C_rc); (3) a reset in the middle of a conversion.
+// converter's gain is C_sc/C_rc); (3) a reset in the middle of a conversion; (4) design review R8:
+// a 60 dB op-amp with 10 mV of offset, codes with the swap's predictive CDS and without it.
 `timescale 1ns/1ps
 module tb_ash_ctrl;
   `include "core_map.svh"
@@ -167,10 +168,14 @@ module tb_ash_ctrl;
     for (int n = N_OUT1; n < NN; n++) qpar[n] = cpar * vnode[n];
   endtask
 
+  // R8 comparison only: the swap's predict phase (phi3) left without its C_e refresh
+  bit no_swap_cds = 1'b0;
+
   // the groups closed this phase: the controller's sw, and its decided groups steered by cmp
   function automatic logic [NG-1:0] groups_now();
     logic [NG-1:0] g;
     for (int k = 0; k < NG; k++) g[k] = sw[G_BIT[k]];
+    if (no_swap_cds && dsel[1]) g[G_CN_V] = 1'b0;
     g[G_SP_BD] = g[G_SP_BD] | (dsel[0] & ~cmp);
     g[G_SP_BX] = g[G_SP_BX] | (dsel[0] & cmp);
     g[G_SC_TV] = g[G_SC_TV] | (dsel[1] & (cmp ^ dsel[2]));
@@ -187,6 +192,8 @@ module tb_ash_ctrl;
   bit  dec;                  // the bench comparator's decision at the end of a convert phase
   bit  last_trk = 1'b0;
   int  checked [1024];
+  bit  tables_on = 1'b1;     // the table check holds for an ideal op-amp (and first-order mismatch)
+  real err_sum = 0.0;        // sum of |code - expected| over a run without table checks
   int  expect_q[$];          // codes expected, one entry per conversion begun (-1: not checked)
   int  cur_want = -1;        // code expected of the conversion that samples now
   int  cur_code;             // code of the conversion in progress
@@ -247,7 +254,7 @@ module tb_ash_ctrl;
     run_phase(groups_now());
     if (rst_n && bpair_ph >= 1) begin
       // LSB refresh (26, 27): only its predict and convert phases, and 27 also clears the p set
-      check_pair_phase(bpair_ph, !(dut.phase == 5'd27));
+      if (tables_on) check_pair_phase(bpair_ph, !(dut.phase == 5'd27));
       if (bpair_ph == 6) begin
         if (bop1 == bop2) bcol = 1 - bcol;
         bpair_ph = -1;
@@ -276,8 +283,10 @@ module tb_ash_ctrl;
         $display("FAIL: DRDY with no conversion outstanding");
       end else begin
         want = expect_q.pop_front();
-        if (want >= 0) checked[want]++;
-        if (want >= 0 && dout !== want[9:0]) begin
+        if (want >= 0 && tables_on) checked[want]++;
+        if (want >= 0 && !tables_on) begin
+          err_sum += fabs(real'(dout) - real'(want));
+        end else if (want >= 0 && dout !== want[9:0]) begin
           failures++;
           if (failures < 40) $display("FAIL: code %0d read as %0d", want, dout);
         end
@@ -349,6 +358,36 @@ module tb_ash_ctrl;
     #5 rst_n = 1'b1;
     for (int k = 0; k < 8; k++) convert((k * 131 + 700) % 1024, 1.0);
     drain();
+    // (4) design review R8: a 60 dB op-amp with 10 mV offset, codes with the swap's prediction and
+    // without it (phi3 leaves C_e alone, so phi4's transfer keeps the error of phi2); no table
+    // check. The figure is the sum of code errors over 128 conversions (codes are whole numbers, so
+    // a worst case alone hides how many codes move).
+    begin
+      real with_cds, without_cds;
+      set_caps(0.0, 0.0, 1.0, 1.0, 1.0);
+      mu = 1e-3;
+      vos = 0.01;
+      tables_on = 1'b0;
+      err_sum = 0.0;
+      for (int k = 0; k < 128; k++) convert((k * 347 + 3) % 1024, 1.0);
+      drain();
+      with_cds = err_sum;
+      no_swap_cds = 1'b1;
+      err_sum = 0.0;
+      for (int k = 0; k < 128; k++) convert((k * 347 + 3) % 1024, 1.0);
+      drain();
+      without_cds = err_sum;
+      no_swap_cds = 1'b0;
+      $display("r8_err_sum_swap_cds_lsb = %0.0f", with_cds);
+      $display("r8_err_sum_no_swap_cds_lsb = %0.0f", without_cds);
+      if (!(with_cds < without_cds)) begin
+        failures++;
+        $display("FAIL: R8: code error %0.1f LSB with the swap's CDS, %0.1f without", with_cds, without_cds);
+      end
+      mu = 0.0;
+      vos = 0.0;
+      tables_on = 1'b1;
+    end
     foreach (expect_q[k])
       if (expect_q[k] >= 0) begin
         failures++;
