@@ -31,9 +31,9 @@ xcore VINP VINN REFP REFN VCM sn1 sn2 outp outn
 + s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
 + VDD VSS ash_core
 * op-amp: inp = sn2, inn = sn1
-xota sn2 sn1 outp outn vctrl vbn vbp VDD VSS ash_ota
-xcmfb outp outn VCM vctrl vbref ck1 ck2 VDD VSS ash_cmfb
-xbias IBIAS vbn vbp vbref vbc VDD VSS ash_bias
+xota sn2 sn1 outp outn vctrl vcmref vbn vbp VDD VSS ash_ota
+xcmfb outp outn VCM vctrl vcmref ck1 ck2 VDD VSS ash_cmfb
+xbias IBIAS vbn vbp vbc VDD VSS ash_bias
 * comparator: inp from outn, inn from outp, so CMP = 1 when the residue is above zero
 xcomp outn outp aze trke stb CMP cmpb CMPV VCM vbc VDD VSS ash_comp
 xclk CLK TRK stb mena menb men CKSW ck1 ck2 VDD VSS ash_clkgen

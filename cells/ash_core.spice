@@ -22,8 +22,13 @@
 * and bottom plates at analog ground) opens 0.5 ns after CLK rises, group B (input, reference,
 * joined tops, op-amp output, top plates to ground) at 1.0 ns; all make again at 3 ns.
 *
-* Widths: w_<group> is the NMOS width of the group's TG (PMOS twice as wide, L = 0.13 um); first-cut
-* values, resized branch by branch at ss_cold by sizing/size_switches.py.
+* Widths: w_<group> is the NMOS width of the group's TG (PMOS twice as wide, L = 0.13 um), from
+* sizing/size_switches.py at ss_cold (f_u = 35 MHz): outside the loop Ron*C <= 3 ns a switch (two in
+* series, tau <= 6 ns): 26 to 28 um at mid-rail, 6 um for the reference switches (vcm +- 0.2 V). In the
+* loop the rule (pole >= 6 f_u) asks 41 to 117 um at mid-rail (18.5 kOhm*um); past 48 um each um adds
+* 2.0 fF to both nodes (lowering the feedback factor) and 0.4 fC of feedthrough at ff_cold, so those
+* groups stop at 48 um and reach 2.5 (rst, cn_v in reset) to 4.8 x f_u a switch, 4.5 to 7.5 for whole
+* conversion loops (unmet, listed). Fingers about 6 um (NMOS) for gate resistance and layout.
 .subckt ash_core vinp vinn refp refn vcm sn1 sn2 out1 out2
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb
 + s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb
@@ -149,7 +154,9 @@ xcn_v1 c1 vcm s_cn_v s_cn_vb vdd vss ash_tg wn={w_cn_v} wp={2*w_cn_v} nf=8
 xrst1 sn1 out1 s_rst s_rstb vdd vss ash_tg wn={w_rst} wp={2*w_rst} nf=8
 * -- estimated wire loads (kit parasitic capacitance, to the substrate): plate bottoms 1.5% of
 * C for the MIM's lower plate over the substrate, tops 0.5%, plus routing; summing nodes carry
-* the longest routes into the op-amp, outputs the routes to the comparator and CMFB
+* the longest routes into the op-amp, outputs the routes to the comparator and CMFB. The 48 um
+* switch arrays (8 fingers, about 12 um x 15 um a TG) on sn, c and out add about 130 um of
+* route to each at 0.15 fF/um: +20 fF there (the TGs' own junctions are simulated)
 xwrtp1 rtp1 vss cparasitic c=40f
 xwrbp1 rbp1 vss cparasitic c=80f
 xwstp1 stp1 vss cparasitic c=40f
@@ -162,9 +169,9 @@ xwstc1 stc1 vss cparasitic c=40f
 xwsbc1 sbc1 vss cparasitic c=80f
 xwitc1 itc1 vss cparasitic c=40f
 xwibc1 ibc1 vss cparasitic c=80f
-xwsn1 sn1 vss cparasitic c=60f
-xwc1 c1 vss cparasitic c=100f
-xwout1 out1 vss cparasitic c=100f
+xwsn1 sn1 vss cparasitic c=80f
+xwc1 c1 vss cparasitic c=120f
+xwout1 out1 vss cparasitic c=120f
 
 * ======== side 2: refn, vinn, sn2 = op-amp inp, out2 = op-amp outn
 * -- capacitors: 4 units of 1 pF each (25.8 um square cap_cmim, 1.5 fF/um2)
@@ -276,7 +283,9 @@ xcn_v2 c2 vcm s_cn_v s_cn_vb vdd vss ash_tg wn={w_cn_v} wp={2*w_cn_v} nf=8
 xrst2 sn2 out2 s_rst s_rstb vdd vss ash_tg wn={w_rst} wp={2*w_rst} nf=8
 * -- estimated wire loads (kit parasitic capacitance, to the substrate): plate bottoms 1.5% of
 * C for the MIM's lower plate over the substrate, tops 0.5%, plus routing; summing nodes carry
-* the longest routes into the op-amp, outputs the routes to the comparator and CMFB
+* the longest routes into the op-amp, outputs the routes to the comparator and CMFB. The 48 um
+* switch arrays (8 fingers, about 12 um x 15 um a TG) on sn, c and out add about 130 um of
+* route to each at 0.15 fF/um: +20 fF there (the TGs' own junctions are simulated)
 xwrtp2 rtp2 vss cparasitic c=40f
 xwrbp2 rbp2 vss cparasitic c=80f
 xwstp2 stp2 vss cparasitic c=40f
@@ -289,7 +298,7 @@ xwstc2 stc2 vss cparasitic c=40f
 xwsbc2 sbc2 vss cparasitic c=80f
 xwitc2 itc2 vss cparasitic c=40f
 xwibc2 ibc2 vss cparasitic c=80f
-xwsn2 sn2 vss cparasitic c=60f
-xwc2 c2 vss cparasitic c=100f
-xwout2 out2 vss cparasitic c=100f
+xwsn2 sn2 vss cparasitic c=80f
+xwc2 c2 vss cparasitic c=120f
+xwout2 out2 vss cparasitic c=120f
 .ends ash_core

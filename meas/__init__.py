@@ -1,0 +1,1 @@
+"""Measurements of Ashledger's benches: product code, tested in tests/."""
