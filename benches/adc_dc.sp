@@ -144,7 +144,8 @@ let tc1 = v(p_tc1)[0]
 let tconv = v(p_tconv)[0]
 let tph = v(p_t)[0]
 * codes: DRDY of conversion k rises at the start of phase 1 of conversion k+1; read 20 ns later
-let code = (v(d0)+2*v(d1)+4*v(d2)+8*v(d3)+16*v(d4)+32*v(d5)+64*v(d6)+128*v(d7)+256*v(d8)+512*v(d9))/v(vdd)
+* each bit is 1 above half the final supply (0.6 V at every corner's 1.14 .. 1.26 V)
+let code = (v(d0) gt 0.6) + 2*(v(d1) gt 0.6) + 4*(v(d2) gt 0.6) + 8*(v(d3) gt 0.6) + 16*(v(d4) gt 0.6) + 32*(v(d5) gt 0.6) + 64*(v(d6) gt 0.6) + 128*(v(d7) gt 0.6) + 256*(v(d8) gt 0.6) + 512*(v(d9) gt 0.6)
 meas tran tr1 when v(drdy)=0.6 rise=1
 meas tran tr2 when v(drdy)=0.6 rise=2
 meas tran tr3 when v(drdy)=0.6 rise=3

@@ -64,15 +64,15 @@ vsw18 sw18_s 0 pwl(0 0)
 xbsw18 sw18 sw18_s vdd_st 0 sg13g2_buf_1
 vsw19 sw19_s 0 pwl(0 0 6.6n 0 6.7n {vdd} 78n {vdd} 78.1n 0)
 xbsw19 sw19 sw19_s vdd_st 0 sg13g2_buf_1
-vsw20 sw20_s 0 pwl(0 {vdd} 6.6n {vdd} 6.7n 0 149.4n 0 149.5n {vdd} 220.8n {vdd} 220.9n 0)
+vsw20 sw20_s 0 pwl(0 {vdd} 6.6n {vdd} 6.7n 0 78n 0 78.1n {vdd} 220.8n {vdd} 220.9n 0)
 xbsw20 sw20 sw20_s vdd_st 0 sg13g2_buf_1
-vsw21 sw21_s 0 pwl(0 0 78n 0 78.1n {vdd} 149.4n {vdd} 149.5n 0 363.6n 0 363.7n {vdd} 435n {vdd} 435.1n 0)
+vsw21 sw21_s 0 pwl(0 0 363.6n 0 363.7n {vdd} 435n {vdd} 435.1n 0)
 xbsw21 sw21 sw21_s vdd_st 0 sg13g2_buf_1
-vsw22 sw22_s 0 pwl(0 {vdd} 220.8n {vdd} 220.9n 0 292.2n 0 292.3n {vdd} 363.6n {vdd} 363.7n 0 435n 0 435.1n {vdd} 506.4n {vdd} 506.5n 0 577.8n 0 577.9n {vdd} 649.2n {vdd} 649.3n 0 720.6n 0 720.7n {vdd})
+vsw22 sw22_s 0 pwl(0 {vdd} 78n {vdd} 78.1n 0 149.4n 0 149.5n {vdd} 220.8n {vdd} 220.9n 0 292.2n 0 292.3n {vdd} 363.6n {vdd} 363.7n 0 435n 0 435.1n {vdd} 506.4n {vdd} 506.5n 0 577.8n 0 577.9n {vdd} 649.2n {vdd} 649.3n 0 720.6n 0 720.7n {vdd})
 xbsw22 sw22 sw22_s vdd_st 0 sg13g2_buf_1
 vsw23 sw23_s 0 pwl(0 0 506.4n 0 506.5n {vdd} 577.8n {vdd} 577.9n 0)
 xbsw23 sw23 sw23_s vdd_st 0 sg13g2_buf_1
-vsw24 sw24_s 0 pwl(0 0 220.8n 0 220.9n {vdd} 292.2n {vdd} 292.3n 0 649.2n 0 649.3n {vdd} 720.6n {vdd} 720.7n 0)
+vsw24 sw24_s 0 pwl(0 0 78n 0 78.1n {vdd} 149.4n {vdd} 149.5n 0 220.8n 0 220.9n {vdd} 292.2n {vdd} 292.3n 0 649.2n 0 649.3n {vdd} 720.6n {vdd} 720.7n 0)
 xbsw24 sw24 sw24_s vdd_st 0 sg13g2_buf_1
 vsw25 sw25_s 0 pwl(0 0 363.6n 0 363.7n {vdd} 435n {vdd} 435.1n 0)
 xbsw25 sw25 sw25_s vdd_st 0 sg13g2_buf_1
@@ -125,9 +125,9 @@ ccm4 cm4 0 50f
 ccm6 cm6 0 50f
 ccm8 cm8 0 50f
 * the drivers and the core
-xdr sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk
+xdr vdd_dr 0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb s_ip_tn s_ip_tnb s_ip_bo s_ip_bob s_ip_tv s_ip_tvb s_ip_bv s_ip_bvb s_rc_ref s_rc_refb s_rc_tv s_rc_tvb s_c_join s_c_joinb s_rc_tc s_rc_tcb s_rc_bv s_rc_bvb s_rc_bo s_rc_bob s_sc_vin s_sc_vinb s_sc_tv s_sc_tvb s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
-+ aze trke vdd_dr 0 ash_swdrv
++ aze trke ash_swdrv
 xcore vinp vinn refp refn vcm sn1 sn2 out1 out2
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb s_ip_tn s_ip_tnb s_ip_bo s_ip_bob s_ip_tv s_ip_tvb s_ip_bv s_ip_bvb s_rc_ref s_rc_refb s_rc_tv s_rc_tvb s_c_join s_c_joinb s_rc_tc s_rc_tcb s_rc_bv s_rc_bvb s_rc_bo s_rc_bob s_sc_vin s_sc_vinb s_sc_tv s_sc_tvb s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
 + vdd_co 0 ash_core

@@ -68,8 +68,8 @@ xcore vinp vinn refp refn vcm sn1 sn2 ap an
 + a_sc_bx=0 a_sc_bo=0 a_ic_tc=0 a_ic_bo=0 a_ic_tv=1 a_ic_bv=1 a_cn_v=1 a_rst=0
 .param b_rp_ref=1 b_rp_tv=0 b_p_join=0 b_rp_tn=0 b_rp_bo=0 b_rp_bv=1 b_sp_vin=0 b_sp_tv=1 b_sp_tn=0
 + b_sp_bv=1 b_sp_bd=0 b_sp_bx=0 b_ip_tn=0 b_ip_bo=0 b_ip_tv=0 b_ip_bv=0 b_rc_ref=1 b_rc_tv=0
-+ b_c_join=0 b_rc_tc=0 b_rc_bv=1 b_rc_bo=0 b_sc_vin=0 b_sc_tv=0 b_sc_tc=1 b_sc_bv=1 b_sc_bd=0
-+ b_sc_bx=0 b_sc_bo=0 b_ic_tc=1 b_ic_bo=1 b_ic_tv=0 b_ic_bv=0 b_cn_v=0 b_rst=0
++ b_c_join=0 b_rc_tc=0 b_rc_bv=1 b_rc_bo=0 b_sc_vin=0 b_sc_tv=1 b_sc_tc=0 b_sc_bv=0 b_sc_bd=0
++ b_sc_bx=1 b_sc_bo=0 b_ic_tc=1 b_ic_bo=1 b_ic_tv=0 b_ic_bv=0 b_cn_v=0 b_rst=0
 .param k_rp_ref=1n k_rp_tv=1n k_p_join=1n k_rp_tn=0.5n k_rp_bo=1n k_rp_bv=0.5n k_sp_vin=1n k_sp_tv=1n k_sp_tn=0.5n
 + k_sp_bv=0.5n k_sp_bd=0.5n k_sp_bx=0.5n k_ip_tn=0.5n k_ip_bo=1n k_ip_tv=1n k_ip_bv=0.5n k_rc_ref=1n k_rc_tv=1n
 + k_c_join=1n k_rc_tc=0.5n k_rc_bv=0.5n k_rc_bo=1n k_sc_vin=1n k_sc_tv=1n k_sc_tc=0.5n k_sc_bv=0.5n k_sc_bd=0.5n

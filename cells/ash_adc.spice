@@ -37,7 +37,7 @@ xbias IBIAS vbn vbp vbc VDD VSS ash_bias
 * comparator: inp from outn, inn from outp, so CMP = 1 when the residue is above zero
 xcomp outn outp aze trke stb CMP cmpb CMPV VCM vbc VDD VSS ash_comp
 xclk CLK TRK stb mena menb men CKSW ck1 ck2 VDD VSS ash_clkgen
-xdrv
+xdrv VDD VSS
 + SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11
 + SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 SW23
 + SW24 SW25 SW26 SW27 SW28 SW29 DSEL0 DSEL1 DSEL2 CMP CMPV mena
@@ -48,7 +48,7 @@ xdrv
 + s_c_join s_c_joinb s_rc_tc s_rc_tcb s_rc_bv s_rc_bvb s_rc_bo s_rc_bob s_sc_vin s_sc_vinb s_sc_tv s_sc_tvb
 + s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb
 + s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
-+ aze trke VDD VSS ash_swdrv
++ aze trke ash_swdrv
 * estimated wire loads on the nets between blocks (routing across the macro, ~0.2 fF/um)
 xw_cmp CMP VSS cparasitic c=30f
 xw_cmpv CMPV VSS cparasitic c=30f

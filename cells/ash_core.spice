@@ -37,11 +37,11 @@
 + s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb
 + s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
 + vdd vss
-+ w_rp_ref=6u w_rp_tv=26.5u w_p_join=45u w_rp_tn=48u w_rp_bo=48u w_rp_bv=48u
++ w_rp_ref=48u w_rp_tv=27.5u w_p_join=45u w_rp_tn=48u w_rp_bo=48u w_rp_bv=48u
 + w_sp_vin=48u w_sp_tv=27.5u w_sp_tn=48u w_sp_bv=48u w_sp_bd=48u w_sp_bx=48u
-+ w_ip_tn=48u w_ip_bo=48u w_ip_tv=26u w_ip_bv=26.5u w_rc_ref=6u w_rc_tv=26.5u
-+ w_c_join=41u w_rc_tc=48u w_rc_bv=48u w_rc_bo=48u w_sc_vin=27u w_sc_tv=27u
-+ w_sc_tc=48u w_sc_bv=48u w_sc_bd=43.5u w_sc_bx=43.5u w_sc_bo=48u w_ic_tc=48u
++ w_ip_tn=48u w_ip_bo=48u w_ip_tv=26u w_ip_bv=26.5u w_rc_ref=27u w_rc_tv=48u
++ w_c_join=41.5u w_rc_tc=48u w_rc_bv=48u w_rc_bo=48u w_sc_vin=27u w_sc_tv=48u
++ w_sc_tc=48u w_sc_bv=48u w_sc_bd=43.5u w_sc_bx=48u w_sc_bo=48u w_ic_tc=48u
 + w_ic_bo=48u w_ic_tv=26u w_ic_bv=26.5u w_cn_v=48u w_rst=48u
 
 * ======== side 1: refp, vinp, sn1 = op-amp inn, out1 = op-amp outp
@@ -83,24 +83,24 @@ xce1_2 sn1 c1 cap_cmim w=25.8u l=25.8u
 xce1_3 sn1 c1 cap_cmim w=25.8u l=25.8u
 * -- switches (A: opens first, at a summing node or analog ground; B: signal side)
 * B: C_rp top to the reference: charged in setting 2
-xrp_ref1 rtp1 refp s_rp_ref s_rp_refb vdd vss ash_tg wn={w_rp_ref} wp={2*w_rp_ref} nf=2
+xrp_ref1 rtp1 refp s_rp_ref s_rp_refb vdd vss ash_tg wn={w_rp_ref} wp={2*w_rp_ref} nf=8
 * B: C_rp top to analog ground: clear
 xrp_tv1 rtp1 vcm s_rp_tv s_rp_tvb vdd vss ash_tg wn={w_rp_tv} wp={2*w_rp_tv} nf=6
-* B: C_rp and C_sp tops joined: predict share (settings 7 9 11 13)
-xp_join1 rtp1 stp1 s_p_join s_p_joinb vdd vss ash_tg wn={w_p_join} wp={2*w_p_join} nf=8
+* B in loop in some settings: C_rp and C_sp tops joined: predict share (settings 7 9 11 13)
+xp_join1 rtp1 stp1 s_p_join s_p_joinb vdd vss ash_tg wn={w_p_join} wp={2*w_p_join} nf=9
 * A in loop: C_rp top to the summing node: destination of the swap in setting 3/4
 xrp_tn1 rtp1 sn1 s_rp_tn s_rp_tnb vdd vss ash_tg wn={w_rp_tn} wp={2*w_rp_tn} nf=8
 * B in loop: C_rp bottom to the op-amp output: destination of the swap
 xrp_bo1 rbp1 out1 s_rp_bo s_rp_bob vdd vss ash_tg wn={w_rp_bo} wp={2*w_rp_bo} nf=8
-* A: C_rp bottom to analog ground: share, hold, clear, reference sampling
+* A in loop in some settings: C_rp bottom to analog ground: share, hold, clear, reference sampling
 xrp_bv1 rbp1 vcm s_rp_bv s_rp_bvb vdd vss ash_tg wn={w_rp_bv} wp={2*w_rp_bv} nf=8
-* B: C_sp top to the input: predictive sampling in setting 1
+* B in loop in some settings: C_sp top to the input: predictive sampling in setting 1
 xsp_vin1 stp1 vinp s_sp_vin s_sp_vinb vdd vss ash_tg wn={w_sp_vin} wp={2*w_sp_vin} nf=8
 * B: C_sp top to analog ground: clear
 xsp_tv1 stp1 vcm s_sp_tv s_sp_tvb vdd vss ash_tg wn={w_sp_tv} wp={2*w_sp_tv} nf=6
 * A in loop: C_sp top to the summing node: source of the swap in setting 3/4
 xsp_tn1 stp1 sn1 s_sp_tn s_sp_tnb vdd vss ash_tg wn={w_sp_tn} wp={2*w_sp_tn} nf=8
-* A: C_sp bottom to analog ground: hold, clear, swap source
+* A in loop in some settings: C_sp bottom to analog ground: hold, clear, swap source
 xsp_bv1 sbp1 vcm s_sp_bv s_sp_bvb vdd vss ash_tg wn={w_sp_bv} wp={2*w_sp_bv} nf=8
 * A in loop: C_sp bottom to this side's summing node: ADD share (7, 11), setting 1
 xsp_bd1 sbp1 sn1 s_sp_bd s_sp_bdb vdd vss ash_tg wn={w_sp_bd} wp={2*w_sp_bd} nf=8
@@ -115,24 +115,24 @@ xip_tv1 itp1 vcm s_ip_tv s_ip_tvb vdd vss ash_tg wn={w_ip_tv} wp={2*w_ip_tv} nf=
 * A: C_ip bottom to analog ground: clear
 xip_bv1 ibp1 vcm s_ip_bv s_ip_bvb vdd vss ash_tg wn={w_ip_bv} wp={2*w_ip_bv} nf=6
 * B: C_rc top to the reference: charged in setting 2
-xrc_ref1 rtc1 refp s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=2
+xrc_ref1 rtc1 refp s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=6
 * B: C_rc top to analog ground: clear (S-column prep 7 9, setting 3)
-xrc_tv1 rtc1 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=6
-* B: C_rc and C_sc tops joined: convert share (8 10 12 14)
-xc_join1 rtc1 stc1 s_c_join s_c_joinb vdd vss ash_tg wn={w_c_join} wp={2*w_c_join} nf=8
+xrc_tv1 rtc1 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=8
+* B in loop in some settings: C_rc and C_sc tops joined: convert share (8 10 12 14)
+xc_join1 rtc1 stc1 s_c_join s_c_joinb vdd vss ash_tg wn={w_c_join} wp={2*w_c_join} nf=9
 * A in loop: C_rc top to the c node: swap source (5) or destination (6)
 xrc_tc1 rtc1 c1 s_rc_tc s_rc_tcb vdd vss ash_tg wn={w_rc_tc} wp={2*w_rc_tc} nf=8
-* A: C_rc bottom to analog ground
+* A in loop in some settings: C_rc bottom to analog ground
 xrc_bv1 rbc1 vcm s_rc_bv s_rc_bvb vdd vss ash_tg wn={w_rc_bv} wp={2*w_rc_bv} nf=8
 * B in loop: C_rc bottom to the op-amp output: swap destination (6)
 xrc_bo1 rbc1 out1 s_rc_bo s_rc_bob vdd vss ash_tg wn={w_rc_bo} wp={2*w_rc_bo} nf=8
 * B: C_sc top to the input: sampling in setting 1
 xsc_vin1 stc1 vinp s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=6
 * B: C_sc top to analog ground: clear (R-column prep 11 13, setting 4)
-xsc_tv1 stc1 vcm s_sc_tv s_sc_tvb vdd vss ash_tg wn={w_sc_tv} wp={2*w_sc_tv} nf=6
+xsc_tv1 stc1 vcm s_sc_tv s_sc_tvb vdd vss ash_tg wn={w_sc_tv} wp={2*w_sc_tv} nf=8
 * A in loop: C_sc top to the c node: sample transfer (2), swap source (6) or destination (5)
 xsc_tc1 stc1 c1 s_sc_tc s_sc_tcb vdd vss ash_tg wn={w_sc_tc} wp={2*w_sc_tc} nf=8
-* A: C_sc bottom to analog ground: sampling, hold, clear
+* A in loop in some settings: C_sc bottom to analog ground: sampling, hold, clear
 xsc_bv1 sbc1 vcm s_sc_bv s_sc_bvb vdd vss ash_tg wn={w_sc_bv} wp={2*w_sc_bv} nf=8
 * A in loop: C_sc bottom to this side's c node: convert share, direct (8, 12)
 xsc_bd1 sbc1 c1 s_sc_bd s_sc_bdb vdd vss ash_tg wn={w_sc_bd} wp={2*w_sc_bd} nf=8
@@ -212,24 +212,24 @@ xce2_2 sn2 c2 cap_cmim w=25.8u l=25.8u
 xce2_3 sn2 c2 cap_cmim w=25.8u l=25.8u
 * -- switches (A: opens first, at a summing node or analog ground; B: signal side)
 * B: C_rp top to the reference: charged in setting 2
-xrp_ref2 rtp2 refn s_rp_ref s_rp_refb vdd vss ash_tg wn={w_rp_ref} wp={2*w_rp_ref} nf=2
+xrp_ref2 rtp2 refn s_rp_ref s_rp_refb vdd vss ash_tg wn={w_rp_ref} wp={2*w_rp_ref} nf=8
 * B: C_rp top to analog ground: clear
 xrp_tv2 rtp2 vcm s_rp_tv s_rp_tvb vdd vss ash_tg wn={w_rp_tv} wp={2*w_rp_tv} nf=6
-* B: C_rp and C_sp tops joined: predict share (settings 7 9 11 13)
-xp_join2 rtp2 stp2 s_p_join s_p_joinb vdd vss ash_tg wn={w_p_join} wp={2*w_p_join} nf=8
+* B in loop in some settings: C_rp and C_sp tops joined: predict share (settings 7 9 11 13)
+xp_join2 rtp2 stp2 s_p_join s_p_joinb vdd vss ash_tg wn={w_p_join} wp={2*w_p_join} nf=9
 * A in loop: C_rp top to the summing node: destination of the swap in setting 3/4
 xrp_tn2 rtp2 sn2 s_rp_tn s_rp_tnb vdd vss ash_tg wn={w_rp_tn} wp={2*w_rp_tn} nf=8
 * B in loop: C_rp bottom to the op-amp output: destination of the swap
 xrp_bo2 rbp2 out2 s_rp_bo s_rp_bob vdd vss ash_tg wn={w_rp_bo} wp={2*w_rp_bo} nf=8
-* A: C_rp bottom to analog ground: share, hold, clear, reference sampling
+* A in loop in some settings: C_rp bottom to analog ground: share, hold, clear, reference sampling
 xrp_bv2 rbp2 vcm s_rp_bv s_rp_bvb vdd vss ash_tg wn={w_rp_bv} wp={2*w_rp_bv} nf=8
-* B: C_sp top to the input: predictive sampling in setting 1
+* B in loop in some settings: C_sp top to the input: predictive sampling in setting 1
 xsp_vin2 stp2 vinn s_sp_vin s_sp_vinb vdd vss ash_tg wn={w_sp_vin} wp={2*w_sp_vin} nf=8
 * B: C_sp top to analog ground: clear
 xsp_tv2 stp2 vcm s_sp_tv s_sp_tvb vdd vss ash_tg wn={w_sp_tv} wp={2*w_sp_tv} nf=6
 * A in loop: C_sp top to the summing node: source of the swap in setting 3/4
 xsp_tn2 stp2 sn2 s_sp_tn s_sp_tnb vdd vss ash_tg wn={w_sp_tn} wp={2*w_sp_tn} nf=8
-* A: C_sp bottom to analog ground: hold, clear, swap source
+* A in loop in some settings: C_sp bottom to analog ground: hold, clear, swap source
 xsp_bv2 sbp2 vcm s_sp_bv s_sp_bvb vdd vss ash_tg wn={w_sp_bv} wp={2*w_sp_bv} nf=8
 * A in loop: C_sp bottom to this side's summing node: ADD share (7, 11), setting 1
 xsp_bd2 sbp2 sn2 s_sp_bd s_sp_bdb vdd vss ash_tg wn={w_sp_bd} wp={2*w_sp_bd} nf=8
@@ -244,24 +244,24 @@ xip_tv2 itp2 vcm s_ip_tv s_ip_tvb vdd vss ash_tg wn={w_ip_tv} wp={2*w_ip_tv} nf=
 * A: C_ip bottom to analog ground: clear
 xip_bv2 ibp2 vcm s_ip_bv s_ip_bvb vdd vss ash_tg wn={w_ip_bv} wp={2*w_ip_bv} nf=6
 * B: C_rc top to the reference: charged in setting 2
-xrc_ref2 rtc2 refn s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=2
+xrc_ref2 rtc2 refn s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=6
 * B: C_rc top to analog ground: clear (S-column prep 7 9, setting 3)
-xrc_tv2 rtc2 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=6
-* B: C_rc and C_sc tops joined: convert share (8 10 12 14)
-xc_join2 rtc2 stc2 s_c_join s_c_joinb vdd vss ash_tg wn={w_c_join} wp={2*w_c_join} nf=8
+xrc_tv2 rtc2 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=8
+* B in loop in some settings: C_rc and C_sc tops joined: convert share (8 10 12 14)
+xc_join2 rtc2 stc2 s_c_join s_c_joinb vdd vss ash_tg wn={w_c_join} wp={2*w_c_join} nf=9
 * A in loop: C_rc top to the c node: swap source (5) or destination (6)
 xrc_tc2 rtc2 c2 s_rc_tc s_rc_tcb vdd vss ash_tg wn={w_rc_tc} wp={2*w_rc_tc} nf=8
-* A: C_rc bottom to analog ground
+* A in loop in some settings: C_rc bottom to analog ground
 xrc_bv2 rbc2 vcm s_rc_bv s_rc_bvb vdd vss ash_tg wn={w_rc_bv} wp={2*w_rc_bv} nf=8
 * B in loop: C_rc bottom to the op-amp output: swap destination (6)
 xrc_bo2 rbc2 out2 s_rc_bo s_rc_bob vdd vss ash_tg wn={w_rc_bo} wp={2*w_rc_bo} nf=8
 * B: C_sc top to the input: sampling in setting 1
 xsc_vin2 stc2 vinn s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=6
 * B: C_sc top to analog ground: clear (R-column prep 11 13, setting 4)
-xsc_tv2 stc2 vcm s_sc_tv s_sc_tvb vdd vss ash_tg wn={w_sc_tv} wp={2*w_sc_tv} nf=6
+xsc_tv2 stc2 vcm s_sc_tv s_sc_tvb vdd vss ash_tg wn={w_sc_tv} wp={2*w_sc_tv} nf=8
 * A in loop: C_sc top to the c node: sample transfer (2), swap source (6) or destination (5)
 xsc_tc2 stc2 c2 s_sc_tc s_sc_tcb vdd vss ash_tg wn={w_sc_tc} wp={2*w_sc_tc} nf=8
-* A: C_sc bottom to analog ground: sampling, hold, clear
+* A in loop in some settings: C_sc bottom to analog ground: sampling, hold, clear
 xsc_bv2 sbc2 vcm s_sc_bv s_sc_bvb vdd vss ash_tg wn={w_sc_bv} wp={2*w_sc_bv} nf=8
 * A in loop: C_sc bottom to this side's c node: convert share, direct (8, 12)
 xsc_bd2 sbc2 c2 s_sc_bd s_sc_bdb vdd vss ash_tg wn={w_sc_bd} wp={2*w_sc_bd} nf=8

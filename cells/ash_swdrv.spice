@@ -23,9 +23,12 @@
 * edge <= 0.5 ns at ss_cold (about 0.3 ns at tt); s is one inverter after the NAND, sb a
 * pre-driver at fan-out 2 and an inverter, so the two cross within a few tens of ps.
 * Kit standard cells only (ports output first).
-.subckt ash_swdrv sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk
+* Supply ports first: ngspice 45 took a node of this 114-port instance, past about the
+* hundredth, for a parameter where it was named like one (vdd), and made it a net '{vdd}' of its
+* own, cut off from the supply, once any .param followed the instances (docs/design-notes.md).
+.subckt ash_swdrv vdd vss sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb s_ip_tn s_ip_tnb s_ip_bo s_ip_bob s_ip_tv s_ip_tvb s_ip_bv s_ip_bvb s_rc_ref s_rc_refb s_rc_tv s_rc_tvb s_c_join s_c_joinb s_rc_tc s_rc_tcb s_rc_bv s_rc_bvb s_rc_bo s_rc_bob s_sc_vin s_sc_vinb s_sc_tv s_sc_tvb s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
-+ aze trke vdd vss
++ aze trke
 * -- comparator controls, opened at the edge (MEN low from CLK rising to 3 ns)
 xaze azex az men vdd vss sg13g2_and2_1
 xbaze aze azex vdd vss sg13g2_buf_2
@@ -43,12 +46,12 @@ xd2 dec2 dsel1 cv vdd vss sg13g2_and2_1
 xsel2 x2 cmp dsel2 vdd vss sg13g2_xor2_1
 xsel2n x2n cmp dsel2 vdd vss sg13g2_xnor2_1
 * -- groups, in ash_core's port order
-* rp_ref: class B, bit rp_ref (sw0), Wn 6 um; s 28 fF, sb 38 fF; 10-90 % 0.25/0.17 ns at ss_cold
+* rp_ref: class B, bit rp_ref (sw0), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_rp_ref n_rp_ref sw0 menb vdd vss sg13g2_nand2_2
-xs_rp_ref s_rp_ref n_rp_ref vdd vss sg13g2_inv_1
-xp_rp_ref p_rp_ref n_rp_ref vdd vss sg13g2_inv_1
-xsb_rp_ref s_rp_refb p_rp_ref vdd vss sg13g2_inv_2
-* rp_tv: class B, bit rp_tv (sw1), Wn 26.5 um; s 71 fF, sb 115 fF; 10-90 % 0.31/0.25 ns at ss_cold
+xs_rp_ref s_rp_ref n_rp_ref vdd vss sg13g2_inv_2
+xp_rp_ref p_rp_ref n_rp_ref vdd vss sg13g2_inv_2
+xsb_rp_ref s_rp_refb p_rp_ref vdd vss sg13g2_inv_4
+* rp_tv: class B, bit rp_tv (sw1), Wn 27.5 um; s 73 fF, sb 119 fF; 10-90 % 0.32/0.26 ns at ss_cold
 xn_rp_tv n_rp_tv sw1 menb vdd vss sg13g2_nand2_2
 xs_rp_tv s_rp_tv n_rp_tv vdd vss sg13g2_inv_2
 xp_rp_tv p_rp_tv n_rp_tv vdd vss sg13g2_inv_2
@@ -125,18 +128,18 @@ xn_ip_bv n_ip_bv sw12 mena vdd vss sg13g2_nand2_2
 xs_ip_bv s_ip_bv n_ip_bv vdd vss sg13g2_inv_2
 xp_ip_bv p_ip_bv n_ip_bv vdd vss sg13g2_inv_2
 xsb_ip_bv s_ip_bvb p_ip_bv vdd vss sg13g2_inv_4
-* rc_ref: class B, bit rc_ref (sw13), Wn 6 um; s 28 fF, sb 38 fF; 10-90 % 0.25/0.17 ns at ss_cold
+* rc_ref: class B, bit rc_ref (sw13), Wn 27 um; s 72 fF, sb 117 fF; 10-90 % 0.31/0.26 ns at ss_cold
 xn_rc_ref n_rc_ref sw13 menb vdd vss sg13g2_nand2_2
-xs_rc_ref s_rc_ref n_rc_ref vdd vss sg13g2_inv_1
-xp_rc_ref p_rc_ref n_rc_ref vdd vss sg13g2_inv_1
-xsb_rc_ref s_rc_refb p_rc_ref vdd vss sg13g2_inv_2
-* rc_tv: class B, bit rc_tv (sw14), Wn 26.5 um; s 71 fF, sb 115 fF; 10-90 % 0.31/0.25 ns at ss_cold
+xs_rc_ref s_rc_ref n_rc_ref vdd vss sg13g2_inv_2
+xp_rc_ref p_rc_ref n_rc_ref vdd vss sg13g2_inv_2
+xsb_rc_ref s_rc_refb p_rc_ref vdd vss sg13g2_inv_4
+* rc_tv: class B, bit rc_tv (sw14), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xy_rc_tv y_rc_tv dec2 x2n sw14 vdd vss sg13g2_a21oi_1
 xn_rc_tv n_rc_tv y_rc_tv menb vdd vss sg13g2_nand2b_2
 xs_rc_tv s_rc_tv n_rc_tv vdd vss sg13g2_inv_2
 xp_rc_tv p_rc_tv n_rc_tv vdd vss sg13g2_inv_2
 xsb_rc_tv s_rc_tvb p_rc_tv vdd vss sg13g2_inv_4
-* c_join: class B, bit c_join (sw15), Wn 41 um; s 102 fF, sb 170 fF; 10-90 % 0.41/0.19 ns at ss_cold
+* c_join: class B, bit c_join (sw15), Wn 41.5 um; s 103 fF, sb 172 fF; 10-90 % 0.42/0.19 ns at ss_cold
 xn_c_join n_c_join sw15 menb vdd vss sg13g2_nand2_2
 xs_c_join s_c_join n_c_join vdd vss sg13g2_inv_2
 xp_c_join p_c_join n_c_join vdd vss sg13g2_inv_4
@@ -161,7 +164,7 @@ xn_sc_vin n_sc_vin sw19 menb vdd vss sg13g2_nand2_2
 xs_sc_vin s_sc_vin n_sc_vin vdd vss sg13g2_inv_2
 xp_sc_vin p_sc_vin n_sc_vin vdd vss sg13g2_inv_2
 xsb_sc_vin s_sc_vinb p_sc_vin vdd vss sg13g2_inv_4
-* sc_tv: class B, bit sc_tv (sw20), Wn 27 um; s 72 fF, sb 117 fF; 10-90 % 0.31/0.26 ns at ss_cold
+* sc_tv: class B, bit sc_tv (sw20), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xy_sc_tv y_sc_tv dec2 x2 sw20 vdd vss sg13g2_a21oi_1
 xn_sc_tv n_sc_tv y_sc_tv menb vdd vss sg13g2_nand2b_2
 xs_sc_tv s_sc_tv n_sc_tv vdd vss sg13g2_inv_2
@@ -182,11 +185,11 @@ xn_sc_bd n_sc_bd sw23 mena vdd vss sg13g2_nand2_2
 xs_sc_bd s_sc_bd n_sc_bd vdd vss sg13g2_inv_2
 xp_sc_bd p_sc_bd n_sc_bd vdd vss sg13g2_inv_4
 xsb_sc_bd s_sc_bdb p_sc_bd vdd vss sg13g2_inv_8
-* sc_bx: class A, bit sc_bx (sw24), Wn 43.5 um; s 107 fF, sb 179 fF; 10-90 % 0.44/0.20 ns at ss_cold
+* sc_bx: class A, bit sc_bx (sw24), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_sc_bx n_sc_bx sw24 mena vdd vss sg13g2_nand2_2
 xs_sc_bx s_sc_bx n_sc_bx vdd vss sg13g2_inv_2
-xp_sc_bx p_sc_bx n_sc_bx vdd vss sg13g2_inv_4
-xsb_sc_bx s_sc_bxb p_sc_bx vdd vss sg13g2_inv_8
+xp_sc_bx p_sc_bx n_sc_bx vdd vss sg13g2_inv_2
+xsb_sc_bx s_sc_bxb p_sc_bx vdd vss sg13g2_inv_4
 * sc_bo: class B, bit sc_bo (sw25), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_sc_bo n_sc_bo sw25 menb vdd vss sg13g2_nand2_2
 xs_sc_bo s_sc_bo n_sc_bo vdd vss sg13g2_inv_2

@@ -4,7 +4,9 @@
 * Junction areas and perimeters are written out from the drawn geometry of the kit's finger rule
 * (outer diffusion strips 0.34 um long, shared inner strips 0.38 um; drains on the inner strips).
 * Minimum length: the switch passes mid-rail at ss_cold, where on-resistance rather than leakage
-* limits (sizing/tables/tg_ss_cold.csv: Ron*W = 38 kOhm*um at 0.57 V, 1.2 kOhm*um at 0.17 V).
+* limits. sizing/tables/tg_ss_cold.csv (equal widths): Ron*W = 38 kOhm*um at 0.57 V, 1.2 kOhm*um at
+* 0.17 V; with the PMOS twice as wide, as used here, the peak is 18.5 kOhm*um of NMOS width at 0.585 V
+* (sizing/size_switches.py).
 .subckt ash_tg a b en enb vdd vss wn=1u wp=2u nf=1 l=0.13u
 .param z1=0.34u z2=0.38u odd={nf-2*floor(nf/2)}
 .param wfn={wn/nf} wfp={wp/nf}

@@ -27,12 +27,14 @@ class Core:
     """The core's capacitors (values in units of the nominal capacitor) and their charges."""
 
     def __init__(self, cap_values=None, mu=0.0, vos=0.0, cpar=1e-9, netlist=None):
+        """cpar: each node's capacitance to analog ground, a number for every node, or a dict of
+        node -> value (nodes not named get 1e-9)."""
         ports, self.switches, caps = netlist or core_netlist.read()
         self.caps = {name: (top, bot) for name, (top, bot, _) in caps.items()}
         self.c = {name: 1.0 for name in self.caps}
         for node in sorted({n for tb in self.caps.values() for n in tb} | set(OUTS)):
             self.caps["par_" + node] = (node, "vcm")
-            self.c["par_" + node] = cpar
+            self.c["par_" + node] = cpar.get(node, 1e-9) if isinstance(cpar, dict) else cpar
         if cap_values:
             unknown = set(cap_values) - set(self.c)
             if unknown:

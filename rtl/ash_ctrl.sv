@@ -126,9 +126,12 @@ module ash_ctrl #(
   //    c samples passively (C_sc top to VIN, bottom to ground); C_ic, C_rp, C_rc cleared.
   localparam logic [NSW-1:0] SET_1  = SP_VIN | SP_BD | IP_FB | RP_TV | RP_BV
                                     | SC_VIN | SC_BV | IC_CLR | RC_TV | RC_BV | CN_V;
-  // 2: c transfers its sample (C_sc top to c, bottom to ground) into C_ic, C_e in series; C_rp and
-  //    C_rc take the reference (q); C_sp cleared; C_ip holds the predicted sample.
-  localparam logic [NSW-1:0] SET_2  = SC_TC | SC_BV | IC_FB | RC_REF | RC_BV
+  // 2: c transfers its sample into C_ic through C_sc's bottom plate (top to ground, bottom to the
+  //    other side's c node: crossed, so C_ic gains +C vin as C_ip did in setting 1), C_e in series.
+  //    Through the bottom plate, which sat at analog ground while sampling, so the charge that the
+  //    top plate's parasitics took from VIN goes back to ground and not into C_ic. C_rp and C_rc take
+  //    the reference (q); C_sp cleared; C_ip holds the predicted sample.
+  localparam logic [NSW-1:0] SET_2  = SC_TV | SC_BX | IC_FB | RC_REF | RC_BV
                                     | RP_REF | RP_BV | SP_TV | SP_BV;
   // 3: phi3, p swap C_sp -> C_rp predicted (c node at ground, R8); c clears C_rc, holds C_sc.
   localparam logic [NSW-1:0] SET_3  = SP_TN | SP_BV | RP_DST | RC_TV | RC_BV | SC_BV | CN_V;

@@ -62,6 +62,10 @@ CORNERS = {
 }
 SWING = 0.2          # V: every signal node within vcm +- SWING
 C_UNIT = 1.0e-12     # F: one cap_cmim unit of ash_core (25.8 um square)
+# switches on C_r's top plate and their twins on C_s's top plate (equal widths: matched parasitics)
+MATCHED = [("rc_ref", "sc_vin"), ("rc_tv", "sc_tv"), ("rc_tc", "sc_tc"),
+           ("rp_ref", "sp_vin"), ("rp_tv", "sp_tv"), ("rp_tn", "sp_tn")]
+JOINS = ("p_join", "c_join")
 C_OTA_IN = 0.15e-12  # F: op-amp input capacitance a side (NMOS pair and its routing), estimate
 FINGER_UM = 6.0      # um: NMOS finger width aimed at (PMOS fingers twice): gate resistance, layout
 GROUND = {"vcm", "refp", "refn", "vinp", "vinn", "out1", "out2", "vdd", "vss", "0"}
@@ -383,6 +387,14 @@ def main():
         w = new
     else:
         print("note: the width iteration did not settle in 40 steps")
+    # matched top plates: in a share, C_r's and C_s's tops are joined and the charge they hold divides
+    # over both capacitors and both top nodes' parasitics; with those parasitics equal the halving is
+    # exact, with them unequal each share loses (P_r - P_s) / (2 C) and the tracked sequences do not
+    # cancel it (model/charge.py with per-node parasitics; docs/design-notes.md). So every switch on
+    # C_r's top has a twin of equal width on C_s's top, and the joining switch has an odd finger
+    # count (equal source and drain diffusions).
+    for a, b in MATCHED:
+        w[a] = w[b] = max(w[a], w[b])
     capped = [g for g in groups if req[g][0] * 1e6 > args.wmax + 0.5]
     if capped:
         print(f"\nUNMET: the rule asks for {len(capped)} groups wider than the cap of {args.wmax:g} um (NMOS; "
@@ -423,6 +435,8 @@ def main():
         q = qs[0]
         ft = (q["cov_p"] - q["cov_n"]) * wum * CORNERS["ff_cold"]["vdd"]
         nf = max(2, 2 * math.ceil(wum / FINGER_UM / 2))
+        if g in JOINS:
+            nf += 1                    # odd: the same diffusion on both joined tops
         vtxt = "/".join(sorted({f"{v:.2f}" for v in vq}))
         rows.append((g, cls, in_loop, vtxt, ron_g, cbr, sname, tau_s, pole, wum, nf, qn, qp, ft))
         loop = "in" if in_loop else "out"

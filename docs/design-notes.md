@@ -1,0 +1,155 @@
+# Ashledger design notes
+
+Each design failure met, with its cause and fix, newest last within each block. Figures name the run
+that made them and say whether they come from the model, the schematic or an extracted layout.
+
+## Controller and settings
+
+- **phi1 ran in the old column.** The first draft of ash_ctrl chose phi1's setting (7/9 in column S,
+  11/13 in R) from the registered column, which flips at the same clock edge; phi1 of every pair after
+  an ADD/ADD or SUB/SUB would have prepared the wrong capacitor. Found by reading before the first run.
+  Fix: the column that a phase runs in (`col_n`) is computed combinationally and used by phi1.
+- **Four entries of the thesis's charge tables disagree with charge conservation.** Typing Tables 2.1
+  to 2.4 in for the tests (tests/cases/thesis_tables.txt) showed four entries that differ from the same
+  entry of another table (same setting, same charges before) and from the table's own next phase, for
+  example SUB/SUB, column R, phase 3, C_ic. They are typed as conservation gives them and marked with the
+  text's value; tests/test_settings_charge.py and the controller bench check against that file.
+- **A pair's high bit carries its first-order mismatch.** In the controller bench (schematic-free ideal
+  charge model), mismatched capacitors with alpha = 0.3% converted a bin-centre input of code 768 as 767.
+  Cause: the high bit of each pair is decided before the low bit cancels its error (thesis section 2.3),
+  so its threshold moves by alpha times its step: 0.3% of 0.2 V is 0.77 LSB. This is the technique's
+  property, not a controller fault; the bench now uses alpha = 0.1% (0.26 LSB, inside a bin-centre
+  input's half bin), and the threshold shift goes into the mismatch budget of the next issue.
+- **The converter's gain is C_sc/C_rc.** The input is sampled on C_sc and the reference on C_rc, so
+  their ratio is a gain error (2 alpha, about 0.3 LSB at full scale for alpha = 0.05%). It is not
+  cancelled by the tracked sequences, which cancel the halving's ratio error only. The controller
+  bench's mismatch run corrects its expected codes by that gain; the transistor and model runs keep it.
+- **R8's figure hid the effect.** With a 60 dB op-amp and 10 mV of offset (ideal charge model, controller
+  bench run 4), the worst code error was 1 LSB both with and without the swap's predictive CDS: codes are
+  whole numbers and one bin-centre code near full scale moved in both. Fix: the figure is the sum of code
+  errors over 128 conversions: 1 LSB with the swap's CDS, 39 without (controller bench, `make rtl-run`).
+
+## Tools
+
+- **d_cosim read bits 32 and up of a wide output wrongly.** A single 47-bit output vector came back
+  with bits 32 to 46 equal to bits 0 to 14. Cause: ngspice 45's Verilator shim
+  (scripts/src/verilator_shim.cpp) tests each output bit with `1 << i` on a 32-bit int. Fix:
+  rtl/ash_ctrl_cosim.sv has two output vectors of 30 and 17 bits; `make cosim` checks the order that
+  the generated wrapper gives them and fails if it changes.
+- **vlnggen names its library after a .v source.** With .sv sources it wrote `.so`. The Makefile
+  renames it.
+- **The controller bench read the phase at the clock edge.** Its stimulus looked at the controller's
+  phase register in the same time step as the edge that moves it, so every input went to the
+  conversion after the intended one (every code one conversion late). Fix: the bench looks 0.5 ns
+  after each edge.
+
+## Sizing tables
+
+- **Mid-rail transmission gates are at threshold at ss_cold.** sizing/tables/tg_ss_cold.csv (ngspice,
+  kit models, 1.14 V, 0 C): a TG of equal NMOS and PMOS widths passes 0.57 V with Ron*W = 38 kOhm*um,
+  against 6 kOhm*um at tt and 1.2 kOhm*um at 0.17 V. With the PMOS twice as wide (cells/ash_tg.spice)
+  a 10 um + 20 um gate reads 1.8 to 2.2 kOhm at 0.57 V, matching the review's 21 kOhm*um.
+- **PMOS headroom.** At ss_cold a PMOS at 0.5 uA/um (L 0.5 um) needs Vsg = 0.47 V in our sweep
+  (sizing/tables/mos_ss_cold.csv), where design review R2 quotes 0.66 V; the NMOS figure agrees
+  (0.33 V against 0.32 V). The NMOS input pair of R2 stands either way: 0.57 + 0.47 V plus a tail leaves
+  no margin at 1.14 V.
+
+## Op-amp, CMFB and bias (first cut; figures from ota_settle and ota_loop, schematic, signoff sim)
+
+- **Tail current 1.5 times its target.** The NMOS narrow-width effect: a 4 um finger carried 30% less
+  current per um than a 10 um one, so mirrors with unequal finger widths did not copy. Fix: mirrored
+  and replica devices share one finger width, and ratios are set by finger count.
+- **The reference cascode sat in triode (-30 mV).** A diode in weak inversion at 0.31 V cannot stack
+  two devices. Fix: the diode alone; the ibias node, lifted by IBIAS times 35 kOhm, is the sinks'
+  cascode gate.
+- **Common-mode margin in reset was 20 deg.** The tail's poor output conductance closes a positive
+  common-mode loop through the inputs, and the load-gate resistors left the first stage's common mode
+  undefined above about 3 MHz. Fix: 80 fF across each of those resistors.
+- **Output common mode 26 mV off at ss_cold** with the CMFB reference taken from the bias cell. Fix:
+  a one-finger replica of the output branch inside the op-amp gives the reference.
+- **Differential margin in reset was 56 to 63 deg**, limited by the pole of the nulling resistor with
+  the first-stage node. Fix: second-stage PMOS at L = 0.18 um, a 1.6 pF Miller capacitor with
+  1.17 kOhm, tail raised to 230 uA; reset (unity feedback, the largest beta) now reads 67.7 deg at
+  ff_cold, the worst network.
+- **At start-up at ss_hot the common mode latched low**: the pair cut off and leakage balanced the
+  output stage. Fix: a 5 uA keep-alive sink at each cascode source.
+- **The cascode-gate source went into triode at ss_hot.** Fix: cascodes in weak inversion, so their
+  gate sits lower.
+- **The loop bench's DC failed twice.** 1 TOhm bleeders lost to about 30 pA of gate tunnelling at the
+  input pair; inductive feeds switched off with 1e15 Ohm gave NaN operating points. Fix: always-on
+  1 GH inductive feeds from bench sources set for each setting (exact at DC, over 6 TOhm from 1 kHz).
+- **Settling first read 390 ns**: the next phases' CMFB clock kicks were counted. Fix: the window ends
+  with the phase, and the final value comes from the end of a later phase.
+
+## Comparator (first cut; figures from comp and comp_noise, schematic, signoff sim)
+
+- **A plain poly-resistor load gave a preamp gain of 8 at tt (6.4 at ss_hot)**, against 10 to 20:
+  at 1.14 V the load can drop about 0.6 V, and the pair's own output resistance takes a share. Fix: a
+  PMOS load biased from the resistors' midpoint (the resistors carry no DC current and set the gain):
+  12.2 to 15.5 over the corners.
+- **A single 36 um PMOS finger needed |Vgs| = 0.58 V** where the 10 um-finger table says 0.44 V at the
+  same current density. Fix: fingers of at most 10 um (the tables' width).
+- **The bench passed by chance with a wrong stimulus**: az stayed high through the +0.4 mV convert
+  phase. Fix: the stimulus corrected, and a guard (az and trk never high together) on which every
+  figure depends.
+- **'>' inside a .control let or echo is a redirection in ngspice**: it wrote stray files and gave
+  wrong values. Fix: gt and lt.
+- **A failed meas keeps its old value.** Fix: each timing meas runs only once its crossing has been
+  shown to exist.
+- **In the noise deck the floating latch-side plates settled at 0.9 V** (latch gate leakage) instead
+  of VCM. Fix: 10 GOhm noiseless bleeders, in that bench only.
+- **Latch offset 4.5 mV sigma with minimum-size cross-coupled and precharge devices.** Fix: 4/0.26 um
+  and 2/0.26 um: 2.7 mV (24 seeds at tt, latch alone; after offset storage the comparator reads
+  0.24 mV sigma over 21 seeds, by a scratch run not committed as a bench).
+- **Noise above its budget (open).** The .noise estimate (comp_noise) reads 121 uV rms input-referred
+  at tt and 148 uV at ss_hot, against 80 uV. First cut read 188 uV (a 2 um track switch in series and a
+  fast preamp in track); 16/8 um switches, a 0.5 uA/um pair and 60 fF output loads brought it to
+  121 uV. With one stage, output offset storage, autozero tau <= 10 ns and the 40 uA preamp, about
+  80 uV is the floor; meeting it needs about twice the current or a two-stage preamp (offsets of both
+  stored). It feeds model_sndr, which is pending with the model.
+
+## Clock edge, switch drivers and switch sizing (first cut; figures from edge, schematic, signoff sim)
+
+- **Sizing first exploited a loop-phase shortcut.** Sizing against the phase lag that switches add to
+  the feedback factor shrank input-branch switches to 0.5 um, because their resistance adds phase
+  lead, and those branches then took 65 ns to settle. Fix: the plan's per-switch rule (in-loop Ron *
+  C_series pole >= 6 f_u, outside tau <= 6 ns); the whole-loop lag is only printed as a check.
+- **Mid-rail in-loop switches cannot meet the 6 f_u rule at sensible widths.** With the PMOS twice as
+  wide, a TG passes 0.585 V at ss_cold with 18.5 kOhm*um: 52 to 117 um for 19 groups, about 98 um
+  against 4 pF, and every um adds 2 fF to both nodes (|beta| at f_u drops from 0.52 to 0.41 in
+  setting 8). Those groups are held at 48 um, reaching 3.7 to 6 f_u per switch; the loops' measured
+  margins (ota_loop, with these TGs) decide. Open.
+- **TG terminal capacitance counted the PMOS overlap twice** (feedthrough printed as 65 fC, not 18 fC).
+  Fix: bookkeeping per um of NMOS width.
+- **MENA came only 0.21 ns after MEN fell**: the input buffer, NAND and output buffer delay every tap.
+  Fix: MEN and STB straight from the CLK pin; MENA from a delay-cell tap.
+- **CKSW came only 0.29 ns after the last group-B gate at tt**: the drivers add about 0.15 ns that a
+  clock-generator-only check does not see. Fix: taps set from the gates (MENA 0.6, MENB 1.15, CKSW 1.8,
+  MEN 2.75 ns at the clock generator's outputs).
+- **Decided groups opened at MEN's fall, one of group B before group A**: the held decision was
+  cleared by MEN. Clearing it with MENB made them make late (4.14 ns at ss_cold). Fix: cleared during a
+  0.36 ns window after MENB falls; they now make with the others.
+- **The edge bench took 13 minutes and its stimulus collided.** ngspice's largest step defaults to the
+  print step; PWL times printed to four digits collided. Fix: an explicit largest step, six digits.
+- **An inverter sweep's measurements failed**: inv_1 into 1.6 pF did not finish its edge within a
+  4 ns half-period. Fix: a longer period.
+
+## The whole converter
+
+- **The first whole-converter runs read code 0 and 248 for -0.35 V; the op-amp's output never moved.**
+  Cause: every switch driver sat at 0.3 to 0.45 V. In ngspice's expanded netlist the drivers' PMOS
+  sources were a net named '{vdd}', local to ash_adc and fed by nothing: ngspice 45 had taken the
+  node 'VDD' of the 114-port ash_swdrv instance, past about its hundredth node, for the parameter
+  'vdd' once any .param line followed the instances (signoff appends some). The same instance in a
+  deck with no such line, and the 81-port ash_core instance, were wired right; the edge bench never
+  saw it because it feeds the drivers from a net called vdd_dr. Found by ngspice's `listing expand`
+  and by bisecting the deck. Fix: ash_swdrv takes vdd and vss as its first ports
+  (sizing/size_drivers.py writes them so); a listing of the adc_dc deck has no '{vdd}' net left.
+
+- **The first adc_dc run would take about two hours at tt.** A 1.5 us probe of the deck took 13 min:
+  ngspice spent 31 of 35 s loading devices (about 900 of them, 9 us an evaluation), and it cuts trtol
+  to 1 when XSPICE devices are present, seven times tighter than the default. Fix so far: xtrtol = 7
+  (the default trtol for the analog circuit; the XSPICE parts are the controller and its bridges,
+  where tens of ps of event placement do not matter): 1.65 times fewer time points at reltol 1e-4.
+  reltol stays 1e-4: at 1e-3 each step's KCL error may reach 1e-3 of the charge it moves, half an
+  LSB on a 0.4 V transfer.
