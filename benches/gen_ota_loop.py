@@ -47,6 +47,8 @@ def core_switches(path=CORE):
     with open(path) as f:
         for line in f:
             tok = line.split()
+            if tok and tok[0].lower().startswith(("xdm_", "xpad_")):
+                continue                 # dummies and pads: in the core, but they join no nodes
             if len(tok) >= 8 and tok[0].lower().startswith("x") and "ash_tg" in tok:
                 a, b, en = tok[1], tok[2], tok[3]
                 m = re.fullmatch(r"s_(\w+)", en)

@@ -22,6 +22,10 @@
 * and bottom plates at analog ground) opens 0.5 ns after CLK rises, group B (input, reference,
 * joined tops, op-amp output, top plates to ground) at 1.0 ns; all make again at 3 ns.
 *
+* Dummies and twins on the convert set's top plates: half-width dummies of c_join and rc_ref take back
+* the channel charge those switches leave on a held reference when they open; twins (MOS held off)
+* give C_rc's and C_sc's tops the same switch load, so a share halves (design notes, 'The whole converter').
+*
 * Widths: w_<group> is the NMOS width of the group's TG (PMOS twice as wide, L = 0.13 um), from
 * sizing/size_switches.py at ss_cold (f_u = 35 MHz): outside the loop Ron*C <= 3 ns a switch (two in
 * series, tau <= 6 ns): 26 to 28 um at mid-rail, 6 um for the reference switches (vcm +- 0.2 V). In the
@@ -39,7 +43,7 @@
 + vdd vss
 + w_rp_ref=48u w_rp_tv=27.5u w_p_join=45u w_rp_tn=48u w_rp_bo=48u w_rp_bv=48u
 + w_sp_vin=48u w_sp_tv=27.5u w_sp_tn=48u w_sp_bv=48u w_sp_bd=48u w_sp_bx=48u
-+ w_ip_tn=48u w_ip_bo=48u w_ip_tv=26u w_ip_bv=26.5u w_rc_ref=27u w_rc_tv=48u
++ w_ip_tn=48u w_ip_bo=48u w_ip_tv=26u w_ip_bv=26.5u w_rc_ref=6u w_rc_tv=48u
 + w_c_join=41.5u w_rc_tc=48u w_rc_bv=48u w_rc_bo=48u w_sc_vin=27u w_sc_tv=48u
 + w_sc_tc=48u w_sc_bv=48u w_sc_bd=43.5u w_sc_bx=48u w_sc_bo=48u w_ic_tc=48u
 + w_ic_bo=48u w_ic_tv=26u w_ic_bv=26.5u w_cn_v=48u w_rst=48u
@@ -114,8 +118,12 @@ xip_bo1 ibp1 out1 s_ip_bo s_ip_bob vdd vss ash_tg wn={w_ip_bo} wp={2*w_ip_bo} nf
 xip_tv1 itp1 vcm s_ip_tv s_ip_tvb vdd vss ash_tg wn={w_ip_tv} wp={2*w_ip_tv} nf=6
 * A: C_ip bottom to analog ground: clear
 xip_bv1 ibp1 vcm s_ip_bv s_ip_bvb vdd vss ash_tg wn={w_ip_bv} wp={2*w_ip_bv} nf=6
-* B: C_rc top to the reference: charged in setting 2
-xrc_ref1 rtc1 refp s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=6
+* B: C_rc top to the reference: charged in setting 2. 6 um (the reference branch's own need): the
+* TG passes refp here and refn on side 2, where its PMOS and its NMOS hold the channel charge, so
+* what it leaves on the top plate when it opens has opposite signs on the two sides, a reference
+* error in proportion to its width; its half-width dummy takes most of that back (design notes, 'The whole converter')
+xrc_ref1 rtc1 refp s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=1
+xdm_rr_r1 rtc1 rtc1 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_rc top to analog ground: clear (S-column prep 7 9, setting 3)
 xrc_tv1 rtc1 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=8
 * B in loop in some settings: C_rc and C_sc tops joined: convert share (8 10 12 14)
@@ -126,6 +134,23 @@ xrc_tc1 rtc1 c1 s_rc_tc s_rc_tcb vdd vss ash_tg wn={w_rc_tc} wp={2*w_rc_tc} nf=8
 xrc_bv1 rbc1 vcm s_rc_bv s_rc_bvb vdd vss ash_tg wn={w_rc_bv} wp={2*w_rc_bv} nf=8
 * B in loop: C_rc bottom to the op-amp output: swap destination (6)
 xrc_bo1 rbc1 out1 s_rc_bo s_rc_bob vdd vss ash_tg wn={w_rc_bo} wp={2*w_rc_bo} nf=8
+* dummies of c_join (half its width, source and drain on the plate, gates the other way round):
+* when c_join opens, each dummy takes back the channel charge that half the switch leaves on its top
+* plate, which a held reference would otherwise keep as a signal-dependent error (design notes, 'The whole converter')
+xdm_cj_r1 rtc1 rtc1 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
+xdm_cj_s1 stc1 stc1 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
+* twins, so that both top plates carry the same load to a fF or two (equal top-plate loads keep a
+* share an exact halving; 10 fF apart is about 1 LSB at full scale): on C_rc's top, the plate-side
+* load of sc_vin; on C_sc's top, that of rc_ref; each a TG held open (gates at the rails) at half its
+* twin's width with drain and source on the plate, so the two overlaps add up to the twin's one, and
+* with its twin's drain junction (ash_tg's finger geometry, 0.19 um per finger for an even count,
+* 0.34 um for one finger) on the drain and none on the source; and a copy of rc_ref's dummy, driven
+* by rc_ref (C_sc is cleared in the phase after rc_ref opens)
+xpad_rc1n rtc1 vss rtc1 vss sg13_lv_nmos w={w_sc_vin/2} l=0.13u ng=6 ad={w_sc_vin*0.19u} pd={w_sc_vin+6*0.38u} as=0 ps=0
+xpad_rc1p rtc1 vdd rtc1 vdd sg13_lv_pmos w={w_sc_vin} l=0.13u ng=6 ad={2*w_sc_vin*0.19u} pd={2*w_sc_vin+6*0.38u} as=0 ps=0
+xpad_sc1n stc1 vss stc1 vss sg13_lv_nmos w={w_rc_ref/2} l=0.13u ng=1 ad={w_rc_ref*0.34u} pd={2*(w_rc_ref+0.34u)} as=0 ps=0
+xpad_sc1p stc1 vdd stc1 vdd sg13_lv_pmos w={w_rc_ref} l=0.13u ng=1 ad={2*w_rc_ref*0.34u} pd={2*(2*w_rc_ref+0.34u)} as=0 ps=0
+xdm_rr_s1 stc1 stc1 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_sc top to the input: sampling in setting 1
 xsc_vin1 stc1 vinp s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=6
 * B: C_sc top to analog ground: clear (R-column prep 11 13, setting 4)
@@ -243,8 +268,9 @@ xip_bo2 ibp2 out2 s_ip_bo s_ip_bob vdd vss ash_tg wn={w_ip_bo} wp={2*w_ip_bo} nf
 xip_tv2 itp2 vcm s_ip_tv s_ip_tvb vdd vss ash_tg wn={w_ip_tv} wp={2*w_ip_tv} nf=6
 * A: C_ip bottom to analog ground: clear
 xip_bv2 ibp2 vcm s_ip_bv s_ip_bvb vdd vss ash_tg wn={w_ip_bv} wp={2*w_ip_bv} nf=6
-* B: C_rc top to the reference: charged in setting 2
-xrc_ref2 rtc2 refn s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=6
+* B: C_rc top to the reference: charged in setting 2 (6 um and a half-width dummy, as side 1)
+xrc_ref2 rtc2 refn s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=1
+xdm_rr_r2 rtc2 rtc2 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_rc top to analog ground: clear (S-column prep 7 9, setting 3)
 xrc_tv2 rtc2 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=8
 * B in loop in some settings: C_rc and C_sc tops joined: convert share (8 10 12 14)
@@ -255,6 +281,23 @@ xrc_tc2 rtc2 c2 s_rc_tc s_rc_tcb vdd vss ash_tg wn={w_rc_tc} wp={2*w_rc_tc} nf=8
 xrc_bv2 rbc2 vcm s_rc_bv s_rc_bvb vdd vss ash_tg wn={w_rc_bv} wp={2*w_rc_bv} nf=8
 * B in loop: C_rc bottom to the op-amp output: swap destination (6)
 xrc_bo2 rbc2 out2 s_rc_bo s_rc_bob vdd vss ash_tg wn={w_rc_bo} wp={2*w_rc_bo} nf=8
+* dummies of c_join (half its width, source and drain on the plate, gates the other way round):
+* when c_join opens, each dummy takes back the channel charge that half the switch leaves on its top
+* plate, which a held reference would otherwise keep as a signal-dependent error (design notes, 'The whole converter')
+xdm_cj_r2 rtc2 rtc2 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
+xdm_cj_s2 stc2 stc2 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
+* twins, so that both top plates carry the same load to a fF or two (equal top-plate loads keep a
+* share an exact halving; 10 fF apart is about 1 LSB at full scale): on C_rc's top, the plate-side
+* load of sc_vin; on C_sc's top, that of rc_ref; each a TG held open (gates at the rails) at half its
+* twin's width with drain and source on the plate, so the two overlaps add up to the twin's one, and
+* with its twin's drain junction (ash_tg's finger geometry, 0.19 um per finger for an even count,
+* 0.34 um for one finger) on the drain and none on the source; and a copy of rc_ref's dummy, driven
+* by rc_ref (C_sc is cleared in the phase after rc_ref opens)
+xpad_rc2n rtc2 vss rtc2 vss sg13_lv_nmos w={w_sc_vin/2} l=0.13u ng=6 ad={w_sc_vin*0.19u} pd={w_sc_vin+6*0.38u} as=0 ps=0
+xpad_rc2p rtc2 vdd rtc2 vdd sg13_lv_pmos w={w_sc_vin} l=0.13u ng=6 ad={2*w_sc_vin*0.19u} pd={2*w_sc_vin+6*0.38u} as=0 ps=0
+xpad_sc2n stc2 vss stc2 vss sg13_lv_nmos w={w_rc_ref/2} l=0.13u ng=1 ad={w_rc_ref*0.34u} pd={2*(w_rc_ref+0.34u)} as=0 ps=0
+xpad_sc2p stc2 vdd stc2 vdd sg13_lv_pmos w={w_rc_ref} l=0.13u ng=1 ad={2*w_rc_ref*0.34u} pd={2*(2*w_rc_ref+0.34u)} as=0 ps=0
+xdm_rr_s2 stc2 stc2 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_sc top to the input: sampling in setting 1
 xsc_vin2 stc2 vinn s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=6
 * B: C_sc top to analog ground: clear (R-column prep 11 13, setting 4)

@@ -25,7 +25,7 @@
 * Kit standard cells only (ports output first).
 * Supply ports first: ngspice 45 took a node of this 114-port instance, past about the
 * hundredth, for a parameter where it was named like one (vdd), and made it a net '{vdd}' of its
-* own, cut off from the supply, once any .param followed the instances (docs/design-notes.md).
+* own, cut off from the supply, once any .param followed the instances (design notes, 'The whole converter').
 .subckt ash_swdrv vdd vss sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb s_ip_tn s_ip_tnb s_ip_bo s_ip_bob s_ip_tv s_ip_tvb s_ip_bv s_ip_bvb s_rc_ref s_rc_refb s_rc_tv s_rc_tvb s_c_join s_c_joinb s_rc_tc s_rc_tcb s_rc_bv s_rc_bvb s_rc_bo s_rc_bob s_sc_vin s_sc_vinb s_sc_tv s_sc_tvb s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
 + aze trke
@@ -128,22 +128,22 @@ xn_ip_bv n_ip_bv sw12 mena vdd vss sg13g2_nand2_2
 xs_ip_bv s_ip_bv n_ip_bv vdd vss sg13g2_inv_2
 xp_ip_bv p_ip_bv n_ip_bv vdd vss sg13g2_inv_2
 xsb_ip_bv s_ip_bvb p_ip_bv vdd vss sg13g2_inv_4
-* rc_ref: class B, bit rc_ref (sw13), Wn 27 um; s 72 fF, sb 117 fF; 10-90 % 0.31/0.26 ns at ss_cold
+* rc_ref: class B, bit rc_ref (sw13), Wn 6 um; s 50 fF, sb 50 fF; 10-90 % 0.41/0.21 ns at ss_cold
 xn_rc_ref n_rc_ref sw13 menb vdd vss sg13g2_nand2_2
-xs_rc_ref s_rc_ref n_rc_ref vdd vss sg13g2_inv_2
-xp_rc_ref p_rc_ref n_rc_ref vdd vss sg13g2_inv_2
-xsb_rc_ref s_rc_refb p_rc_ref vdd vss sg13g2_inv_4
+xs_rc_ref s_rc_ref n_rc_ref vdd vss sg13g2_inv_1
+xp_rc_ref p_rc_ref n_rc_ref vdd vss sg13g2_inv_1
+xsb_rc_ref s_rc_refb p_rc_ref vdd vss sg13g2_inv_2
 * rc_tv: class B, bit rc_tv (sw14), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xy_rc_tv y_rc_tv dec2 x2n sw14 vdd vss sg13g2_a21oi_1
 xn_rc_tv n_rc_tv y_rc_tv menb vdd vss sg13g2_nand2b_2
 xs_rc_tv s_rc_tv n_rc_tv vdd vss sg13g2_inv_2
 xp_rc_tv p_rc_tv n_rc_tv vdd vss sg13g2_inv_2
 xsb_rc_tv s_rc_tvb p_rc_tv vdd vss sg13g2_inv_4
-* c_join: class B, bit c_join (sw15), Wn 41.5 um; s 103 fF, sb 172 fF; 10-90 % 0.42/0.19 ns at ss_cold
+* c_join: class B, bit c_join (sw15), Wn 41.5 um; s 260 fF, sb 260 fF; 10-90 % 0.28/0.15 ns at ss_cold
 xn_c_join n_c_join sw15 menb vdd vss sg13g2_nand2_2
-xs_c_join s_c_join n_c_join vdd vss sg13g2_inv_2
-xp_c_join p_c_join n_c_join vdd vss sg13g2_inv_4
-xsb_c_join s_c_joinb p_c_join vdd vss sg13g2_inv_8
+xs_c_join s_c_join n_c_join vdd vss sg13g2_inv_8
+xp_c_join p_c_join n_c_join vdd vss sg13g2_inv_8
+xsb_c_join s_c_joinb p_c_join vdd vss sg13g2_inv_16
 * rc_tc: class A, bit rc_tc (sw16), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_rc_tc n_rc_tc sw16 mena vdd vss sg13g2_nand2_2
 xs_rc_tc s_rc_tc n_rc_tc vdd vss sg13g2_inv_2

@@ -109,6 +109,8 @@ def core_switches(path):
     out = []
     for line in text.splitlines():
         tok = line.split()
+        if tok and tok[0].lower().startswith(("xdm_", "xpad_")):
+            continue                     # charge-injection dummies and pads join no nodes
         if tok and tok[0].lower().startswith("x") and "ash_tg" in tok:
             if not tok[3].startswith("s_"):
                 raise ValueError(f"{path}: TG {tok[0]} has no group gate")

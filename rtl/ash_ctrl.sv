@@ -130,7 +130,8 @@ module ash_ctrl #(
   //    other side's c node: crossed, so C_ic gains +C vin as C_ip did in setting 1), C_e in series.
   //    Through the bottom plate, which sat at analog ground while sampling, so the charge that the
   //    top plate's parasitics took from VIN goes back to ground and not into C_ic. C_rp and C_rc take
-  //    the reference (q); C_sp cleared; C_ip holds the predicted sample.
+  //    the reference (q) on their tops, bottoms at ground, so the tops' parasitics charge with them and
+  //    a matched share still halves it; C_sp cleared; C_ip holds the predicted sample.
   localparam logic [NSW-1:0] SET_2  = SC_TV | SC_BX | IC_FB | RC_REF | RC_BV
                                     | RP_REF | RP_BV | SP_TV | SP_BV;
   // 3: phi3, p swap C_sp -> C_rp predicted (c node at ground, R8); c clears C_rc, holds C_sc.

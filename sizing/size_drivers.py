@@ -145,6 +145,18 @@ def core_widths():
     return w
 
 
+def core_dummies():
+    """Half-width dummies in ash_core a group drives: xdm_... n n s_<g>b s_<g> ... wn={w_<g>/2}."""
+    out = {}
+    for line in open(CORE):
+        m = re.match(r"xdm_\S+\s+(\S+)\s+\1\s+s_(\w+)b\s+s_\2\s.*wn=\{w_\2/2\}", line)
+        if m:
+            out[m.group(2)] = out.get(m.group(2), 0) + 1
+        elif line.startswith("xdm_"):
+            raise ValueError(f"ash_core dummy not understood: {line.strip()}")
+    return out
+
+
 def interp_tr(table, n, cl):
     xs = np.log(LOADS_F)
     ys = [table[(n, c)][1] for c in LOADS_F]
@@ -208,6 +220,12 @@ def main():
     w = core_widths()
     loads = {g: (2 * w[g] * 1e6 * cg["ss_cold"][0] + ROUTE_F, 2 * w[g] * 1e6 * cg["ss_cold"][1] + ROUTE_F)
              for g, _ in settings.GROUPS}
+    # charge-injection dummies (half-width TGs with gates the other way round): s drives their PMOS
+    # gates, sb their NMOS gates
+    for g, n in core_dummies().items():
+        cs, csb = loads[g]
+        loads[g] = (cs + n * w[g] / 2 * 1e6 * cg["ss_cold"][1], csb + n * w[g] / 2 * 1e6 * cg["ss_cold"][0])
+        print(f"{g}: {n} half-width dummies add their gates to s and sb")
     sel = choose(loads, inv)
     print(f"\ndrivers (final inverter: 10-90% <= {EDGE_MAX * 1e9:g} ns at ss_cold; s one inverter after the NAND,"
           " sb a pre-driver and an inverter)")
@@ -261,7 +279,7 @@ def write_swdrv(sel, w, cg):
     L.append("* Kit standard cells only (ports output first).")
     L.append("* Supply ports first: ngspice 45 took a node of this 114-port instance, past about the")
     L.append("* hundredth, for a parameter where it was named like one (vdd), and made it a net '{vdd}' of its")
-    L.append("* own, cut off from the supply, once any .param followed the instances (docs/design-notes.md).")
+    L.append("* own, cut off from the supply, once any .param followed the instances (design notes, 'The whole converter').")
     L.append(f".subckt ash_swdrv vdd vss {ports} dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk")
     L.append(f"+ {pairs}")
     L.append("+ aze trke")

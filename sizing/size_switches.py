@@ -62,8 +62,11 @@ CORNERS = {
 }
 SWING = 0.2          # V: every signal node within vcm +- SWING
 C_UNIT = 1.0e-12     # F: one cap_cmim unit of ash_core (25.8 um square)
-# switches on C_r's top plate and their twins on C_s's top plate (equal widths: matched parasitics)
-MATCHED = [("rc_ref", "sc_vin"), ("rc_tv", "sc_tv"), ("rc_tc", "sc_tc"),
+# switches on C_r's top plate and their twins on C_s's top plate (equal widths: matched parasitics).
+# rc_ref stays at its own width (a wider one leaves more charge on C_rc's top when it opens); ash_core
+# carries twins instead: on C_rc's top, a MOS pair held off with sc_vin's plate-side load; on C_sc's top,
+# rc_ref's, and a copy of rc_ref's dummy.
+MATCHED = [("rc_tv", "sc_tv"), ("rc_tc", "sc_tc"),
            ("rp_ref", "sp_vin"), ("rp_tv", "sp_tv"), ("rp_tn", "sp_tn")]
 JOINS = ("p_join", "c_join")
 C_OTA_IN = 0.15e-12  # F: op-amp input capacitance a side (NMOS pair and its routing), estimate
@@ -390,7 +393,7 @@ def main():
     # matched top plates: in a share, C_r's and C_s's tops are joined and the charge they hold divides
     # over both capacitors and both top nodes' parasitics; with those parasitics equal the halving is
     # exact, with them unequal each share loses (P_r - P_s) / (2 C) and the tracked sequences do not
-    # cancel it (model/charge.py with per-node parasitics; docs/design-notes.md). So every switch on
+    # cancel it (model/charge.py with per-node parasitics; design notes, 'The whole converter'). So every switch on
     # C_r's top has a twin of equal width on C_s's top, and the joining switch has an odd finger
     # count (equal source and drain diffusions).
     for a, b in MATCHED:

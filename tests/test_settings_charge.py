@@ -7,7 +7,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model import charge, settings, thesis_tables  # noqa: E402
+from model import charge, core_netlist, settings, thesis_tables  # noqa: E402
 
 ALPHA, BETA = 0.01, -0.015          # unequal, so a swapped alpha/beta shows
 TOL = 4 * max(ALPHA, BETA, key=abs) ** 2   # the tables are first order; second order is left over
@@ -72,3 +72,20 @@ def test_garbled_table_fails(tmp_path):
     short.write_text("ADD/ADD R 1 11 | (1-b)/2 | (1+b)/2 | (1+b)/2 | 1 | 0 | 0\n")
     with pytest.raises(ValueError):
         thesis_tables.read(str(short))
+
+
+def test_core_dummies_and_pads_join_nothing(tmp_path):
+    """The dummies and pads on the top plates are read as no connection; a dummy whose channel ends
+    sit on two nodes (it would join them), a pad across two nodes or one whose gate is not held at its
+    rail fails the read."""
+    ports, switches, caps = core_netlist.read()
+    assert not [s for s in switches if s[0].startswith(("dm_", "pad_"))]
+    text = open(core_netlist.CORE).read()
+    assert "xdm_cj_r1 rtc1 rtc1 " in text and "xpad_rc1n rtc1 vss rtc1 vss " in text
+    for old, new in (("xdm_cj_r1 rtc1 rtc1 ", "xdm_cj_r1 rtc1 stc1 "),
+                     ("xpad_rc1n rtc1 vss rtc1 vss ", "xpad_rc1n rtc1 vss refp vss "),
+                     ("xpad_rc1n rtc1 vss rtc1 vss ", "xpad_rc1n rtc1 s_rc_tv rtc1 vss ")):
+        bad = tmp_path / "core.spice"
+        bad.write_text(text.replace(old, new))
+        with pytest.raises(ValueError):
+            core_netlist.read(str(bad))

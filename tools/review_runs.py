@@ -3,7 +3,7 @@
 
 Each is one `signoff sim` of one bench at one corner, in its own folder under build/review/, one at a
 time (one ngspice thread each); the figures it prints are echoed, with the run's wall time, for the
-review table docs/review.md. A run that fails to give its figures makes this script exit non-zero.
+review table (the project's review findings and what shows each handled). A run that fails to give its figures makes this script exit non-zero.
 
   R2  ota_settle at ss_cold: each op-amp device's Vds - Vdsat (vov_margin_min_mv)
   R3  adc_dc at ff_cold: each input's code error (err_1 .. err_6, err_lsb)
@@ -33,7 +33,9 @@ def main(argv):
             continue
         out = os.path.join(ROOT, "build", "review", f"{bench}_{corner}")
         t0 = time.time()
-        res = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out],
+        # --samples 0: the nominal circuit alone (adc_dc's dc_mismatch row would add its samples)
+        res = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+                              "--out", out],
                              cwd=ROOT, capture_output=True, text=True)
         dt = time.time() - t0
         text = res.stdout + res.stderr

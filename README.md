@@ -8,16 +8,17 @@ or the signal capacitor, and removes the op-amp's offset and most of its finite-
 predictive correlated double sampling, the swaps included. The technique is that of the thesis *Error
 Canceling Low Voltage SAR-ADC* (Oregon State University, 2000), sections 2.3 to 3.2.
 
-Status: first cut. Every analog block is on transistors and the whole converter runs with its
-controller at typical; corners, mismatch, the drawn op-amp, the model, the test mode, the controller's
-flow and the datasheet are still to come, and every row not met stands in `signoff/pending`.
+Status: first cut. Every analog block is on transistors and the whole converter converts with its
+controller at typical within the specification's 1 LSB; corners, mismatch, the drawn op-amp, the
+model, the test mode, the controller's flow and the datasheet are still to come, and every row not
+met stands in `signoff/pending` with its figure and reason.
 
 ## Block diagram
 
 ```
  VINP,VINN ──►┌──────────────── ash_core ─────────────────┐    ┌──── ash_comp ─────────┐
  REFP,REFN ──►│ p set: Cr Cs Ci   c set: Cr Cs Ci  (x2)   │    │ ash_preamp ─ Coos ─►  │──► CMP, CMPV
- VCM ───────►│ Ce (op-amp offset storage, x2), 70 TGs    │───►│ ash_latch + SR hold   │
+ VCM ───────►│ Ce (offset storage, x2), 70 TGs + dummies │───►│ ash_latch + SR hold   │
               └──────┬───────────────────▲────────────────┘    └──▲────────────────────┘
                      ▼ sn1, sn2          │ outp, outn              │ STB, AZE, TRKE
               ┌── ash_ota ──┐ ◄─ vctrl ─ ash_cmfb (ck1, ck2)     │
@@ -36,7 +37,38 @@ replays them on the core's own netlist against Tables 2.1 to 2.4.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/ashledger.toml` on this landing (the run that `make
+check` makes, and CI with it), on the **schematic**: every block on transistors from its SPICE netlist
+with estimated wire loads, no layout extracted, no model yet. Its verdict: **SIGNOFF OPEN** (not signed
+off), everything that failed being on `signoff/pending`. Worst corner of tt, ss_hot, ss_cold, ff_cold
+unless the row names fewer.
+
+| row | limit | figure | where | view | status |
+|---|---|---|---|---|---|
+| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 0.5 LSB (codes 64, 243, 422, 601, 780, 959) | tt | schematic | met |
+| power_tt: supply, references, analog ground, bias | <= 3.6 mW | 1.35 mW | tt | schematic | met |
+| dc_mismatch: as dc_tt, two fixed-seed mismatch samples a corner | <= 3 LSB | 4.3 LSB (0.5 to 2.5 at tt, ss_hot, ss_cold) | ff_cold sample 1 | schematic | missed, pending |
+| ota_settle: 0.4 V step to 0.2 mV | <= 50 ns | 42.5 ns | ss_hot | schematic | met |
+| ota_pm_dm: differential phase margin, every switch setting | >= 60 deg | 67.7 deg | ff_cold | schematic | met |
+| ota_pm_cm: common-mode phase margin, every switch setting | >= 45 deg | 60.3 deg | ff_cold | schematic | met |
+| comp_resolve: 0.4 mV of either sign | <= 8 ns | 1.59 ns | ss_hot | schematic | met |
+| comp_tau_az (R5, project) | <= 10 ns | 9.10 ns | ss_cold | schematic | met |
+| comp_valid_fall (project) | <= 0.5 ns | 0.19 ns | ss_hot | schematic | met |
+| edge_gap (R4, project) | >= 0.3 ns | 0.341 ns | ff_cold | schematic | met |
+| edge_sw_gap (R4, project) | >= 0.3 ns | 1.14 ns | ff_cold | schematic | met |
+| edge_make (project) | <= 4 ns | 4.305 ns | ss_hot | schematic | missed, pending |
+| edge_make_men, edge_make_cmpv (project) | <= 2 ns | 0.47, 0.93 ns | ss_hot | schematic | met |
+| edge_states, edge_glitches (project) | 0 | 0, 0 | every corner | schematic | met |
+| rtl_failures, rtl_codes, rtl_reset | 0, >= 1024, 0 | 0, 1024, 0 | logic simulation | RTL | met |
+| model_sndr, model_sndr_stretch, model_testmode, model_match | | not measured: no model yet | | | pending |
+| flow_route, flow_setup/hold_slow/fast | | not measured: no flow script yet | | | pending |
+| faults ctrl_column_flag (rtl_failures), comp_oos_phase (comp_resolve) | caught | both caught | | RTL, schematic | met |
+
+Long runs (design review R11), from the same run's logs: each adc_dc run took 25 to 26 min with
+eight at once on eight cores, 26.0 min for each at ss_cold (over the review's 10 min: pending,
+ci_time); the whole run 45 min. Op-amp current 983 uA at tt (ota_settle). The corner runs of the
+review (R2, R3, R4), the reasons behind each figure and what is still open are in the project's review
+table and design notes (both in docs/).
 
 ## Use
 

@@ -151,5 +151,70 @@ that made them and say whether they come from the model, the schematic or an ext
   to 1 when XSPICE devices are present, seven times tighter than the default. Fix so far: xtrtol = 7
   (the default trtol for the analog circuit; the XSPICE parts are the controller and its bridges,
   where tens of ps of event placement do not matter): 1.65 times fewer time points at reltol 1e-4.
-  reltol stays 1e-4: at 1e-3 each step's KCL error may reach 1e-3 of the charge it moves, half an
-  LSB on a 0.4 V transfer.
+  reltol stayed 1e-4 at first, for fear that at 1e-3 each step's KCL error might reach 1e-3 of the
+  charge it moves, half an LSB on a 0.4 V transfer.
+
+- **adc_dc run time (design review R11).** With xtrtol = 7 and bypass = 1 a whole adc_dc run still
+  took 50 to 60 min at tt, and nine of them (dc_tt and dc_mismatch's eight) ran past CI's two hours:
+  the landing of the first cut timed out. Measured, not assumed: the first conversion (-0.35 V, 3.4 us
+  of the deck with every core node saved) at reltol 1e-3 and at 1e-4 gave the same bits and residues
+  within 0.07 mV (0.09 LSB) after all 28 phases, the charge of every capacitor within 0.04 mV, in 4.9
+  against 12.0 min. A step limit of 2 ns in place of the 0.1 ns that `.tran 0.1n` implies (ngspice's
+  largest step defaults to the print step) saved another fifth. Fix: the adc_dc deck sets
+  `.options reltol=1e-3` after the sign-off's options, for itself alone, and `.tran 1n ... 0 2n`; the
+  other benches keep 1e-4. A whole run then took 21 min at tt with three others running, and the
+  whole sign-off run 49 min on eight cores (nine adc_dc runs in two waves). Still above R11's 10 min
+  and its 600 devices (the macro has about 880 MOS, 466 of them in ash_swdrv): open, in
+  the review table (R11).
+
+- **Sampling through the top plate lost 0.6% of the input.** Setting 2 first moved C_sc's sample into
+  C_ic through its top plate; the top plate's wire and switch capacitance had charged to VIN in
+  setting 1 and gave that charge to C_ic too. Fix: the transfer goes through C_sc's bottom plate
+  (top to ground, bottom to the other side's c node), which sat at analog ground while sampling: the
+  first conversion then read 349.9 mV for a 350 mV input.
+
+- **Unequal top-plate loads made every pair's steps short.** With rc_ref at 6 um and sc_vin at 27 um,
+  C_rc's top carried about 40 fF less than C_sc's; a share is then not a halving, and the tracking
+  cancels ratio errors of the capacitors, not charge left on a plate's parasitic. Pair 1's steps came
+  out 1.1% and 0.5% short and -0.35 V read code 60 (-3.5 LSB; adc_dc at tt, schematic). Fix:
+  sizing/size_switches.py makes each switch on C_r's top as wide as its twin on C_s's top.
+
+- **Then -0.35 V read 66 and +0.35 V 957 (+-2.5 LSB), +-0.21 V only 0.3 LSB off.** The residue of the
+  first conversion, phase by phase, with every plate's charge (a 3.4 us debug copy of the adc_dc deck,
+  tt, schematic): two charges that should have been exact were not. (1) C_rc held 201.3 mV of its
+  200 mV reference as soon as rc_ref (widened to 27 um by the matching above) opened onto its top
+  plate: the TG passes refp = 0.8 V on one side and refn = 0.4 V on the other, where its PMOS and
+  its NMOS hold the channel charge, so the two sides got charge of opposite sign, +0.65% of the
+  reference. (2) After each convert share the held capacitor gained 0.85 to 1.0% of its charge when
+  c_join (41.5 um) opened onto the two floating tops: half the channel charge of a switch at a
+  signal-dependent voltage, a gain on the retained reference. Fix, tried in debug runs first:
+  half-width dummies of c_join on both tops (the held charge then stays within 0.01 mV, the share
+  within 0.08%); and rc_ref back to the 6 um that its branch needs, with a half-width dummy (a dummy
+  on the 27 um switch still left 200.4 mV, 0.2%, 1 LSB at 0.35 V); twins keep the top plates matched
+  (next note). C_rc then kept 200.19 mV (+0.095%) and the first conversion read 64 for -0.35 V: about
+  0.6 LSB of gain error is left at full scale (signoff sim adc_dc at tt, schematic), of the 1 LSB
+  that dc_tt allows with the half LSB of quantisation; the rest of rc_ref's charge and the share's
+  0.09% are for the corners issue. C_rp still takes its reference on a 48 um switch: the p set only
+  predicts, and 0.2% of a prediction moves the stored op-amp error by microvolts.
+
+- **The twins: an operating point, then a few fF.** With each twin a copy of its switch held open,
+  far end at vcm (or at the reference and the input), the edge bench found no operating point at
+  ss_cold (gmin and source stepping failed, 'trouble with node vcm'), though it did with either the
+  twins or the dummies alone; a far end at vss converged, but would leak a plate at 105 C. Twins at
+  half width with both channel ends on the plate converged, but ash_tg's finger geometry then puts
+  a fifth more junction on the plate than the twin's drain carries, a few fF: the whole sign-off run
+  read -0.35 V as 65 and +0.35 V as 958 (dc_tt 1.5 LSB at tt, schematic), where the earlier twins
+  had read 64 and 959. Fix: each twin is one NMOS and one PMOS held off (gate and bulk at their rail),
+  half the twin's width with drain and source on the plate (the two overlaps add up to the twin's
+  one), and the twin's own drain junction written on the drain, none on the source. dc_tt then read
+  0.5 LSB again (signoff sim adc_dc at tt, schematic) and the edge bench converged at ss_cold. A
+  plate's load is worth about 1 LSB per 10 fF at full scale: the drawn core must hold its top plates
+  equal to a few fF, and the extracted run will tell.
+
+- **Taking C_rc's reference through its bottom plate lost 9% of it.** Tried first for the reference
+  error above: C_rc's bottom to the other side's reference and its top at ground (rc_tv opening
+  first), so that rc_ref's injection lands on the bottom. The top's charge was then exact, but when
+  the bottom went back to ground the top's own load (about 400 fF of switch junctions and wire on
+  4 pF) took 9% of it, and that part never reaches C_ic in the share, where with the reference on
+  the top both plates' loads charge with it and a matched share halves it exactly (C_rc read 181.5
+  mV at phase 2 in the debug run). Not kept; the reference stays on the top plate.
