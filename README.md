@@ -64,9 +64,9 @@ unless the row names fewer.
 | flow_route, flow_setup/hold_slow/fast | | not measured: no flow script yet | | | pending |
 | faults ctrl_column_flag (rtl_failures), comp_oos_phase (comp_resolve) | caught | both caught | | RTL, schematic | met |
 
-Long runs (design review R11), from the same run's logs: each adc_dc run took 25 to 26 min with
-eight at once on eight cores, 26.0 min for each at ss_cold (over the review's 10 min: pending,
-ci_time); the whole run 45 min. Op-amp current 983 uA at tt (ota_settle). The corner runs of the
+Long runs (design review R11), from the logs of `bash .ci/run` on a clean clone of this landing: each
+adc_dc run took 17 to 18 min with eight at once on eight cores, 18.1 min for each of the two at
+ss_cold (over the review's 10 min: pending, ci_time); the whole of CI 35 min. Op-amp current 983 uA at tt (ota_settle). The corner runs of the
 review (R2, R3, R4), the reasons behind each figure and what is still open are in the project's review
 table and design notes (both in docs/).
 

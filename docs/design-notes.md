@@ -162,8 +162,8 @@ that made them and say whether they come from the model, the schematic or an ext
   against 12.0 min. A step limit of 2 ns in place of the 0.1 ns that `.tran 0.1n` implies (ngspice's
   largest step defaults to the print step) saved another fifth. Fix: the adc_dc deck sets
   `.options reltol=1e-3` after the sign-off's options, for itself alone, and `.tran 1n ... 0 2n`; the
-  other benches keep 1e-4. A whole run then took 21 min at tt with three others running, and the
-  whole sign-off run 49 min on eight cores (nine adc_dc runs in two waves). Still above R11's 10 min
+  other benches keep 1e-4. A whole run then took 21 min at tt with three others running, and CI on
+  a clean clone 35 min on eight cores (nine adc_dc runs of 17 to 18 min, in two waves). Still above R11's 10 min
   and its 600 devices (the macro has about 880 MOS, 466 of them in ash_swdrv): open, in
   the review table (R11).
 

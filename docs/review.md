@@ -18,4 +18,4 @@ they printed; CI runs the others on every landing.
 | R8 | the swaps without prediction | phi3's p-set transfer predicts, phi4's c-set transfer converts | controller bench run 4 (ideal charge model, 60 dB, 10 mV): sum of code errors over 128 conversions with and without the swap's CDS; the model's test when the model lands | controller bench (`make rtl-run`, ideal charge model, equal capacitors, A = 60 dB, Vos = 10 mV): sum of code errors over 128 conversions 1 LSB with the swap's predictive CDS, 39 LSB without; with A = 60 dB alone 0 against 1.0 LSB worst code error; the model's own test comes with the model |
 | R9 | a model of an uncancelled converter | the model will replay ash_ctrl's schedule from the same table (model/settings.py reads it today) | model tests (equations 3.18 to 3.28, Tables 2.1 to 2.4, INL against alpha) | pending: the model is not built yet (signoff/pending: model) |
 | R10 | test mode | the untracked sequence, b9 forced on alternate pairs | RTL bench of the test mode, model_testmode, one transistor run | pending: the test mode is not built yet (signoff/pending: testmode) |
-| R11 | CI time of the long runs | <= 600 devices, only needed nodes saved | each long run's time at ss_cold from the sign-off logs | adc_dc runs in the sign-off run of this landing, eight at once on eight cores: 26.0 and 26.0 min at ss_cold (25 to 26 min at the other corners), each about 880 MOS (466 in ash_swdrv), saving 27 vectors (codes, supplies, sources, the outputs); the whole sign-off run took about 50 min. Over R11's 10 min and 600 devices: listed in signoff/pending (ci_time); the deck's own reltol 1e-3 (checked against 1e-4 on a whole conversion: 0.09 LSB) and 2 ns step limit brought a run from 50 to 60 min down to this |
+| R11 | CI time of the long runs | <= 600 devices, only needed nodes saved | each long run's time at ss_cold from the sign-off logs | adc_dc runs in the sign-off run of `bash .ci/run` on a clean clone of this landing, eight at once on eight cores: 18.1 and 18.1 min at ss_cold (17 to 18 min at the other corners), each about 880 MOS (466 in ash_swdrv), saving 27 vectors (codes, supplies, sources, the outputs); the whole of CI took 35 min. Over R11's 10 min and 600 devices: listed in signoff/pending (ci_time); the deck's own reltol 1e-3 (checked against 1e-4 on a whole conversion: 0.09 LSB) and 2 ns step limit brought a run from 50 to 60 min down to this |
