@@ -26,12 +26,11 @@ The bench:
 """
 import argparse
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import settings  # noqa: E402
+from model import core_netlist, settings  # noqa: E402
 
 OUT = os.path.join(ROOT, "benches", "ota_loop.sp")
 CORE = os.path.join(ROOT, "cells", "ash_core.spice")
@@ -42,23 +41,11 @@ SWEEP = "ac dec 20 1k 10g"
 
 
 def core_switches(path=CORE):
-    """(node a, node b, group) of every ash_tg in the core."""
-    sw = []
-    with open(path) as f:
-        for line in f:
-            tok = line.split()
-            if tok and tok[0].lower().startswith(("xdm_", "xpad_")):
-                continue                 # dummies and pads: in the core, but they join no nodes
-            if len(tok) >= 8 and tok[0].lower().startswith("x") and "ash_tg" in tok:
-                a, b, en = tok[1], tok[2], tok[3]
-                m = re.fullmatch(r"s_(\w+)", en)
-                if not m:
-                    raise ValueError(f"{path}: switch {tok[0]} has control {en}")
-                sw.append((a, b, m.group(1)))
-    groups = {g for g, _ in settings.GROUPS}
-    if not sw or {g for _, _, g in sw} != groups:
+    """(node a, node b, group) of every switch of the core, as model.core_netlist reads them."""
+    _ports, switches, _caps = core_netlist.read(path)
+    if {g for g, _, _ in switches} != {g for g, _ in settings.GROUPS}:
         raise ValueError(f"{path}: switch groups do not match model.settings.GROUPS")
-    return sw
+    return [(a, b, g) for g, a, b in switches]
 
 
 def islands(closed, switches):

@@ -103,23 +103,6 @@ def first(t, v, level, direction, t_from, t_to):
     return float(c[0]) if c.size else None
 
 
-def core_switches(path):
-    """(group, node a, node b) of every ash_tg in ash_core."""
-    text = re.sub(r"\n\+", " ", open(path).read())
-    out = []
-    for line in text.splitlines():
-        tok = line.split()
-        if tok and tok[0].lower().startswith(("xdm_", "xpad_")):
-            continue                     # charge-injection dummies and pads join no nodes
-        if tok and tok[0].lower().startswith("x") and "ash_tg" in tok:
-            if not tok[3].startswith("s_"):
-                raise ValueError(f"{path}: TG {tok[0]} has no group gate")
-            out.append((tok[3][2:], tok[1], tok[2]))
-    if not out:
-        raise ValueError(f"{path}: no switches found")
-    return out
-
-
 def analyse(w, seq, switches):
     """All figures (dict) from waves w, the sequence seq and the core's switches."""
     t = w["time"]
@@ -276,7 +259,10 @@ def main(argv):
             raise ValueError(f"{argv[1]}: no '{key}'")
     raw = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "edge.raw")
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    figs = analyse(waves(raw), seq, core_switches(os.path.join(root, seq["core"])))
+    sys.path.insert(0, root)
+    from model import core_netlist
+    _ports, switches, _caps = core_netlist.read(os.path.join(root, seq["core"]))
+    figs = analyse(waves(raw), seq, switches)
     for k, v in figs.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
 
