@@ -36,6 +36,15 @@ that made them and say whether they come from the model, the schematic or an ext
   (scripts/src/verilator_shim.cpp) tests each output bit with `1 << i` on a 32-bit int. Fix:
   rtl/ash_ctrl_cosim.sv has two output vectors of 30 and 17 bits; `make cosim` checks the order that
   the generated wrapper gives them and fails if it changes.
+- **A debug run used a stale controller.** `signoff sim` called by hand reads build/cosim as it
+  stands; after a change of ash_ctrl's settings table the transistor run still ran the old table
+  (C_rc read 2 mV of its 200 mV reference). Fix: `make cosim` (or `make convert`, which depends on
+  it) before any adc_dc run by hand; `make check` builds it itself.
+
+- **The review's R3 run simulated three circuits.** `signoff sim adc_dc --corner ff_cold` also ran
+  dc_mismatch's two samples, on cores the sign-off run was using. Fix: tools/review_runs.py passes
+  `--samples 0`, the nominal circuit alone.
+
 - **vlnggen names its library after a .v source.** With .sv sources it wrote `.so`. The Makefile
   renames it.
 - **The controller bench read the phase at the clock edge.** Its stimulus looked at the controller's
@@ -210,6 +219,13 @@ that made them and say whether they come from the model, the schematic or an ext
   0.5 LSB again (signoff sim adc_dc at tt, schematic) and the edge bench converged at ss_cold. A
   plate's load is worth about 1 LSB per 10 fF at full scale: the drawn core must hold its top plates
   equal to a few fF, and the extracted run will tell.
+
+- **The phase edge makes late at ss_hot (open).** The sign-off run's edge bench read the latest make
+  4.305 ns after CLK at ss_hot (row edge_make, 4 allowed): ash_clkgen's MEN, from a chain of delay
+  cells, rises 3.83 ns after CLK there against 3.0 at tt, and the groups make about 0.4 ns later
+  (c_join 0.09 ns later still, behind its larger drivers for the dummies). Shortening the chain would
+  close the smallest gap of the edge, 0.34 ns at ff_cold. Not fixed here: an edge that tracks the
+  corners comes with the corners issue; pending with its figure.
 
 - **Taking C_rc's reference through its bottom plate lost 9% of it.** Tried first for the reference
   error above: C_rc's bottom to the other side's reference and its top at ground (rc_tv opening
