@@ -4,25 +4,37 @@
 #   make sizes     print every block's device sizes from the tables
 #   make rtl       controller bench (Verilator, around the ideal charge model) and reset test (Icarus)
 #   make cosim     the controller as a d_cosim library for the transistor benches
-#   make convert   the whole converter at typical: signoff sim of adc_dc at tt
+#   make convert   the whole converter at typical: signoff sim of adc_dc at tt, nominal circuit alone
 #   make test      pytest
 #   make check     pytest, then signoff run on every configuration in signoff/
-#   make review    the corner runs of design review R2, R3, R4 (outside CI; results in docs/review.md)
+#   make review    the corner runs of design review R2, R3, R4 (outside CI; results in doc/design_review.rst)
+# test, check and convert build the Python environment (build/venv, from requirements.txt) first.
 
-PYTHON ?= python3
 BUILD  := build
+VENV   := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+# the venv's python3 first: signoff's post scripts and command benches call python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CONFIGS := $(sort $(wildcard signoff/ashledger.toml))
 
-.PHONY: all tables sizes rtl rtl-run cosim convert test check review clean
+.PHONY: all venv tables sizes rtl rtl-run cosim convert test check review clean
 all: rtl cosim
 
-tables:
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+tables: venv
 	$(PYTHON) sizing/tables.py
 
-sizes:
+sizes: venv
 	@for s in sizing/size_*.py; do echo "== $$s"; $(PYTHON) $$s || exit 1; done
 
 # ---- controller bench and reset test ----------------------------------------------------------
@@ -33,7 +45,7 @@ rtl: $(BUILD)/rtl/Vtb_ash_ctrl $(BUILD)/rtl/tb_reset
 
 $(RTL_INC)/core_map.svh: tb/gen_tb_include.py cells/ash_core.spice rtl/ash_ctrl.sv \
                          tests/cases/thesis_tables.txt model/settings.py model/core_netlist.py \
-                         model/thesis_tables.py
+                         model/thesis_tables.py | $(VENV)/.done
 	$(PYTHON) tb/gen_tb_include.py $(RTL_INC)
 
 $(BUILD)/rtl/Vtb_ash_ctrl: tb/tb_ash_ctrl.sv rtl/ash_ctrl.sv $(RTL_INC)/core_map.svh
@@ -63,18 +75,18 @@ $(BUILD)/cosim/ash_ctrl_cosim.so: rtl/ash_ctrl_cosim.sv rtl/ash_ctrl.sv
 	mv $(BUILD)/cosim/.so $@
 
 # ---- the converter at typical ----------------------------------------------------------------
-convert: cosim
-	signoff sim signoff/ashledger.toml adc_dc --corner tt
+convert: venv cosim
+	signoff sim signoff/ashledger.toml adc_dc --corner tt --samples 0
 
 # ---- tests and sign-off ---------------------------------------------------------------------------
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 check: test rtl cosim
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-review:
+review: venv
 	$(PYTHON) tools/review_runs.py
 
 clean:

@@ -47,7 +47,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import settings  # noqa: E402
+from model import core_netlist, settings  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -149,27 +149,41 @@ def sweep_charge(corner, wd, vpass, wn=10.0):
 
 
 def parse_core(path=CORE):
-    text = open(path).read()
-    joined = re.sub(r"\n\+", " ", text)
-    sw, caps, loads = [], {}, {}
-    for line in joined.splitlines():
+    """Switches, capacitors and fixed loads of ash_core, read through model.core_netlist; wire loads
+    (xw_*) by node; dummies and load pads as (node, NMOS width expression, sides): a dummy holds both
+    channel ends on its node, a pad one drain (the twin's open end)."""
+    _, switches, units = core_netlist.read(path)
+    sw = [dict(inst=f"x{g}{a[-1]}", a=a, b=b, group=g, side=a[-1]) for g, a, b in switches]
+    caps = {}
+    for top, bot, n in units.values():
+        caps[(top, bot)] = caps.get((top, bot), 0.0) + n * C_UNIT
+    text = re.sub(r"\n\+", " ", open(path).read())
+    loads, extra = {}, []
+    for line in text.splitlines():
         tok = line.split()
-        if not tok or not tok[0].lower().startswith("x"):
+        if not tok or tok[0].startswith("*"):
             continue
-        if "ash_tg" in tok:
-            a, b, en = tok[1], tok[2], tok[3]
-            sw.append(dict(inst=tok[0], a=a, b=b, group=en[2:], side=tok[0][-1]))
-        elif "cap_cmim" in tok:
-            key = (tok[1], tok[2])
-            caps[key] = caps.get(key, 0.0) + C_UNIT
-        elif "cparasitic" in tok:
+        name = tok[0].lower()
+        if "cparasitic" in tok:
             m = re.search(r"c=([\d.]+)f", line)
             loads[tok[1]] = loads.get(tok[1], 0.0) + float(m.group(1)) * 1e-15
+        elif name.startswith("xdm_"):
+            extra.append((tok[1], re.search(r"wn=\{([^}]*)\}", line).group(1), 2))
+        elif name.startswith("xpad_") and "sg13_lv_nmos" in tok:
+            extra.append((tok[1], re.search(r"w=\{([^}]*)\}", line).group(1), 1))
     groups = [g for g, _ in settings.GROUPS]
     seen = {s["group"] for s in sw}
     if seen != set(groups) or len(sw) != 2 * len(groups):
         raise ValueError("ash_core's switches do not match settings.GROUPS")
-    return sw, caps, loads
+    return sw, caps, loads, extra
+
+
+def load_width(expr, widths):
+    """NMOS width (um) of a dummy or pad, from its expression in the groups' widths (w_<group>)."""
+    env = {f"w_{g}": w * 1e6 for g, w in widths.items()}
+    if not re.fullmatch(r"[\w\s/*.+-]+", expr):
+        raise ValueError(f"unreadable width expression {expr!r}")
+    return float(eval(expr, {"__builtins__": {}}, env))
 
 
 def setting_list():
@@ -191,7 +205,7 @@ class Core:
     resistors at their worst passed voltage."""
 
     def __init__(self, ron_table, term):
-        self.sw, self.caps, self.loads = parse_core()
+        self.sw, self.caps, self.loads, self.extra = parse_core()
         self.groups = [g for g, _ in settings.GROUPS]
         self.v_ron, self.ronw = ron_table
         self.term = term
@@ -224,6 +238,9 @@ class Core:
         out += [(n, "vss", 0.0, c) for n, c in self.loads.items()]
         out += [(n, "vss", 0.0, C_OTA_IN) for n in SUMMING]
         t = self.term
+        for n, expr, ends in self.extra:
+            w = load_width(expr, widths)
+            out.append((n, "vss", 0.0, ends * w * (t["cov_n"] + t["cov_p"] + t["cj"])))
         for s in self.sw:
             w = widths[s["group"]] * 1e6
             cterm = w * (t["cov_n"] + t["cov_p"] + t["cj"])

@@ -68,12 +68,15 @@ Long runs (design review R11), from the logs of `bash .ci/run` on a clean clone 
 adc_dc run took 17 to 18 min with eight at once on eight cores, 18.1 min for each of the two at
 ss_cold (over the review's 10 min: pending, ci_time); the whole of CI 35 min. Op-amp current 983 uA at tt (ota_settle). The corner runs of the
 review (R2, R3, R4), the reasons behind each figure and what is still open are in the project's review
-table and design notes (both in docs/).
+table and design notes (both in doc/).
 
 ## Use
 
-    make convert     # the whole converter at typical (signoff sim of adc_dc at tt)
+    make convert     # the whole converter at typical, nominal circuit alone (signoff sim of adc_dc at tt)
     make check       # pytest, the controller bench, then signoff run on every configuration in signoff/
+
+Both build what they need first, the Python environment included (build/venv, from the pinned
+requirements.txt), so on a clean clone with any HOME they are the whole set-up.
 
 `make tables` redoes the ngspice sweeps behind the sizing, `make sizes` prints every block's sizes
 from them, `make rtl-run` runs the controller bench alone, `make review` the corner runs of the plan's
@@ -86,13 +89,14 @@ the locked limits in `signoff/ashledger.limits.toml`. Its last line is the verdi
 `signoff/pending`, which CI prints.
 
 Also needed: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with d_cosim and its
-`vlnggen` script, Verilator 5, Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib.
-`.ci/run` installs the Debian and Python packages and runs `make check`.
+`vlnggen` script, Verilator 5, Icarus Verilog, and Python 3 with venv (the Makefile installs numpy,
+scipy, pytest and matplotlib into build/venv). `.ci/run` installs the Debian packages and runs
+`make check`.
 
 ## Layout of the repository
 
 `cells/` one block a file (SPICE), `rtl/` the controller and its d_cosim wrapper, `tb/` the controller
 bench and reset test, `benches/` ngspice decks, `meas/` measurements (tested), `sizing/` sweeps,
 tables and sizing scripts, `model/` the settings table reader and the ideal charge model, `signoff/`
-configuration, locked limits and pending list, `tests/` pytest (`cases/`, `faults/`), `docs/` design
+configuration, locked limits and pending list, `tests/` pytest (`cases/`, `faults/`), `doc/` design
 notes and the review table.
