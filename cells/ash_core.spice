@@ -2,13 +2,13 @@
 * SAR-ADC*, section 2.3, the capacitors of Fig. 2.2 without the comparator's error capacitors).
 *
 * Per side j (1 = op-amp inverting input, 2 = non-inverting) and per set (p = predict, c = convert):
-*   C_r  reference capacitor   top rt, bottom rb      k = 4 units of 1 pF cap_cmim in parallel
+*   C_r  reference capacitor   top rt, bottom rb      k = 8 units of 1 pF cap_cmim in parallel
 *   C_s  signal capacitor      top st, bottom sb      (PLUS pin = top plate, MINUS = bottom)
 *   C_i  integrating capacitor top it (summing side), bottom ib (output side)
 *   C_e  op-amp error (CDS) capacitor: top on the op-amp input sn<j>, bottom on the c node c<j>
-* That is 14 capacitors of 4 pF, 56 unit instances, one instance a unit (each draws its own mismatch).
-* k = 4 comes from the noise budget of design review R1 (102/sqrt(k) uV differential a frozen charge,
-* 20 to 30 such events a conversion, 262 uV allowed with the op-amp's share: k >= 3.8).
+* That is 14 capacitors of 8 pF, 112 unit instances, one instance a unit (each draws its own mismatch).
+* k = 8 from the noise sum (model/noise.py, bench noise): about 21 switch kT/C events a conversion,
+* 36 uV differential each at 105 C and 8 pF, 164 uV of the 208 uV that switches and op-amp share.
 *
 * Nodes: sn<j> is the op-amp input (the predict-phase summing node); c<j> is the convert-phase summing
 * node, joined to sn<j> through C_e (predictive CDS: c<j> sits at analog ground in predict phases, so
@@ -49,42 +49,70 @@
 + w_ic_bo=48u w_ic_tv=26u w_ic_bv=26.5u w_cn_v=48u w_rst=48u
 
 * ======== side 1: refp, vinp, sn1 = op-amp inn, out1 = op-amp outp
-* -- capacitors: 4 units of 1 pF each (25.8 um square cap_cmim, 1.5 fF/um2)
+* -- capacitors: 8 units of 1 pF each (25.8 um square cap_cmim, 1.5 fF/um2)
 * C_rp1
 xcrp1_0 rtp1 rbp1 cap_cmim w=25.8u l=25.8u
 xcrp1_1 rtp1 rbp1 cap_cmim w=25.8u l=25.8u
 xcrp1_2 rtp1 rbp1 cap_cmim w=25.8u l=25.8u
 xcrp1_3 rtp1 rbp1 cap_cmim w=25.8u l=25.8u
+xcrp1_4 rtp1 rbp1 cap_cmim w=25.8u l=25.8u
+xcrp1_5 rtp1 rbp1 cap_cmim w=25.8u l=25.8u
+xcrp1_6 rtp1 rbp1 cap_cmim w=25.8u l=25.8u
+xcrp1_7 rtp1 rbp1 cap_cmim w=25.8u l=25.8u
 * C_sp1
 xcsp1_0 stp1 sbp1 cap_cmim w=25.8u l=25.8u
 xcsp1_1 stp1 sbp1 cap_cmim w=25.8u l=25.8u
 xcsp1_2 stp1 sbp1 cap_cmim w=25.8u l=25.8u
 xcsp1_3 stp1 sbp1 cap_cmim w=25.8u l=25.8u
+xcsp1_4 stp1 sbp1 cap_cmim w=25.8u l=25.8u
+xcsp1_5 stp1 sbp1 cap_cmim w=25.8u l=25.8u
+xcsp1_6 stp1 sbp1 cap_cmim w=25.8u l=25.8u
+xcsp1_7 stp1 sbp1 cap_cmim w=25.8u l=25.8u
 * C_ip1
 xcip1_0 itp1 ibp1 cap_cmim w=25.8u l=25.8u
 xcip1_1 itp1 ibp1 cap_cmim w=25.8u l=25.8u
 xcip1_2 itp1 ibp1 cap_cmim w=25.8u l=25.8u
 xcip1_3 itp1 ibp1 cap_cmim w=25.8u l=25.8u
+xcip1_4 itp1 ibp1 cap_cmim w=25.8u l=25.8u
+xcip1_5 itp1 ibp1 cap_cmim w=25.8u l=25.8u
+xcip1_6 itp1 ibp1 cap_cmim w=25.8u l=25.8u
+xcip1_7 itp1 ibp1 cap_cmim w=25.8u l=25.8u
 * C_rc1
 xcrc1_0 rtc1 rbc1 cap_cmim w=25.8u l=25.8u
 xcrc1_1 rtc1 rbc1 cap_cmim w=25.8u l=25.8u
 xcrc1_2 rtc1 rbc1 cap_cmim w=25.8u l=25.8u
 xcrc1_3 rtc1 rbc1 cap_cmim w=25.8u l=25.8u
+xcrc1_4 rtc1 rbc1 cap_cmim w=25.8u l=25.8u
+xcrc1_5 rtc1 rbc1 cap_cmim w=25.8u l=25.8u
+xcrc1_6 rtc1 rbc1 cap_cmim w=25.8u l=25.8u
+xcrc1_7 rtc1 rbc1 cap_cmim w=25.8u l=25.8u
 * C_sc1
 xcsc1_0 stc1 sbc1 cap_cmim w=25.8u l=25.8u
 xcsc1_1 stc1 sbc1 cap_cmim w=25.8u l=25.8u
 xcsc1_2 stc1 sbc1 cap_cmim w=25.8u l=25.8u
 xcsc1_3 stc1 sbc1 cap_cmim w=25.8u l=25.8u
+xcsc1_4 stc1 sbc1 cap_cmim w=25.8u l=25.8u
+xcsc1_5 stc1 sbc1 cap_cmim w=25.8u l=25.8u
+xcsc1_6 stc1 sbc1 cap_cmim w=25.8u l=25.8u
+xcsc1_7 stc1 sbc1 cap_cmim w=25.8u l=25.8u
 * C_ic1
 xcic1_0 itc1 ibc1 cap_cmim w=25.8u l=25.8u
 xcic1_1 itc1 ibc1 cap_cmim w=25.8u l=25.8u
 xcic1_2 itc1 ibc1 cap_cmim w=25.8u l=25.8u
 xcic1_3 itc1 ibc1 cap_cmim w=25.8u l=25.8u
+xcic1_4 itc1 ibc1 cap_cmim w=25.8u l=25.8u
+xcic1_5 itc1 ibc1 cap_cmim w=25.8u l=25.8u
+xcic1_6 itc1 ibc1 cap_cmim w=25.8u l=25.8u
+xcic1_7 itc1 ibc1 cap_cmim w=25.8u l=25.8u
 * C_e1
 xce1_0 sn1 c1 cap_cmim w=25.8u l=25.8u
 xce1_1 sn1 c1 cap_cmim w=25.8u l=25.8u
 xce1_2 sn1 c1 cap_cmim w=25.8u l=25.8u
 xce1_3 sn1 c1 cap_cmim w=25.8u l=25.8u
+xce1_4 sn1 c1 cap_cmim w=25.8u l=25.8u
+xce1_5 sn1 c1 cap_cmim w=25.8u l=25.8u
+xce1_6 sn1 c1 cap_cmim w=25.8u l=25.8u
+xce1_7 sn1 c1 cap_cmim w=25.8u l=25.8u
 * -- switches (A: opens first, at a summing node or analog ground; B: signal side)
 * B: C_rp top to the reference: charged in setting 2
 xrp_ref1 rtp1 refp s_rp_ref s_rp_refb vdd vss ash_tg wn={w_rp_ref} wp={2*w_rp_ref} nf=8
@@ -182,59 +210,87 @@ xrst1 sn1 out1 s_rst s_rstb vdd vss ash_tg wn={w_rst} wp={2*w_rst} nf=8
 * the longest routes into the op-amp, outputs the routes to the comparator and CMFB. The 48 um
 * switch arrays (8 fingers, about 12 um x 15 um a TG) on sn, c and out add about 130 um of
 * route to each at 0.15 fF/um: +20 fF there (the TGs' own junctions are simulated)
-xwrtp1 rtp1 vss cparasitic c=40f
-xwrbp1 rbp1 vss cparasitic c=80f
-xwstp1 stp1 vss cparasitic c=40f
-xwsbp1 sbp1 vss cparasitic c=80f
-xwitp1 itp1 vss cparasitic c=40f
-xwibp1 ibp1 vss cparasitic c=80f
-xwrtc1 rtc1 vss cparasitic c=40f
-xwrbc1 rbc1 vss cparasitic c=80f
-xwstc1 stc1 vss cparasitic c=40f
-xwsbc1 sbc1 vss cparasitic c=80f
-xwitc1 itc1 vss cparasitic c=40f
-xwibc1 ibc1 vss cparasitic c=80f
-xwsn1 sn1 vss cparasitic c=80f
-xwc1 c1 vss cparasitic c=120f
-xwout1 out1 vss cparasitic c=120f
+xwrtp1 rtp1 vss cparasitic c=65f
+xwrbp1 rbp1 vss cparasitic c=150f
+xwstp1 stp1 vss cparasitic c=65f
+xwsbp1 sbp1 vss cparasitic c=150f
+xwitp1 itp1 vss cparasitic c=65f
+xwibp1 ibp1 vss cparasitic c=150f
+xwrtc1 rtc1 vss cparasitic c=65f
+xwrbc1 rbc1 vss cparasitic c=150f
+xwstc1 stc1 vss cparasitic c=65f
+xwsbc1 sbc1 vss cparasitic c=150f
+xwitc1 itc1 vss cparasitic c=65f
+xwibc1 ibc1 vss cparasitic c=150f
+xwsn1 sn1 vss cparasitic c=110f
+xwc1 c1 vss cparasitic c=160f
+xwout1 out1 vss cparasitic c=160f
 
 * ======== side 2: refn, vinn, sn2 = op-amp inp, out2 = op-amp outn
-* -- capacitors: 4 units of 1 pF each (25.8 um square cap_cmim, 1.5 fF/um2)
+* -- capacitors: 8 units of 1 pF each (25.8 um square cap_cmim, 1.5 fF/um2)
 * C_rp2
 xcrp2_0 rtp2 rbp2 cap_cmim w=25.8u l=25.8u
 xcrp2_1 rtp2 rbp2 cap_cmim w=25.8u l=25.8u
 xcrp2_2 rtp2 rbp2 cap_cmim w=25.8u l=25.8u
 xcrp2_3 rtp2 rbp2 cap_cmim w=25.8u l=25.8u
+xcrp2_4 rtp2 rbp2 cap_cmim w=25.8u l=25.8u
+xcrp2_5 rtp2 rbp2 cap_cmim w=25.8u l=25.8u
+xcrp2_6 rtp2 rbp2 cap_cmim w=25.8u l=25.8u
+xcrp2_7 rtp2 rbp2 cap_cmim w=25.8u l=25.8u
 * C_sp2
 xcsp2_0 stp2 sbp2 cap_cmim w=25.8u l=25.8u
 xcsp2_1 stp2 sbp2 cap_cmim w=25.8u l=25.8u
 xcsp2_2 stp2 sbp2 cap_cmim w=25.8u l=25.8u
 xcsp2_3 stp2 sbp2 cap_cmim w=25.8u l=25.8u
+xcsp2_4 stp2 sbp2 cap_cmim w=25.8u l=25.8u
+xcsp2_5 stp2 sbp2 cap_cmim w=25.8u l=25.8u
+xcsp2_6 stp2 sbp2 cap_cmim w=25.8u l=25.8u
+xcsp2_7 stp2 sbp2 cap_cmim w=25.8u l=25.8u
 * C_ip2
 xcip2_0 itp2 ibp2 cap_cmim w=25.8u l=25.8u
 xcip2_1 itp2 ibp2 cap_cmim w=25.8u l=25.8u
 xcip2_2 itp2 ibp2 cap_cmim w=25.8u l=25.8u
 xcip2_3 itp2 ibp2 cap_cmim w=25.8u l=25.8u
+xcip2_4 itp2 ibp2 cap_cmim w=25.8u l=25.8u
+xcip2_5 itp2 ibp2 cap_cmim w=25.8u l=25.8u
+xcip2_6 itp2 ibp2 cap_cmim w=25.8u l=25.8u
+xcip2_7 itp2 ibp2 cap_cmim w=25.8u l=25.8u
 * C_rc2
 xcrc2_0 rtc2 rbc2 cap_cmim w=25.8u l=25.8u
 xcrc2_1 rtc2 rbc2 cap_cmim w=25.8u l=25.8u
 xcrc2_2 rtc2 rbc2 cap_cmim w=25.8u l=25.8u
 xcrc2_3 rtc2 rbc2 cap_cmim w=25.8u l=25.8u
+xcrc2_4 rtc2 rbc2 cap_cmim w=25.8u l=25.8u
+xcrc2_5 rtc2 rbc2 cap_cmim w=25.8u l=25.8u
+xcrc2_6 rtc2 rbc2 cap_cmim w=25.8u l=25.8u
+xcrc2_7 rtc2 rbc2 cap_cmim w=25.8u l=25.8u
 * C_sc2
 xcsc2_0 stc2 sbc2 cap_cmim w=25.8u l=25.8u
 xcsc2_1 stc2 sbc2 cap_cmim w=25.8u l=25.8u
 xcsc2_2 stc2 sbc2 cap_cmim w=25.8u l=25.8u
 xcsc2_3 stc2 sbc2 cap_cmim w=25.8u l=25.8u
+xcsc2_4 stc2 sbc2 cap_cmim w=25.8u l=25.8u
+xcsc2_5 stc2 sbc2 cap_cmim w=25.8u l=25.8u
+xcsc2_6 stc2 sbc2 cap_cmim w=25.8u l=25.8u
+xcsc2_7 stc2 sbc2 cap_cmim w=25.8u l=25.8u
 * C_ic2
 xcic2_0 itc2 ibc2 cap_cmim w=25.8u l=25.8u
 xcic2_1 itc2 ibc2 cap_cmim w=25.8u l=25.8u
 xcic2_2 itc2 ibc2 cap_cmim w=25.8u l=25.8u
 xcic2_3 itc2 ibc2 cap_cmim w=25.8u l=25.8u
+xcic2_4 itc2 ibc2 cap_cmim w=25.8u l=25.8u
+xcic2_5 itc2 ibc2 cap_cmim w=25.8u l=25.8u
+xcic2_6 itc2 ibc2 cap_cmim w=25.8u l=25.8u
+xcic2_7 itc2 ibc2 cap_cmim w=25.8u l=25.8u
 * C_e2
 xce2_0 sn2 c2 cap_cmim w=25.8u l=25.8u
 xce2_1 sn2 c2 cap_cmim w=25.8u l=25.8u
 xce2_2 sn2 c2 cap_cmim w=25.8u l=25.8u
 xce2_3 sn2 c2 cap_cmim w=25.8u l=25.8u
+xce2_4 sn2 c2 cap_cmim w=25.8u l=25.8u
+xce2_5 sn2 c2 cap_cmim w=25.8u l=25.8u
+xce2_6 sn2 c2 cap_cmim w=25.8u l=25.8u
+xce2_7 sn2 c2 cap_cmim w=25.8u l=25.8u
 * -- switches (A: opens first, at a summing node or analog ground; B: signal side)
 * B: C_rp top to the reference: charged in setting 2
 xrp_ref2 rtp2 refn s_rp_ref s_rp_refb vdd vss ash_tg wn={w_rp_ref} wp={2*w_rp_ref} nf=8
@@ -329,19 +385,19 @@ xrst2 sn2 out2 s_rst s_rstb vdd vss ash_tg wn={w_rst} wp={2*w_rst} nf=8
 * the longest routes into the op-amp, outputs the routes to the comparator and CMFB. The 48 um
 * switch arrays (8 fingers, about 12 um x 15 um a TG) on sn, c and out add about 130 um of
 * route to each at 0.15 fF/um: +20 fF there (the TGs' own junctions are simulated)
-xwrtp2 rtp2 vss cparasitic c=40f
-xwrbp2 rbp2 vss cparasitic c=80f
-xwstp2 stp2 vss cparasitic c=40f
-xwsbp2 sbp2 vss cparasitic c=80f
-xwitp2 itp2 vss cparasitic c=40f
-xwibp2 ibp2 vss cparasitic c=80f
-xwrtc2 rtc2 vss cparasitic c=40f
-xwrbc2 rbc2 vss cparasitic c=80f
-xwstc2 stc2 vss cparasitic c=40f
-xwsbc2 sbc2 vss cparasitic c=80f
-xwitc2 itc2 vss cparasitic c=40f
-xwibc2 ibc2 vss cparasitic c=80f
-xwsn2 sn2 vss cparasitic c=80f
-xwc2 c2 vss cparasitic c=120f
-xwout2 out2 vss cparasitic c=120f
+xwrtp2 rtp2 vss cparasitic c=65f
+xwrbp2 rbp2 vss cparasitic c=150f
+xwstp2 stp2 vss cparasitic c=65f
+xwsbp2 sbp2 vss cparasitic c=150f
+xwitp2 itp2 vss cparasitic c=65f
+xwibp2 ibp2 vss cparasitic c=150f
+xwrtc2 rtc2 vss cparasitic c=65f
+xwrbc2 rbc2 vss cparasitic c=150f
+xwstc2 stc2 vss cparasitic c=65f
+xwsbc2 sbc2 vss cparasitic c=150f
+xwitc2 itc2 vss cparasitic c=65f
+xwibc2 ibc2 vss cparasitic c=150f
+xwsn2 sn2 vss cparasitic c=110f
+xwc2 c2 vss cparasitic c=160f
+xwout2 out2 vss cparasitic c=160f
 .ends ash_core
