@@ -41,12 +41,12 @@
 + s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb
 + s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
 + vdd vss
-+ w_rp_ref=48u w_rp_tv=27.5u w_p_join=45u w_rp_tn=48u w_rp_bo=48u w_rp_bv=48u
-+ w_sp_vin=48u w_sp_tv=27.5u w_sp_tn=48u w_sp_bv=48u w_sp_bd=48u w_sp_bx=48u
-+ w_ip_tn=48u w_ip_bo=48u w_ip_tv=26u w_ip_bv=26.5u w_rc_ref=6u w_rc_tv=48u
-+ w_c_join=41.5u w_rc_tc=48u w_rc_bv=48u w_rc_bo=48u w_sc_vin=27u w_sc_tv=48u
-+ w_sc_tc=48u w_sc_bv=48u w_sc_bd=43.5u w_sc_bx=48u w_sc_bo=48u w_ic_tc=48u
-+ w_ic_bo=48u w_ic_tv=26u w_ic_bv=26.5u w_cn_v=48u w_rst=48u
++ w_rp_ref=149u w_rp_tv=48u w_p_join=48u w_rp_tn=32u w_rp_bo=48u w_rp_bv=48u
++ w_sp_vin=149u w_sp_tv=48u w_sp_tn=32u w_sp_bv=48u w_sp_bd=32u w_sp_bx=32u
++ w_ip_tn=32u w_ip_bo=48u w_ip_tv=48u w_ip_bv=48u w_rc_ref=11.5u w_rc_tv=48u
++ w_c_join=48u w_rc_tc=32u w_rc_bv=48u w_rc_bo=48u w_sc_vin=160u w_sc_tv=48u
++ w_sc_tc=32u w_sc_bv=160u w_sc_bd=32u w_sc_bx=32u w_sc_bo=48u w_ic_tc=32u
++ w_ic_bo=48u w_ic_tv=48u w_ic_bv=48u w_cn_v=32u w_rst=48u
 
 * ======== side 1: refp, vinp, sn1 = op-amp inn, out1 = op-amp outp
 * -- capacitors: 8 units of 1 pF each (25.8 um square cap_cmim, 1.5 fF/um2)
@@ -115,49 +115,49 @@ xce1_6 sn1 c1 cap_cmim w=25.8u l=25.8u
 xce1_7 sn1 c1 cap_cmim w=25.8u l=25.8u
 * -- switches (A: opens first, at a summing node or analog ground; B: signal side)
 * B: C_rp top to the reference: charged in setting 2
-xrp_ref1 rtp1 refp s_rp_ref s_rp_refb vdd vss ash_tg wn={w_rp_ref} wp={2*w_rp_ref} nf=8
+xrp_ref1 rtp1 refp s_rp_ref s_rp_refb vdd vss ash_tg wn={w_rp_ref} wp={2*w_rp_ref} nf=26
 * B: C_rp top to analog ground: clear
-xrp_tv1 rtp1 vcm s_rp_tv s_rp_tvb vdd vss ash_tg wn={w_rp_tv} wp={2*w_rp_tv} nf=6
+xrp_tv1 rtp1 vcm s_rp_tv s_rp_tvb vdd vss ash_tg wn={w_rp_tv} wp={2*w_rp_tv} nf=8
 * B in loop in some settings: C_rp and C_sp tops joined: predict share (settings 7 9 11 13)
 xp_join1 rtp1 stp1 s_p_join s_p_joinb vdd vss ash_tg wn={w_p_join} wp={2*w_p_join} nf=9
 * A in loop: C_rp top to the summing node: destination of the swap in setting 3/4
-xrp_tn1 rtp1 sn1 s_rp_tn s_rp_tnb vdd vss ash_tg wn={w_rp_tn} wp={2*w_rp_tn} nf=8
+xrp_tn1 rtp1 sn1 s_rp_tn s_rp_tnb vdd vss ash_tg wn={w_rp_tn} wp={2*w_rp_tn} nf=6
 * B in loop: C_rp bottom to the op-amp output: destination of the swap
 xrp_bo1 rbp1 out1 s_rp_bo s_rp_bob vdd vss ash_tg wn={w_rp_bo} wp={2*w_rp_bo} nf=8
 * A in loop in some settings: C_rp bottom to analog ground: share, hold, clear, reference sampling
 xrp_bv1 rbp1 vcm s_rp_bv s_rp_bvb vdd vss ash_tg wn={w_rp_bv} wp={2*w_rp_bv} nf=8
 * B in loop in some settings: C_sp top to the input: predictive sampling in setting 1
-xsp_vin1 stp1 vinp s_sp_vin s_sp_vinb vdd vss ash_tg wn={w_sp_vin} wp={2*w_sp_vin} nf=8
+xsp_vin1 stp1 vinp s_sp_vin s_sp_vinb vdd vss ash_tg wn={w_sp_vin} wp={2*w_sp_vin} nf=26
 * B: C_sp top to analog ground: clear
-xsp_tv1 stp1 vcm s_sp_tv s_sp_tvb vdd vss ash_tg wn={w_sp_tv} wp={2*w_sp_tv} nf=6
+xsp_tv1 stp1 vcm s_sp_tv s_sp_tvb vdd vss ash_tg wn={w_sp_tv} wp={2*w_sp_tv} nf=8
 * A in loop: C_sp top to the summing node: source of the swap in setting 3/4
-xsp_tn1 stp1 sn1 s_sp_tn s_sp_tnb vdd vss ash_tg wn={w_sp_tn} wp={2*w_sp_tn} nf=8
+xsp_tn1 stp1 sn1 s_sp_tn s_sp_tnb vdd vss ash_tg wn={w_sp_tn} wp={2*w_sp_tn} nf=6
 * A in loop in some settings: C_sp bottom to analog ground: hold, clear, swap source
 xsp_bv1 sbp1 vcm s_sp_bv s_sp_bvb vdd vss ash_tg wn={w_sp_bv} wp={2*w_sp_bv} nf=8
 * A in loop: C_sp bottom to this side's summing node: ADD share (7, 11), setting 1
-xsp_bd1 sbp1 sn1 s_sp_bd s_sp_bdb vdd vss ash_tg wn={w_sp_bd} wp={2*w_sp_bd} nf=8
+xsp_bd1 sbp1 sn1 s_sp_bd s_sp_bdb vdd vss ash_tg wn={w_sp_bd} wp={2*w_sp_bd} nf=6
 * A in loop: C_sp bottom to the other side's summing node: SUB share (9, 13)
-xsp_bx1 sbp1 sn2 s_sp_bx s_sp_bxb vdd vss ash_tg wn={w_sp_bx} wp={2*w_sp_bx} nf=8
+xsp_bx1 sbp1 sn2 s_sp_bx s_sp_bxb vdd vss ash_tg wn={w_sp_bx} wp={2*w_sp_bx} nf=6
 * A in loop: C_ip top to the summing node: predict-phase feedback
-xip_tn1 itp1 sn1 s_ip_tn s_ip_tnb vdd vss ash_tg wn={w_ip_tn} wp={2*w_ip_tn} nf=8
+xip_tn1 itp1 sn1 s_ip_tn s_ip_tnb vdd vss ash_tg wn={w_ip_tn} wp={2*w_ip_tn} nf=6
 * B in loop: C_ip bottom to the op-amp output: predict-phase feedback
 xip_bo1 ibp1 out1 s_ip_bo s_ip_bob vdd vss ash_tg wn={w_ip_bo} wp={2*w_ip_bo} nf=8
 * B: C_ip top to analog ground: clear (reset, LSB phase)
-xip_tv1 itp1 vcm s_ip_tv s_ip_tvb vdd vss ash_tg wn={w_ip_tv} wp={2*w_ip_tv} nf=6
+xip_tv1 itp1 vcm s_ip_tv s_ip_tvb vdd vss ash_tg wn={w_ip_tv} wp={2*w_ip_tv} nf=8
 * A: C_ip bottom to analog ground: clear
-xip_bv1 ibp1 vcm s_ip_bv s_ip_bvb vdd vss ash_tg wn={w_ip_bv} wp={2*w_ip_bv} nf=6
+xip_bv1 ibp1 vcm s_ip_bv s_ip_bvb vdd vss ash_tg wn={w_ip_bv} wp={2*w_ip_bv} nf=8
 * B: C_rc top to the reference: charged in setting 2. 6 um (the reference branch's own need): the
 * TG passes refp here and refn on side 2, where its PMOS and its NMOS hold the channel charge, so
 * what it leaves on the top plate when it opens has opposite signs on the two sides, a reference
 * error in proportion to its width; its half-width dummy takes most of that back (design notes, 'The whole converter')
-xrc_ref1 rtc1 refp s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=1
+xrc_ref1 rtc1 refp s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=2
 xdm_rr_r1 rtc1 rtc1 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_rc top to analog ground: clear (S-column prep 7 9, setting 3)
 xrc_tv1 rtc1 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=8
 * B in loop in some settings: C_rc and C_sc tops joined: convert share (8 10 12 14)
 xc_join1 rtc1 stc1 s_c_join s_c_joinb vdd vss ash_tg wn={w_c_join} wp={2*w_c_join} nf=9
 * A in loop: C_rc top to the c node: swap source (5) or destination (6)
-xrc_tc1 rtc1 c1 s_rc_tc s_rc_tcb vdd vss ash_tg wn={w_rc_tc} wp={2*w_rc_tc} nf=8
+xrc_tc1 rtc1 c1 s_rc_tc s_rc_tcb vdd vss ash_tg wn={w_rc_tc} wp={2*w_rc_tc} nf=6
 * A in loop in some settings: C_rc bottom to analog ground
 xrc_bv1 rbc1 vcm s_rc_bv s_rc_bvb vdd vss ash_tg wn={w_rc_bv} wp={2*w_rc_bv} nf=8
 * B in loop: C_rc bottom to the op-amp output: swap destination (6)
@@ -180,29 +180,29 @@ xpad_sc1n stc1 vss stc1 vss sg13_lv_nmos w={w_rc_ref/2} l=0.13u ng=1 ad={w_rc_re
 xpad_sc1p stc1 vdd stc1 vdd sg13_lv_pmos w={w_rc_ref} l=0.13u ng=1 ad={2*w_rc_ref*0.34u} pd={2*(2*w_rc_ref+0.34u)} as=0 ps=0
 xdm_rr_s1 stc1 stc1 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_sc top to the input: sampling in setting 1
-xsc_vin1 stc1 vinp s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=6
+xsc_vin1 stc1 vinp s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=28
 * B: C_sc top to analog ground: clear (R-column prep 11 13, setting 4)
 xsc_tv1 stc1 vcm s_sc_tv s_sc_tvb vdd vss ash_tg wn={w_sc_tv} wp={2*w_sc_tv} nf=8
 * A in loop: C_sc top to the c node: sample transfer (2), swap source (6) or destination (5)
-xsc_tc1 stc1 c1 s_sc_tc s_sc_tcb vdd vss ash_tg wn={w_sc_tc} wp={2*w_sc_tc} nf=8
+xsc_tc1 stc1 c1 s_sc_tc s_sc_tcb vdd vss ash_tg wn={w_sc_tc} wp={2*w_sc_tc} nf=6
 * A in loop in some settings: C_sc bottom to analog ground: sampling, hold, clear
-xsc_bv1 sbc1 vcm s_sc_bv s_sc_bvb vdd vss ash_tg wn={w_sc_bv} wp={2*w_sc_bv} nf=8
+xsc_bv1 sbc1 vcm s_sc_bv s_sc_bvb vdd vss ash_tg wn={w_sc_bv} wp={2*w_sc_bv} nf=28
 * A in loop: C_sc bottom to this side's c node: convert share, direct (8, 12)
-xsc_bd1 sbc1 c1 s_sc_bd s_sc_bdb vdd vss ash_tg wn={w_sc_bd} wp={2*w_sc_bd} nf=8
+xsc_bd1 sbc1 c1 s_sc_bd s_sc_bdb vdd vss ash_tg wn={w_sc_bd} wp={2*w_sc_bd} nf=6
 * A in loop: C_sc bottom to the other side's c node: convert share, crossed (10, 14)
-xsc_bx1 sbc1 c2 s_sc_bx s_sc_bxb vdd vss ash_tg wn={w_sc_bx} wp={2*w_sc_bx} nf=8
+xsc_bx1 sbc1 c2 s_sc_bx s_sc_bxb vdd vss ash_tg wn={w_sc_bx} wp={2*w_sc_bx} nf=6
 * B in loop: C_sc bottom to the op-amp output: swap destination (5)
 xsc_bo1 sbc1 out1 s_sc_bo s_sc_bob vdd vss ash_tg wn={w_sc_bo} wp={2*w_sc_bo} nf=8
 * A in loop: C_ic top to the c node: convert-phase feedback
-xic_tc1 itc1 c1 s_ic_tc s_ic_tcb vdd vss ash_tg wn={w_ic_tc} wp={2*w_ic_tc} nf=8
+xic_tc1 itc1 c1 s_ic_tc s_ic_tcb vdd vss ash_tg wn={w_ic_tc} wp={2*w_ic_tc} nf=6
 * B in loop: C_ic bottom to the op-amp output: convert-phase feedback
 xic_bo1 ibc1 out1 s_ic_bo s_ic_bob vdd vss ash_tg wn={w_ic_bo} wp={2*w_ic_bo} nf=8
 * B: C_ic top to analog ground: clear (setting 1, reset)
-xic_tv1 itc1 vcm s_ic_tv s_ic_tvb vdd vss ash_tg wn={w_ic_tv} wp={2*w_ic_tv} nf=6
+xic_tv1 itc1 vcm s_ic_tv s_ic_tvb vdd vss ash_tg wn={w_ic_tv} wp={2*w_ic_tv} nf=8
 * A: C_ic bottom to analog ground: clear
-xic_bv1 ibc1 vcm s_ic_bv s_ic_bvb vdd vss ash_tg wn={w_ic_bv} wp={2*w_ic_bv} nf=6
+xic_bv1 ibc1 vcm s_ic_bv s_ic_bvb vdd vss ash_tg wn={w_ic_bv} wp={2*w_ic_bv} nf=8
 * A in loop: c node to analog ground: Ce samples the op-amp error in predict phases
-xcn_v1 c1 vcm s_cn_v s_cn_vb vdd vss ash_tg wn={w_cn_v} wp={2*w_cn_v} nf=8
+xcn_v1 c1 vcm s_cn_v s_cn_vb vdd vss ash_tg wn={w_cn_v} wp={2*w_cn_v} nf=6
 * A in loop: summing node to output: unity feedback in reset (R7)
 xrst1 sn1 out1 s_rst s_rstb vdd vss ash_tg wn={w_rst} wp={2*w_rst} nf=8
 * -- estimated wire loads (kit parasitic capacitance, to the substrate): plate bottoms 1.5% of
@@ -293,46 +293,46 @@ xce2_6 sn2 c2 cap_cmim w=25.8u l=25.8u
 xce2_7 sn2 c2 cap_cmim w=25.8u l=25.8u
 * -- switches (A: opens first, at a summing node or analog ground; B: signal side)
 * B: C_rp top to the reference: charged in setting 2
-xrp_ref2 rtp2 refn s_rp_ref s_rp_refb vdd vss ash_tg wn={w_rp_ref} wp={2*w_rp_ref} nf=8
+xrp_ref2 rtp2 refn s_rp_ref s_rp_refb vdd vss ash_tg wn={w_rp_ref} wp={2*w_rp_ref} nf=26
 * B: C_rp top to analog ground: clear
-xrp_tv2 rtp2 vcm s_rp_tv s_rp_tvb vdd vss ash_tg wn={w_rp_tv} wp={2*w_rp_tv} nf=6
+xrp_tv2 rtp2 vcm s_rp_tv s_rp_tvb vdd vss ash_tg wn={w_rp_tv} wp={2*w_rp_tv} nf=8
 * B in loop in some settings: C_rp and C_sp tops joined: predict share (settings 7 9 11 13)
 xp_join2 rtp2 stp2 s_p_join s_p_joinb vdd vss ash_tg wn={w_p_join} wp={2*w_p_join} nf=9
 * A in loop: C_rp top to the summing node: destination of the swap in setting 3/4
-xrp_tn2 rtp2 sn2 s_rp_tn s_rp_tnb vdd vss ash_tg wn={w_rp_tn} wp={2*w_rp_tn} nf=8
+xrp_tn2 rtp2 sn2 s_rp_tn s_rp_tnb vdd vss ash_tg wn={w_rp_tn} wp={2*w_rp_tn} nf=6
 * B in loop: C_rp bottom to the op-amp output: destination of the swap
 xrp_bo2 rbp2 out2 s_rp_bo s_rp_bob vdd vss ash_tg wn={w_rp_bo} wp={2*w_rp_bo} nf=8
 * A in loop in some settings: C_rp bottom to analog ground: share, hold, clear, reference sampling
 xrp_bv2 rbp2 vcm s_rp_bv s_rp_bvb vdd vss ash_tg wn={w_rp_bv} wp={2*w_rp_bv} nf=8
 * B in loop in some settings: C_sp top to the input: predictive sampling in setting 1
-xsp_vin2 stp2 vinn s_sp_vin s_sp_vinb vdd vss ash_tg wn={w_sp_vin} wp={2*w_sp_vin} nf=8
+xsp_vin2 stp2 vinn s_sp_vin s_sp_vinb vdd vss ash_tg wn={w_sp_vin} wp={2*w_sp_vin} nf=26
 * B: C_sp top to analog ground: clear
-xsp_tv2 stp2 vcm s_sp_tv s_sp_tvb vdd vss ash_tg wn={w_sp_tv} wp={2*w_sp_tv} nf=6
+xsp_tv2 stp2 vcm s_sp_tv s_sp_tvb vdd vss ash_tg wn={w_sp_tv} wp={2*w_sp_tv} nf=8
 * A in loop: C_sp top to the summing node: source of the swap in setting 3/4
-xsp_tn2 stp2 sn2 s_sp_tn s_sp_tnb vdd vss ash_tg wn={w_sp_tn} wp={2*w_sp_tn} nf=8
+xsp_tn2 stp2 sn2 s_sp_tn s_sp_tnb vdd vss ash_tg wn={w_sp_tn} wp={2*w_sp_tn} nf=6
 * A in loop in some settings: C_sp bottom to analog ground: hold, clear, swap source
 xsp_bv2 sbp2 vcm s_sp_bv s_sp_bvb vdd vss ash_tg wn={w_sp_bv} wp={2*w_sp_bv} nf=8
 * A in loop: C_sp bottom to this side's summing node: ADD share (7, 11), setting 1
-xsp_bd2 sbp2 sn2 s_sp_bd s_sp_bdb vdd vss ash_tg wn={w_sp_bd} wp={2*w_sp_bd} nf=8
+xsp_bd2 sbp2 sn2 s_sp_bd s_sp_bdb vdd vss ash_tg wn={w_sp_bd} wp={2*w_sp_bd} nf=6
 * A in loop: C_sp bottom to the other side's summing node: SUB share (9, 13)
-xsp_bx2 sbp2 sn1 s_sp_bx s_sp_bxb vdd vss ash_tg wn={w_sp_bx} wp={2*w_sp_bx} nf=8
+xsp_bx2 sbp2 sn1 s_sp_bx s_sp_bxb vdd vss ash_tg wn={w_sp_bx} wp={2*w_sp_bx} nf=6
 * A in loop: C_ip top to the summing node: predict-phase feedback
-xip_tn2 itp2 sn2 s_ip_tn s_ip_tnb vdd vss ash_tg wn={w_ip_tn} wp={2*w_ip_tn} nf=8
+xip_tn2 itp2 sn2 s_ip_tn s_ip_tnb vdd vss ash_tg wn={w_ip_tn} wp={2*w_ip_tn} nf=6
 * B in loop: C_ip bottom to the op-amp output: predict-phase feedback
 xip_bo2 ibp2 out2 s_ip_bo s_ip_bob vdd vss ash_tg wn={w_ip_bo} wp={2*w_ip_bo} nf=8
 * B: C_ip top to analog ground: clear (reset, LSB phase)
-xip_tv2 itp2 vcm s_ip_tv s_ip_tvb vdd vss ash_tg wn={w_ip_tv} wp={2*w_ip_tv} nf=6
+xip_tv2 itp2 vcm s_ip_tv s_ip_tvb vdd vss ash_tg wn={w_ip_tv} wp={2*w_ip_tv} nf=8
 * A: C_ip bottom to analog ground: clear
-xip_bv2 ibp2 vcm s_ip_bv s_ip_bvb vdd vss ash_tg wn={w_ip_bv} wp={2*w_ip_bv} nf=6
+xip_bv2 ibp2 vcm s_ip_bv s_ip_bvb vdd vss ash_tg wn={w_ip_bv} wp={2*w_ip_bv} nf=8
 * B: C_rc top to the reference: charged in setting 2 (6 um and a half-width dummy, as side 1)
-xrc_ref2 rtc2 refn s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=1
+xrc_ref2 rtc2 refn s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=2
 xdm_rr_r2 rtc2 rtc2 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_rc top to analog ground: clear (S-column prep 7 9, setting 3)
 xrc_tv2 rtc2 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=8
 * B in loop in some settings: C_rc and C_sc tops joined: convert share (8 10 12 14)
 xc_join2 rtc2 stc2 s_c_join s_c_joinb vdd vss ash_tg wn={w_c_join} wp={2*w_c_join} nf=9
 * A in loop: C_rc top to the c node: swap source (5) or destination (6)
-xrc_tc2 rtc2 c2 s_rc_tc s_rc_tcb vdd vss ash_tg wn={w_rc_tc} wp={2*w_rc_tc} nf=8
+xrc_tc2 rtc2 c2 s_rc_tc s_rc_tcb vdd vss ash_tg wn={w_rc_tc} wp={2*w_rc_tc} nf=6
 * A in loop in some settings: C_rc bottom to analog ground
 xrc_bv2 rbc2 vcm s_rc_bv s_rc_bvb vdd vss ash_tg wn={w_rc_bv} wp={2*w_rc_bv} nf=8
 * B in loop: C_rc bottom to the op-amp output: swap destination (6)
@@ -355,29 +355,29 @@ xpad_sc2n stc2 vss stc2 vss sg13_lv_nmos w={w_rc_ref/2} l=0.13u ng=1 ad={w_rc_re
 xpad_sc2p stc2 vdd stc2 vdd sg13_lv_pmos w={w_rc_ref} l=0.13u ng=1 ad={2*w_rc_ref*0.34u} pd={2*(2*w_rc_ref+0.34u)} as=0 ps=0
 xdm_rr_s2 stc2 stc2 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_sc top to the input: sampling in setting 1
-xsc_vin2 stc2 vinn s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=6
+xsc_vin2 stc2 vinn s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=28
 * B: C_sc top to analog ground: clear (R-column prep 11 13, setting 4)
 xsc_tv2 stc2 vcm s_sc_tv s_sc_tvb vdd vss ash_tg wn={w_sc_tv} wp={2*w_sc_tv} nf=8
 * A in loop: C_sc top to the c node: sample transfer (2), swap source (6) or destination (5)
-xsc_tc2 stc2 c2 s_sc_tc s_sc_tcb vdd vss ash_tg wn={w_sc_tc} wp={2*w_sc_tc} nf=8
+xsc_tc2 stc2 c2 s_sc_tc s_sc_tcb vdd vss ash_tg wn={w_sc_tc} wp={2*w_sc_tc} nf=6
 * A in loop in some settings: C_sc bottom to analog ground: sampling, hold, clear
-xsc_bv2 sbc2 vcm s_sc_bv s_sc_bvb vdd vss ash_tg wn={w_sc_bv} wp={2*w_sc_bv} nf=8
+xsc_bv2 sbc2 vcm s_sc_bv s_sc_bvb vdd vss ash_tg wn={w_sc_bv} wp={2*w_sc_bv} nf=28
 * A in loop: C_sc bottom to this side's c node: convert share, direct (8, 12)
-xsc_bd2 sbc2 c2 s_sc_bd s_sc_bdb vdd vss ash_tg wn={w_sc_bd} wp={2*w_sc_bd} nf=8
+xsc_bd2 sbc2 c2 s_sc_bd s_sc_bdb vdd vss ash_tg wn={w_sc_bd} wp={2*w_sc_bd} nf=6
 * A in loop: C_sc bottom to the other side's c node: convert share, crossed (10, 14)
-xsc_bx2 sbc2 c1 s_sc_bx s_sc_bxb vdd vss ash_tg wn={w_sc_bx} wp={2*w_sc_bx} nf=8
+xsc_bx2 sbc2 c1 s_sc_bx s_sc_bxb vdd vss ash_tg wn={w_sc_bx} wp={2*w_sc_bx} nf=6
 * B in loop: C_sc bottom to the op-amp output: swap destination (5)
 xsc_bo2 sbc2 out2 s_sc_bo s_sc_bob vdd vss ash_tg wn={w_sc_bo} wp={2*w_sc_bo} nf=8
 * A in loop: C_ic top to the c node: convert-phase feedback
-xic_tc2 itc2 c2 s_ic_tc s_ic_tcb vdd vss ash_tg wn={w_ic_tc} wp={2*w_ic_tc} nf=8
+xic_tc2 itc2 c2 s_ic_tc s_ic_tcb vdd vss ash_tg wn={w_ic_tc} wp={2*w_ic_tc} nf=6
 * B in loop: C_ic bottom to the op-amp output: convert-phase feedback
 xic_bo2 ibc2 out2 s_ic_bo s_ic_bob vdd vss ash_tg wn={w_ic_bo} wp={2*w_ic_bo} nf=8
 * B: C_ic top to analog ground: clear (setting 1, reset)
-xic_tv2 itc2 vcm s_ic_tv s_ic_tvb vdd vss ash_tg wn={w_ic_tv} wp={2*w_ic_tv} nf=6
+xic_tv2 itc2 vcm s_ic_tv s_ic_tvb vdd vss ash_tg wn={w_ic_tv} wp={2*w_ic_tv} nf=8
 * A: C_ic bottom to analog ground: clear
-xic_bv2 ibc2 vcm s_ic_bv s_ic_bvb vdd vss ash_tg wn={w_ic_bv} wp={2*w_ic_bv} nf=6
+xic_bv2 ibc2 vcm s_ic_bv s_ic_bvb vdd vss ash_tg wn={w_ic_bv} wp={2*w_ic_bv} nf=8
 * A in loop: c node to analog ground: Ce samples the op-amp error in predict phases
-xcn_v2 c2 vcm s_cn_v s_cn_vb vdd vss ash_tg wn={w_cn_v} wp={2*w_cn_v} nf=8
+xcn_v2 c2 vcm s_cn_v s_cn_vb vdd vss ash_tg wn={w_cn_v} wp={2*w_cn_v} nf=6
 * A in loop: summing node to output: unity feedback in reset (R7)
 xrst2 sn2 out2 s_rst s_rstb vdd vss ash_tg wn={w_rst} wp={2*w_rst} nf=8
 * -- estimated wire loads (kit parasitic capacitance, to the substrate): plate bottoms 1.5% of

@@ -69,6 +69,14 @@ C_UNIT = 1.0e-12     # F: one cap_cmim unit of ash_core (25.8 um square)
 MATCHED = [("rc_tv", "sc_tv"), ("rc_tc", "sc_tc"),
            ("rp_ref", "sp_vin"), ("rp_tv", "sp_tv"), ("rp_tn", "sp_tn")]
 JOINS = ("p_join", "c_join")
+# the input's sampling branches (setting 1): top and bottom switch together add at most TAU_IN to the
+# input's time constant (N2), so each Ron * C <= TAU_IN / 2 at ss_cold
+INPUT = ("sp_vin", "sc_vin", "sc_bv")
+TAU_IN = 2e-9
+# in-loop switches at the summing and c nodes: their channel charge, mismatched between the sides by
+# the kit's length draw, is frozen into the residue 10 to 13 times a conversion (N9), so they stop at
+# WNODE rather than WMAX (design notes, 'Switch charge at the summing and c nodes')
+NODE = ("sc_bd", "sc_bx", "ic_tc", "cn_v", "rc_tc", "sc_tc", "sp_bd", "sp_bx", "ip_tn", "rp_tn", "sp_tn")
 C_OTA_IN = 0.15e-12  # F: op-amp input capacitance a side (NMOS pair and its routing), estimate
 FINGER_UM = 6.0      # um: NMOS finger width aimed at (PMOS fingers twice): gate resistance, layout
 GROUND = {"vcm", "refp", "refn", "vinp", "vinn", "out1", "out2", "vdd", "vss", "0"}
@@ -369,6 +377,8 @@ def main():
     ap.add_argument("--ratio", type=float, default=6.0, help="switch pole / loop unity-gain frequency")
     ap.add_argument("--tau", type=float, default=6e-9, help="largest tau outside the loop, s")
     ap.add_argument("--wmax", type=float, default=48.0, help="largest NMOS width of a group, um")
+    ap.add_argument("--wnode", type=float, default=32.0, help="largest width of a group at sn or c, um")
+    ap.add_argument("--winput", type=float, default=160.0, help="largest width of an input group, um")
     ap.add_argument("--write", action="store_true", help="write widths into cells/ash_core.spice")
     args = ap.parse_args()
 
@@ -401,7 +411,7 @@ def main():
     w = {g: 5e-6 for g in groups}
     for _ in range(40):
         req = required_widths(core, sets, w, vcm_ss, args)
-        new = {g: min(max(math.ceil(req[g][0] * 2e6 - 1e-6) / 2, 0.5), args.wmax) * 1e-6 for g in groups}
+        new = {g: min(max(math.ceil(req[g][0] * 2e6 - 1e-6) / 2, 0.5), cap_of(g, args)) * 1e-6 for g in groups}
         if new == w:
             break
         w = new
@@ -415,9 +425,9 @@ def main():
     # count (equal source and drain diffusions).
     for a, b in MATCHED:
         w[a] = w[b] = max(w[a], w[b])
-    capped = [g for g in groups if req[g][0] * 1e6 > args.wmax + 0.5]
+    capped = [g for g in groups if req[g][0] * 1e6 > cap_of(g, args) + 0.5]
     if capped:
-        print(f"\nUNMET: the rule asks for {len(capped)} groups wider than the cap of {args.wmax:g} um (NMOS; "
+        print(f"\nUNMET: the rule asks for {len(capped)} groups wider than their cap ({args.wmax:g} um, {args.wnode:g} um at sn and c, {args.winput:g} um at the input; NMOS; "
               "PMOS twice):")
         print("  " + ", ".join(f"{g} {req[g][0] * 1e6:.0f} um" for g in capped))
         print(f"  Mid-rail TGs at ss_cold give {ronpk / 1e3:.1f} kOhm*um: a switch in series with 4 pF at "
@@ -425,7 +435,7 @@ def main():
               f" and each um adds {(term['cov_n'] + term['cov_p'] + term['cj']) * 1e15:.1f} fF to both its nodes and"
               f" {(q_ff[vcm_ff]['cov_p'] - q_ff[vcm_ff]['cov_n']) * CORNERS['ff_cold']['vdd'] * 1e15:.2f} fC of feedthrough"
               " at ff_cold.")
-        print(f"  Those groups are held at {args.wmax:g} um; the pole ratio each reaches is in the table.")
+        print("  Those groups are held at their cap; the pole ratio each reaches is in the table.")
     uses = {g: (None, req[g][1], req[g][2], None) for g in groups}
 
     print(f"\nrule at ss_cold, vcm = {vcm_ss:.2f} V: in loop Ron * C_series <= {1e9 / (2 * math.pi * args.ratio * args.fu):.3f} ns "
@@ -487,6 +497,11 @@ def main():
     return rows
 
 
+def cap_of(g, args):
+    """Largest NMOS width (um) that group g may take."""
+    return args.wnode if g in NODE else args.winput if g in INPUT else args.wmax
+
+
 def required_widths(core, sets, widths, vcm, args):
     """Per group: (NMOS width the rule asks for, binding setting, in loop) at the present widths.
     In the loop Ron * C_series <= 1 / (2 pi ratio f_u); outside Ron * C <= tau / 2, since every
@@ -502,6 +517,8 @@ def required_widths(core, sets, widths, vcm, args):
                 c = branch_c(core, closed, widths, vcm, s)
                 in_loop = core.in_loop_part(closed, s)
                 lim = tau_in if in_loop else args.tau / 2
+                if g in INPUT and name == "1":
+                    lim = min(lim, TAU_IN / 2)
                 wreq = core.worst_ron_w(s, vcm)[0] * c / lim * 1e-6
                 if wreq > best[0]:
                     best = (wreq, name, in_loop)
