@@ -21,7 +21,11 @@ Ashledger adc_dc: the whole converter on transistors, six DC inputs back to back
 .param v1 = -0.35 v2 = -0.21 v3 = -0.07 v4 = 0.07 v5 = 0.21 v6 = 0.35
 
 * ---- supply, references and analog ground: ramps from zero, then steady --------------------------
-vdd_src vdd 0 pwl(0 0 {tramp} {vdd})
+* VDD through a bond wire and the package (N8): 1.5 nH and 0.1 Ohm for a 1.5 mm wire, 1 nH and
+* 0.4 Ohm for the package lead, the board and its decoupling; the macro's own VDD pin sees the rest
+vdd_src vdd_s 0 pwl(0 0 {tramp} {vdd})
+rvdd vdd_s vdd_w 0.5
+lvdd vdd_w vdd 2.5n
 vrefp_src refp_s 0 pwl(0 0 {tramp} {vdd/2+0.2})
 vrefn_src refn_s 0 pwl(0 0 {tramp} {vdd/2-0.2})
 vcm_src vcm_s 0 pwl(0 0 {tramp} {vdd/2})
@@ -31,7 +35,8 @@ rvcm vcm_s VCM 100
 * bias current from the supply into the pin (10 uA)
 ibias vdd IBIAS 10u
 
-* ---- input: each side through 1 kOhm -------------------------------------------------------------
+* ---- input: each side through the source resistance the datasheet states (N2) -------------------
+.param rsrc = 300
 vinp_src vinp_s 0 pwl(0 0 {tramp} {vdd/2+v1/2}
 + {tc1+1*tconv-1u} {vdd/2+v1/2} {tc1+1*tconv-1u+1n} {vdd/2+v2/2}
 + {tc1+2*tconv-1u} {vdd/2+v2/2} {tc1+2*tconv-1u+1n} {vdd/2+v3/2}
@@ -44,12 +49,12 @@ vinn_src vinn_s 0 pwl(0 0 {tramp} {vdd/2-v1/2}
 + {tc1+3*tconv-1u} {vdd/2-v3/2} {tc1+3*tconv-1u+1n} {vdd/2-v4/2}
 + {tc1+4*tconv-1u} {vdd/2-v4/2} {tc1+4*tconv-1u+1n} {vdd/2-v5/2}
 + {tc1+5*tconv-1u} {vdd/2-v5/2} {tc1+5*tconv-1u+1n} {vdd/2-v6/2})
-rinp vinp_s VINP 1k
-rinn vinn_s VINN 1k
+rinp vinp_s VINP {rsrc}
+rinn vinn_s VINN {rsrc}
 
 * ---- clock: 14 MHz from a kit inverter -----------------------------------------------------------
 vclk_src clkr 0 pulse({vdd} 0 {t0} 100p 100p {T/2-100p} {T})
-xclkdrv CLK clkr vdd 0 sg13g2_inv_4
+xclkdrv CLK clkr vdd_s 0 sg13g2_inv_4
 
 * ---- the run: to the sixth code's DRDY and 2 phases more ---------------------------------------------
 * reltol 1e-3 for this bench alone (the other benches keep the sign-off's 1e-4): the first conversion
@@ -140,7 +145,7 @@ rl9 d9 0 1meg
 rld drdy 0 1meg
 
 .control
-save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(drdy)
+save v(vdd) v(vdd_s) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(drdy)
 + i(vdd_src) i(vrefp_src) i(vrefn_src) i(vcm_src) v(refp_s) v(refn_s) v(vcm_s)
 + v(xadc.outp) v(xadc.outn) v(VCM) v(vinp_s) v(vinn_s) v(p_tc1) v(p_tconv) v(p_t)
 run
@@ -184,10 +189,25 @@ let ta = tc1+5*tconv+tph/2
 meas tran vi6 find vdiff at=$&ta
 * power delivered by the bench's supply, reference and analog-ground sources (the bias current is
 * drawn from the supply node), averaged over conversions 2 to 6
-let p = -(v(vdd)*i(vdd_src) + v(refp_s)*i(vrefp_src) + v(refn_s)*i(vrefn_src) + v(vcm_s)*i(vcm_src))
+let p = -(v(vdd_s)*i(vdd_src) + v(refp_s)*i(vrefp_src) + v(refn_s)*i(vrefn_src) + v(vcm_s)*i(vcm_src))
 let ta = tc1+tconv
 let tb = tc1+6*tconv
 meas tran pavg avg p from=$&ta to=$&tb
+* each conversion's final residue (the comparator's input, outn - outp) 1 ns before phase 27 ends,
+* where b0 is decided: meas/adc_dc.py resolves each code's error below one LSB from it
+let vres = v(xadc.outn)-v(xadc.outp)
+let ta = tc1+1*tconv-1e-9
+meas tran rs1 find vres at=$&ta
+let ta = tc1+2*tconv-1e-9
+meas tran rs2 find vres at=$&ta
+let ta = tc1+3*tconv-1e-9
+meas tran rs3 find vres at=$&ta
+let ta = tc1+4*tconv-1e-9
+meas tran rs4 find vres at=$&ta
+let ta = tc1+5*tconv-1e-9
+meas tran rs5 find vres at=$&ta
+let ta = tc1+6*tconv-1e-9
+meas tran rs6 find vres at=$&ta
 * R7: output common mode against VCM just before the first conversion
 let ta = tc1-1e-9
 meas tran cm_p find v(xadc.outp) at=$&ta
@@ -207,6 +227,12 @@ echo "vin_3 = $&vi3"
 echo "vin_4 = $&vi4"
 echo "vin_5 = $&vi5"
 echo "vin_6 = $&vi6"
+echo "res_1 = $&rs1"
+echo "res_2 = $&rs2"
+echo "res_3 = $&rs3"
+echo "res_4 = $&rs4"
+echo "res_5 = $&rs5"
+echo "res_6 = $&rs6"
 echo "power_mw = $&pmw"
 echo "cm_err_mv = $&cm_err"
 .endc

@@ -46,26 +46,26 @@ xd2 dec2 dsel1 cv vdd vss sg13g2_and2_1
 xsel2 x2 cmp dsel2 vdd vss sg13g2_xor2_1
 xsel2n x2n cmp dsel2 vdd vss sg13g2_xnor2_1
 * -- groups, in ash_core's port order
-* rp_ref: class B, bit rp_ref (sw0), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* rp_ref: class B, bit rp_ref (sw0), Wn 149 um; s 331 fF, sb 578 fF; 10-90 % 0.35/0.31 ns at ss_cold
 xn_rp_ref n_rp_ref sw0 menb vdd vss sg13g2_nand2_2
-xs_rp_ref s_rp_ref n_rp_ref vdd vss sg13g2_inv_2
-xp_rp_ref p_rp_ref n_rp_ref vdd vss sg13g2_inv_2
-xsb_rp_ref s_rp_refb p_rp_ref vdd vss sg13g2_inv_4
-* rp_tv: class B, bit rp_tv (sw1), Wn 27.5 um; s 73 fF, sb 119 fF; 10-90 % 0.32/0.26 ns at ss_cold
+xs_rp_ref s_rp_ref n_rp_ref vdd vss sg13g2_inv_8
+xp_rp_ref p_rp_ref n_rp_ref vdd vss sg13g2_inv_8
+xsb_rp_ref s_rp_refb p_rp_ref vdd vss sg13g2_inv_16
+* rp_tv: class B, bit rp_tv (sw1), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_rp_tv n_rp_tv sw1 menb vdd vss sg13g2_nand2_2
 xs_rp_tv s_rp_tv n_rp_tv vdd vss sg13g2_inv_2
 xp_rp_tv p_rp_tv n_rp_tv vdd vss sg13g2_inv_2
 xsb_rp_tv s_rp_tvb p_rp_tv vdd vss sg13g2_inv_4
-* p_join: class B, bit p_join (sw2), Wn 45 um; s 110 fF, sb 185 fF; 10-90 % 0.46/0.38 ns at ss_cold
+* p_join: class B, bit p_join (sw2), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_p_join n_p_join sw2 menb vdd vss sg13g2_nand2_2
 xs_p_join s_p_join n_p_join vdd vss sg13g2_inv_2
 xp_p_join p_p_join n_p_join vdd vss sg13g2_inv_2
 xsb_p_join s_p_joinb p_p_join vdd vss sg13g2_inv_4
-* rp_tn: class A, bit rp_dst (sw3), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* rp_tn: class A, bit rp_dst (sw3), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xn_rp_tn n_rp_tn sw3 mena vdd vss sg13g2_nand2_2
 xs_rp_tn s_rp_tn n_rp_tn vdd vss sg13g2_inv_2
-xp_rp_tn p_rp_tn n_rp_tn vdd vss sg13g2_inv_2
-xsb_rp_tn s_rp_tnb p_rp_tn vdd vss sg13g2_inv_4
+xp_rp_tn p_rp_tn n_rp_tn vdd vss sg13g2_inv_4
+xsb_rp_tn s_rp_tnb p_rp_tn vdd vss sg13g2_inv_8
 * rp_bo: class B, bit rp_dst (sw3), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_rp_bo n_rp_bo sw3 menb vdd vss sg13g2_nand2_2
 xs_rp_bo s_rp_bo n_rp_bo vdd vss sg13g2_inv_2
@@ -76,79 +76,79 @@ xn_rp_bv n_rp_bv sw4 mena vdd vss sg13g2_nand2_2
 xs_rp_bv s_rp_bv n_rp_bv vdd vss sg13g2_inv_2
 xp_rp_bv p_rp_bv n_rp_bv vdd vss sg13g2_inv_2
 xsb_rp_bv s_rp_bvb p_rp_bv vdd vss sg13g2_inv_4
-* sp_vin: class B, bit sp_vin (sw5), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* sp_vin: class B, bit sp_vin (sw5), Wn 149 um; s 331 fF, sb 578 fF; 10-90 % 0.35/0.31 ns at ss_cold
 xn_sp_vin n_sp_vin sw5 menb vdd vss sg13g2_nand2_2
-xs_sp_vin s_sp_vin n_sp_vin vdd vss sg13g2_inv_2
-xp_sp_vin p_sp_vin n_sp_vin vdd vss sg13g2_inv_2
-xsb_sp_vin s_sp_vinb p_sp_vin vdd vss sg13g2_inv_4
-* sp_tv: class B, bit sp_tv (sw6), Wn 27.5 um; s 73 fF, sb 119 fF; 10-90 % 0.32/0.26 ns at ss_cold
+xs_sp_vin s_sp_vin n_sp_vin vdd vss sg13g2_inv_8
+xp_sp_vin p_sp_vin n_sp_vin vdd vss sg13g2_inv_8
+xsb_sp_vin s_sp_vinb p_sp_vin vdd vss sg13g2_inv_16
+* sp_tv: class B, bit sp_tv (sw6), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_sp_tv n_sp_tv sw6 menb vdd vss sg13g2_nand2_2
 xs_sp_tv s_sp_tv n_sp_tv vdd vss sg13g2_inv_2
 xp_sp_tv p_sp_tv n_sp_tv vdd vss sg13g2_inv_2
 xsb_sp_tv s_sp_tvb p_sp_tv vdd vss sg13g2_inv_4
-* sp_tn: class A, bit sp_tn (sw7), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* sp_tn: class A, bit sp_tn (sw7), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xn_sp_tn n_sp_tn sw7 mena vdd vss sg13g2_nand2_2
 xs_sp_tn s_sp_tn n_sp_tn vdd vss sg13g2_inv_2
-xp_sp_tn p_sp_tn n_sp_tn vdd vss sg13g2_inv_2
-xsb_sp_tn s_sp_tnb p_sp_tn vdd vss sg13g2_inv_4
+xp_sp_tn p_sp_tn n_sp_tn vdd vss sg13g2_inv_4
+xsb_sp_tn s_sp_tnb p_sp_tn vdd vss sg13g2_inv_8
 * sp_bv: class A, bit sp_bv (sw8), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_sp_bv n_sp_bv sw8 mena vdd vss sg13g2_nand2_2
 xs_sp_bv s_sp_bv n_sp_bv vdd vss sg13g2_inv_2
 xp_sp_bv p_sp_bv n_sp_bv vdd vss sg13g2_inv_2
 xsb_sp_bv s_sp_bvb p_sp_bv vdd vss sg13g2_inv_4
-* sp_bd: class A, bit sp_bd (sw9), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* sp_bd: class A, bit sp_bd (sw9), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xy_sp_bd y_sp_bd dec1 cmpb sw9 vdd vss sg13g2_a21oi_1
 xn_sp_bd n_sp_bd y_sp_bd mena vdd vss sg13g2_nand2b_2
 xs_sp_bd s_sp_bd n_sp_bd vdd vss sg13g2_inv_2
-xp_sp_bd p_sp_bd n_sp_bd vdd vss sg13g2_inv_2
-xsb_sp_bd s_sp_bdb p_sp_bd vdd vss sg13g2_inv_4
-* sp_bx: class A, bit sp_bx (sw10), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+xp_sp_bd p_sp_bd n_sp_bd vdd vss sg13g2_inv_4
+xsb_sp_bd s_sp_bdb p_sp_bd vdd vss sg13g2_inv_8
+* sp_bx: class A, bit sp_bx (sw10), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xy_sp_bx y_sp_bx dec1 cmp sw10 vdd vss sg13g2_a21oi_1
 xn_sp_bx n_sp_bx y_sp_bx mena vdd vss sg13g2_nand2b_2
 xs_sp_bx s_sp_bx n_sp_bx vdd vss sg13g2_inv_2
-xp_sp_bx p_sp_bx n_sp_bx vdd vss sg13g2_inv_2
-xsb_sp_bx s_sp_bxb p_sp_bx vdd vss sg13g2_inv_4
-* ip_tn: class A, bit ip_fb (sw11), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+xp_sp_bx p_sp_bx n_sp_bx vdd vss sg13g2_inv_4
+xsb_sp_bx s_sp_bxb p_sp_bx vdd vss sg13g2_inv_8
+* ip_tn: class A, bit ip_fb (sw11), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xn_ip_tn n_ip_tn sw11 mena vdd vss sg13g2_nand2_2
 xs_ip_tn s_ip_tn n_ip_tn vdd vss sg13g2_inv_2
-xp_ip_tn p_ip_tn n_ip_tn vdd vss sg13g2_inv_2
-xsb_ip_tn s_ip_tnb p_ip_tn vdd vss sg13g2_inv_4
+xp_ip_tn p_ip_tn n_ip_tn vdd vss sg13g2_inv_4
+xsb_ip_tn s_ip_tnb p_ip_tn vdd vss sg13g2_inv_8
 * ip_bo: class B, bit ip_fb (sw11), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_ip_bo n_ip_bo sw11 menb vdd vss sg13g2_nand2_2
 xs_ip_bo s_ip_bo n_ip_bo vdd vss sg13g2_inv_2
 xp_ip_bo p_ip_bo n_ip_bo vdd vss sg13g2_inv_2
 xsb_ip_bo s_ip_bob p_ip_bo vdd vss sg13g2_inv_4
-* ip_tv: class B, bit ip_clr (sw12), Wn 26 um; s 70 fF, sb 113 fF; 10-90 % 0.30/0.25 ns at ss_cold
+* ip_tv: class B, bit ip_clr (sw12), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_ip_tv n_ip_tv sw12 menb vdd vss sg13g2_nand2_2
 xs_ip_tv s_ip_tv n_ip_tv vdd vss sg13g2_inv_2
 xp_ip_tv p_ip_tv n_ip_tv vdd vss sg13g2_inv_2
 xsb_ip_tv s_ip_tvb p_ip_tv vdd vss sg13g2_inv_4
-* ip_bv: class A, bit ip_clr (sw12), Wn 26.5 um; s 71 fF, sb 115 fF; 10-90 % 0.31/0.25 ns at ss_cold
+* ip_bv: class A, bit ip_clr (sw12), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_ip_bv n_ip_bv sw12 mena vdd vss sg13g2_nand2_2
 xs_ip_bv s_ip_bv n_ip_bv vdd vss sg13g2_inv_2
 xp_ip_bv p_ip_bv n_ip_bv vdd vss sg13g2_inv_2
 xsb_ip_bv s_ip_bvb p_ip_bv vdd vss sg13g2_inv_4
-* rc_ref: class B, bit rc_ref (sw13), Wn 6 um; s 50 fF, sb 50 fF; 10-90 % 0.41/0.21 ns at ss_cold
+* rc_ref: class B, bit rc_ref (sw13), Wn 11.5 um; s 83 fF, sb 83 fF; 10-90 % 0.35/0.19 ns at ss_cold
 xn_rc_ref n_rc_ref sw13 menb vdd vss sg13g2_nand2_2
-xs_rc_ref s_rc_ref n_rc_ref vdd vss sg13g2_inv_1
-xp_rc_ref p_rc_ref n_rc_ref vdd vss sg13g2_inv_1
-xsb_rc_ref s_rc_refb p_rc_ref vdd vss sg13g2_inv_2
+xs_rc_ref s_rc_ref n_rc_ref vdd vss sg13g2_inv_2
+xp_rc_ref p_rc_ref n_rc_ref vdd vss sg13g2_inv_2
+xsb_rc_ref s_rc_refb p_rc_ref vdd vss sg13g2_inv_4
 * rc_tv: class B, bit rc_tv (sw14), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xy_rc_tv y_rc_tv dec2 x2n sw14 vdd vss sg13g2_a21oi_1
 xn_rc_tv n_rc_tv y_rc_tv menb vdd vss sg13g2_nand2b_2
 xs_rc_tv s_rc_tv n_rc_tv vdd vss sg13g2_inv_2
 xp_rc_tv p_rc_tv n_rc_tv vdd vss sg13g2_inv_2
 xsb_rc_tv s_rc_tvb p_rc_tv vdd vss sg13g2_inv_4
-* c_join: class B, bit c_join (sw15), Wn 41.5 um; s 260 fF, sb 260 fF; 10-90 % 0.28/0.15 ns at ss_cold
+* c_join: class B, bit c_join (sw15), Wn 48 um; s 298 fF, sb 298 fF; 10-90 % 0.32/0.17 ns at ss_cold
 xn_c_join n_c_join sw15 menb vdd vss sg13g2_nand2_2
 xs_c_join s_c_join n_c_join vdd vss sg13g2_inv_8
 xp_c_join p_c_join n_c_join vdd vss sg13g2_inv_8
 xsb_c_join s_c_joinb p_c_join vdd vss sg13g2_inv_16
-* rc_tc: class A, bit rc_tc (sw16), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* rc_tc: class A, bit rc_tc (sw16), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xn_rc_tc n_rc_tc sw16 mena vdd vss sg13g2_nand2_2
 xs_rc_tc s_rc_tc n_rc_tc vdd vss sg13g2_inv_2
-xp_rc_tc p_rc_tc n_rc_tc vdd vss sg13g2_inv_2
-xsb_rc_tc s_rc_tcb p_rc_tc vdd vss sg13g2_inv_4
+xp_rc_tc p_rc_tc n_rc_tc vdd vss sg13g2_inv_4
+xsb_rc_tc s_rc_tcb p_rc_tc vdd vss sg13g2_inv_8
 * rc_bv: class A, bit rc_bv (sw17), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_rc_bv n_rc_bv sw17 mena vdd vss sg13g2_nand2_2
 xs_rc_bv s_rc_bv n_rc_bv vdd vss sg13g2_inv_2
@@ -159,67 +159,67 @@ xn_rc_bo n_rc_bo sw18 menb vdd vss sg13g2_nand2_2
 xs_rc_bo s_rc_bo n_rc_bo vdd vss sg13g2_inv_2
 xp_rc_bo p_rc_bo n_rc_bo vdd vss sg13g2_inv_2
 xsb_rc_bo s_rc_bob p_rc_bo vdd vss sg13g2_inv_4
-* sc_vin: class B, bit sc_vin (sw19), Wn 27 um; s 72 fF, sb 117 fF; 10-90 % 0.31/0.26 ns at ss_cold
+* sc_vin: class B, bit sc_vin (sw19), Wn 160 um; s 354 fF, sb 620 fF; 10-90 % 0.37/0.33 ns at ss_cold
 xn_sc_vin n_sc_vin sw19 menb vdd vss sg13g2_nand2_2
-xs_sc_vin s_sc_vin n_sc_vin vdd vss sg13g2_inv_2
-xp_sc_vin p_sc_vin n_sc_vin vdd vss sg13g2_inv_2
-xsb_sc_vin s_sc_vinb p_sc_vin vdd vss sg13g2_inv_4
+xs_sc_vin s_sc_vin n_sc_vin vdd vss sg13g2_inv_8
+xp_sc_vin p_sc_vin n_sc_vin vdd vss sg13g2_inv_8
+xsb_sc_vin s_sc_vinb p_sc_vin vdd vss sg13g2_inv_16
 * sc_tv: class B, bit sc_tv (sw20), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xy_sc_tv y_sc_tv dec2 x2 sw20 vdd vss sg13g2_a21oi_1
 xn_sc_tv n_sc_tv y_sc_tv menb vdd vss sg13g2_nand2b_2
 xs_sc_tv s_sc_tv n_sc_tv vdd vss sg13g2_inv_2
 xp_sc_tv p_sc_tv n_sc_tv vdd vss sg13g2_inv_2
 xsb_sc_tv s_sc_tvb p_sc_tv vdd vss sg13g2_inv_4
-* sc_tc: class A, bit sc_tc (sw21), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* sc_tc: class A, bit sc_tc (sw21), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xn_sc_tc n_sc_tc sw21 mena vdd vss sg13g2_nand2_2
 xs_sc_tc s_sc_tc n_sc_tc vdd vss sg13g2_inv_2
-xp_sc_tc p_sc_tc n_sc_tc vdd vss sg13g2_inv_2
-xsb_sc_tc s_sc_tcb p_sc_tc vdd vss sg13g2_inv_4
-* sc_bv: class A, bit sc_bv (sw22), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+xp_sc_tc p_sc_tc n_sc_tc vdd vss sg13g2_inv_4
+xsb_sc_tc s_sc_tcb p_sc_tc vdd vss sg13g2_inv_8
+* sc_bv: class A, bit sc_bv (sw22), Wn 160 um; s 354 fF, sb 620 fF; 10-90 % 0.37/0.33 ns at ss_cold
 xn_sc_bv n_sc_bv sw22 mena vdd vss sg13g2_nand2_2
-xs_sc_bv s_sc_bv n_sc_bv vdd vss sg13g2_inv_2
-xp_sc_bv p_sc_bv n_sc_bv vdd vss sg13g2_inv_2
-xsb_sc_bv s_sc_bvb p_sc_bv vdd vss sg13g2_inv_4
-* sc_bd: class A, bit sc_bd (sw23), Wn 43.5 um; s 107 fF, sb 179 fF; 10-90 % 0.44/0.20 ns at ss_cold
+xs_sc_bv s_sc_bv n_sc_bv vdd vss sg13g2_inv_8
+xp_sc_bv p_sc_bv n_sc_bv vdd vss sg13g2_inv_8
+xsb_sc_bv s_sc_bvb p_sc_bv vdd vss sg13g2_inv_16
+* sc_bd: class A, bit sc_bd (sw23), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xn_sc_bd n_sc_bd sw23 mena vdd vss sg13g2_nand2_2
 xs_sc_bd s_sc_bd n_sc_bd vdd vss sg13g2_inv_2
 xp_sc_bd p_sc_bd n_sc_bd vdd vss sg13g2_inv_4
 xsb_sc_bd s_sc_bdb p_sc_bd vdd vss sg13g2_inv_8
-* sc_bx: class A, bit sc_bx (sw24), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* sc_bx: class A, bit sc_bx (sw24), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xn_sc_bx n_sc_bx sw24 mena vdd vss sg13g2_nand2_2
 xs_sc_bx s_sc_bx n_sc_bx vdd vss sg13g2_inv_2
-xp_sc_bx p_sc_bx n_sc_bx vdd vss sg13g2_inv_2
-xsb_sc_bx s_sc_bxb p_sc_bx vdd vss sg13g2_inv_4
+xp_sc_bx p_sc_bx n_sc_bx vdd vss sg13g2_inv_4
+xsb_sc_bx s_sc_bxb p_sc_bx vdd vss sg13g2_inv_8
 * sc_bo: class B, bit sc_bo (sw25), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_sc_bo n_sc_bo sw25 menb vdd vss sg13g2_nand2_2
 xs_sc_bo s_sc_bo n_sc_bo vdd vss sg13g2_inv_2
 xp_sc_bo p_sc_bo n_sc_bo vdd vss sg13g2_inv_2
 xsb_sc_bo s_sc_bob p_sc_bo vdd vss sg13g2_inv_4
-* ic_tc: class A, bit ic_fb (sw26), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* ic_tc: class A, bit ic_fb (sw26), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xn_ic_tc n_ic_tc sw26 mena vdd vss sg13g2_nand2_2
 xs_ic_tc s_ic_tc n_ic_tc vdd vss sg13g2_inv_2
-xp_ic_tc p_ic_tc n_ic_tc vdd vss sg13g2_inv_2
-xsb_ic_tc s_ic_tcb p_ic_tc vdd vss sg13g2_inv_4
+xp_ic_tc p_ic_tc n_ic_tc vdd vss sg13g2_inv_4
+xsb_ic_tc s_ic_tcb p_ic_tc vdd vss sg13g2_inv_8
 * ic_bo: class B, bit ic_fb (sw26), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_ic_bo n_ic_bo sw26 menb vdd vss sg13g2_nand2_2
 xs_ic_bo s_ic_bo n_ic_bo vdd vss sg13g2_inv_2
 xp_ic_bo p_ic_bo n_ic_bo vdd vss sg13g2_inv_2
 xsb_ic_bo s_ic_bob p_ic_bo vdd vss sg13g2_inv_4
-* ic_tv: class B, bit ic_clr (sw27), Wn 26 um; s 70 fF, sb 113 fF; 10-90 % 0.30/0.25 ns at ss_cold
+* ic_tv: class B, bit ic_clr (sw27), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_ic_tv n_ic_tv sw27 menb vdd vss sg13g2_nand2_2
 xs_ic_tv s_ic_tv n_ic_tv vdd vss sg13g2_inv_2
 xp_ic_tv p_ic_tv n_ic_tv vdd vss sg13g2_inv_2
 xsb_ic_tv s_ic_tvb p_ic_tv vdd vss sg13g2_inv_4
-* ic_bv: class A, bit ic_clr (sw27), Wn 26.5 um; s 71 fF, sb 115 fF; 10-90 % 0.31/0.25 ns at ss_cold
+* ic_bv: class A, bit ic_clr (sw27), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_ic_bv n_ic_bv sw27 mena vdd vss sg13g2_nand2_2
 xs_ic_bv s_ic_bv n_ic_bv vdd vss sg13g2_inv_2
 xp_ic_bv p_ic_bv n_ic_bv vdd vss sg13g2_inv_2
 xsb_ic_bv s_ic_bvb p_ic_bv vdd vss sg13g2_inv_4
-* cn_v: class A, bit cn_v (sw28), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* cn_v: class A, bit cn_v (sw28), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold
 xn_cn_v n_cn_v sw28 mena vdd vss sg13g2_nand2_2
 xs_cn_v s_cn_v n_cn_v vdd vss sg13g2_inv_2
-xp_cn_v p_cn_v n_cn_v vdd vss sg13g2_inv_2
-xsb_cn_v s_cn_vb p_cn_v vdd vss sg13g2_inv_4
+xp_cn_v p_cn_v n_cn_v vdd vss sg13g2_inv_4
+xsb_cn_v s_cn_vb p_cn_v vdd vss sg13g2_inv_8
 * rst: class A, bit rst (sw29), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
 xn_rst n_rst sw29 mena vdd vss sg13g2_nand2_2
 xs_rst s_rst n_rst vdd vss sg13g2_inv_2

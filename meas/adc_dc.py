@@ -9,6 +9,15 @@ The deck prints, for each of its six conversions k, code_k (the output code read
 so a code's error is code - code_ideal(vin), quantisation included (at most 0.5 LSB for a perfect
 converter). This prints err_<k> for each input and err_lsb = the largest magnitude of them.
 
+The deck also prints res_k, the final residue (V) on which b0 was decided. The steps before it are
+s_k * 0.4 V / 2^k (k = 1 .. 9, s = +1 where the bit is 1), so the converter's own estimate of its
+input is their sum plus the residue, and its error below one LSB (design review N3) is
+
+    err_fine = ( (code - 511.5) LSB - s_10 LSB / 2 + res - vin ) / LSB
+
+err_fine_<k> for each input and err_fine_lsb, the largest magnitude: a gain or offset error under
+one code shows here where err_lsb prints its quantisation alone.
+
 Usage: python3 -m meas.adc_dc [run.log]   (default: $SIGNOFF_DIR/run.log)
 Exits non-zero, printing no figure, when a code or an input is missing or garbled.
 """
@@ -58,6 +67,21 @@ def code_errors(figures, n=N_INPUTS):
     return errs
 
 
+def fine_errors(figures, n=N_INPUTS):
+    """Errors (LSB) resolved below one LSB from each conversion's final residue, in input order."""
+    out = []
+    for k, e in enumerate(code_errors(figures, n), 1):
+        if f"res_{k}" not in figures:
+            raise ValueError(f"res_{k} missing from the run")
+        res = figures[f"res_{k}"]
+        if not abs(res) <= 4 * LSB:
+            raise ValueError(f"res_{k} = {res} V: a final residue is within a few LSB of zero")
+        code = round(figures[f"code_{k}"])
+        s10 = 1 if code & 1 else -1
+        out.append(e - s10 / 2 + res / LSB)
+    return out
+
+
 def worst(errs):
     """The error of largest magnitude (its magnitude)."""
     if not errs:
@@ -69,13 +93,18 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
         with open(path) as f:
-            errs = code_errors(parse(f.read()))
+            figs = parse(f.read())
+        errs = code_errors(figs)
+        fine = fine_errors(figs)
     except (OSError, ValueError) as e:
         print(f"adc_dc: {e}", file=sys.stderr)
         return 1
     for k, e in enumerate(errs, 1):
         print(f"err_{k} = {e:.3f}")
     print(f"err_lsb = {worst(errs):.3f}")
+    for k, e in enumerate(fine, 1):
+        print(f"err_fine_{k} = {e:.3f}")
+    print(f"err_fine_lsb = {worst(fine):.3f}")
     return 0
 
 

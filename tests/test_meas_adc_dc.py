@@ -12,9 +12,19 @@ from meas import adc_dc  # noqa: E402
 LSB = 0.8 / 1024
 
 
-def log(codes, vins):
+def log(codes, vins, res=None):
+    res = res if res is not None else [0.0] * len(codes)
     return "\n".join([f"code_{k} = {c}" for k, c in enumerate(codes, 1)]
-                     + [f"vin_{k} = {v}" for k, v in enumerate(vins, 1)]) + "\n"
+                     + [f"vin_{k} = {v}" for k, v in enumerate(vins, 1)]
+                     + [f"res_{k} = {r}" for k, r in enumerate(res, 1)]) + "\n"
+
+
+def ideal_conversion(vin):
+    """Code and final residue (outn - outp, V) of the ideal charge model running ash_ctrl's schedule."""
+    from model import charge, noise
+    core = charge.Core()
+    phases, code, src = noise.replay(vin, core)
+    return code, -core.residue()
 
 
 def test_known_answers():
@@ -66,3 +76,26 @@ def test_missing_or_garbled_fails(tmp_path):
     good.write_text(log([512] * 6, [0.0] * 6))
     r = subprocess.run([sys.executable, "-m", "meas.adc_dc", str(good)], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0 and "err_lsb = 0.500" in r.stdout
+
+
+def test_fine_error_of_the_ideal_converter_is_zero_and_a_gain_error_shows():
+    vins = [-0.35, -0.2101, -0.0703, 0.0702, 0.2099, 0.35]
+    conv = [ideal_conversion(v) for v in vins]
+    f = adc_dc.parse(log([c for c, _ in conv], vins, [r for _, r in conv]))
+    assert adc_dc.worst(adc_dc.fine_errors(f)) == pytest.approx(0.0, abs=1e-6)
+    # a converter 0.2 % short: it converts 0.998 vin; the fine error is -0.002 vin / LSB, of either
+    # sign with vin (0.9 LSB at 0.35 V), where the code error alone may read 0.5
+    conv = [ideal_conversion(0.998 * v) for v in vins]
+    f = adc_dc.parse(log([c for c, _ in conv], vins, [r for _, r in conv]))
+    fine = adc_dc.fine_errors(f)
+    assert fine == pytest.approx([-0.002 * v / LSB for v in vins], abs=1e-6)
+    assert adc_dc.worst(fine) == pytest.approx(0.002 * 0.35 / LSB, abs=1e-6)
+
+
+def test_fine_error_missing_or_garbled_residue_fails():
+    f = adc_dc.parse(log([512] * 6, [0.0] * 6))
+    del f["res_3"]
+    with pytest.raises(ValueError):
+        adc_dc.fine_errors(f)
+    with pytest.raises(ValueError):
+        adc_dc.fine_errors(adc_dc.parse(log([512] * 6, [0.0] * 6, [0.0, 0.0, 0.5, 0.0, 0.0, 0.0])))
