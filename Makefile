@@ -7,6 +7,7 @@
 #   make convert   the whole converter at typical: signoff sim of adc_dc at tt, nominal circuit alone
 #   make test      pytest
 #   make check     pytest, then signoff run on every configuration in signoff/
+#   make mc        more mismatch seeds of one conversion, outside CI (doc/mc_results.md)
 #   make review    the corner runs of design review R2, R3, R4 (outside CI; results in doc/design_review.rst)
 # test, check and convert build the Python environment (build/venv, from requirements.txt) first.
 
@@ -22,7 +23,7 @@ export PDK := ihp-sg13g2
 
 CONFIGS := $(sort $(wildcard signoff/ashledger.toml))
 
-.PHONY: all venv tables sizes rtl rtl-run cosim convert test check review clean
+.PHONY: all venv tables sizes rtl rtl-run cosim convert test check review mc clean
 all: rtl cosim
 
 venv: $(VENV)/.done
@@ -85,6 +86,9 @@ test: venv
 check: test rtl cosim
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+mc: venv cosim
+	$(PYTHON) tools/mc.py
 
 review: venv
 	$(PYTHON) tools/review_runs.py

@@ -18,7 +18,7 @@ input is their sum plus the residue, and its error below one LSB (design review 
 err_fine_<k> for each input and err_fine_lsb, the largest magnitude: a gain or offset error under
 one code shows here where err_lsb prints its quantisation alone.
 
-Usage: python3 -m meas.adc_dc [run.log]   (default: $SIGNOFF_DIR/run.log)
+Usage: python3 -m meas.adc_dc [--inputs N] [run.log]   (default: six inputs, $SIGNOFF_DIR/run.log)
 Exits non-zero, printing no figure, when a code or an input is missing or garbled.
 """
 import os
@@ -90,12 +90,16 @@ def worst(errs):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    args = argv[1:]
+    n = N_INPUTS
+    if args[:1] == ["--inputs"]:
+        n, args = int(args[1]), args[2:]
+    path = args[0] if args else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
         with open(path) as f:
             figs = parse(f.read())
-        errs = code_errors(figs)
-        fine = fine_errors(figs)
+        errs = code_errors(figs, n)
+        fine = fine_errors(figs, n)
     except (OSError, ValueError) as e:
         print(f"adc_dc: {e}", file=sys.stderr)
         return 1

@@ -8,6 +8,8 @@ review table (the project's review findings and what shows each handled). A run 
   R2  ota_settle at ss_cold: each op-amp device's Vds - Vdsat (vov_margin_min_mv)
   R3  adc_dc at ff_cold: each input's code error (err_1 .. err_6, err_lsb)
   R4  edge at ff_cold and ss_cold: smallest gap of the phase edge and of switches sharing a node
+  N3  adc_dc on twelve bin-centre inputs of its own (two decks of six, around the major carries) at
+      tt and ss_hot: each code, its error and the error resolved below one LSB (err_fine)
 """
 import os
 import re
@@ -25,16 +27,45 @@ RUNS = [
 ]
 
 
+LSB = 0.8 / 1024
+N3_CODES = ([40, 180, 255, 256, 400, 511], [512, 620, 767, 768, 850, 985])
+N3_WANT = [f"{k}_{i}" for k in ("code", "err", "err_fine") for i in range(1, 7)] + ["err_lsb", "err_fine_lsb"]
+
+
+def n3_config(half):
+    """A configuration of its own for adc_dc on six of the twelve inputs: the deck with v1 .. v6 set to
+    bin centres, under build/review/ (not committed: it is made here each time)."""
+    codes = N3_CODES[half]
+    name = f"adc_dc_n3{'ab'[half]}"
+    deck = open(os.path.join(ROOT, "benches", "adc_dc.sp")).read()
+    vals = " ".join(f"v{k} = {(c - 511.5) * LSB:.7f}" for k, c in enumerate(codes, 1))
+    deck, n = re.subn(r"^\.param v1 = .*$", f".param {vals}", deck, flags=re.M)
+    if n != 1:
+        raise RuntimeError("benches/adc_dc.sp: its .param v1 .. v6 line was not found")
+    os.makedirs(os.path.join(ROOT, "build", "review"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", "review", f"{name}.sp"), "w") as f:
+        f.write(deck)
+    cfg = os.path.join("build", "review", f"{name}.toml")
+    base = open(os.path.join(ROOT, CONFIG)).read()
+    base = base.replace('deck = "benches/adc_dc.sp"', f'deck = "build/review/{name}.sp"')
+    with open(os.path.join(ROOT, cfg), "w") as f:
+        f.write(base)
+    return cfg
+
+
 def main(argv):
     only = set(argv[1:])
     bad = 0
-    for rid, bench, corner, want in RUNS:
+    runs = [(r, b, c, w, CONFIG) for r, b, c, w in RUNS]
+    if "N3" in only:
+        runs += [("N3", "adc_dc", c, N3_WANT, n3_config(h)) for c in ("tt", "ss_hot") for h in (0, 1)]
+    for rid, bench, corner, want, config in runs:
         if only and rid not in only:
             continue
-        out = os.path.join(ROOT, "build", "review", f"{bench}_{corner}")
+        out = os.path.join(ROOT, "build", "review", f"{bench}_{corner}_{os.path.basename(config)[:-5]}")
         t0 = time.time()
         # --samples 0: the nominal circuit alone (adc_dc's dc_mismatch row would add its samples)
-        res = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+        res = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
                               "--out", out],
                              cwd=ROOT, capture_output=True, text=True)
         dt = time.time() - t0
