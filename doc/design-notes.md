@@ -234,3 +234,34 @@ that made them and say whether they come from the model, the schematic or an ext
   4 pF) took 9% of it, and that part never reaches C_ic in the share, where with the reference on
   the top both plates' loads charge with it and a matched share halves it exactly (C_rc read 181.5
   mV at phase 2 in the debug run). Not kept; the reference stays on the top plate.
+
+## Noise (issue 6, part 2; figures from the noise bench, schematic, an estimate from .noise)
+
+- **Attempt 1: k = 8 alone, 56.1 dB at ss_hot (58 wanted).** The core went from 4 to 8 units of 1 pF
+  a capacitor, with the first cut's op-amp and comparator. The noise bench (`signoff sim ... noise
+  --corner ss_hot`) sums one conversion's frozen noise from the settings table: events 288 uV rms,
+  comparator 148 uV, quantisation 226 uV, 56.1 dB; at tt 56.4 dB. The op-amp reads 6.4 nV/rtHz
+  input-referred white at tt and 8.1 at ss_hot (ota_noise), against about 4 from its input pair:
+  most of the events' sum is its excess. Next: the op-amp's excess (output stage's wideband noise)
+  and the comparator to 80 uV; their redesigns were started and have not landed.
+
+## The whole converter at k = 8
+
+- **A gain of about -0.11 % from the top plates' twins.** adc_dc at tt (k = 8, schematic) resolved
+  each conversion below one LSB: +0.515 LSB at -0.35 V to -0.482 at +0.35 V. A debug copy of the
+  deck followed the charges phase by phase: C_sc's sample and C_rc's reference were right within
+  0.04 %, but each phi4 swap and hold gained 0.13 %, and C_rc's top carried 12 fF more than C_sc's.
+  The twins (an NMOS and a PMOS held off, half width, both ends on the plate) read heavier than the
+  TGs they stand for: 19 fF for sc_vin's, 7 fF for rc_ref's. Cause: the load of a held-off MOS with
+  both ends on one node falls with its finger count (the 160 um twin at 6 fingers read 266 fF, at
+  28 fingers 250 fF, against the TG's 247), and rc_ref's twin had the junction of one finger where
+  the TG has two. Fix: each twin at its TG's finger geometry, finger count and width from an .ac
+  against the TG (sizing/size_twins.py: sc_vin's twin at 28 fingers and 0.99 of the width, rc_ref's
+  at 4 fingers), within 0.72 fF at tt, ss_cold, ss_hot and ff_cold. Its whole-converter run is the
+  next landing's.
+
+- **Dummies on the bottom plates were tried and dropped.** Half-width dummies on the plates of
+  ic_bo, sc_bo and rc_bo (the B switches to the op-amp output) changed the plate voltages seen in a
+  debug run (C_ic's break jump -0.37 mV became +0.23 mV at -0.35 V) but not the swap error. B opens
+  after A, when the top plate already floats, so the charge on the top node, which is what the next
+  share moves, does not change; the jump was only the floating pair's voltage. Not kept.
