@@ -167,16 +167,17 @@ xrc_bo1 rbc1 out1 s_rc_bo s_rc_bob vdd vss ash_tg wn={w_rc_bo} wp={2*w_rc_bo} nf
 * plate, which a held reference would otherwise keep as a signal-dependent error (design notes, 'The whole converter')
 xdm_cj_r1 rtc1 rtc1 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
 xdm_cj_s1 stc1 stc1 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
-* twins, so that both top plates carry the same load (10 fF apart is about 1 LSB at full scale):
-* on C_rc's top sc_vin's plate-side load, on C_sc's top rc_ref's; each an NMOS and a PMOS held off
-* at half the twin's width, drain and source on the plate, the twin's drain junction on the drain;
-* finger counts and 0.99 from sizing/size_twins.py (an .ac of each against its TG): within 1 fF of the
-* TG at every corner (a copy of the TG to vcm found no operating point at ss_cold); and a copy of
-* rc_ref's dummy, driven by rc_ref (C_sc is cleared in the phase after rc_ref opens)
-xpad_rc1n rtc1 vss rtc1 vss sg13_lv_nmos w={0.99*w_sc_vin/2} l=0.13u ng=28 ad={0.99*w_sc_vin*0.19u} pd={0.99*(w_sc_vin+28*0.38u)} as=0 ps=0
-xpad_rc1p rtc1 vdd rtc1 vdd sg13_lv_pmos w={0.99*w_sc_vin} l=0.13u ng=28 ad={0.99*2*w_sc_vin*0.19u} pd={0.99*(2*w_sc_vin+28*0.38u)} as=0 ps=0
-xpad_sc1n stc1 vss stc1 vss sg13_lv_nmos w={w_rc_ref/2} l=0.13u ng=4 ad={w_rc_ref*0.19u} pd={w_rc_ref+2*0.38u} as=0 ps=0
-xpad_sc1p stc1 vdd stc1 vdd sg13_lv_pmos w={w_rc_ref} l=0.13u ng=4 ad={2*w_rc_ref*0.19u} pd={2*w_rc_ref+2*0.38u} as=0 ps=0
+* twins, so that both top plates carry the same load to a fF or two (equal top-plate loads keep a
+* share an exact halving; 10 fF apart is about 1 LSB at full scale): on C_rc's top, the plate-side
+* load of sc_vin; on C_sc's top, that of rc_ref; each a TG held open (gates at the rails) at half its
+* twin's width with drain and source on the plate, so the two overlaps add up to the twin's one, and
+* with its twin's drain junction (ash_tg's finger geometry, 0.19 um per finger for an even count,
+* 0.34 um for one finger) on the drain and none on the source; and a copy of rc_ref's dummy, driven
+* by rc_ref (C_sc is cleared in the phase after rc_ref opens)
+xpad_rc1n rtc1 vss rtc1 vss sg13_lv_nmos w={w_sc_vin/2} l=0.13u ng=6 ad={w_sc_vin*0.19u} pd={w_sc_vin+6*0.38u} as=0 ps=0
+xpad_rc1p rtc1 vdd rtc1 vdd sg13_lv_pmos w={w_sc_vin} l=0.13u ng=6 ad={2*w_sc_vin*0.19u} pd={2*w_sc_vin+6*0.38u} as=0 ps=0
+xpad_sc1n stc1 vss stc1 vss sg13_lv_nmos w={w_rc_ref/2} l=0.13u ng=1 ad={w_rc_ref*0.34u} pd={2*(w_rc_ref+0.34u)} as=0 ps=0
+xpad_sc1p stc1 vdd stc1 vdd sg13_lv_pmos w={w_rc_ref} l=0.13u ng=1 ad={2*w_rc_ref*0.34u} pd={2*(2*w_rc_ref+0.34u)} as=0 ps=0
 xdm_rr_s1 stc1 stc1 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_sc top to the input: sampling in setting 1
 xsc_vin1 stc1 vinp s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=28
@@ -341,16 +342,17 @@ xrc_bo2 rbc2 out2 s_rc_bo s_rc_bob vdd vss ash_tg wn={w_rc_bo} wp={2*w_rc_bo} nf
 * plate, which a held reference would otherwise keep as a signal-dependent error (design notes, 'The whole converter')
 xdm_cj_r2 rtc2 rtc2 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
 xdm_cj_s2 stc2 stc2 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
-* twins, so that both top plates carry the same load (10 fF apart is about 1 LSB at full scale):
-* on C_rc's top sc_vin's plate-side load, on C_sc's top rc_ref's; each an NMOS and a PMOS held off
-* at half the twin's width, drain and source on the plate, the twin's drain junction on the drain;
-* finger counts and 0.99 from sizing/size_twins.py (an .ac of each against its TG): within 1 fF of the
-* TG at every corner (a copy of the TG to vcm found no operating point at ss_cold); and a copy of
-* rc_ref's dummy, driven by rc_ref (C_sc is cleared in the phase after rc_ref opens)
-xpad_rc2n rtc2 vss rtc2 vss sg13_lv_nmos w={0.99*w_sc_vin/2} l=0.13u ng=28 ad={0.99*w_sc_vin*0.19u} pd={0.99*(w_sc_vin+28*0.38u)} as=0 ps=0
-xpad_rc2p rtc2 vdd rtc2 vdd sg13_lv_pmos w={0.99*w_sc_vin} l=0.13u ng=28 ad={0.99*2*w_sc_vin*0.19u} pd={0.99*(2*w_sc_vin+28*0.38u)} as=0 ps=0
-xpad_sc2n stc2 vss stc2 vss sg13_lv_nmos w={w_rc_ref/2} l=0.13u ng=4 ad={w_rc_ref*0.19u} pd={w_rc_ref+2*0.38u} as=0 ps=0
-xpad_sc2p stc2 vdd stc2 vdd sg13_lv_pmos w={w_rc_ref} l=0.13u ng=4 ad={2*w_rc_ref*0.19u} pd={2*w_rc_ref+2*0.38u} as=0 ps=0
+* twins, so that both top plates carry the same load to a fF or two (equal top-plate loads keep a
+* share an exact halving; 10 fF apart is about 1 LSB at full scale): on C_rc's top, the plate-side
+* load of sc_vin; on C_sc's top, that of rc_ref; each a TG held open (gates at the rails) at half its
+* twin's width with drain and source on the plate, so the two overlaps add up to the twin's one, and
+* with its twin's drain junction (ash_tg's finger geometry, 0.19 um per finger for an even count,
+* 0.34 um for one finger) on the drain and none on the source; and a copy of rc_ref's dummy, driven
+* by rc_ref (C_sc is cleared in the phase after rc_ref opens)
+xpad_rc2n rtc2 vss rtc2 vss sg13_lv_nmos w={w_sc_vin/2} l=0.13u ng=6 ad={w_sc_vin*0.19u} pd={w_sc_vin+6*0.38u} as=0 ps=0
+xpad_rc2p rtc2 vdd rtc2 vdd sg13_lv_pmos w={w_sc_vin} l=0.13u ng=6 ad={2*w_sc_vin*0.19u} pd={2*w_sc_vin+6*0.38u} as=0 ps=0
+xpad_sc2n stc2 vss stc2 vss sg13_lv_nmos w={w_rc_ref/2} l=0.13u ng=1 ad={w_rc_ref*0.34u} pd={2*(w_rc_ref+0.34u)} as=0 ps=0
+xpad_sc2p stc2 vdd stc2 vdd sg13_lv_pmos w={w_rc_ref} l=0.13u ng=1 ad={2*w_rc_ref*0.34u} pd={2*(2*w_rc_ref+0.34u)} as=0 ps=0
 xdm_rr_s2 stc2 stc2 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_sc top to the input: sampling in setting 1
 xsc_vin2 stc2 vinn s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=28

@@ -23,7 +23,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - high
      - k = 8 units of 1 pF a capacitor (ash_core); the conversion's noise summed event by event
        (model/noise.py) from .noise of the op-amp in each setting's network (ota_noise)
-     - noise bench (row noise_sndr_est >= 58 dB at ss_hot and ss_cold): 56.1 dB at ss_hot, 56.4 dB
+     - noise bench (row noise_sndr_est >= 58 dB at ss_hot and ss_cold): 56.3 dB at ss_hot, 57.9 dB
+       at ss_cold in the sign-off run of `bash .ci/run` on a clean clone; 56.1 dB at ss_hot, 56.4 dB
        at tt (`signoff sim ... noise`, schematic, k = 8, first-cut op-amp and comparator; events
        288 uV, comparator 148 uV, quantisation 226 uV rms). Open: pending with its figure (attempt 1
        of 3, design notes 'Noise')
@@ -60,8 +61,9 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - high
      - every switch setting with its TGs, Tian probe, DM and CM
      - ota_loop in CI (ota_pm_dm, ota_pm_cm); with the k = 8 core and its switch widths, worst
-       72.9 deg DM and 62.6 deg CM at ff_cold (`signoff sim ... ota_loop`, schematic, first-cut
-       op-amp); tests/test_meas_loop.py fails a network that gives no value
+       72.9 deg DM and 62.6 deg CM at ff_cold (sign-off run of `bash .ci/run` on a clean clone,
+       schematic, first-cut op-amp); ota_settle 55.6 ns at ss_cold there, over 50 ns: pending;
+       tests/test_meas_loop.py fails a network that gives no value
    * - R7
      - reset and start-up of the CM loop
      - medium
@@ -108,8 +110,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - a gain error hides between the six inputs
      - high
      - adc_dc prints each conversion's error below one LSB (err_fine_1 .. 6, err_fine_lsb;
-       tests/test_meas_adc_dc.py); the top-plate twins were 19 and 7 fF heavier than the TGs they
-       stand for, now within 1 fF at every corner (sizing/size_twins.py)
+       tests/test_meas_adc_dc.py); the top-plate twins read 19 and 7 fF heavier than the TGs they
+       stand for; twins matched to 1 fF moved the ends a code outward (design notes), not kept
      - adc_dc at tt before the twins' fix (k = 8, schematic): err_fine +0.515, +0.256, +0.101,
        -0.096, -0.247, -0.482 LSB for -0.35 .. +0.35 V (gain about -0.11 %). The twelve bin-centre
        inputs (`python3 tools/review_runs.py N3`) are not run yet: open

@@ -257,8 +257,11 @@ that made them and say whether they come from the model, the schematic or an ext
   28 fingers 250 fF, against the TG's 247), and rc_ref's twin had the junction of one finger where
   the TG has two. Fix: each twin at its TG's finger geometry, finger count and width from an .ac
   against the TG (sizing/size_twins.py: sc_vin's twin at 28 fingers and 0.99 of the width, rc_ref's
-  at 4 fingers), within 0.72 fF at tt, ss_cold, ss_hot and ff_cold. Its whole-converter run is the
-  next landing's.
+  at 4 fingers), within 0.72 fF at tt, ss_cold, ss_hot and ff_cold. Tried, not kept: the sign-off
+  run of `bash .ci/run` on a clean clone read 63, 243, 422, 601, 780, 960 at tt (dc_tt still met;
+  schematic), the ends now a code outward, so the heavier twins had been offsetting a gain error of
+  the other sign whose cause is still to be found (input settling, rc_ref's charge). The old twins
+  stand (codes 64 .. 959); the matched twins wait for that cause.
 
 - **Dummies on the bottom plates were tried and dropped.** Half-width dummies on the plates of
   ic_bo, sc_bo and rc_bo (the B switches to the op-amp output) changed the plate voltages seen in a
