@@ -37,9 +37,9 @@ vddb vddb 0 {vdd}
 vcms cms 0 {vcmv}
 rvcm cms vcm 100
 
-* preamp tail bias: a copy of ash_bias's output, a diode NMOS at L = 1 um carrying 1 uA per um
-ibias vddb vb 10u
-xmbias vb vb 0 0 sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* preamp tail bias: a copy of ash_bias's vbc, one 5 um diode finger at L = 1 um carrying 5 uA
+ibias vddb vb 5u
+xmbias vb vb 0 0 sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * op-amp-like sources: vinp = VCM + vd/2 on inp, VCM - vd/2 on inn
 vdp sp cms pwl(0 -0.2 217.2n -0.2 218.2n 0.2m 360n 0.2m 361n 0.2 502.8n 0.2 503.8n -0.2m)
@@ -73,6 +73,11 @@ cqb qb 0 20f
 cv valid 0 20f
 
 .control
+* offsets as a die has them: 2 mV on the preamp's pair (3 sigma) and on the latch's (1 sigma), both
+* towards q = 0; the autozero must store the first and the gain ahead of the latch divide the second,
+* or the +0.4 mV strobe decides 0
+alter @n.xdut.xpre.xm1.nsg13_lv_nmos[delvto] = 2m
+alter @n.xdut.xlat.xm1.nsg13_lv_nmos[delvto] = 2m
 save v(q) v(valid) v(stb) v(az) v(trk) v(vddc) v(xdut.p1) v(xdut.p2) vddc#branch
 tran 20p 614n 0 0.5n
 meas tran vddv find v(vddc) at=1n > /dev/null

@@ -33,6 +33,11 @@ XM7 a ck vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 XM8 b ck vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XM9 xa ck vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XM10 xb ck vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* integration capacitors, 135 fF on the pair's drains: the pair integrates its own noise until a/b
+* have fallen by |Vth,p|, and that noise goes as 1 / integral(gm dt); they lengthen the integration
+* to 0.7 ns at tt (latch 9.5 uV at the comparator's input, comp_noise) for about 0.5 ns of resolve
+xci1 xa vss cap_cmim w=9.49u l=9.49u
+xci2 xb vss cap_cmim w=9.49u l=9.49u
 * equal kit inverters on a and b: da = 1 when a fell, i.e. inp > inn
 xia da a vdd vss sg13g2_inv_1
 xib db b vdd vss sg13g2_inv_1

@@ -110,12 +110,36 @@ that made them and say whether they come from the model, the schematic or an ext
 - **Latch offset 4.5 mV sigma with minimum-size cross-coupled and precharge devices.** Fix: 4/0.26 um
   and 2/0.26 um: 2.7 mV (24 seeds at tt, latch alone; after offset storage the comparator reads
   0.24 mV sigma over 21 seeds, by a scratch run not committed as a bench).
-- **Noise above its budget (open).** The .noise estimate (comp_noise) reads 121 uV rms input-referred
+- **Noise above its budget (first cut; closed in the next entry).** The .noise estimate (comp_noise) reads 121 uV rms input-referred
   at tt and 148 uV at ss_hot, against 80 uV. First cut read 188 uV (a 2 um track switch in series and a
   fast preamp in track); 16/8 um switches, a 0.5 uA/um pair and 60 fF output loads brought it to
   121 uV. With one stage, output offset storage, autozero tau <= 10 ns and the 40 uA preamp, about
   80 uV is the floor; meeting it needs about twice the current or a two-stage preamp (offsets of both
   stored). It feeds model_sndr, which is pending with the model.
+- **Comparator noise 121 uV at tt, 148 uV at ss_hot (80 wanted).** Cause: small gm and small
+  capacitors. What each decision freezes from the preamp goes as kT / (gm tau), twice (at the strobe
+  and when Coos stores), and R5 caps tau_az at 10 ns; a 40 uA tail (gm 0.45 mS), 60 fF loads and
+  100 fF Coos left the convert phase's pole at about 3 ns, and the 16/8 um switches added their
+  4kT Ron. The first bench also left out the latch's own noise and the gates' kT/C. Fix: tail 150 uA
+  (pair 150/0.5 um, gm 1.85 mS), 40 kOhm loads, 460 fF output loads and 250 fF Coos (tau_az 7.5 ns
+  at tt, 9.0 at ss_cold), 32 um track and autozero switches, 135 fF integration capacitors in the
+  latch, and 68 fF neutralising capacitors for the pair's 90 fF Cgd. comp_noise now counts four
+  parts (track, autozero, gates, latch) and reads 55.4 uV at tt, 68.7 at ss_hot, 61.8 at ss_cold,
+  49.0 at ff_cold (schematic, signoff sim). The comparator takes 158 uA at tt (190 uW, against 0.1 mW
+  in the architecture's budget).
+- **Full neutralisation traded the op-amp's load for gate noise.** With 90 fF the op-amp saw
+  0.18 pF, but the gates held only 0.13 pF when trk opened and their kT/C read 31 uV at tt, 41 uV at
+  ss_cold (the higher gain over-cancels there). Cause: the Miller capacitance is also the hold
+  capacitance. Fix: 68 fF, 0.50 pF a side at tt, gate term 17 to 30 uV.
+- **The bench's bias copied a 10 um diode finger, ash_bias's vbc is one 5 um finger.** A tail of 5 um
+  fingers on it carried 116 uA for 150. Fix: the benches' diode is ash_bias's (5 um, 5 uA).
+- **The planted fault comp_oos_phase stopped showing** once the comparator was resized: with no
+  offset in the netlist, the clamps on the wrong phase still decided right through second-order
+  asymmetries. Fix: the comp bench's die carries 2 mV on the preamp's pair (3 sigma) and on the
+  latch's (1 sigma), which the autozero and the gain ahead of the latch must handle; the faulty copy
+  reads 0 for +0.4 mV at every corner.
+- **ngspice numbers its plots with one counter for all kinds**: an added .ac moved the integrated
+  noise from noise2 to noise3 and the deck read nothing. Fix: read the current plot after each noise.
 
 ## Clock edge, switch drivers and switch sizing (first cut; figures from edge, schematic, signoff sim)
 
