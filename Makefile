@@ -6,7 +6,9 @@
 #   make cosim     the controller as a d_cosim library for the transistor benches
 #   make convert   the whole converter at typical: signoff sim of adc_dc at tt, nominal circuit alone
 #   make test      pytest
-#   make check     pytest, then signoff run on every configuration in signoff/
+#   make layout    the drawn op-amp: build/gds/ash_ota.gds, ash_cmfb.gds (layout/ash_ota.py)
+#   make layout-png  doc/ash_ota_layout.png from the drawn op-amp
+#   make check     pytest and the layout, then signoff run on every configuration in signoff/
 #   make mc        more mismatch seeds of one conversion, outside CI (doc/mc_results.md)
 #   make review    the corner runs of design review R2, R3, R4 (outside CI; results in doc/design_review.rst)
 # test, check and convert build the Python environment (build/venv, from requirements.txt) first.
@@ -20,10 +22,12 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+# the kit's python with the klayout module: its PCells, and the layout's picture
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
-CONFIGS := $(sort $(wildcard signoff/ashledger.toml))
+CONFIGS := $(sort $(wildcard signoff/ashledger.toml signoff/ash_ota.toml))
 
-.PHONY: all venv tables sizes rtl rtl-run cosim convert test check review mc clean
+.PHONY: all venv tables sizes rtl rtl-run cosim convert layout layout-png test check review mc clean
 all: rtl cosim
 
 venv: $(VENV)/.done
@@ -79,11 +83,22 @@ $(BUILD)/cosim/ash_ctrl_cosim.so: rtl/ash_ctrl_cosim.sv rtl/ash_ctrl.sv
 convert: venv cosim
 	signoff sim signoff/ashledger.toml adc_dc --corner tt --samples 0
 
+# the drawn op-amp
+GDS := $(BUILD)/gds/ash_ota.gds $(BUILD)/gds/ash_cmfb.gds
+layout: $(GDS)
+
+$(GDS) &: layout/ash_ota.py layout/pcells.py cells/ash_ota.spice cells/ash_cmfb.spice cells/ash_tg.spice \
+          | $(VENV)/.done
+	$(PYTHON) layout/ash_ota.py $(BUILD)/gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py $(BUILD)/gds/ash_ota.gds doc/ash_ota_layout.png
+
 # ---- tests and sign-off ---------------------------------------------------------------------------
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: test rtl cosim
+check: test rtl cosim layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
