@@ -277,6 +277,8 @@ def draw_row(top, cells, units, x0, y0, well=None):
             conns.append((g, (gates[0] + gates[-1]) / 2, yb + 0.3, "g"))
         elif u.kind == "res":
             heads = [x + k * u.pitch for k in range(u.n)]
+            for hx in heads[1:]:
+                top.add(gdstk.Reference(cells[u.cellname], (hx, y0)))
             for k in range(u.n - 1):
                 yh = y0 + u.seg + 0.15 if k % 2 == 0 else y0 - 0.41
                 rect(top, M1, heads[k] + 0.02, yh, heads[k + 1] + u.w - 0.02, yh + 0.26)
