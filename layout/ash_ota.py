@@ -24,21 +24,24 @@ ACTIV, GATPOLY, PSD, CONT, NWELL = (1, 0), (5, 0), (14, 0), (6, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 
-PITCH = 0.6          # Metal2/3/4 tracks: 0.3 wide, 0.3 apart
+PITCH = 0.6          # Metal2 tracks: 0.3 wide, 0.3 apart
+CH_PITCH = 0.9       # Metal3 and Metal4 tracks, the long ones: 0.6 apart
 UNIT_MAX = 25.0      # widest unit of fingers (um)
 GAP = 1.2            # between units in a row
-RES_SEG = 26.0       # longest resistor segment (um)
+RES_SEG = 20.0       # longest resistor segment (um)
 TAP_RUN = 16.0       # widest run of devices between ties (um)
 
-# floorplan by name: columns of rows, left to right; the input pair by role
+# floorplan by name: columns, left to right, of groups of rows (n: ptap ring, p: n-well and ntap ring,
+# r: neither), bottom to top; the input pair by role
 PLAN = {
-    "ash_ota": {
-        "n": [["XM0"], ["pair", "ABBA"], ["pair", "BAAB"], ["XMKA", "XM2A", "XMC", "XM2B", "XMKB"],
-              ["XM6A"], ["XM6B"], ["XM6R"]],
-        "p": [["XM3A", "XM3B"], ["XM5A", "XM5B"], ["XMR", "XM5R"]],
-        "rc": [["XCCA", "XCCB"], ["XCMA", "XCMB"], ["XRZA", "XRZB", "XRX"], ["XR1A", "XR1B"]],
-    },
-    "ash_cmfb": {"n": [], "p": [], "rc": [["XCSP", "XCSN"], ["XCRP", "XCRN"]]},
+    "ash_ota": [
+        [("n", [["XM0"], ["pair", "ABBA"], ["pair", "BAAB"], ["XMKA", "XM2A", "XMC", "XM2B", "XMKB"],
+                ["XM6A"], ["XM6B"], ["XM6R"]])],
+        [("p", [["XM3A", "XM3B"], ["XM5A", "XM5B"], ["XMR", "XM5R"]]),
+         ("r", [["XRZA", "XRZB", "XRX"], ["XR1A", "XR1B"]])],
+        [("r", [["XCCA", "XCCB"], ["XCMA", "XCMB"]])],
+    ],
+    "ash_cmfb": [[("n", [])], [("p", [])], [("r", [["XCSP", "XCSN"], ["XCRP", "XCRN"]])]],
 }
 PAIR = ("XM1A", "XM1B")
 
@@ -107,7 +110,13 @@ def devices(cell):
 
 
 # drawing helpers
+def snap(v):
+    """on the kit's 5 nm grid"""
+    return round(v / 0.005) * 0.005
+
+
 def rect(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                              layer=layer[0], datatype=layer[1]))
 
@@ -157,8 +166,9 @@ def split(name, model, nets, size):
 
 def res_unit(model, nets, w, l):
     n = 2 * math.ceil(l / (2 * RES_SEG))
-    return Unit("res", model, {"w": f"{w}u", "l": f"{round(l / n, 4)}u", "b": 0}, nets[:2],
-                w=w, seg=l / n, n=n, pitch=w + 1.6, width=(n - 1) * (w + 1.6) + w + 0.4, top=l / n + 0.61,
+    seg = snap(l / n)
+    return Unit("res", model, {"w": f"{w}u", "l": f"{seg:.3f}u", "b": 0}, nets[:2],
+                w=w, seg=seg, n=n, pitch=w + 1.6, width=(n - 1) * (w + 1.6) + w + 0.4, top=l / n + 0.61,
                 dx=0.2)
 
 
@@ -178,55 +188,64 @@ def unit_of(name, model, nets, size):
 
 
 def rows_of(cell, devs):
-    """the floorplan's columns of rows of units"""
+    """the floorplan's columns of groups (well, rows of units)"""
     by_name = {d[0]: d for d in devs}
-    placed, cols = set(), {}
-    for col, rows in PLAN[cell].items():
-        cols[col] = []
-        for row in rows:
-            if row[0] == "pair":
-                if not all(p in by_name for p in PAIR):
+    placed, cols = set(), []
+    for col in PLAN[cell]:
+        cols.append([])
+        for well, rows in col:
+            group = (well, [])
+            cols[-1].append(group)
+            for row in rows:
+                if row[0] == "pair":
+                    if all(p in by_name for p in PAIR):
+                        group[1].append(pair_row(by_name, row[1]))
+                        placed.update(PAIR)
                     continue
-                halves = {}
-                for key, p in zip("AB", PAIR):
-                    _, model, nets, size = by_name[p]
-                    k = size["ng"]
-                    fingers = [k // 4 + (i < k % 4) for i in range(4)]
-                    halves[key] = [mos_unit(model, nets, size["w"] * f / k, size["l"], f) for f in fingers]
-                    placed.add(p)
-                _, model, nets, size = by_name[PAIR[0]]
-                dummy = lambda: mos_unit(model, ["vss"] * 4, size["w"] / size["ng"], size["l"], 1)  # noqa
-                used = {"A": 0, "B": 0}
-                units = [dummy()]
-                for key in row[1]:
-                    units.append(halves[key][used[key] + (0 if row[1] == "ABBA" else 2)])
-                    used[key] += 1
-                cols[col].append(units + [dummy()])
-                continue
-            units = []
-            for name in row:
-                if name in by_name:
-                    units += unit_of(*by_name[name])
-                    placed.add(name)
-            if units:
-                cols[col].append(units)
-    # devices the plan does not name: rows of their own, by kind
-    rest = {"n": [], "p": [], "rc": []}
-    for name, model, nets, size in devs:
-        if name not in placed:
-            col = "n" if model.endswith("nmos") else "p" if model.endswith("pmos") else "rc"
-            rest[col] += unit_of(name, model, nets, size)
-    for col, units in rest.items():
+                units = []
+                for name in row:
+                    if name in by_name:
+                        units += unit_of(*by_name[name])
+                        placed.add(name)
+                if units:
+                    group[1].append(units)
+    # devices the plan does not name: rows of their own, in the first group of their kind
+    for kind in "npr":
+        units = []
+        for name, model, nets, size in devs:
+            if name not in placed and kind == ("n" if model.endswith("nmos") else "p" if model.endswith("pmos")
+                                               else "r"):
+                units += unit_of(name, model, nets, size)
+        group = [g for c in cols for g in c if g[0] == kind][0]
         row, width = [], 0
         for u in units:
             if row and width + u.width > 2 * UNIT_MAX:
-                cols[col].append(row)
+                group[1].append(row)
                 row, width = [], 0
             row.append(u)
             width += u.width + GAP
         if row:
-            cols[col].append(row)
-    return {c: r for c, r in cols.items() if r}
+            group[1].append(row)
+    return [[g for g in c if g[1]] for c in cols if any(g[1] for g in c)]
+
+
+def pair_row(by_name, order):
+    """a row of the input pair: four units of each side, ABBA or BAAB, a dummy at each end"""
+    halves = {}
+    for key, p in zip("AB", PAIR):
+        _, model, nets, size = by_name[p]
+        k = size["ng"]
+        fingers = [k // 4 + (i < k % 4) for i in range(4)]
+        halves[key] = [mos_unit(model, nets, size["w"] * f / k, size["l"], f) for f in fingers]
+    _, model, nets, size = by_name[PAIR[0]]
+    dummy = [mos_unit(model, ["vss"] * 4, size["w"] / size["ng"], size["l"], 1) for _ in range(2)]
+    start = 0 if order == "ABBA" else 2
+    used = {"A": start, "B": start}
+    units = [dummy[0]]
+    for key in order:
+        units.append(halves[key][used[key]])
+        used[key] += 1
+    return units + [dummy[1]]
 
 
 def with_taps(units, well):
@@ -246,9 +265,9 @@ def with_taps(units, well):
 
 def draw_row(top, cells, units, x0, y0, well=None):
     """a row with its device bottoms at y0; returns ({(net, y): x_min} of its tracks, y_bottom, y_top)"""
-    conns, x = [], x0
+    conns, x, y0 = [], snap(x0), snap(y0)
     for u in with_taps(units, well):
-        xu, x = x, x + u.dx
+        xu, x = x, snap(x + u.dx)
         if u.kind == "tap":
             h = u.top - 0.51
             rect(top, ACTIV, x, y0, x + 0.6, y0 + h)
@@ -258,7 +277,7 @@ def draw_row(top, cells, units, x0, y0, well=None):
             for j in range(int((h - 0.3) / 0.5)):
                 via(top, CONT, x + 0.3, y0 + 0.3 + j * 0.5, 0.16)
             conns.append((u.nets[0], x + 0.3, y0, "sd"))
-            x = xu + u.width + GAP
+            x = snap(xu + u.width + GAP)
             continue
         top.add(gdstk.Reference(cells[u.cellname], (x, y0)))
         if u.kind == "mos":
@@ -276,7 +295,7 @@ def draw_row(top, cells, units, x0, y0, well=None):
             rect(top, M1, gates[0] - 0.13, yb + 0.19, gates[-1] + 0.13, yb + 0.45)
             conns.append((g, (gates[0] + gates[-1]) / 2, yb + 0.3, "g"))
         elif u.kind == "res":
-            heads = [x + k * u.pitch for k in range(u.n)]
+            heads = [snap(x + k * u.pitch) for k in range(u.n)]
             for hx in heads[1:]:
                 top.add(gdstk.Reference(cells[u.cellname], (hx, y0)))
             for k in range(u.n - 1):
@@ -287,7 +306,7 @@ def draw_row(top, cells, units, x0, y0, well=None):
         else:
             conns.append((u.nets[0], x + 0.5 + 0.82, y0 + 0.6, "tm1"))
             conns.append((u.nets[1], x + u.w - 1.0, y0 - 0.6, "m5"))
-        x = xu + u.width + GAP
+        x = snap(xu + u.width + GAP)
     below = 1.6 if any(u.kind == "cap" for u in units) else 1.0
     sd = list(dict.fromkeys(c[0] for c in conns if c[3] != "g"))
     gn = list(dict.fromkeys(c[0] for c in conns if c[3] == "g"))
@@ -347,11 +366,12 @@ def build(cell, gds_dir):
     # the PCells, each kind and size once
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     wanted = {}
-    for rows in cols.values():
-        for row in rows:
-            for u in row:
-                key = json.dumps([u.pcell, u.params], sort_keys=True)
-                u.cellname = wanted.setdefault(key, f"{cell}_{u.pcell}{len(wanted)}")
+    for col in cols:
+        for _, rows in col:
+            for row in rows:
+                for u in row:
+                    key = json.dumps([u.pcell, u.params], sort_keys=True)
+                    u.cellname = wanted.setdefault(key, f"{cell}_{u.pcell}{len(wanted)}")
     with tempfile.TemporaryDirectory() as tmp:
         spec = [[name] + json.loads(key) for key, name in wanted.items()]
         json.dump(spec, open(f"{tmp}/devices.json", "w"))
@@ -364,44 +384,48 @@ def build(cell, gds_dir):
         lib.add(c)
     lib.add(top)
 
-    x, channels, ytop = 0.0, {}, 0.0
-    for col in ("n", "p", "rc"):
-        if col not in cols:
-            continue
-        y, taps, xmax = 0.0, [], x
-        for row in cols[col]:
-            # rows stack upwards: place once to measure, then at their height
-            probe = gdstk.Cell("probe")
-            well = col if col in "np" else None
-            _, ylo, yhi = draw_row(probe, cells, row, x, 0.0, well)
-            tracks, ylo, yhi = draw_row(top, cells, row, x, y - ylo, well)
-            taps += [(net, yt, x0) for (net, yt), x0 in tracks.items()]
-            y += yhi - ylo
-            xmax = max(xmax, x + sum(u.width + GAP for u in with_taps(row, well)) - GAP)
-        if col in "np":
-            tx, ty = ring(top, x - 1.0, -1.0, xmax + 1.0, y + 1.0, nwell=(col == "p"))
-            rect(top, M1, tx - 0.105, ty - 0.145, tx + 0.105, ty + 0.145)
-            via(top, V1, tx, ty)
-            taps.append(("vdd" if col == "p" else "vss", ty, tx))
-            xmax += 1.6 + (0.5 if col == "p" else 0)
-            y += 2.1
+    x, channels, ytop = 0.0, [], 0.0
+    for col in cols:
+        y, taps, xright = 0.0, [], x
+        for well, rows in col:
+            y0, xmax = y + (2.2 if well != "r" else 0.0), x
+            y = y0
+            for row in rows:
+                # rows stack upwards: drawn once to measure, then at their height
+                w = well if well != "r" else None
+                _, ylo, yhi = draw_row(gdstk.Cell("probe"), cells, row, x, 0.0, w)
+                tracks, ylo, yhi = draw_row(top, cells, row, x, y - ylo, w)
+                taps += [(net, yt, x0) for (net, yt), x0 in tracks.items()]
+                y += yhi - ylo
+                xmax = max(xmax, x + sum(u.width + GAP for u in with_taps(row, w)) - GAP)
+            if well != "r":
+                tx, ty = ring(top, x - 1.0, y0 - 1.0, xmax + 1.0, y + 1.0, nwell=(well == "p"))
+                rect(top, M1, tx - 0.105, ty - 0.145, tx + 0.105, ty + 0.145)
+                via(top, V1, tx, ty)
+                taps.append(("vdd" if well == "p" else "vss", ty, tx))
+                xmax += 1.6 + (0.5 if well == "p" else 0)
+                y += 2.2
+            y += 1.5
+            xright = max(xright, xmax)
         nets = sorted({t[0] for t in taps})
-        cx = {n: xmax + 1.2 + i * PITCH for i, n in enumerate(nets)}
+        nets = nets[::2] + nets[1::2]  # neighbours by name (o1a, o1b) apart
+        cx = {n: snap(xright + 1.2 + i * CH_PITCH) for i, n in enumerate(nets)}
         for net, yt, x0 in taps:
             rect(top, M2, x0 - 0.15, yt - 0.15, cx[net] + 0.15, yt + 0.15)
             via(top, V2, cx[net], yt)
-        channels[col] = (cx, taps)
-        ytop = max(ytop, y + 2.0)
-        x = xmax + 1.2 + len(nets) * PITCH + 3.0
+        channels.append((cx, taps))
+        ytop = snap(max(ytop, y + 1.0))
+        x = snap(xright + 1.2 + len(nets) * CH_PITCH + 3.0)
 
     # Metal4 band above every column: nets of two channels, and the ports
     users = {}
-    for cx, taps in channels.values():
+    for cx, taps in channels:
         for net in cx:
             users.setdefault(net, []).append(cx[net])
     band = [n for n in sorted(users) if len(users[n]) > 1 or n in ports]
+    band = band[::2] + band[1::2]
     for i, net in enumerate(band):
-        y4 = ytop + i * PITCH
+        y4 = ytop + i * CH_PITCH
         xs = users[net]
         rect(top, M4, min(xs) - 1.5, y4 - 0.15, max(xs) + 0.15, y4 + 0.15)
         for xc in xs:
@@ -409,11 +433,11 @@ def build(cell, gds_dir):
         if net in ports:
             rect(top, (50, 2), min(xs) - 1.5, y4 - 0.15, min(xs) - 0.5, y4 + 0.15)
             top.add(gdstk.Label(net, (min(xs) - 1.0, y4), layer=50, texttype=25))
-    for cx, taps in channels.values():
+    for cx, taps in channels:
         for net, xc in cx.items():
             ys = [yt for n, yt, _ in taps if n == net]
             if net in band:
-                ys.append(ytop + band.index(net) * PITCH)
+                ys.append(ytop + band.index(net) * CH_PITCH)
             rect(top, M3, xc - 0.15, min(ys) - 0.15, xc + 0.15, max(ys) + 0.15)
     os.makedirs(gds_dir, exist_ok=True)
     lib.write_gds(os.path.join(gds_dir, cell + ".gds"))
