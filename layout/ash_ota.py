@@ -26,6 +26,7 @@ V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 
 PITCH = 0.6          # Metal2 tracks: 0.3 wide, 0.3 apart
 CH_PITCH = 0.9       # Metal3 and Metal4 tracks, the long ones: 0.6 apart
+SUPPLIES = ("vdd", "vss")
 UNIT_MAX = 25.0      # widest unit of fingers (um)
 GAP = 1.2            # between units in a row
 RES_SEG = 20.0       # longest resistor segment (um)
@@ -174,7 +175,7 @@ def res_unit(model, nets, w, l):
 
 def cap_unit(nets, w, l):
     return Unit("cap", "cmim", {"w": f"{w}u", "l": f"{l}u"}, nets[:2], w=w, l=l, width=w + 1.2,
-                top=l + 0.6, dx=0.6)
+                top=l + 1.6, dx=0.6)  # TopMetal1 1.64 um from the next row's tabs
 
 
 def unit_of(name, model, nets, size):
@@ -263,6 +264,20 @@ def with_taps(units, well):
     return out
 
 
+def half(net, metal):
+    """half a track's width: supplies wider (Metal2 0.9 um, Metal3 and 4 0.6 um)"""
+    return (0.45 if metal == 2 else 0.3) if net in SUPPLIES else 0.15
+
+
+def stack_tracks(nets, edge, way):
+    """Metal2 tracks' centres from an edge outwards (way -1 down, 1 up), 0.3 um apart"""
+    out = {}
+    for net in nets:
+        out[net] = edge + way * half(net, 2)
+        edge += way * (2 * half(net, 2) + 0.3)
+    return out
+
+
 def draw_row(top, cells, units, x0, y0, well=None):
     """a row with its device bottoms at y0; returns ({(net, y): x_min} of its tracks, y_bottom, y_top)"""
     conns, x, y0 = [], snap(x0), snap(y0)
@@ -311,8 +326,7 @@ def draw_row(top, cells, units, x0, y0, well=None):
     sd = list(dict.fromkeys(c[0] for c in conns if c[3] != "g"))
     gn = list(dict.fromkeys(c[0] for c in conns if c[3] == "g"))
     ytop = y0 + max(u.top for u in units)
-    ysd = {n: y0 - below - i * PITCH for i, n in enumerate(sd)}
-    yg = {n: ytop + 0.9 + i * PITCH for i, n in enumerate(gn)}
+    ysd, yg = stack_tracks(sd, y0 - below + 0.15, -1), stack_tracks(gn, ytop + 0.75, 1)
     tracks = {}
     for net, cx, yf, kind in conns:
         yt = (yg if kind == "g" else ysd)[net]
@@ -331,8 +345,8 @@ def draw_row(top, cells, units, x0, y0, well=None):
             stack(top, cx, yt, 6)
         key = (net, yt)
         tracks[key] = min(tracks.get(key, cx), cx)
-    ylo = min(list(ysd.values()) + [y0 - 0.6]) - 0.6
-    yhi = max(list(yg.values()) + [ytop]) + 0.6
+    ylo = min([y - half(n, 2) for n, y in ysd.items()] + [y0 - 0.6]) - 0.45
+    yhi = max([y + half(n, 2) for n, y in yg.items()] + [ytop]) + 0.45
     return tracks, ylo, yhi
 
 
@@ -411,7 +425,8 @@ def build(cell, gds_dir):
         nets = nets[::2] + nets[1::2]  # neighbours by name (o1a, o1b) apart
         cx = {n: snap(xright + 1.2 + i * CH_PITCH) for i, n in enumerate(nets)}
         for net, yt, x0 in taps:
-            rect(top, M2, x0 - 0.15, yt - 0.15, cx[net] + 0.15, yt + 0.15)
+            h = half(net, 2)
+            rect(top, M2, x0 - 0.15, yt - h, cx[net] + half(net, 3), yt + h)
             via(top, V2, cx[net], yt)
         channels.append((cx, taps))
         ytop = snap(max(ytop, y + 1.0))
@@ -427,7 +442,8 @@ def build(cell, gds_dir):
     for i, net in enumerate(band):
         y4 = ytop + i * CH_PITCH
         xs = users[net]
-        rect(top, M4, min(xs) - 1.5, y4 - 0.15, max(xs) + 0.15, y4 + 0.15)
+        h = half(net, 4)
+        rect(top, M4, min(xs) - 1.5, y4 - h, max(xs) + h, y4 + h)
         for xc in xs:
             via(top, V3, xc, y4)
         if net in ports:
@@ -438,7 +454,8 @@ def build(cell, gds_dir):
             ys = [yt for n, yt, _ in taps if n == net]
             if net in band:
                 ys.append(ytop + band.index(net) * CH_PITCH)
-            rect(top, M3, xc - 0.15, min(ys) - 0.15, xc + 0.15, max(ys) + 0.15)
+            h = half(net, 3)
+            rect(top, M3, xc - h, min(ys) - h, xc + h, max(ys) + h)
     os.makedirs(gds_dir, exist_ok=True)
     lib.write_gds(os.path.join(gds_dir, cell + ".gds"))
     return top
