@@ -268,3 +268,30 @@ that made them and say whether they come from the model, the schematic or an ext
   debug run (C_ic's break jump -0.37 mV became +0.23 mV at -0.35 V) but not the swap error. B opens
   after A, when the top plate already floats, so the charge on the top node, which is what the next
   share moves, does not change; the jump was only the floating pair's voltage. Not kept.
+
+## Op-amp layout (layout/ash_ota.py; checks from `signoff run signoff/ash_ota.toml --only drc,lvs`)
+
+- **N+ diffusion more than 20 um from a substrate tie (LU.b).** The first cut had guard rings only,
+  around rows about 45 um wide (the tail's 46 fingers, the second-stage loads' 36): KLayout's deck
+  found the middle of two rows 20 um and more from the ring. Fix: ties inside every row of each well
+  (ptap among the NMOS, ntap among the PMOS) wherever a run of devices would pass 16 um.
+- **Only the first segment of each bent resistor was drawn.** R1 (rhigh, 203 um) is drawn as even
+  numbers of series segments; the script placed the first and wired the bridges to nothing. LVS
+  (netgen) found cm1, s, za and zb unmatched, with one rhigh and one rppd segment each. Fix: each
+  segment is its own instance of the PCell; LVS then matched both cells.
+- **Off the 5 nm grid.** Splitting R1 into 12 segments of 203/12 um, and rows stacked at computed
+  heights, put PolyRes, EXTBlock and the Metal4 pins between grid points (DRC 3.1 Offgrid). Fix:
+  every coordinate and the segment length snapped to 5 nm (203.04 um in all, within LVS's 1 %).
+- **TopMetal1 tab 1.31 um from the next row's top plate (TM1.b, ash_cmfb).** Widening the supply
+  tracks moved a capacitor row's tracks closer to the row below. Fix: a capacitor row ends 1.6 um above
+  its plate (its tabs 1.64 um from the next plate at least).
+- **Differential nets side by side over the whole height.** The first extraction (Magic, C only) put
+  74 fF between o1a and o1b and 67 fF between outp and outn: their Metal3 channel tracks were
+  neighbours by name, 0.3 um apart, for about 100 um. Fix: channel and band tracks 0.9 um apart and
+  ordered so that names next to each other are not; o1a-o1b fell out of the ten largest couplings.
+- **ota_settle gives no value on the extracted op-amp.** The deck's Vds - Vdsat probes name the
+  schematic's devices (@n.xota.xm0...), which Magic's extraction renumbers: each probe's meas fails,
+  the lines after it fail on the missing vector, and signoff voids the run (with or without
+  may_fail). Not fixed here (the deck is the op-amp's): the probes need a guard or a schematic-only
+  bench before the row ota_settle_drawn can read the drawn op-amp. Figures on the extraction so far
+  come from a copy of the deck without those probes, outside the repository.
