@@ -36,11 +36,12 @@ TAP_RUN = 16.0       # widest run of devices between ties (um)
 # r: neither), bottom to top; the input pair by role
 PLAN = {
     "ash_ota": [
-        [("n", [["XM0"], ["pair", "ABBA"], ["pair", "BAAB"], ["XMKA", "XM2A", "XMC", "XM2B", "XMKB"],
-                ["XM6A"], ["XM6B"], ["XM6R"]])],
-        [("p", [["XM3A", "XM3B"], ["XM5A", "XM5B"], ["XMR", "XM5R"]]),
-         ("r", [["XRZA", "XRZB", "XRX"], ["XR1A", "XR1B"]])],
-        [("r", [["XCCA", "XCCB"], ["XCMA", "XCMB"]])],
+        [("n", [["XM0"], ["pair", "ABBA"], ["pair", "BAAB"], ["XM6A"], ["XM6B"], ["XM6R"]]),
+         ("r", [["XCCA", "XCCB"]])],
+        # every device on o1a, o1b in one column: those nets stay out of the long Metal4 band
+        [("n", [["XMKA", "XM2A", "XMC", "XM2B", "XMKB"]]),
+         ("p", [["XM3A", "XM3B"], ["XM5A", "XM5B"], ["XMR", "XM5R"]]),
+         ("r", [["XCMA", "XCMB"], ["XRZA", "XRZB", "XRX"], ["XR1A", "XR1B"]])],
     ],
     "ash_cmfb": [[("n", [])], [("p", [])], [("r", [["XCSP", "XCSN"], ["XCRP", "XCRN"]])]],
 }
@@ -210,14 +211,14 @@ def rows_of(cell, devs):
                         placed.add(name)
                 if units:
                     group[1].append(units)
-    # devices the plan does not name: rows of their own, in the first group of their kind
+    # devices the plan does not name: rows of their own, in the last group of their kind
     for kind in "npr":
         units = []
         for name, model, nets, size in devs:
             if name not in placed and kind == ("n" if model.endswith("nmos") else "p" if model.endswith("pmos")
                                                else "r"):
                 units += unit_of(name, model, nets, size)
-        group = [g for c in cols for g in c if g[0] == kind][0]
+        group = [g for c in cols for g in c if g[0] == kind][-1]
         row, width = [], 0
         for u in units:
             if row and width + u.width > 2 * UNIT_MAX:
