@@ -5,6 +5,7 @@ sources and drains down and its gates up on Metal1 to Metal2 tracks, one a net, 
 the column's channel of Metal3 tracks, one a net; Metal4 tracks above the columns join the channels
 and carry the ports' labels.
 """
+import fnmatch
 import json
 import math
 import os
@@ -33,7 +34,7 @@ RES_SEG = 20.0       # longest resistor segment (um)
 TAP_RUN = 16.0       # widest run of devices between ties (um)
 
 # floorplan by name: columns, left to right, of groups of rows (n: ptap ring, p: n-well and ntap ring,
-# r: neither), bottom to top; the input pair by role
+# r: neither), bottom to top, names or patterns of names; the input pair by role
 PLAN = {
     "ash_ota": [
         [("n", [["XM0"], ["pair", "ABBA"], ["pair", "BAAB"], ["XM6A"], ["XM6B"], ["XM6R"]]),
@@ -43,7 +44,9 @@ PLAN = {
          ("p", [["XM3A", "XM3B"], ["XM5A", "XM5B"], ["XMR", "XM5R"]]),
          ("r", [["XCMA", "XCMB"], ["XRZA", "XRZB", "XRX"], ["XR1A", "XR1B"]])],
     ],
-    "ash_cmfb": [[("n", [])], [("p", [])], [("r", [["XCSP", "XCSN"], ["XCRP", "XCRN"]])]],
+    # the clocks' inverters in rows of their own: ck1b, ck2b off the switches' tracks
+    "ash_cmfb": [[("n", [["XS*.XMN"], ["XI*"]])], [("p", [["XS*.XMP"], ["XI*"]])],
+                 [("r", [["XCSP", "XCSN"], ["XCRP", "XCRN"]])]],
 }
 PAIR = ("XM1A", "XM1B")
 
@@ -205,10 +208,14 @@ def rows_of(cell, devs):
                         placed.update(PAIR)
                     continue
                 units = []
-                for name in row:
-                    if name in by_name:
-                        units += unit_of(*by_name[name])
-                        placed.add(name)
+                for pattern in row:
+                    for name in by_name:
+                        model = by_name[name][1]
+                        if fnmatch.fnmatchcase(name, pattern) and name not in placed and \
+                                (well == "r") == (not model.startswith("sg13_lv_")) and \
+                                (well != "p" or model.endswith("pmos")) and (well != "n" or model.endswith("nmos")):
+                            units += unit_of(*by_name[name])
+                            placed.add(name)
                 if units:
                     group[1].append(units)
     # devices the plan does not name: rows of their own, in the last group of their kind
