@@ -382,6 +382,16 @@ def ring(top, x0, y0, x1, y1, nwell):
     return (x1 + w / 2, y0 - w / 2)
 
 
+def track_order(nets):
+    """signals with neighbours by name (o1a, o1b) apart, then vss, the clocks, vdd: a supply
+    between the clocks and the signals"""
+    nets = sorted(nets)
+    clocks = [n for n in nets if n.startswith("ck")]
+    signals = [n for n in nets if n not in clocks and n not in SUPPLIES]
+    return signals[::2] + signals[1::2] + [n for n in ("vss",) if n in nets] + clocks + \
+        [n for n in ("vdd",) if n in nets]
+
+
 def build(cell, gds_dir):
     ports, devs = devices(cell)
     cols = rows_of(cell, devs)
@@ -429,8 +439,7 @@ def build(cell, gds_dir):
                 y += 2.2
             y += 1.5
             xright = max(xright, xmax)
-        nets = sorted({t[0] for t in taps})
-        nets = nets[::2] + nets[1::2]  # neighbours by name (o1a, o1b) apart
+        nets = track_order({t[0] for t in taps})
         cx = {n: snap(xright + 1.2 + i * CH_PITCH) for i, n in enumerate(nets)}
         for net, yt, x0 in taps:
             h = half(net, 2)
@@ -445,8 +454,7 @@ def build(cell, gds_dir):
     for cx, taps in channels:
         for net in cx:
             users.setdefault(net, []).append(cx[net])
-    band = [n for n in sorted(users) if len(users[n]) > 1 or n in ports]
-    band = band[::2] + band[1::2]
+    band = track_order(n for n in users if len(users[n]) > 1 or n in ports)
     for i, net in enumerate(band):
         y4 = ytop + i * CH_PITCH
         xs = users[net]
