@@ -1,10 +1,4 @@
-"""Ashledger's op-amp drawn: ash_ota and ash_cmfb from their netlists' sizes, in a fixed floorplan.
-
-Devices are the kit's PCells (layout/pcells.py, through $PYTHON_EXE); each row of devices brings its
-sources and drains down and its gates up on Metal1 to Metal2 tracks, one a net, which run right to
-the column's channel of Metal3 tracks, one a net; Metal4 tracks above the columns join the channels
-and carry the ports' labels.
-"""
+"""Ashledger's op-amp drawn: ash_ota and ash_cmfb from their netlists' sizes, in a fixed floorplan."""
 import fnmatch
 import json
 import math
@@ -20,6 +14,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
 STDCELLS = KIT + "/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# kit PCells (layout/pcells.py); per row, Metal1 down (sources, drains) and up (gates) to Metal2
+# tracks, one a net; Metal3 channels right of each column; a Metal4 band above with the ports
 # layers (sg13g2.map)
 ACTIV, GATPOLY, PSD, CONT, NWELL = (1, 0), (5, 0), (14, 0), (6, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)

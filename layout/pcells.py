@@ -1,7 +1,4 @@
-"""The kit's PCells, one at a time, flattened into one GDS: run by the kit's $PYTHON_EXE (klayout).
-
-python3 pcells.py devices.json out.gds, with devices.json a list of [cell name, PCell, parameters].
-"""
+"""The kit's PCells, one at a time, flattened into one GDS: run by the kit's $PYTHON_EXE (klayout)."""
 import json
 import os
 import sys
@@ -16,6 +13,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # labels, pins and markers that the top cell draws for itself
 DROP = {(63, 0), (40, 0)} | {(n, 2) for n in (1, 5, 8, 10, 30, 31, 50, 67, 126)}
 
+# [[cell name, PCell, parameters], ...] in, GDS out
 devices = json.load(open(sys.argv[1]))
 out = db.Layout()
 for name, pcell, params in devices:

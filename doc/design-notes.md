@@ -295,3 +295,12 @@ that made them and say whether they come from the model, the schematic or an ext
   may_fail). Not fixed here (the deck is the op-amp's): the probes need a guard or a schematic-only
   bench before the row ota_settle_drawn can read the drawn op-amp. Figures on the extraction so far
   come from a copy of the deck without those probes, outside the repository.
+- **The CMFB's clocks beside its capacitor plates.** ota_settle at tt (copy of the deck without the
+  probes, signoff sim, ash_ota and ash_cmfb extracted by Magic, C only) settled in 39.1 ns with a
+  31.1 mV output CM error, against 33.1 ns and 12.8 mV on the schematic (same bench and corner, the
+  whole deck, --schematic). Moving every op-amp net to one column and cutting o1a's wiring from 149
+  to 112 fF changed neither (39.1 ns, 31.3 mV): the cause was in ash_cmfb, where the tracks were
+  ordered by name and put ck1b beside bp, ck1 beside bn and ck2b beside outp (5.5 to 6.9 fF each,
+  the inverters' outputs on the switches' own rows). Fix: the inverters in rows of their own (38.2 ns,
+  25.2 mV), then the clocks' tracks between vss and vdd, apart from the signals (every clock to
+  signal coupling 2.6 fF or less): 34.4 ns and 20.0 mV.
