@@ -282,6 +282,24 @@ def stack_tracks(nets, edge, way):
     return out
 
 
+def centre_out(used):
+    """the nets most used in the middle, the others out to either side in turn"""
+    out = []
+    for i, net in enumerate(sorted(set(used), key=lambda n: (-used.count(n), n))):
+        out.insert(len(out) if i % 2 == 0 else 0, net)
+    return out
+
+
+def row_order(used):
+    """a row's tracks mirrored about the middle: the halves of each pair (outp, outn; o1a, o1b)
+    at equal places from it, so that each half has the same neighbours; single nets in the middle"""
+    other = {"p": "n", "a": "b"}
+    left = sorted((n for n in set(used) if n[-1] in other and n[:-1] + other[n[-1]] in used),
+                  key=lambda n: (used.count(n), n))
+    right = [n[:-1] + other[n[-1]] for n in left]
+    return left + centre_out([n for n in used if n not in left + right]) + right[::-1]
+
+
 def draw_row(top, cells, units, x0, y0, well=None):
     """a row with its device bottoms at y0; returns ({(net, y): x_min} of its tracks, y_bottom, y_top)"""
     conns, x, y0 = [], snap(x0), snap(y0)
@@ -327,8 +345,8 @@ def draw_row(top, cells, units, x0, y0, well=None):
             conns.append((u.nets[1], x + u.w - 1.0, y0 - 0.6, "m5"))
         x = snap(xu + u.width + GAP)
     below = 1.6 if any(u.kind == "cap" for u in units) else 1.0
-    sd = list(dict.fromkeys(c[0] for c in conns if c[3] != "g"))
-    gn = list(dict.fromkeys(c[0] for c in conns if c[3] == "g"))
+    sd = row_order([c[0] for c in conns if c[3] != "g"])
+    gn = row_order([c[0] for c in conns if c[3] == "g"])
     ytop = y0 + max(u.top for u in units)
     ysd, yg = stack_tracks(sd, y0 - below + 0.15, -1), stack_tracks(gn, ytop + 0.75, 1)
     tracks = {}
@@ -379,13 +397,23 @@ def ring(top, x0, y0, x1, y1, nwell):
 
 
 def track_order(nets):
-    """signals with neighbours by name (o1a, o1b) apart, then vss, the clocks, vdd: a supply
-    between the clocks and the signals"""
+    """a channel's or the band's tracks: clocks (ck*) at one end behind a supply, then the pairs
+    mirrored about the middle, biases and references (v*) and single signals in the middle between
+    the other supplies; None for an empty track"""
     nets = sorted(nets)
     clocks = [n for n in nets if n.startswith("ck")]
-    signals = [n for n in nets if n not in clocks and n not in SUPPLIES]
-    return signals[::2] + signals[1::2] + [n for n in ("vss",) if n in nets] + clocks + \
-        [n for n in ("vdd",) if n in nets]
+    supplies = [n for n in SUPPLIES if n in nets]
+    head = clocks + supplies[:1] if clocks else []
+    rest = supplies[1:] if clocks else supplies
+    mirrored = row_order([n for n in nets if n not in clocks + supplies])
+    left = mirrored[:len(mirrored) // 2]
+    pairs = [n for n in left if n[-1] in "pa"]
+    middle = [n for n in mirrored if n not in pairs and n not in [m[:-1] + {"p": "n", "a": "b"}[m[-1]]
+                                                                  for m in pairs]]
+    quiet = [n for n in middle if n.startswith("v")]
+    middle = rest[:1] + quiet + [n for n in middle if n not in quiet] + rest[1:]
+    gap = [None] if pairs and middle else []  # an empty track each side of the middle
+    return head + pairs + gap + middle + gap + [m[:-1] + {"p": "n", "a": "b"}[m[-1]] for m in pairs][::-1]
 
 
 def build(cell, gds_dir):
@@ -436,7 +464,7 @@ def build(cell, gds_dir):
             y += 1.5
             xright = max(xright, xmax)
         nets = track_order({t[0] for t in taps})
-        cx = {n: snap(xright + 1.2 + i * CH_PITCH) for i, n in enumerate(nets)}
+        cx = {n: snap(xright + 1.2 + i * CH_PITCH) for i, n in enumerate(nets) if n}
         for net, yt, x0 in taps:
             h = half(net, 2)
             rect(top, M2, x0 - 0.15, yt - h, cx[net] + half(net, 3), yt + h)
@@ -452,6 +480,8 @@ def build(cell, gds_dir):
             users.setdefault(net, []).append(cx[net])
     band = track_order(n for n in users if len(users[n]) > 1 or n in ports)
     for i, net in enumerate(band):
+        if net is None:
+            continue
         y4 = ytop + i * CH_PITCH
         xs = users[net]
         h = half(net, 4)

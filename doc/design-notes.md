@@ -304,3 +304,11 @@ that made them and say whether they come from the model, the schematic or an ext
   the inverters' outputs on the switches' own rows). Fix: the inverters in rows of their own (38.2 ns,
   25.2 mV), then the clocks' tracks between vss and vdd, apart from the signals (every clock to
   signal coupling 2.6 fF or less): 34.4 ns and 20.0 mV.
+- **outp and outn unequal to vctrl.** Magic still put 11.8 fF between outp and vctrl and 2.1 fF between
+  outn and vctrl (the sense capacitors CS are 200 fF): each row's tracks were in order of first use,
+  and each channel's by name, so outp had vctrl for a neighbour and outn did not; the output's
+  differential step leaks into the sensed CM. Fix: each row's tracks mirrored about the middle (the
+  halves of each pair at equal places, single nets such as vdd or vctrl between them), the channels
+  and the band likewise with an empty track each side of the middle: outp-vctrl 5.7 fF, outn-vctrl
+  8.0 fF. ota_settle at tt (same runs as above): 34.0 ns and 17.0 mV CM error (schematic 33.1 ns,
+  12.8 mV).
