@@ -292,3 +292,47 @@ that made them and say whether they come from the model, the schematic or an ext
   debug run (C_ic's break jump -0.37 mV became +0.23 mV at -0.35 V) but not the swap error. B opens
   after A, when the top plate already floats, so the charge on the top node, which is what the next
   share moves, does not change; the jump was only the floating pair's voltage. Not kept.
+
+## Op-amp layout (layout/ash_ota.py; checks from `signoff run signoff/ash_ota.toml --only drc,lvs`)
+
+- **N+ diffusion more than 20 um from a substrate tie (LU.b).** The first cut had guard rings only,
+  around rows about 45 um wide (the tail's 46 fingers, the second-stage loads' 36): KLayout's deck
+  found the middle of two rows 20 um and more from the ring. Fix: ties inside every row of each well
+  (ptap among the NMOS, ntap among the PMOS) wherever a run of devices would pass 16 um.
+- **Only the first segment of each bent resistor was drawn.** R1 (rhigh, 203 um) is drawn as even
+  numbers of series segments; the script placed the first and wired the bridges to nothing. LVS
+  (netgen) found cm1, s, za and zb unmatched, with one rhigh and one rppd segment each. Fix: each
+  segment is its own instance of the PCell; LVS then matched both cells.
+- **Off the 5 nm grid.** Splitting R1 into 12 segments of 203/12 um, and rows stacked at computed
+  heights, put PolyRes, EXTBlock and the Metal4 pins between grid points (DRC 3.1 Offgrid). Fix:
+  every coordinate and the segment length snapped to 5 nm (203.04 um in all, within LVS's 1 %).
+- **TopMetal1 tab 1.31 um from the next row's top plate (TM1.b, ash_cmfb).** Widening the supply
+  tracks moved a capacitor row's tracks closer to the row below. Fix: a capacitor row ends 1.6 um above
+  its plate (its tabs 1.64 um from the next plate at least).
+- **Differential nets side by side over the whole height.** The first extraction (Magic, C only) put
+  74 fF between o1a and o1b and 67 fF between outp and outn: their Metal3 channel tracks were
+  neighbours by name, 0.3 um apart, for about 100 um. Fix: channel and band tracks 0.9 um apart and
+  ordered so that names next to each other are not; o1a-o1b fell out of the ten largest couplings.
+- **ota_settle gives no value on the extracted op-amp.** The deck's Vds - Vdsat probes name the
+  schematic's devices (@n.xota.xm0...), which Magic's extraction renumbers: each probe's meas fails,
+  the lines after it fail on the missing vector, and signoff voids the run (with or without
+  may_fail). Not fixed here (the deck is the op-amp's): the probes need a guard or a schematic-only
+  bench before the row ota_settle_drawn can read the drawn op-amp. Figures on the extraction so far
+  come from a copy of the deck without those probes, outside the repository.
+- **The CMFB's clocks beside its capacitor plates.** ota_settle at tt (copy of the deck without the
+  probes, signoff sim, ash_ota and ash_cmfb extracted by Magic, C only) settled in 39.1 ns with a
+  31.1 mV output CM error, against 33.1 ns and 12.8 mV on the schematic (same bench and corner, the
+  whole deck, --schematic). Moving every op-amp net to one column and cutting o1a's wiring from 149
+  to 112 fF changed neither (39.1 ns, 31.3 mV): the cause was in ash_cmfb, where the tracks were
+  ordered by name and put ck1b beside bp, ck1 beside bn and ck2b beside outp (5.5 to 6.9 fF each,
+  the inverters' outputs on the switches' own rows). Fix: the inverters in rows of their own (38.2 ns,
+  25.2 mV), then the clocks' tracks between vss and vdd, apart from the signals (every clock to
+  signal coupling 2.6 fF or less): 34.4 ns and 20.0 mV.
+- **outp and outn unequal to vctrl.** Magic still put 11.8 fF between outp and vctrl and 2.1 fF between
+  outn and vctrl (the sense capacitors CS are 200 fF): each row's tracks were in order of first use,
+  and each channel's by name, so outp had vctrl for a neighbour and outn did not; the output's
+  differential step leaks into the sensed CM. Fix: each row's tracks mirrored about the middle (the
+  halves of each pair at equal places, single nets such as vdd or vctrl between them), the channels
+  and the band likewise with an empty track each side of the middle: outp-vctrl 5.7 fF, outn-vctrl
+  8.0 fF. ota_settle at tt (same runs as above): 34.0 ns and 17.0 mV CM error (schematic 33.1 ns,
+  12.8 mV).
