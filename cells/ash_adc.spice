@@ -63,4 +63,6 @@ xw_menb menb VSS cparasitic c=40f
 xw_men men VSS cparasitic c=40f
 xw_vctrl vctrl VSS cparasitic c=10f
 xw_vbc vbc VSS cparasitic c=20f
+xw_vbn vbn VSS cparasitic c=20f
+xw_vbp vbp VSS cparasitic c=20f
 .ends ash_adc

@@ -70,6 +70,19 @@ ss_cold (over the review's 10 min: pending, ci_time); the whole of CI 35 min. Op
 review (R2, R3, R4), the reasons behind each figure and what is still open are in the project's review
 table and design notes (both in doc/).
 
+## Operating conditions
+
+| | value | why |
+|---|---|---|
+| supply VDD | 1.14 to 1.26 V, 0 to 105 C | the corners of the specification |
+| input source impedance | at most 300 Ohm a side | the input capacitors (8 pF a side) settle to 0.1 LSB within phase 0 at ss_cold through it; adc_dc drives VIN through 300 Ohm |
+| reference and analog ground | REFP - REFN = 0.4 V around VCM = VDD/2, each through at most 100 Ohm | as the benches |
+| bias | 10 uA into IBIAS | ash_bias's reference |
+| clock | 14 MHz, 28 phases a conversion | 500 kS/s |
+
+adc_dc feeds VDD through 0.5 Ohm and 2.5 nH (a 1.5 mm bond wire, the package lead and the board's
+decoupling; design review N8).
+
 ## Use
 
     make convert     # the whole converter at typical, nominal circuit alone (signoff sim of adc_dc at tt)
