@@ -10,8 +10,9 @@ cells/ash_core.spice, so the deck follows both. Run from the repository root:
 
 The bench:
   * ash_ota with ash_bias (10 uA into ibias) and ash_cmfb; the core (ash_core) on the op-amp's pins;
-    a comparator-input load of 0.1 pF on each output. Each switch group's control pair is driven
-    from DC levels through kit inverters (sg13g2_inv_1), as ash_swdrv would hold it.
+    a comparator-input load of 0.7 pF on each output (the redesigned comparator's). Each switch
+    group's control pair is driven from DC levels through kit inverters (sg13g2_inv_1), as ash_swdrv
+    would hold it.
   * The SC CMFB is taken in its ck2 phase (refresh capacitors on the outputs and on vctrl), the
     heavier of its two phases on the outputs.
   * Tian probe in each output line between ash_ota's pins (ap, an) and everything else (bp, bn):
@@ -122,9 +123,9 @@ def deck():
     w("xck1 ck1 ckl vdd 0 sg13g2_inv_1")
     w("xckl ckl ckh vdd 0 sg13g2_inv_1")
     w("xck2 ck2 ckh vdd 0 sg13g2_inv_1")
-    w("* comparator input load on each output (its preamp's gates), estimated")
-    w("xclp bp 0 cparasitic c=100f")
-    w("xcln bn 0 cparasitic c=100f")
+    w("* comparator input load on each output, 0.7 pF (the redesigned comparator's)")
+    w("xclp bp 0 cparasitic c=700f")
+    w("xcln bn 0 cparasitic c=700f")
     w("* Tian probe: V(b) - V(a) = vz in each line, iz into each op-amp pin")
     w("vprp bp ap dc 0 ac {vzp}")
     w("vprn bn an dc 0 ac {vzn}")

@@ -1,7 +1,7 @@
 * ota_settle: the op-amp in closed loop with the capacitor core, a 0.4 V differential step
 *
 * ash_ota with ash_cmfb (clocked) and ash_bias (10 uA into ibias) drives the core (ash_core with its
-* transmission gates) and a 0.1 pF comparator-input estimate on each output. The supply ramps from 0;
+* transmission gates) and a 0.7 pF comparator-input estimate on each output. The supply ramps from 0;
 * the core sits in reset (unity feedback, plates at vcm, CMFB clocks running) for 20 phases, then:
 *   step s1: setting 1 (predict: the p set samples VIN through the op-amp, beta about 1/3, C_ip in
 *            feedback, C_sp and C_e on the summing node). VIN = +-0.2 V a side through 100 Ohm: the
@@ -44,9 +44,9 @@ rin vin vinn 100
 xbias ibias vbn vbp vbc vdda 0 ash_bias
 xota sn2 sn1 ap an vctrl vcmref vbn vbp vdda 0 ash_ota
 xcmfb ap an vcm vctrl vcmref ck1 ck2 vdda 0 ash_cmfb
-* comparator input load on each output (its preamp's gates), estimated
-xclp ap 0 cparasitic c=100f
-xcln an 0 cparasitic c=100f
+* comparator input load on each output, 0.7 pF (the redesigned comparator's)
+xclp ap 0 cparasitic c=700f
+xcln an 0 cparasitic c=700f
 * CMFB clocks from pulses through kit inverters (100 ps edges)
 vck2 ck2i 0 pulse({vdd} 0 1n 0.1n 0.1n {tph/2-1.1n} {tph})
 xck2 ck2 ck2i vdd 0 sg13g2_inv_1

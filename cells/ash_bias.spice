@@ -1,7 +1,7 @@
 * ash_bias: bias of Ashledger's op-amp and comparator, from the bench's 10 uA (IBIAS).
 *
 * Ports: ibias   the bench current flows in here, through RB to the reference diode XMB1
-*        vbn     gate of XMB1 (2 fingers): the op-amp's tail is 46 of the same fingers
+*        vbn     gate of XMB1 (2 fingers): the op-amp's tail is 184 of the same fingers
 *        vbp     gate of XM3R, a one-finger replica of the op-amp's PMOS loads (XM3A/B), fed by a
 *                cascoded sink of one tail finger: the op-amp's first-stage output CM
 *        vbc     comparator preamp tail reference: gate of a diode-connected NMOS, L = 1 um, at
@@ -11,7 +11,7 @@
 * A cascode mirror: the sinks' cascode gate is the ibias node, IBIAS * RB above vbn, so the sink's
 * lower device sits near the reference diode's Vds. The op-amp's tail is a simple one (R2): at a Vds
 * of 0.2 to 0.3 V against the diode's 0.3 to 0.37 V it carries 4% (tt) to 18% (ss_cold) less than
-* 23 x the reference (NMOS drain-induced barrier lowering).
+* 92 x the reference (NMOS drain-induced barrier lowering).
 * Current: 10 uA (bench) + 5 uA (vbp) + 5 uA (vbc) = 20 uA (budget 40 uA).
 .subckt ash_bias ibias vbn vbp vbc vdd vss
 * RB, 35 kOhm rppd: IBIAS * RB = 0.35 V lifts the sinks' cascode gate so that their lower device
@@ -24,9 +24,9 @@ XMS1 ns1 vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 * the sink's cascode
 XMS2 vbp ibias ns1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * one finger of M3 at M3's current per finger: vbp = the first stage's output CM
-XM3R vbp vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XM3R vbp vbp vdd vdd sg13_lv_pmos w=2.25u l=0.35u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
 * one finger of M3 on vbp: 5 uA for the comparator's reference
-XMPV vbc vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMPV vbc vbp vdd vdd sg13_lv_pmos w=2.25u l=0.35u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
 * comparator tail reference (vbc): diode at 1 uA/um, L = 1 um, one finger
 XMNV vbc vbc vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 .ends ash_bias

@@ -21,39 +21,37 @@
 * kit's finger rule (outer strips 0.34 um, inner 0.38 um), as cells/ash_tg.spice.
 .subckt ash_ota inp inn outp outn vctrl vcmref vbn vbp vdd vss
 * ---- first stage
-* tail, 230 uA: 46 fingers of the reference diode's (10 uA in 2); gm/ID about 20 for the lowest
+* tail, 920 uA: 184 fingers of the reference diode's (10 uA in 2); gm/ID about 20 for the lowest
 * vdsat (0.125 V)
-XM0 s vbn vss vss sg13_lv_nmos w=184u l=0.5u ng=46 ad=34.96p as=36.16p pd=201.5u ps=210.1u
-* input pair, 110 uA at gm/ID 17.5 (table: 1.46 uA/um, Vgs 0.291 V at tt): the low Vgs of a long,
-* weakly inverted pair leaves the simple tail its headroom at ss_cold (R2)
-XM1A d1a inp s vss sg13_lv_nmos w=74.4u l=0.75u ng=12 ad=14.14p as=16p pd=78.96u ps=91.96u
-XM1B d1b inn s vss sg13_lv_nmos w=74.4u l=0.75u ng=12 ad=14.14p as=16p pd=78.96u ps=91.96u
-* NMOS cascodes at gm/ID 20 (vdsat 0.127 V, Vgs 0.336 V): multiply the pair's poor ro (NMOS gm/gds
-* 16); weak inversion keeps vcasn low enough for XMR at ss_hot; 11 fingers so that XMC is one of
-* them
-XM2A o1a vcasn d1a vss sg13_lv_nmos w=55u l=0.25u ng=11 ad=11.2p as=11.2p pd=64.48u ps=64.48u
-XM2B o1b vcasn d1b vss sg13_lv_nmos w=55u l=0.25u ng=11 ad=11.2p as=11.2p pd=64.48u ps=64.48u
+XM0 s vbn vss vss sg13_lv_nmos w=736u l=0.5u ng=184 ad=139.8p as=141p pd=805.9u ps=814.5u
+* input pair, 455 uA at gm/ID 20 (1.28 uA/um, Vgs 0.285 V at tt): gm1 9 mS for the noise; L 0.5
+* keeps its gate load on the summing node light; weak inversion leaves the tail its headroom (R2)
+XM1A d1a inp s vss sg13_lv_nmos w=360u l=0.5u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u
+XM1B d1b inn s vss sg13_lv_nmos w=360u l=0.5u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u
+* NMOS cascodes at gm/ID 20 (vdsat 0.127 V): multiply the pair's poor ro; weak inversion keeps
+* vcasn low enough for XMR at ss_hot; 45 fingers, XMC is one of them
+XM2A o1a vcasn d1a vss sg13_lv_nmos w=225u l=0.25u ng=45 ad=43.5p as=43.5p pd=247.4u ps=247.4u
+XM2B o1b vcasn d1b vss sg13_lv_nmos w=225u l=0.25u ng=45 ad=43.5p as=43.5p pd=247.4u ps=247.4u
 * keep-alive: one tail finger (5 uA) from each cascode's source, so the cascodes, the loads and
 * the second stage keep conducting when the pair is cut off (reset at power-up, the input CM
 * following the output CM to ground), and the output stage pulls the CM back up (R7)
 XMKA d1a vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMKB d1b vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* PMOS loads at gm/ID 12 (Vsg 0.493 V, gm/gds 96): set the first stage's output CM at vdd - Vsg;
-* 22 fingers so that XM3R in ash_bias is one of them (L 0.5: a longer load's gate loads the CM
-* node and the CM loop loses its margin)
-XM3A o1a cm1 vdd vdd sg13_lv_pmos w=66u l=0.5u ng=22 ad=12.54p as=13.44p pd=74.36u ps=80.96u
-XM3B o1b cm1 vdd vdd sg13_lv_pmos w=66u l=0.5u ng=22 ad=12.54p as=13.44p pd=74.36u ps=80.96u
+* PMOS loads at gm/ID 12 (Vsg 0.50 V, gm/gds 71): first stage's output CM at vdd - Vsg; 91
+* fingers of XM3R (ash_bias); L 0.35, as M5, which mirrors them (N6)
+XM3A o1a cm1 vdd vdd sg13_lv_pmos w=204.8u l=0.35u ng=91 ad=39.24p as=39.24p pd=241.9u ps=241.9u
+XM3B o1b cm1 vdd vdd sg13_lv_pmos w=204.8u l=0.35u ng=91 ad=39.24p as=39.24p pd=241.9u ps=241.9u
 * R1, 600 kOhm rhigh each: averages the first stage's outputs onto the loads' gates: CM gain low,
 * DM load well above ro
 XR1A o1a cm1 vss rhigh w=0.5u l=203u
 XR1B o1b cm1 vss rhigh w=0.5u l=203u
-* C_CM, 80 fF each: bypass R1 so that the first stage's CM stays defined above R1's pole (else the
-* tail's output conductance closes a positive CM loop through the inputs in reset)
-XCMA cm1 o1a cap_cmim w=7.30u l=7.30u
-XCMB cm1 o1b cap_cmim w=7.30u l=7.30u
+* C_CM, 320 fF each: bypass R1, first-stage CM defined above R1's pole; sized at ff 105 C with bcs
+* passives (N4)
+XCMA cm1 o1a cap_cmim w=14.61u l=14.61u
+XCMB cm1 o1b cap_cmim w=14.61u l=14.61u
 * ---- cascode gate: vcasn = tail node + I_R * RX + Vgs(M2)
 * cascode-gate generator, 10 uA: two fingers of M3 on vbp
-XMR vcasn vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XMR vcasn vbp vdd vdd sg13_lv_pmos w=4.5u l=0.35u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u
 * cascode-gate generator diode: one finger of M2 at M2's current per finger, so its source (node
 * x) sits where M2's does: vcasn - Vgs(M2) = tail node + I_R * RX
 XMC vcasn vcasn x vss sg13_lv_nmos w=5u l=0.25u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -61,26 +59,25 @@ XMC vcasn vcasn x vss sg13_lv_nmos w=5u l=0.25u ng=1 ad=1.7p as=1.7p pd=10.68u p
 * TC)
 XRX x s vss rppd w=0.5u l=39u
 * ---- second stage
-* second stage, 360 uA at the loads' Vsg (2.95 uA/um, gm/ID 13.6, fT 8.6 GHz): L 0.18 keeps the
-* first-stage node light, whose pole (with RZ) limits the margin at the largest beta
-XM5A outp o1a vdd vdd sg13_lv_pmos w=122.4u l=0.18u ng=36 ad=23.26p as=24.28p pd=136.1u ps=143.5u
-XM5B outn o1b vdd vdd sg13_lv_pmos w=122.4u l=0.18u ng=36 ad=23.26p as=24.28p pd=136.1u ps=143.5u
-* second-stage loads on vctrl at gm/ID 10 (gm/gds 33, long for gain): 36 fingers of XM6R, so vctrl
-* = vcmref balances the branch
-XM6A outp vctrl vss vss sg13_lv_nmos w=64.8u l=1u ng=36 ad=12.31p as=12.85p pd=78.48u ps=82.68u
-XM6B outn vctrl vss vss sg13_lv_nmos w=64.8u l=1u ng=36 ad=12.31p as=12.85p pd=78.48u ps=82.68u
+* second stage, 500 uA: 100 fingers of M3's finger at M3's Vsg, a mirror of the loads over the
+* corners (N6); gm/ID 12, gm5 6 mS against 0.7 pF of comparator and the core
+XM5A outp o1a vdd vdd sg13_lv_pmos w=225u l=0.35u ng=100 ad=42.75p as=43.43p pd=263u ps=268.1u
+XM5B outn o1b vdd vdd sg13_lv_pmos w=225u l=0.35u ng=100 ad=42.75p as=43.43p pd=263u ps=268.1u
+* second-stage loads on vctrl at gm/ID 10 (gm/gds 33, long for gain): 100 fingers of XM6R, so
+* vctrl = vcmref balances the branch
+XM6A outp vctrl vss vss sg13_lv_nmos w=90u l=1u ng=100 ad=17.1p as=17.37p pd=128u ps=130.4u
+XM6B outn vctrl vss vss sg13_lv_nmos w=90u l=1u ng=100 ad=17.1p as=17.37p pd=128u ps=130.4u
 * ---- CMFB reference: a one-finger replica of the output branch on the first stage's CM
 * one finger of M5 on the first stage's CM node (cm1): the output branch's current per finger
-XM5R vcmref cm1 vdd vdd sg13_lv_pmos w=3.4u l=0.18u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u
+XM5R vcmref cm1 vdd vdd sg13_lv_pmos w=2.25u l=0.35u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
 * one finger of M6, diode: vcmref = the vctrl that balances the output branch (CMFB reference)
-XM6R vcmref vcmref vss vss sg13_lv_nmos w=1.8u l=1u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+XM6R vcmref vcmref vss vss sg13_lv_nmos w=0.9u l=1u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 * ---- compensation
-* CC, 1.6 pF each: Miller capacitor: ft = gm1 / (2 pi Cc); bottom plate (MINUS) on the output, the
-* low-impedance side
-XCCA za outp cap_cmim w=32.66u l=32.66u
-XCCB zb outn cap_cmim w=32.66u l=32.66u
-* RZ, about 1170 Ohm rppd each: nulling resistor: its zero sits near the output pole with the
-* reset load (4 pF of C_e)
-XRZA o1a za vss rppd w=2u l=9u
-XRZB o1b zb vss rppd w=2u l=9u
+* CC, 7.2 pF each: ft = gm1 / (2 pi Cc), 200 MHz at tt; gm1 and Cc 4.5 times the first cut's
+* for kT/(beta Cc); bottom plate on the output
+XCCA za outp cap_cmim w=69.28u l=69.28u
+XCCB zb outn cap_cmim w=69.28u l=69.28u
+* RZ, about 0.4 kOhm rppd each: (1 + C_L / Cc) / gm5, its zero near the output pole
+XRZA o1a za vss rppd w=4u l=6u
+XRZB o1b zb vss rppd w=4u l=6u
 .ends ash_ota

@@ -93,27 +93,27 @@ def rnd(w, step=0.5):
 # effect, seen in simulation), so ratios are set by counting fingers, never by width alone, and the
 # tables' ID/W is a first estimate that the benches confirm.
 IBIAS = 10e-6        # bench current into ash_bias: 2 fingers of the tail's finger, 5 uA each
-I_TAIL = 230e-6      # first-stage tail: 46 fingers of 5 uA
+I_TAIL = 920e-6      # first-stage tail: 184 fingers of 5 uA (noise: gm1 and Cc 4 times the first cut's)
 I_R = 10e-6          # cascode-gate generator current, returned into the tail node (part of I_TAIL)
 I_A = 5e-6           # one sink finger: the current of each M3 finger, and of M3R in ash_bias
-I_2 = 360e-6         # each second-stage branch (36 fingers of the replica)
-N_2 = 36
+I_2 = 500e-6         # each second-stage branch: 100 fingers of M3's finger (mirror, N6)
+N_2 = 100
 VDS1 = 0.20          # input-pair Vds = I_R * RX, tracking the tail node (R2: >= vdsat + 50 mV)
-CC = 1.6e-12         # Miller capacitor, each side
-RZ_SQ = 4.5          # nulling resistor, squares of rppd (w 2 um, l 9 um: about 1.2 kOhm)
+CC = 7.2e-12         # Miller capacitor, each side: kT/(beta Cc), gm1 and Cc 4.5 times the first cut's
+RZ_SQ = 1.5          # nulling resistor, squares of rppd (w 4 um, l 6 um: about 0.4 kOhm)
 R_CM = 600e3         # first-stage common-mode-defining resistors (rhigh), each side
-C_CM = 0.08e-12      # and their bypass capacitors: the CM definition holds at high frequency
+C_CM = 0.32e-12      # and their bypass capacitors: sized at ff 105 C with bcs passives (N4)
 I_VBC = 5e-6         # bias: comparator tail reference (L = 1 um at 1 uA/um)
 R_B = 35e3           # bias: IBIAS * RB lifts the sink cascodes' gate above the reference diode
 CS = 0.2e-12         # CMFB sense capacitors
 CR = 0.1e-12         # CMFB refresh capacitors
 TG_WN, TG_WP = 2.0, 4.0   # CMFB switches
 
-L1, GMID1 = 0.75, 17.5      # input pair
+L1, GMID1 = 0.5, 20.0       # input pair
 L2, GMID2 = 0.25, 20.0      # NMOS cascodes
-L3, GMID3 = 0.5, 12.0       # PMOS loads (and the vbp replica)
+L3, GMID3 = 0.35, 12.0      # PMOS loads (and the vbp replica), M5's length (N6)
 L0, WF0 = 0.5, 4.0          # tail, reference diode and sinks: 5 uA per 4 um finger
-L5 = 0.18                   # PMOS second stage (shares the loads' Vsg)
+L5 = L3                     # PMOS second stage: fingers of M3, a mirror of the loads (N6)
 L6, GMID6 = 1.0, 10.0       # NMOS second-stage loads on vctrl (and the vcmref replica)
 
 
@@ -121,7 +121,7 @@ def design(corner="tt"):
     """Device list: (cell, name, dev, nf, wf_um, l_um, reason), and the table points used."""
     i1 = (I_TAIL - I_R) / 2
     p1 = at_gmid(corner, "nmos", L1, 0.3, GMID1)
-    nf1 = 12
+    nf1 = 36
     wf1 = rnd(i1 / p1["id_per_um"] / nf1, 0.2)
     p2 = at_gmid(corner, "nmos", L2, 0.3, GMID2)
     nf2 = round(i1 / I_R)                                  # MC is one finger of M2
@@ -130,7 +130,7 @@ def design(corner="tt"):
     nf3 = round(i1 / I_A)                                  # M3R is one finger of M3
     wf3 = rnd(i1 / p3["id_per_um"] / nf3, 0.25)
     p5 = at_vgs(corner, "pmos", L5, 0.6, p3["vgs"])
-    wf5 = rnd(I_2 / N_2 / p5["id_per_um"], 0.2)
+    wf5 = wf3
     p6 = at_gmid(corner, "nmos", L6, 0.6, GMID6)
     wf6 = rnd(I_2 / N_2 / p6["id_per_um"], 0.05)
     p0 = at_gmid(corner, "nmos", L0, 0.3, 20.0)
@@ -199,8 +199,8 @@ def passives():
          "output conductance closes a positive CM loop through the inputs in reset)"),
         ("ash_ota", "XCCA/B", "cap_cmim", CC, f"w=l={side(CC):.2f}u",
          "Miller capacitor: ft = gm1 / (2 pi Cc)"),
-        ("ash_ota", "XRZA/B", "rppd", 260.0 * RZ_SQ, f"w=2u l={RZ_SQ*2:.0f}u",
-         "nulling resistor: its zero sits near the output pole with the reset load (4 pF of C_e)"),
+        ("ash_ota", "XRZA/B", "rppd", 260.0 * RZ_SQ, f"w=4u l={RZ_SQ*4:.0f}u",
+         "nulling resistor: (1 + C_L / Cc) / gm5, its zero near the output pole"),
         ("ash_bias", "XRB", "rppd", R_B, f"w=0.5u l={rb_l:.0f}u",
          "IBIAS * RB = 0.35 V lifts the sinks' cascode gate so that their lower device sits near the reference diode's Vds"),
         ("ash_cmfb", "XCSP/N", "cap_cmim", CS, f"w=l={side(CS):.2f}u", "CM sense from each output to vctrl"),
