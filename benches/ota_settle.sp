@@ -4,7 +4,7 @@
 * transmission gates) and a 0.7 pF comparator-input estimate on each output. The supply ramps from 0;
 * the core sits in reset (unity feedback, plates at vcm, CMFB clocks running) for 20 phases, then:
 *   step s1: setting 1 (predict: the p set samples VIN through the op-amp, beta about 1/3, C_ip in
-*            feedback, C_sp and C_e on the summing node). VIN = +-0.2 V a side through 100 Ohm: the
+*            feedback, C_sp and C_e on the summing node). VIN = +-0.2 V a side through rsrc: the
 *            output goes from 0 to -0.4 V differential. The heaviest case: lowest beta (as the
 *            swaps 3/4), the largest step, the heaviest output load (C_ip in series with C_sp + C_e).
 *   step s2: setting 2 (convert: C_sc transfers into C_ic through C_e): by predictive CDS the output
@@ -21,15 +21,17 @@
 * and ash_bias from their own supply, last phase of reset); cm_err_mv (worst output CM error from
 * vcm at the end of a settled phase); a0_swing_db (settled output over settled input at -0.4 V
 * differential output); vov_margin_min_mv (least Vds - Vdsat over the op-amp's and bias devices at
-* the end of reset; R2 asks >= 50 mV at ss_cold) and each device's as vov_<dev>_mv.
+* the end of reset; R2, N5: >= 50 mV at every corner) and each device's as vov_<dev>_mv;
+* startup_cm_mv (output CM from vcm at the end of reset, R7); sc_sample_err_lsb (C_sc's sample of
+* VIN after one phase against the source, N2).
 .param tph=71.4286n t1={20*tph} t2={24*tph} t3={28*tph} tramp=100n
 .param vcm={vdd/2}
 * supplies: vdda feeds the op-amp, its CMFB and bias; vdd the core's gates and the drivers
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibias vdda ibias dc 10u
-* references and the input through 100 Ohm a side: with the converter bench's 1 kOhm on VIN the
-* input's own RC (1 kOhm into C_sp and C_sc, about 8 pF) would set the settling, not the op-amp
+* references through 100 Ohm; the input through the datasheet's source impedance (benches/adc_dc.sp)
+.param rsrc=300
 vcms vcms 0 pwl(0 0 {tramp} {vcm})
 rcm vcms vcm 100
 vrp vrp 0 pwl(0 0 {tramp} {vcm+0.2})
@@ -37,9 +39,9 @@ rrp vrp refp 100
 vrn vrn 0 pwl(0 0 {tramp} {vcm-0.2})
 rrn vrn refn 100
 vip vip 0 pwl(0 0 {tramp} {vcm+0.2})
-rip vip vinp 100
+rip vip vinp {rsrc}
 vin vin 0 pwl(0 0 {tramp} {vcm-0.2})
-rin vin vinn 100
+rin vin vinn {rsrc}
 * the block and its neighbours
 xbias ibias vbn vbp vbc vdda 0 ash_bias
 xota sn2 sn1 ap an vctrl vcmref vbn vbp vdda 0 ash_ota
@@ -185,7 +187,8 @@ xsb_rst s_rstb s_rst vdd 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 save v(ap) v(an) v(vcm) v(vdda)
-save i(vdda) v(sn1) v(sn2) @n.xota.xm0.nsg13_lv_nmos[vds]
+save i(vdda) v(sn1) v(sn2) v(vip) v(vin) v(xcore.stc1) v(xcore.sbc1) v(xcore.stc2) v(xcore.sbc2)
+save @n.xota.xm0.nsg13_lv_nmos[vds]
 save @n.xota.xm0.nsg13_lv_nmos[vdss] @n.xota.xm1a.nsg13_lv_nmos[vds] @n.xota.xm1a.nsg13_lv_nmos[vdss] @n.xota.xm1b.nsg13_lv_nmos[vds]
 save @n.xota.xm1b.nsg13_lv_nmos[vdss] @n.xota.xm2a.nsg13_lv_nmos[vds] @n.xota.xm2a.nsg13_lv_nmos[vdss] @n.xota.xm2b.nsg13_lv_nmos[vds]
 save @n.xota.xm2b.nsg13_lv_nmos[vdss] @n.xota.xmka.nsg13_lv_nmos[vds] @n.xota.xmka.nsg13_lv_nmos[vdss] @n.xota.xmkb.nsg13_lv_nmos[vds]
@@ -239,6 +242,23 @@ if vind > 1e-9
   echo "a0_swing_db = $&a0"
 end
 echo "cm_err_mv = $&cm_mv"
+* output CM at the end of reset, before the first setting (R7)
+meas tran cmsp find v(ap) at=1427.571n
+meas tran cmsn find v(an) at=1427.571n
+meas tran cmsv find v(vcm) at=1427.571n
+let su_mv = abs((cmsp+cmsn)/2-cmsv)*1e3
+echo "startup_cm_mv = $&su_mv"
+* C_sc's sample after one phase of setting 1: across its plates where sc_bv breaks (+0.5 ns), against
+* the source's 0.4 V; LSB 0.78125 mV
+meas tran sct1 find v(xcore.stc1) at=1500.5n
+meas tran scb1 find v(xcore.sbc1) at=1500.5n
+meas tran sct2 find v(xcore.stc2) at=1500.5n
+meas tran scb2 find v(xcore.sbc2) at=1500.5n
+meas tran vsrp find v(vip) at=1500.5n
+meas tran vsrn find v(vin) at=1500.5n
+let scs = (sct1-scb1)-(sct2-scb2)
+let sc_lsb = ((vsrp-vsrn)-scs)/0.78125e-3
+echo "sc_sample_err_lsb = $&sc_lsb"
 * Vds - Vdsat of every device of the op-amp and its bias at the end of reset
 let vmin = 10000
 meas tran q_xm0 find @n.xota.xm0.nsg13_lv_nmos[vds] at=1426.571n

@@ -30,8 +30,8 @@ XM1A d1a inp s vss sg13_lv_nmos w=360u l=0.5u ng=36 ad=68.4p as=71.4p pd=373.7u 
 XM1B d1b inn s vss sg13_lv_nmos w=360u l=0.5u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u
 * NMOS cascodes at gm/ID 20 (vdsat 0.127 V): multiply the pair's poor ro; weak inversion keeps
 * vcasn low enough for XMR at ss_hot; 45 fingers, XMC is one of them
-XM2A o1a vcasn d1a vss sg13_lv_nmos w=225u l=0.25u ng=45 ad=43.5p as=43.5p pd=247.4u ps=247.4u
-XM2B o1b vcasn d1b vss sg13_lv_nmos w=225u l=0.25u ng=45 ad=43.5p as=43.5p pd=247.4u ps=247.4u
+XM2A o1a vcasn d1a vss sg13_lv_nmos w=337.5u l=0.25u ng=45 ad=65.25p as=65.25p pd=362.4u ps=362.4u
+XM2B o1b vcasn d1b vss sg13_lv_nmos w=337.5u l=0.25u ng=45 ad=65.25p as=65.25p pd=362.4u ps=362.4u
 * keep-alive: one tail finger (5 uA) from each cascode's source, so the cascodes, the loads and
 * the second stage keep conducting when the pair is cut off (reset at power-up, the input CM
 * following the output CM to ground), and the output stage pulls the CM back up (R7)
@@ -39,8 +39,8 @@ XMKA d1a vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 XMKB d1b vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * PMOS loads at gm/ID 12 (Vsg 0.50 V, gm/gds 71): first stage's output CM at vdd - Vsg; 91
 * fingers of XM3R (ash_bias); L 0.35, as M5, which mirrors them (N6)
-XM3A o1a cm1 vdd vdd sg13_lv_pmos w=204.8u l=0.35u ng=91 ad=39.24p as=39.24p pd=241.9u ps=241.9u
-XM3B o1b cm1 vdd vdd sg13_lv_pmos w=204.8u l=0.35u ng=91 ad=39.24p as=39.24p pd=241.9u ps=241.9u
+XM3A o1a cm1 vdd vdd sg13_lv_pmos w=273u l=0.35u ng=91 ad=52.32p as=52.32p pd=310.9u ps=310.9u
+XM3B o1b cm1 vdd vdd sg13_lv_pmos w=273u l=0.35u ng=91 ad=52.32p as=52.32p pd=310.9u ps=310.9u
 * R1, 600 kOhm rhigh each: averages the first stage's outputs onto the loads' gates: CM gain low,
 * DM load well above ro
 XR1A o1a cm1 vss rhigh w=0.5u l=203u
@@ -51,25 +51,25 @@ XCMA cm1 o1a cap_cmim w=14.61u l=14.61u
 XCMB cm1 o1b cap_cmim w=14.61u l=14.61u
 * ---- cascode gate: vcasn = tail node + I_R * RX + Vgs(M2)
 * cascode-gate generator, 10 uA: two fingers of M3 on vbp
-XMR vcasn vbp vdd vdd sg13_lv_pmos w=4.5u l=0.35u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u
+XMR vcasn vbp vdd vdd sg13_lv_pmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 * cascode-gate generator diode: one finger of M2 at M2's current per finger, so its source (node
 * x) sits where M2's does: vcasn - Vgs(M2) = tail node + I_R * RX
-XMC vcasn vcasn x vss sg13_lv_nmos w=5u l=0.25u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMC vcasn vcasn x vss sg13_lv_nmos w=7.5u l=0.25u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u
 * RX, 20 kOhm rppd: I_R * RX = 0.2 V: the input pair's Vds, tracking the tail node (rppd: small
 * TC)
 XRX x s vss rppd w=0.5u l=39u
 * ---- second stage
 * second stage, 500 uA: 100 fingers of M3's finger at M3's Vsg, a mirror of the loads over the
 * corners (N6); gm/ID 12, gm5 6 mS against 0.7 pF of comparator and the core
-XM5A outp o1a vdd vdd sg13_lv_pmos w=225u l=0.35u ng=100 ad=42.75p as=43.43p pd=263u ps=268.1u
-XM5B outn o1b vdd vdd sg13_lv_pmos w=225u l=0.35u ng=100 ad=42.75p as=43.43p pd=263u ps=268.1u
+XM5A outp o1a vdd vdd sg13_lv_pmos w=300u l=0.35u ng=100 ad=57p as=57.9p pd=338u ps=344.6u
+XM5B outn o1b vdd vdd sg13_lv_pmos w=300u l=0.35u ng=100 ad=57p as=57.9p pd=338u ps=344.6u
 * second-stage loads on vctrl at gm/ID 10 (gm/gds 33, long for gain): 100 fingers of XM6R, so
 * vctrl = vcmref balances the branch
 XM6A outp vctrl vss vss sg13_lv_nmos w=90u l=1u ng=100 ad=17.1p as=17.37p pd=128u ps=130.4u
 XM6B outn vctrl vss vss sg13_lv_nmos w=90u l=1u ng=100 ad=17.1p as=17.37p pd=128u ps=130.4u
 * ---- CMFB reference: a one-finger replica of the output branch on the first stage's CM
 * one finger of M5 on the first stage's CM node (cm1): the output branch's current per finger
-XM5R vcmref cm1 vdd vdd sg13_lv_pmos w=2.25u l=0.35u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+XM5R vcmref cm1 vdd vdd sg13_lv_pmos w=3u l=0.35u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * one finger of M6, diode: vcmref = the vctrl that balances the output branch (CMFB reference)
 XM6R vcmref vcmref vss vss sg13_lv_nmos w=0.9u l=1u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 * ---- compensation

@@ -110,8 +110,8 @@ CR = 0.1e-12         # CMFB refresh capacitors
 TG_WN, TG_WP = 2.0, 4.0   # CMFB switches
 
 L1, GMID1 = 0.5, 20.0       # input pair
-L2, GMID2 = 0.25, 20.0      # NMOS cascodes
-L3, GMID3 = 0.35, 12.0      # PMOS loads (and the vbp replica), M5's length (N6)
+L2, GMID2 = 0.25, 22.0      # NMOS cascodes
+L3, GMID3 = 0.35, 13.5      # PMOS loads (and the vbp replica), M5's length (N6)
 L0, WF0 = 0.5, 4.0          # tail, reference diode and sinks: 5 uA per 4 um finger
 L5 = L3                     # PMOS second stage: fingers of M3, a mirror of the loads (N6)
 L6, GMID6 = 1.0, 10.0       # NMOS second-stage loads on vctrl (and the vcmref replica)
