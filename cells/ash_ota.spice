@@ -28,17 +28,17 @@ XM0 s vbn vss vss sg13_lv_nmos w=736u l=0.5u ng=184 ad=139.8p as=141p pd=805.9u 
 * keeps its gate load on the summing node light; weak inversion leaves the tail its headroom (R2)
 XM1A d1a inp s vss sg13_lv_nmos w=360u l=0.5u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u
 XM1B d1b inn s vss sg13_lv_nmos w=360u l=0.5u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u
-* NMOS cascodes at gm/ID 20 (vdsat 0.127 V): multiply the pair's poor ro; weak inversion keeps
+* NMOS cascodes at gm/ID 22 (vdsat 0.123 V): multiply the pair's poor ro; weak inversion keeps
 * vcasn low enough for XMR at ss_hot; 45 fingers, XMC is one of them
 XM2A o1a vcasn d1a vss sg13_lv_nmos w=337.5u l=0.25u ng=45 ad=65.25p as=65.25p pd=362.4u ps=362.4u
 XM2B o1b vcasn d1b vss sg13_lv_nmos w=337.5u l=0.25u ng=45 ad=65.25p as=65.25p pd=362.4u ps=362.4u
-* keep-alive: one tail finger (5 uA) from each cascode's source, so the cascodes, the loads and
+* keep-alive: four tail fingers (20 uA) from each cascode's source, so the cascodes, the loads and
 * the second stage keep conducting when the pair is cut off (reset at power-up, the input CM
 * following the output CM to ground), and the output stage pulls the CM back up (R7)
-XMKA d1a vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMKB d1b vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* PMOS loads at gm/ID 12 (Vsg 0.50 V, gm/gds 71): first stage's output CM at vdd - Vsg; 91
-* fingers of XM3R (ash_bias); L 0.35, as M5, which mirrors them (N6)
+XMKA d1a vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XMKB d1b vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* PMOS loads at gm/ID 13.5 (Vsg 0.476 V, gm/gds 78): first stage's output CM at vdd - Vsg, the
+* cascode's margin at ss_hot; 91 fingers of XM3R (ash_bias); L 0.35, as M5, which mirrors them (N6)
 XM3A o1a cm1 vdd vdd sg13_lv_pmos w=273u l=0.35u ng=91 ad=52.32p as=52.32p pd=310.9u ps=310.9u
 XM3B o1b cm1 vdd vdd sg13_lv_pmos w=273u l=0.35u ng=91 ad=52.32p as=52.32p pd=310.9u ps=310.9u
 * R1, 600 kOhm rhigh each: averages the first stage's outputs onto the loads' gates: CM gain low,
@@ -60,7 +60,7 @@ XMC vcasn vcasn x vss sg13_lv_nmos w=7.5u l=0.25u ng=1 ad=2.55p as=2.55p pd=15.6
 XRX x s vss rppd w=0.5u l=39u
 * ---- second stage
 * second stage, 500 uA: 100 fingers of M3's finger at M3's Vsg, a mirror of the loads over the
-* corners (N6); gm/ID 12, gm5 6 mS against 0.7 pF of comparator and the core
+* corners (N6); gm/ID 13.5, gm5 6.7 mS against 0.7 pF of comparator and the core
 XM5A outp o1a vdd vdd sg13_lv_pmos w=300u l=0.35u ng=100 ad=57p as=57.9p pd=338u ps=344.6u
 XM5B outn o1b vdd vdd sg13_lv_pmos w=300u l=0.35u ng=100 ad=57p as=57.9p pd=338u ps=344.6u
 * second-stage loads on vctrl at gm/ID 10 (gm/gds 33, long for gain): 100 fingers of XM6R, so

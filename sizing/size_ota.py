@@ -94,6 +94,7 @@ def rnd(w, step=0.5):
 # tables' ID/W is a first estimate that the benches confirm.
 IBIAS = 10e-6        # bench current into ash_bias: 2 fingers of the tail's finger, 5 uA each
 I_TAIL = 920e-6      # first-stage tail: 184 fingers of 5 uA (noise: gm1 and Cc 4 times the first cut's)
+N_K = 4              # keep-alive fingers a side (R7: the first cut's one finger failed to start at ss, 0 C, bcs)
 I_R = 10e-6          # cascode-gate generator current, returned into the tail node (part of I_TAIL)
 I_A = 5e-6           # one sink finger: the current of each M3 finger, and of M3R in ash_bias
 I_2 = 500e-6         # each second-stage branch: 100 fingers of M3's finger (mirror, N6)
@@ -147,15 +148,15 @@ def design(corner="tt"):
        f"ss_hot; {nf2} fingers so that XMC is one of them"))
     a(("ash_ota", "XM3A/B", "pmos", nf3, wf3, L3,
        f"PMOS loads at gm/ID {GMID3:g} (Vsg {p3['vgs']:.3f} V, gm/gds {p3['gm_gds']:.0f}): set the first "
-       f"stage's output CM at vdd - Vsg; {nf3} fingers so that XM3R in ash_bias is one of them (L 0.5: "
-       f"a longer load's gate loads the CM node and the CM loop loses its margin)"))
+       f"stage's output CM at vdd - Vsg; {nf3} fingers so that XM3R in ash_bias is one of them; L {L3:g} as "
+       f"M5, which mirrors them (N6)"))
     a(("ash_ota", "XM0", "nmos", n0, WF0, L0,
        f"tail, {I_TAIL*1e6:.0f} uA: {n0} fingers of the reference diode's ({IBIAS*1e6:g} uA in 2); "
        f"gm/ID about 20 for the lowest vdsat ({p0['vdsat']:.3f} V)"))
     a(("ash_ota", "XM5A/B", "pmos", N_2, wf5, L5,
        f"second stage, {I_2*1e6:.0f} uA at the loads' Vsg ({p5['id_per_um']*1e6:.2f} uA/um, gm/ID "
-       f"{p5['gm_id']:.1f}, fT {p5['ft_hz']/1e9:.1f} GHz): L 0.18 keeps the first-stage node light, "
-       f"whose pole (with RZ) limits the margin at the largest beta"))
+       f"{p5['gm_id']:.1f}, fT {p5['ft_hz']/1e9:.1f} GHz): {N_2} fingers of M3's finger, a mirror of the "
+       f"loads over the corners (N6)"))
     a(("ash_ota", "XM6A/B", "nmos", N_2, wf6, L6,
        f"second-stage loads on vctrl at gm/ID {GMID6:g} (gm/gds {p6['gm_gds']:.0f}, long for gain): "
        f"{N_2} fingers of XM6R, so vctrl = vcmref balances the branch"))
@@ -163,8 +164,8 @@ def design(corner="tt"):
        "one finger of M5 on the first stage's CM node (cm1): the output branch's current per finger"))
     a(("ash_ota", "XM6R", "nmos", 1, wf6, L6,
        "one finger of M6, diode: vcmref = the vctrl that balances the output branch (CMFB reference)"))
-    a(("ash_ota", "XMKA/B", "nmos", 1, WF0, L0,
-       f"keep-alive: one tail finger ({I_A*1e6:g} uA) from each cascode's source, so the cascodes, the "
+    a(("ash_ota", "XMKA/B", "nmos", N_K, WF0, L0,
+       f"keep-alive: {N_K} tail fingers ({N_K*I_A*1e6:g} uA) from each cascode's source, so the cascodes, the "
        f"loads and the second stage keep conducting when the pair is cut off (reset at power-up, the "
        f"input CM following the output CM to ground), and the output stage pulls the CM back up (R7)"))
     a(("ash_ota", "XMR", "pmos", round(I_R / I_A), wf3, L3,
