@@ -16,7 +16,7 @@
 XCSP vctrl outp cap_cmim w=11.55u l=11.55u
 XCSN vctrl outn cap_cmim w=11.55u l=11.55u
 * CR, 300 fF: refresh: vcm - vcmref in ck1, in parallel with the sense capacitors in ck2; against
-* the 100 gate fingers of M6 on vctrl, so the CM converges within reset at ss, 0 C, bcs (R7)
+* the 92 gate fingers of M6 on vctrl, so the CM converges within reset at ss, 0 C, bcs (R7)
 XCRP bp ap cap_cmim w=14.14u l=14.14u
 XCRN bn an cap_cmim w=14.14u l=14.14u
 * ck1: CR across vcm (bottom-plate side) and vcmref

@@ -37,10 +37,10 @@ XM2B o1b vcasn d1b vss sg13_lv_nmos w=337.5u l=0.25u ng=45 ad=65.25p as=65.25p p
 * following the output CM to ground), and the output stage pulls the CM back up (R7)
 XMKA d1a vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XMKB d1b vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-* PMOS loads at gm/ID 13.5 (Vsg 0.476 V, gm/gds 78): first stage's output CM at vdd - Vsg, the
+* PMOS loads at gm/ID 14 (Vsg 0.47 V, gm/gds 80): first stage's output CM at vdd - Vsg, the
 * cascode's margin at ss_hot; 91 fingers of XM3R (ash_bias); L 0.35, as M5, which mirrors them (N6)
-XM3A o1a cm1 vdd vdd sg13_lv_pmos w=273u l=0.35u ng=91 ad=52.32p as=52.32p pd=310.9u ps=310.9u
-XM3B o1b cm1 vdd vdd sg13_lv_pmos w=273u l=0.35u ng=91 ad=52.32p as=52.32p pd=310.9u ps=310.9u
+XM3A o1a cm1 vdd vdd sg13_lv_pmos w=295.8u l=0.35u ng=91 ad=56.68p as=56.68p pd=333.9u ps=333.9u
+XM3B o1b cm1 vdd vdd sg13_lv_pmos w=295.8u l=0.35u ng=91 ad=56.68p as=56.68p pd=333.9u ps=333.9u
 * R1, 600 kOhm rhigh each: averages the first stage's outputs onto the loads' gates: CM gain low,
 * DM load well above ro
 XR1A o1a cm1 vss rhigh w=0.5u l=203u
@@ -51,7 +51,7 @@ XCMA cm1 o1a cap_cmim w=14.61u l=14.61u
 XCMB cm1 o1b cap_cmim w=14.61u l=14.61u
 * ---- cascode gate: vcasn = tail node + I_R * RX + Vgs(M2)
 * cascode-gate generator, 10 uA: two fingers of M3 on vbp
-XMR vcasn vbp vdd vdd sg13_lv_pmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XMR vcasn vbp vdd vdd sg13_lv_pmos w=6.5u l=0.35u ng=2 ad=1.235p as=2.21p pd=7.26u ps=14.36u
 * cascode-gate generator diode: one finger of M2 at M2's current per finger, so its source (node
 * x) sits where M2's does: vcasn - Vgs(M2) = tail node + I_R * RX
 XMC vcasn vcasn x vss sg13_lv_nmos w=7.5u l=0.25u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u
@@ -59,17 +59,17 @@ XMC vcasn vcasn x vss sg13_lv_nmos w=7.5u l=0.25u ng=1 ad=2.55p as=2.55p pd=15.6
 * TC)
 XRX x s vss rppd w=0.5u l=39u
 * ---- second stage
-* second stage, 500 uA: 100 fingers of M3's finger at M3's Vsg, a mirror of the loads over the
-* corners (N6); gm/ID 13.5, gm5 6.7 mS against 0.7 pF of comparator and the core
-XM5A outp o1a vdd vdd sg13_lv_pmos w=300u l=0.35u ng=100 ad=57p as=57.9p pd=338u ps=344.6u
-XM5B outn o1b vdd vdd sg13_lv_pmos w=300u l=0.35u ng=100 ad=57p as=57.9p pd=338u ps=344.6u
-* second-stage loads on vctrl at gm/ID 10 (gm/gds 33, long for gain): 100 fingers of XM6R, so
+* second stage, 460 uA: 92 fingers of M3's finger at M3's Vsg, a mirror of the loads over the
+* corners (N6); gm/ID 14, gm5 6.4 mS against 0.7 pF of comparator and the core
+XM5A outp o1a vdd vdd sg13_lv_pmos w=299u l=0.35u ng=92 ad=56.81p as=57.79p pd=334u ps=341.1u
+XM5B outn o1b vdd vdd sg13_lv_pmos w=299u l=0.35u ng=92 ad=56.81p as=57.79p pd=334u ps=341.1u
+* second-stage loads on vctrl at gm/ID 10 (gm/gds 33, long for gain): 92 fingers of XM6R, so
 * vctrl = vcmref balances the branch
-XM6A outp vctrl vss vss sg13_lv_nmos w=90u l=1u ng=100 ad=17.1p as=17.37p pd=128u ps=130.4u
-XM6B outn vctrl vss vss sg13_lv_nmos w=90u l=1u ng=100 ad=17.1p as=17.37p pd=128u ps=130.4u
+XM6A outp vctrl vss vss sg13_lv_nmos w=82.8u l=1u ng=92 ad=15.73p as=16p pd=117.8u ps=120.2u
+XM6B outn vctrl vss vss sg13_lv_nmos w=82.8u l=1u ng=92 ad=15.73p as=16p pd=117.8u ps=120.2u
 * ---- CMFB reference: a one-finger replica of the output branch on the first stage's CM
 * one finger of M5 on the first stage's CM node (cm1): the output branch's current per finger
-XM5R vcmref cm1 vdd vdd sg13_lv_pmos w=3u l=0.35u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XM5R vcmref cm1 vdd vdd sg13_lv_pmos w=3.25u l=0.35u ng=1 ad=1.105p as=1.105p pd=7.18u ps=7.18u
 * one finger of M6, diode: vcmref = the vctrl that balances the output branch (CMFB reference)
 XM6R vcmref vcmref vss vss sg13_lv_nmos w=0.9u l=1u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 * ---- compensation

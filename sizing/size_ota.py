@@ -97,8 +97,8 @@ I_TAIL = 920e-6      # first-stage tail: 184 fingers of 5 uA (noise: gm1 and Cc 
 N_K = 4              # keep-alive fingers a side (R7: the first cut's one finger failed to start at ss, 0 C, bcs)
 I_R = 10e-6          # cascode-gate generator current, returned into the tail node (part of I_TAIL)
 I_A = 5e-6           # one sink finger: the current of each M3 finger, and of M3R in ash_bias
-I_2 = 500e-6         # each second-stage branch: 100 fingers of M3's finger (mirror, N6)
-N_2 = 100
+I_2 = 460e-6         # each second-stage branch: 92 fingers of M3's finger (mirror, N6)
+N_2 = 92
 VDS1 = 0.20          # input-pair Vds = I_R * RX, tracking the tail node (R2: >= vdsat + 50 mV)
 CC = 7.2e-12         # Miller capacitor, each side: kT/(beta Cc), gm1 and Cc 4.5 times the first cut's
 RZ_SQ = 1.5          # nulling resistor, squares of rppd (w 4 um, l 6 um: about 0.4 kOhm)
@@ -107,12 +107,12 @@ C_CM = 0.32e-12      # and their bypass capacitors: sized at ff 105 C with bcs p
 I_VBC = 5e-6         # bias: comparator tail reference (L = 1 um at 1 uA/um)
 R_B = 35e3           # bias: IBIAS * RB lifts the sink cascodes' gate above the reference diode
 CS = 0.2e-12         # CMFB sense capacitors
-CR = 0.1e-12         # CMFB refresh capacitors
+CR = 0.3e-12         # CMFB refresh capacitors: against M6's gate load on vctrl, the CM converges in reset (R7)
 TG_WN, TG_WP = 2.0, 4.0   # CMFB switches
 
 L1, GMID1 = 0.5, 20.0       # input pair
 L2, GMID2 = 0.25, 22.0      # NMOS cascodes
-L3, GMID3 = 0.35, 13.5      # PMOS loads (and the vbp replica), M5's length (N6)
+L3, GMID3 = 0.35, 14.0      # PMOS loads (and the vbp replica), M5's length (N6)
 L0, WF0 = 0.5, 4.0          # tail, reference diode and sinks: 5 uA per 4 um finger
 L5 = L3                     # PMOS second stage: fingers of M3, a mirror of the loads (N6)
 L6, GMID6 = 1.0, 10.0       # NMOS second-stage loads on vctrl (and the vcmref replica)

@@ -245,6 +245,41 @@ that made them and say whether they come from the model, the schematic or an ext
   most of the events' sum is its excess. Next: the op-amp's excess (output stage's wideband noise)
   and the comparator to 80 uV; their redesigns were started and have not landed.
 
+- **Attempt 2: the op-amp's first stage, 57.4 dB at ss_hot and 58.4 dB at ss_cold with the
+  first cut's comparator (58 wanted).** Noise bench, schematic, 0.7 pF of comparator on each
+  output. Cause, from the spectra of ota_noise (setting 8, C_ic, ss_hot; each device's noise1
+  spectrum integrated over 1 MHz to 100 GHz): the first stage's PMOS loads gave 41 % of the frozen
+  variance, the input pair 24 %, RZ 8 %, the core's switches about 20 %, the output stage under
+  4 %, so the excess was the loads (per unit gm about 2.5 to 2.9 times the pair's noise), not the
+  output stage's wideband noise. A first try at twice gm1 and twice Cc took the op-amp's part only
+  to 0.69 of its power (the bandwidth rose with the pair's gm/ID, 17.5 to 20). Fix: gm1 9.1 mS
+  (455 uA a side at gm/ID 20, L 0.5) with Cc 7.2 pF at the first cut's 200 MHz, the loads at
+  gm/ID 13.5, RZ 0.4 kOhm. en_white 8.1 to 3.6 nV/rtHz (ss_hot); events 278 to 206 uV at ss_hot,
+  161 uV at ss_cold; the op-amp and switches alone allow 58.3 dB at ss_hot, and 58.1 to 58.2 dB
+  with a comparator of 68 to 55 uV. Op-amp with CMFB and bias: 2.37 mW at tt (ota_settle).
+- **ngspice's per-device noise totals are wrong for the kit's devices.** The noise2 plot's
+  onoise_total_<device> (with pts_per_summary) summed to 1e13 times onoise_total and ranked the
+  switches first; the noise1 spectra, integrated by hand, add up to the total within 1 %. Use
+  those.
+- **The stack lost its margin twice.** With the pair at L 0.5, gm/ID 17.5 the tail read 44 mV
+  (ss_cold); with the loads at gm/ID 12 the cascode read 36 mV and the pair 49.7 mV at ss_hot. Fix:
+  the pair at gm/ID 20 and the loads at 13.5, the cascodes at 22: 72 mV at ss_cold, 57 mV at
+  ss_hot (vov_margin_min_mv).
+- **The output CM latched at 1.04 V in reset at ss, 0 C, bcs** (the crossing, ota_settle; 42 uA
+  with one keep-alive finger, then 3.2 mA with four). Cause: the 100 gate fingers of M6 on vctrl
+  against the CMFB's 100 fF refresh capacitors: the refresh moved vctrl too little a phase to
+  bring the CM from the supply ramp within the 20 phases of reset. Fix: CR 300 fF and a 20 uA
+  keep-alive a side: startup_cm_mv 7.4 mV there.
+- **ota_settle's s2 is the core's, not the op-amp's: 57 ns at ss_cold.** The op-amp's own step s1
+  settles in 33.5 ns at ss_cold (VIN through 100 Ohm); the convert step s2 decays with a 9 ns tail
+  at the summing node and the output alike. Scratch runs of ota_settle at ss_cold: sc_tv at 96 um
+  (48 now): s2 39 ns; sc_tv and sc_bx doubled: 38 ns; ic_tc and ic_bo doubled: 65 ns. Not changed
+  here (ash_core is not the op-amp's).
+- **VIN through 300 Ohm does not settle in a phase.** ota_settle with rsrc = 300 Ohm (N2): s1 reads
+  55.8 ns at tt, 66.8 ns at ss_hot, and at ss_cold stays outside the 0.2 mV band at the phase's end
+  (VIN's RC into C_sp and C_sc, about 10 ns); C_sc's sample after one phase is 0.36 LSB short at
+  ss_cold, 0.11 at ss_hot, 0.02 at tt (N2 asks 0.1).
+
 ## The whole converter at k = 8
 
 - **A gain of about -0.11 % from the top plates' twins.** adc_dc at tt (k = 8, schematic) resolved
