@@ -254,17 +254,19 @@ that made them and say whether they come from the model, the schematic or an ext
   output stage's wideband noise. A first try at twice gm1 and twice Cc took the op-amp's part only
   to 0.69 of its power (the bandwidth rose with the pair's gm/ID, 17.5 to 20). Fix: gm1 9.1 mS
   (455 uA a side at gm/ID 20, L 0.5) with Cc 7.2 pF at the first cut's 200 MHz, the loads at
-  gm/ID 13.5, RZ 0.4 kOhm. en_white 8.1 to 3.6 nV/rtHz (ss_hot); events 278 to 206 uV at ss_hot,
-  161 uV at ss_cold; the op-amp and switches alone allow 58.3 dB at ss_hot, and 58.1 to 58.2 dB
-  with a comparator of 68 to 55 uV. Op-amp with CMFB and bias: 2.37 mW at tt (ota_settle).
+  gm/ID 14, RZ 0.4 kOhm. en_white 8.1 to 3.7 nV/rtHz (ss_hot); events 278 to 207 uV at ss_hot,
+  163 uV at ss_cold: 57.40 and 58.43 dB with the first cut's comparator (148 and 117 uV). The
+  op-amp and switches alone allow 58.31 dB at ss_hot (59.14 at ss_cold); with a comparator of 68
+  to 55 uV, 58.10 to 58.17 dB at ss_hot. Op-amp with CMFB and bias: 2.36 mW at tt (ota_settle).
 - **ngspice's per-device noise totals are wrong for the kit's devices.** The noise2 plot's
   onoise_total_<device> (with pts_per_summary) summed to 1e13 times onoise_total and ranked the
   switches first; the noise1 spectra, integrated by hand, add up to the total within 1 %. Use
   those.
 - **The stack lost its margin twice.** With the pair at L 0.5, gm/ID 17.5 the tail read 44 mV
   (ss_cold); with the loads at gm/ID 12 the cascode read 36 mV and the pair 49.7 mV at ss_hot. Fix:
-  the pair at gm/ID 20 and the loads at 13.5, the cascodes at 22: 72 mV at ss_cold, 57 mV at
-  ss_hot (vov_margin_min_mv).
+  the pair at gm/ID 20, the loads at 14, the cascodes at 22: 77 mV at ss_cold, 54 mV at ss_hot,
+  62 mV at tt, 58 mV at ff_cold (vov_margin_min_mv). Still open (N5): the pair reads 36 mV at
+  the crossings ss 0 C bcs and ff 105 C 1.14 V bcs, where RX is low; RX stands.
 - **The output CM latched at 1.04 V in reset at ss, 0 C, bcs** (the crossing, ota_settle; 42 uA
   with one keep-alive finger, then 3.2 mA with four). Cause: the 100 gate fingers of M6 on vctrl
   against the CMFB's 100 fF refresh capacitors: the refresh moved vctrl too little a phase to
