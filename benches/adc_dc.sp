@@ -36,7 +36,7 @@ rvcm vcm_s VCM 100
 ibias vdd IBIAS 10u
 
 * ---- input: each side through the source resistance the datasheet states (N2) -------------------
-.param rsrc = 300
+.param rsrc = 100
 vinp_src vinp_s 0 pwl(0 0 {tramp} {vdd/2+v1/2}
 + {tc1+1*tconv-1u} {vdd/2+v1/2} {tc1+1*tconv-1u+1n} {vdd/2+v2/2}
 + {tc1+2*tconv-1u} {vdd/2+v2/2} {tc1+2*tconv-1u+1n} {vdd/2+v3/2}

@@ -29,7 +29,7 @@ import gen_ota_loop as loop  # noqa: E402
 OUT = os.path.join(ROOT, "benches", "ota_noise.sp")
 PORTS = {"out1": "ap", "out2": "an"}
 BAND = "dec 10 1meg 100g"
-RSRC = 300
+RSRC = 100
 
 
 def node(n):

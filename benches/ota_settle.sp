@@ -31,7 +31,7 @@ vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibias vdda ibias dc 10u
 * references through 100 Ohm; the input through the datasheet's source impedance (benches/adc_dc.sp)
-.param rsrc=300
+.param rsrc=100
 vcms vcms 0 pwl(0 0 {tramp} {vcm})
 rcm vcms vcm 100
 vrp vrp 0 pwl(0 0 {tramp} {vcm+0.2})

@@ -43,8 +43,8 @@
 + vdd vss
 + w_rp_ref=149u w_rp_tv=48u w_p_join=48u w_rp_tn=32u w_rp_bo=48u w_rp_bv=48u
 + w_sp_vin=149u w_sp_tv=48u w_sp_tn=32u w_sp_bv=48u w_sp_bd=32u w_sp_bx=32u
-+ w_ip_tn=32u w_ip_bo=48u w_ip_tv=48u w_ip_bv=48u w_rc_ref=11.5u w_rc_tv=48u
-+ w_c_join=48u w_rc_tc=32u w_rc_bv=48u w_rc_bo=48u w_sc_vin=160u w_sc_tv=48u
++ w_ip_tn=32u w_ip_bo=48u w_ip_tv=48u w_ip_bv=48u w_rc_ref=11.5u w_rc_tv=96u
++ w_c_join=48u w_rc_tc=32u w_rc_bv=48u w_rc_bo=48u w_sc_vin=160u w_sc_tv=96u
 + w_sc_tc=32u w_sc_bv=160u w_sc_bd=32u w_sc_bx=32u w_sc_bo=48u w_ic_tc=32u
 + w_ic_bo=48u w_ic_tv=48u w_ic_bv=48u w_cn_v=32u w_rst=48u
 
@@ -153,7 +153,7 @@ xip_bv1 ibp1 vcm s_ip_bv s_ip_bvb vdd vss ash_tg wn={w_ip_bv} wp={2*w_ip_bv} nf=
 xrc_ref1 rtc1 refp s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=2
 xdm_rr_r1 rtc1 rtc1 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_rc top to analog ground: clear (S-column prep 7 9, setting 3)
-xrc_tv1 rtc1 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=8
+xrc_tv1 rtc1 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=16
 * B in loop in some settings: C_rc and C_sc tops joined: convert share (8 10 12 14)
 xc_join1 rtc1 stc1 s_c_join s_c_joinb vdd vss ash_tg wn={w_c_join} wp={2*w_c_join} nf=9
 * A in loop: C_rc top to the c node: swap source (5) or destination (6)
@@ -167,22 +167,16 @@ xrc_bo1 rbc1 out1 s_rc_bo s_rc_bob vdd vss ash_tg wn={w_rc_bo} wp={2*w_rc_bo} nf
 * plate, which a held reference would otherwise keep as a signal-dependent error (design notes, 'The whole converter')
 xdm_cj_r1 rtc1 rtc1 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
 xdm_cj_s1 stc1 stc1 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
-* twins, so that both top plates carry the same load to a fF or two (equal top-plate loads keep a
-* share an exact halving; 10 fF apart is about 1 LSB at full scale): on C_rc's top, the plate-side
-* load of sc_vin; on C_sc's top, that of rc_ref; each a TG held open (gates at the rails) at half its
-* twin's width with drain and source on the plate, so the two overlaps add up to the twin's one, and
-* with its twin's drain junction (ash_tg's finger geometry, 0.19 um per finger for an even count,
-* 0.34 um for one finger) on the drain and none on the source; and a copy of rc_ref's dummy, driven
-* by rc_ref (C_sc is cleared in the phase after rc_ref opens)
-xpad_rc1n rtc1 vss rtc1 vss sg13_lv_nmos w={w_sc_vin/2} l=0.13u ng=6 ad={w_sc_vin*0.19u} pd={w_sc_vin+6*0.38u} as=0 ps=0
-xpad_rc1p rtc1 vdd rtc1 vdd sg13_lv_pmos w={w_sc_vin} l=0.13u ng=6 ad={2*w_sc_vin*0.19u} pd={2*w_sc_vin+6*0.38u} as=0 ps=0
-xpad_sc1n stc1 vss stc1 vss sg13_lv_nmos w={w_rc_ref/2} l=0.13u ng=1 ad={w_rc_ref*0.34u} pd={2*(w_rc_ref+0.34u)} as=0 ps=0
-xpad_sc1p stc1 vdd stc1 vdd sg13_lv_pmos w={w_rc_ref} l=0.13u ng=1 ad={2*w_rc_ref*0.34u} pd={2*(2*w_rc_ref+0.34u)} as=0 ps=0
+* twins: each plate the other's load (N3)
+* sc_vin's load: its TG held open at half width, both ends on the plate
+xpad_rc1 rtc1 rtc1 vss vdd vdd vss ash_tg wn={w_sc_vin/2} wp={w_sc_vin} nf=28
+* rc_ref's load, likewise; and rc_ref's dummy, driven by rc_ref
+xpad_sc1 stc1 stc1 vss vdd vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=2
 xdm_rr_s1 stc1 stc1 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_sc top to the input: sampling in setting 1
 xsc_vin1 stc1 vinp s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=28
 * B: C_sc top to analog ground: clear (R-column prep 11 13, setting 4)
-xsc_tv1 stc1 vcm s_sc_tv s_sc_tvb vdd vss ash_tg wn={w_sc_tv} wp={2*w_sc_tv} nf=8
+xsc_tv1 stc1 vcm s_sc_tv s_sc_tvb vdd vss ash_tg wn={w_sc_tv} wp={2*w_sc_tv} nf=16
 * A in loop: C_sc top to the c node: sample transfer (2), swap source (6) or destination (5)
 xsc_tc1 stc1 c1 s_sc_tc s_sc_tcb vdd vss ash_tg wn={w_sc_tc} wp={2*w_sc_tc} nf=6
 * A in loop in some settings: C_sc bottom to analog ground: sampling, hold, clear
@@ -328,7 +322,7 @@ xip_bv2 ibp2 vcm s_ip_bv s_ip_bvb vdd vss ash_tg wn={w_ip_bv} wp={2*w_ip_bv} nf=
 xrc_ref2 rtc2 refn s_rc_ref s_rc_refb vdd vss ash_tg wn={w_rc_ref} wp={2*w_rc_ref} nf=2
 xdm_rr_r2 rtc2 rtc2 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_rc top to analog ground: clear (S-column prep 7 9, setting 3)
-xrc_tv2 rtc2 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=8
+xrc_tv2 rtc2 vcm s_rc_tv s_rc_tvb vdd vss ash_tg wn={w_rc_tv} wp={2*w_rc_tv} nf=16
 * B in loop in some settings: C_rc and C_sc tops joined: convert share (8 10 12 14)
 xc_join2 rtc2 stc2 s_c_join s_c_joinb vdd vss ash_tg wn={w_c_join} wp={2*w_c_join} nf=9
 * A in loop: C_rc top to the c node: swap source (5) or destination (6)
@@ -342,22 +336,16 @@ xrc_bo2 rbc2 out2 s_rc_bo s_rc_bob vdd vss ash_tg wn={w_rc_bo} wp={2*w_rc_bo} nf
 * plate, which a held reference would otherwise keep as a signal-dependent error (design notes, 'The whole converter')
 xdm_cj_r2 rtc2 rtc2 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
 xdm_cj_s2 stc2 stc2 s_c_joinb s_c_join vdd vss ash_tg wn={w_c_join/2} wp={w_c_join} nf=5
-* twins, so that both top plates carry the same load to a fF or two (equal top-plate loads keep a
-* share an exact halving; 10 fF apart is about 1 LSB at full scale): on C_rc's top, the plate-side
-* load of sc_vin; on C_sc's top, that of rc_ref; each a TG held open (gates at the rails) at half its
-* twin's width with drain and source on the plate, so the two overlaps add up to the twin's one, and
-* with its twin's drain junction (ash_tg's finger geometry, 0.19 um per finger for an even count,
-* 0.34 um for one finger) on the drain and none on the source; and a copy of rc_ref's dummy, driven
-* by rc_ref (C_sc is cleared in the phase after rc_ref opens)
-xpad_rc2n rtc2 vss rtc2 vss sg13_lv_nmos w={w_sc_vin/2} l=0.13u ng=6 ad={w_sc_vin*0.19u} pd={w_sc_vin+6*0.38u} as=0 ps=0
-xpad_rc2p rtc2 vdd rtc2 vdd sg13_lv_pmos w={w_sc_vin} l=0.13u ng=6 ad={2*w_sc_vin*0.19u} pd={2*w_sc_vin+6*0.38u} as=0 ps=0
-xpad_sc2n stc2 vss stc2 vss sg13_lv_nmos w={w_rc_ref/2} l=0.13u ng=1 ad={w_rc_ref*0.34u} pd={2*(w_rc_ref+0.34u)} as=0 ps=0
-xpad_sc2p stc2 vdd stc2 vdd sg13_lv_pmos w={w_rc_ref} l=0.13u ng=1 ad={2*w_rc_ref*0.34u} pd={2*(2*w_rc_ref+0.34u)} as=0 ps=0
+* twins: each plate the other's load (N3)
+* sc_vin's load: its TG held open at half width, both ends on the plate
+xpad_rc2 rtc2 rtc2 vss vdd vdd vss ash_tg wn={w_sc_vin/2} wp={w_sc_vin} nf=28
+* rc_ref's load, likewise; and rc_ref's dummy, driven by rc_ref
+xpad_sc2 stc2 stc2 vss vdd vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=2
 xdm_rr_s2 stc2 stc2 s_rc_refb s_rc_ref vdd vss ash_tg wn={w_rc_ref/2} wp={w_rc_ref} nf=1
 * B: C_sc top to the input: sampling in setting 1
 xsc_vin2 stc2 vinn s_sc_vin s_sc_vinb vdd vss ash_tg wn={w_sc_vin} wp={2*w_sc_vin} nf=28
 * B: C_sc top to analog ground: clear (R-column prep 11 13, setting 4)
-xsc_tv2 stc2 vcm s_sc_tv s_sc_tvb vdd vss ash_tg wn={w_sc_tv} wp={2*w_sc_tv} nf=8
+xsc_tv2 stc2 vcm s_sc_tv s_sc_tvb vdd vss ash_tg wn={w_sc_tv} wp={2*w_sc_tv} nf=16
 * A in loop: C_sc top to the c node: sample transfer (2), swap source (6) or destination (5)
 xsc_tc2 stc2 c2 s_sc_tc s_sc_tcb vdd vss ash_tg wn={w_sc_tc} wp={2*w_sc_tc} nf=6
 * A in loop in some settings: C_sc bottom to analog ground: sampling, hold, clear

@@ -4,7 +4,7 @@ The ideal charge model and the controller bench's core model take the core's swi
 from the netlist itself, so a wrong wire there shows up as a wrong charge. Each switch is an ash_tg
 instance 'x<group><side> a b s_<group> s_<group>b vdd vss ash_tg ...'; each capacitor unit an instance
 'xc<cap><side>_<unit> top bottom cap_cmim ...'. Charge-injection dummies 'xdm_...' (an ash_tg with both channel
-ends on one node) and load pads 'xpad_...' (a MOS held off, drain and source on one node) connect
+ends on one node) and load pads 'xpad_...' (a TG held open, both ends on one node) connect
 nothing and are left out.
 """
 import os
@@ -64,12 +64,10 @@ def read(path=CORE):
                 raise ValueError(f"{path}: dummy {tok[0]} has its channel ends on two nodes")
             continue
         if tok[0].lower().startswith("xpad_"):
-            # a load pad: one MOS held off (gate and bulk at its rail), drain and source on one node
-            kinds = {"sg13_lv_nmos": "vss", "sg13_lv_pmos": "vdd"}
-            kind = [t for t in tok if t.lower() in kinds]
-            if len(tok) < 6 or len(kind) != 1 or tok[1] != tok[3] \
-                    or tok[2] != kinds[kind[0].lower()] or tok[4] != kinds[kind[0].lower()]:
-                raise ValueError(f"{path}: pad {tok[0]} is not a MOS held off on one node")
+            # a load pad: a TG held open (en at vss, enb at vdd), both channel ends on one node
+            if len(tok) < 7 or "ash_tg" not in (t.lower() for t in tok) or tok[1] != tok[2] \
+                    or tok[3].lower() != "vss" or tok[4].lower() != "vdd":
+                raise ValueError(f"{path}: pad {tok[0]} is not a TG held open on one node")
             continue
         if "ash_tg" in (t.lower() for t in tok):
             m = re.fullmatch(r"x(\w+?)([12])", tok[0], re.I)

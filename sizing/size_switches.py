@@ -78,6 +78,9 @@ TAU_IN = 2e-9
 # WNODE rather than WMAX (design notes, 'Switch charge at the summing and c nodes')
 NODE = ("sc_bd", "sc_bx", "ic_tc", "cn_v", "rc_tc", "sc_tc", "sp_bd", "sp_bx", "ip_tn", "rp_tn", "sp_tn")
 C_OTA_IN = 0.15e-12  # F: op-amp input capacitance a side (NMOS pair and its routing), estimate
+# C_sc's top to vcm in the transfer (and its twin on C_rc): in series with the whole transfer loop;
+# at 48 um ota_settle's convert step kept a 9 ns tail at ss_cold (design notes, 'Op-amp, second cut')
+TRANSFER = ("sc_tv", "rc_tv")
 FINGER_UM = 6.0      # um: NMOS finger width aimed at (PMOS fingers twice): gate resistance, layout
 GROUND = {"vcm", "refp", "refn", "vinp", "vinn", "out1", "out2", "vdd", "vss", "0"}
 SUMMING = {"sn1", "sn2"}
@@ -175,10 +178,8 @@ def parse_core(path=CORE):
         if "cparasitic" in tok:
             m = re.search(r"c=([\d.]+)f", line)
             loads[tok[1]] = loads.get(tok[1], 0.0) + float(m.group(1)) * 1e-15
-        elif name.startswith("xdm_"):
+        elif name.startswith(("xdm_", "xpad_")):
             extra.append((tok[1], re.search(r"wn=\{([^}]*)\}", line).group(1), 2))
-        elif name.startswith("xpad_") and "sg13_lv_nmos" in tok:
-            extra.append((tok[1], re.search(r"w=\{([^}]*)\}", line).group(1), 1))
     groups = [g for g, _ in settings.GROUPS]
     seen = {s["group"] for s in sw}
     if seen != set(groups) or len(sw) != 2 * len(groups):
@@ -378,6 +379,7 @@ def main():
     ap.add_argument("--tau", type=float, default=6e-9, help="largest tau outside the loop, s")
     ap.add_argument("--wmax", type=float, default=48.0, help="largest NMOS width of a group, um")
     ap.add_argument("--wnode", type=float, default=32.0, help="largest width of a group at sn or c, um")
+    ap.add_argument("--wtransfer", type=float, default=96.0, help="largest width of sc_tv and rc_tv, um")
     ap.add_argument("--winput", type=float, default=160.0, help="largest width of an input group, um")
     ap.add_argument("--write", action="store_true", help="write widths into cells/ash_core.spice")
     args = ap.parse_args()
@@ -499,6 +501,8 @@ def main():
 
 def cap_of(g, args):
     """Largest NMOS width (um) that group g may take."""
+    if g in TRANSFER:
+        return args.wtransfer
     return args.wnode if g in NODE else args.winput if g in INPUT else args.wmax
 
 

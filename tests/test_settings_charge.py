@@ -81,10 +81,10 @@ def test_core_dummies_and_pads_join_nothing(tmp_path):
     ports, switches, caps = core_netlist.read()
     assert not [s for s in switches if s[0].startswith(("dm_", "pad_"))]
     text = open(core_netlist.CORE).read()
-    assert "xdm_cj_r1 rtc1 rtc1 " in text and "xpad_rc1n rtc1 vss rtc1 vss " in text
+    assert "xdm_cj_r1 rtc1 rtc1 " in text and "xpad_rc1 rtc1 rtc1 vss vdd " in text
     for old, new in (("xdm_cj_r1 rtc1 rtc1 ", "xdm_cj_r1 rtc1 stc1 "),
-                     ("xpad_rc1n rtc1 vss rtc1 vss ", "xpad_rc1n rtc1 vss refp vss "),
-                     ("xpad_rc1n rtc1 vss rtc1 vss ", "xpad_rc1n rtc1 s_rc_tv rtc1 vss ")):
+                     ("xpad_rc1 rtc1 rtc1 vss vdd ", "xpad_rc1 rtc1 refp vss vdd "),
+                     ("xpad_rc1 rtc1 rtc1 vss vdd ", "xpad_rc1 rtc1 rtc1 s_rc_tv vdd ")):
         bad = tmp_path / "core.spice"
         bad.write_text(text.replace(old, new))
         with pytest.raises(ValueError):

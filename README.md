@@ -75,7 +75,7 @@ table and design notes (both in doc/).
 | | value | why |
 |---|---|---|
 | supply VDD | 1.14 to 1.26 V, 0 to 105 C | the corners of the specification |
-| input source impedance | at most 300 Ohm a side | the input capacitors (8 pF a side) settle to 0.1 LSB within phase 0 at ss_cold through it; adc_dc drives VIN through 300 Ohm |
+| input source impedance | at most 100 Ohm a side | ota_settle at ss_cold (schematic, this session): C_sc's sample after one phase within 0.02 LSB at 150 Ohm and 0.07 LSB at 200 Ohm, but the first step through the source settles in 49.7 ns at 150 Ohm and 59.8 ns at 200 Ohm against 50; adc_dc and ota_settle drive VIN through 100 Ohm |
 | reference and analog ground | REFP - REFN = 0.4 V around VCM = VDD/2, each through at most 100 Ohm | as the benches |
 | bias | 10 uA into IBIAS | ash_bias's reference |
 | clock | 14 MHz, 28 phases a conversion | 500 kS/s |

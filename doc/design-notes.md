@@ -299,12 +299,16 @@ that made them and say whether they come from the model, the schematic or an ext
 - **ota_settle's s2 is the core's, not the op-amp's: 57 ns at ss_cold.** The op-amp's own step s1
   settles in 33.5 ns at ss_cold (VIN through 100 Ohm); the convert step s2 decays with a 9 ns tail
   at the summing node and the output alike. Scratch runs of ota_settle at ss_cold: sc_tv at 96 um
-  (48 now): s2 39 ns; sc_tv and sc_bx doubled: 38 ns; ic_tc and ic_bo doubled: 65 ns. Not changed
-  here (ash_core is not the op-amp's).
+  (48 then): s2 39 ns; sc_tv and sc_bx doubled: 38 ns; ic_tc and ic_bo doubled: 65 ns. Fix: sc_tv
+  and its twin rc_tv at 96 um, 16 fingers (sizing/size_switches.py's TRANSFER cap; the rule had
+  asked for more than 48 um and was held at WMAX).
 - **VIN through 300 Ohm does not settle in a phase.** ota_settle with rsrc = 300 Ohm (N2): s1 reads
   55.8 ns at tt, 66.8 ns at ss_hot, and at ss_cold stays outside the 0.2 mV band at the phase's end
   (VIN's RC into C_sp and C_sc, about 10 ns); C_sc's sample after one phase is 0.36 LSB short at
-  ss_cold, 0.11 at ss_hot, 0.02 at tt (N2 asks 0.1).
+  ss_cold, 0.11 at ss_hot, 0.02 at tt (N2 asks 0.1). With sc_tv at 96 um, at ss_cold: 150 Ohm
+  gives 0.020 LSB and 49.7 ns, 200 Ohm 0.070 LSB and 59.8 ns (ota_settle --at rsrc=150,200). Fix:
+  the README states at most 100 Ohm a side, and adc_dc, ota_settle and ota_noise drive VIN through
+  100 Ohm.
 
 ## The whole converter at k = 8
 
@@ -323,6 +327,17 @@ that made them and say whether they come from the model, the schematic or an ext
   schematic), the ends now a code outward, so the heavier twins had been offsetting a gain error of
   the other sign whose cause is still to be found (input settling, rc_ref's charge). The old twins
   stand (codes 64 .. 959); the matched twins wait for that cause.
+  Second look (this session): a two-conversion copy of adc_dc at tt with the matched twins read
+  err_fine -0.10 LSB at -0.35 V and +0.13 LSB at +0.35 V (codes 63 and 960), against +0.52 and
+  -0.48 with the old twins: the gain error is gone, to about +0.03 %. The ends moved a code only
+  because +-0.35 V is exactly 448 LSB, a code edge, where any error of either sign flips the code;
+  there was no error of the other sign. Kept, as TG copies held open (half width, both ends on the
+  plate), the geometry of the TGs they stand for: err_fine -0.09 / +0.12 LSB, the six codes 63,
+  243, 422, 601, 780, 960 (adc_dc, tt, schematic, this session, first-cut op-amp). Open: with
+  either kind of matched twin, adc_dc at tt sample 1 stopped with 'timestep too small' at 7.877 us
+  (47 ns into phase 7 of the fourth conversion) and at ff_cold nominal at 10.734 us (47 ns into a
+  phase as well), with the first-cut op-amp and comparator; the old twins ran through. Not found
+  yet; the comparator and op-amp have since been redesigned.
 
 - **Dummies on the bottom plates were tried and dropped.** Half-width dummies on the plates of
   ic_bo, sc_bo and rc_bo (the B switches to the op-amp output) changed the plate voltages seen in a
