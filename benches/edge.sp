@@ -1,5 +1,5 @@
 * edge: Ashledger's phase edge at the switch gates (design review R4); written by benches/gen_edge.py
-* ash_clkgen + ash_swdrv driving ash_core's 70 TGs, eleven phases of a controller-like sequence
+* ash_clkgen + ash_swdrv driving ash_core's 70 TGs from ash_ctrl (d_cosim): reset, warm-up, a conversion's first phases
 .param vcm={vdd/2}
 * supplies: one a block, so each block's power is measured apart
 vck vdd_ck 0 {vdd}
@@ -21,87 +21,75 @@ csn2 sn2 0 150f
 ro1 out1 vcm 1k
 ro2 out2 vcm 1k
 * CLK from a kit inverter
-vclk clkn 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 40.7n 0 40.8n {vdd} 76.4n {vdd} 76.5n 0 112.1n 0 112.2n {vdd} 147.8n {vdd} 147.9n 0 183.5n 0 183.6n {vdd} 219.2n {vdd} 219.3n 0 254.9n 0 255n {vdd} 290.6n {vdd} 290.7n 0 326.3n 0 326.4n {vdd} 362n {vdd} 362.1n 0 397.7n 0 397.8n {vdd} 433.4n {vdd} 433.5n 0 469.1n 0 469.2n {vdd} 504.8n {vdd} 504.9n 0 540.5n 0 540.6n {vdd} 576.2n {vdd} 576.3n 0 611.9n 0 612n {vdd} 647.6n {vdd} 647.7n 0 683.3n 0 683.4n {vdd} 719n {vdd} 719.1n 0 754.7n 0 754.8n {vdd})
+vclk clkn 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 40.7n 0 40.8n {vdd} 76.4n {vdd} 76.5n 0 112.1n 0 112.2n {vdd} 147.8n {vdd} 147.9n 0 183.5n 0 183.6n {vdd} 219.2n {vdd} 219.3n 0 254.9n 0 255n {vdd} 290.6n {vdd} 290.7n 0 326.3n 0 326.4n {vdd} 362n {vdd} 362.1n 0 397.7n 0 397.8n {vdd} 433.4n {vdd} 433.5n 0 469.1n 0 469.2n {vdd} 504.8n {vdd} 504.9n 0 540.5n 0 540.6n {vdd} 576.2n {vdd} 576.3n 0 611.9n 0 612n {vdd} 647.6n {vdd} 647.7n 0 683.3n 0 683.4n {vdd} 719n {vdd} 719.1n 0 754.7n 0 754.8n {vdd} 790.4n {vdd} 790.5n 0 826.1n 0 826.2n {vdd} 861.8n {vdd} 861.9n 0 897.5n 0 897.6n {vdd} 933.2n {vdd} 933.3n 0 968.9n 0 969n {vdd} 1004.6n {vdd} 1004.7n 0 1040.3n 0 1040.4n {vdd} 1076n {vdd} 1076.1n 0 1111.7n 0 1111.8n {vdd} 1147.4n {vdd} 1147.5n 0 1183.1n 0 1183.2n {vdd} 1218.8n {vdd} 1218.9n 0 1254.5n 0 1254.6n {vdd} 1290.2n {vdd} 1290.3n 0 1325.9n 0 1326n {vdd} 1361.6n {vdd} 1361.7n 0 1397.3n 0 1397.4n {vdd} 1433n {vdd} 1433.1n 0 1468.7n 0 1468.8n {vdd})
 xclk clk clkn vdd_st 0 sg13g2_inv_4
-* controller and comparator outputs: PWL with 100 ps edges through a kit buffer each
-vsw0 sw0_s 0 pwl(0 0 78n 0 78.1n {vdd} 149.4n {vdd} 149.5n 0)
-xbsw0 sw0 sw0_s vdd_st 0 sg13g2_buf_1
-vsw1 sw1_s 0 pwl(0 {vdd} 78n {vdd} 78.1n 0 220.8n 0 220.9n {vdd} 292.2n {vdd} 292.3n 0 649.2n 0 649.3n {vdd} 720.6n {vdd} 720.7n 0)
-xbsw1 sw1 sw1_s vdd_st 0 sg13g2_buf_1
-vsw2 sw2_s 0 pwl(0 0 149.4n 0 149.5n {vdd} 220.8n {vdd} 220.9n 0 435n 0 435.1n {vdd} 506.4n {vdd} 506.5n 0 577.8n 0 577.9n {vdd} 649.2n {vdd} 649.3n 0)
-xbsw2 sw2 sw2_s vdd_st 0 sg13g2_buf_1
-vsw3 sw3_s 0 pwl(0 0 292.2n 0 292.3n {vdd} 363.6n {vdd} 363.7n 0 720.6n 0 720.7n {vdd})
-xbsw3 sw3 sw3_s vdd_st 0 sg13g2_buf_1
-vsw4 sw4_s 0 pwl(0 {vdd} 292.2n {vdd} 292.3n 0 363.6n 0 363.7n {vdd} 720.6n {vdd} 720.7n 0)
-xbsw4 sw4 sw4_s vdd_st 0 sg13g2_buf_1
-vsw5 sw5_s 0 pwl(0 0 6.6n 0 6.7n {vdd} 78n {vdd} 78.1n 0)
-xbsw5 sw5 sw5_s vdd_st 0 sg13g2_buf_1
-vsw6 sw6_s 0 pwl(0 {vdd} 6.6n {vdd} 6.7n 0 78n 0 78.1n {vdd} 149.4n {vdd} 149.5n 0 363.6n 0 363.7n {vdd} 435n {vdd} 435.1n 0 506.4n 0 506.5n {vdd} 577.8n {vdd} 577.9n 0)
-xbsw6 sw6 sw6_s vdd_st 0 sg13g2_buf_1
-vsw7 sw7_s 0 pwl(0 0 292.2n 0 292.3n {vdd} 363.6n {vdd} 363.7n 0 720.6n 0 720.7n {vdd})
-xbsw7 sw7 sw7_s vdd_st 0 sg13g2_buf_1
-vsw8 sw8_s 0 pwl(0 {vdd} 6.6n {vdd} 6.7n 0 78n 0 78.1n {vdd} 149.4n {vdd} 149.5n 0 220.8n 0 220.9n {vdd} 435n {vdd} 435.1n 0 506.4n 0 506.5n {vdd} 577.8n {vdd} 577.9n 0 649.2n 0 649.3n {vdd})
-xbsw8 sw8 sw8_s vdd_st 0 sg13g2_buf_1
-vsw9 sw9_s 0 pwl(0 0 6.6n 0 6.7n {vdd} 78n {vdd} 78.1n 0)
-xbsw9 sw9 sw9_s vdd_st 0 sg13g2_buf_1
-vsw10 sw10_s 0 pwl(0 0 435n 0 435.1n {vdd} 506.4n {vdd} 506.5n 0)
-xbsw10 sw10 sw10_s vdd_st 0 sg13g2_buf_1
-vsw11 sw11_s 0 pwl(0 0 6.6n 0 6.7n {vdd} 78n {vdd} 78.1n 0 149.4n 0 149.5n {vdd} 220.8n {vdd} 220.9n 0 435n 0 435.1n {vdd} 506.4n {vdd} 506.5n 0 577.8n 0 577.9n {vdd} 649.2n {vdd} 649.3n 0)
-xbsw11 sw11 sw11_s vdd_st 0 sg13g2_buf_1
-vsw12 sw12_s 0 pwl(0 {vdd} 6.6n {vdd} 6.7n 0)
-xbsw12 sw12 sw12_s vdd_st 0 sg13g2_buf_1
-vsw13 sw13_s 0 pwl(0 0 78n 0 78.1n {vdd} 149.4n {vdd} 149.5n 0)
-xbsw13 sw13 sw13_s vdd_st 0 sg13g2_buf_1
-vsw14 sw14_s 0 pwl(0 {vdd} 78n {vdd} 78.1n 0 435n 0 435.1n {vdd} 506.4n {vdd} 506.5n 0 577.8n 0 577.9n {vdd} 649.2n {vdd} 649.3n 0)
-xbsw14 sw14 sw14_s vdd_st 0 sg13g2_buf_1
-vsw15 sw15_s 0 pwl(0 0 220.8n 0 220.9n {vdd} 292.2n {vdd} 292.3n 0 506.4n 0 506.5n {vdd} 577.8n {vdd} 577.9n 0 649.2n 0 649.3n {vdd} 720.6n {vdd} 720.7n 0)
-xbsw15 sw15 sw15_s vdd_st 0 sg13g2_buf_1
-vsw16 sw16_s 0 pwl(0 0 363.6n 0 363.7n {vdd} 435n {vdd} 435.1n 0)
-xbsw16 sw16 sw16_s vdd_st 0 sg13g2_buf_1
-vsw17 sw17_s 0 pwl(0 {vdd})
-xbsw17 sw17 sw17_s vdd_st 0 sg13g2_buf_1
-vsw18 sw18_s 0 pwl(0 0)
-xbsw18 sw18 sw18_s vdd_st 0 sg13g2_buf_1
-vsw19 sw19_s 0 pwl(0 0 6.6n 0 6.7n {vdd} 78n {vdd} 78.1n 0)
-xbsw19 sw19 sw19_s vdd_st 0 sg13g2_buf_1
-vsw20 sw20_s 0 pwl(0 {vdd} 6.6n {vdd} 6.7n 0 78n 0 78.1n {vdd} 220.8n {vdd} 220.9n 0)
-xbsw20 sw20 sw20_s vdd_st 0 sg13g2_buf_1
-vsw21 sw21_s 0 pwl(0 0 363.6n 0 363.7n {vdd} 435n {vdd} 435.1n 0)
-xbsw21 sw21 sw21_s vdd_st 0 sg13g2_buf_1
-vsw22 sw22_s 0 pwl(0 {vdd} 78n {vdd} 78.1n 0 149.4n 0 149.5n {vdd} 220.8n {vdd} 220.9n 0 292.2n 0 292.3n {vdd} 363.6n {vdd} 363.7n 0 435n 0 435.1n {vdd} 506.4n {vdd} 506.5n 0 577.8n 0 577.9n {vdd} 649.2n {vdd} 649.3n 0 720.6n 0 720.7n {vdd})
-xbsw22 sw22 sw22_s vdd_st 0 sg13g2_buf_1
-vsw23 sw23_s 0 pwl(0 0 506.4n 0 506.5n {vdd} 577.8n {vdd} 577.9n 0)
-xbsw23 sw23 sw23_s vdd_st 0 sg13g2_buf_1
-vsw24 sw24_s 0 pwl(0 0 78n 0 78.1n {vdd} 149.4n {vdd} 149.5n 0 220.8n 0 220.9n {vdd} 292.2n {vdd} 292.3n 0 649.2n 0 649.3n {vdd} 720.6n {vdd} 720.7n 0)
-xbsw24 sw24 sw24_s vdd_st 0 sg13g2_buf_1
-vsw25 sw25_s 0 pwl(0 0 363.6n 0 363.7n {vdd} 435n {vdd} 435.1n 0)
-xbsw25 sw25 sw25_s vdd_st 0 sg13g2_buf_1
-vsw26 sw26_s 0 pwl(0 0 78n 0 78.1n {vdd} 149.4n {vdd} 149.5n 0 220.8n 0 220.9n {vdd} 292.2n {vdd} 292.3n 0 506.4n 0 506.5n {vdd} 577.8n {vdd} 577.9n 0 649.2n 0 649.3n {vdd} 720.6n {vdd} 720.7n 0)
-xbsw26 sw26 sw26_s vdd_st 0 sg13g2_buf_1
-vsw27 sw27_s 0 pwl(0 {vdd} 78n {vdd} 78.1n 0)
-xbsw27 sw27 sw27_s vdd_st 0 sg13g2_buf_1
-vsw28 sw28_s 0 pwl(0 {vdd} 78n {vdd} 78.1n 0 149.4n 0 149.5n {vdd} 220.8n {vdd} 220.9n 0 292.2n 0 292.3n {vdd} 363.6n {vdd} 363.7n 0 435n 0 435.1n {vdd} 506.4n {vdd} 506.5n 0 577.8n 0 577.9n {vdd} 649.2n {vdd} 649.3n 0 720.6n 0 720.7n {vdd})
-xbsw28 sw28 sw28_s vdd_st 0 sg13g2_buf_1
-vsw29 sw29_s 0 pwl(0 {vdd} 6.6n {vdd} 6.7n 0)
-xbsw29 sw29 sw29_s vdd_st 0 sg13g2_buf_1
-vdsel0 dsel0_s 0 pwl(0 0 149.4n 0 149.5n {vdd} 220.8n {vdd} 220.9n 0 577.8n 0 577.9n {vdd} 649.2n {vdd} 649.3n 0)
-xbdsel0 dsel0 dsel0_s vdd_st 0 sg13g2_buf_1
-vdsel1 dsel1_s 0 pwl(0 0 292.2n 0 292.3n {vdd} 363.6n {vdd} 363.7n 0 720.6n 0 720.7n {vdd})
-xbdsel1 dsel1 dsel1_s vdd_st 0 sg13g2_buf_1
-vdsel2 dsel2_s 0 pwl(0 0 720.6n 0 720.7n {vdd})
-xbdsel2 dsel2 dsel2_s vdd_st 0 sg13g2_buf_1
-vtrk trk_s 0 pwl(0 0 78n 0 78.1n {vdd} 149.4n {vdd} 149.5n 0 220.8n 0 220.9n {vdd} 292.2n {vdd} 292.3n 0 506.4n 0 506.5n {vdd} 577.8n {vdd} 577.9n 0 649.2n 0 649.3n {vdd} 720.6n {vdd} 720.7n 0)
-xbtrk trk trk_s vdd_st 0 sg13g2_buf_1
-vaz az_s 0 pwl(0 {vdd} 78n {vdd} 78.1n 0 149.4n 0 149.5n {vdd} 220.8n {vdd} 220.9n 0 292.2n 0 292.3n {vdd} 506.4n {vdd} 506.5n 0 577.8n 0 577.9n {vdd} 649.2n {vdd} 649.3n 0 720.6n 0 720.7n {vdd})
-xbaz az az_s vdd_st 0 sg13g2_buf_1
-vcmp cmp_s 0 pwl(0 0 148.75n 0 148.85n {vdd} 579.05n {vdd} 579.15n 0 720.45n 0 720.55n {vdd})
-xbcmp cmp cmp_s vdd_st 0 sg13g2_buf_1
-vcmpv cmpv_s 0 pwl(0 0 148.8n 0 148.9n {vdd} 183.5n {vdd} 183.6n 0 296.6n 0 296.7n {vdd} 326.3n {vdd} 326.4n 0 579n 0 579.1n {vdd} 611.9n {vdd} 612n 0 720.5n 0 720.6n {vdd} 754.7n {vdd} 754.8n 0)
-xbcmpv cmpv cmpv_s vdd_st 0 sg13g2_buf_1
+* the comparator: PWL with 100 ps edges through a kit buffer each; valid only under the strobe
+* (CMPV = PWL & STB, falling at CLK falling), and CMP held by a latch while CMPV is low
+vcmp cmp_s 0 pwl(0 0 5.95n 0 6.05n {vdd} 153.75n {vdd} 153.85n 0 220.15n 0 220.25n {vdd} 293.05n {vdd} 293.15n 0 367.95n 0 368.05n {vdd} 507.25n {vdd} 507.35n 0 582.15n 0 582.25n {vdd} 648.55n {vdd} 648.65n 0 721.45n 0 721.55n {vdd} 862.75n {vdd} 862.85n 0 1364.05n 0 1364.15n {vdd} 1438.95n {vdd} 1439.05n 0)
+xbcmp cmp_b cmp_s vdd_st 0 sg13g2_buf_1
+vcmpv cmpv_s 0 pwl(0 0 6n 0 6.1n {vdd} 40.7n {vdd} 40.8n 0 78.8n 0 78.9n {vdd} 112.1n {vdd} 112.2n 0 153.8n 0 153.9n {vdd} 183.5n {vdd} 183.6n 0 220.2n 0 220.3n {vdd} 254.9n {vdd} 255n 0 293n 0 293.1n {vdd} 326.3n {vdd} 326.4n 0 368n 0 368.1n {vdd} 397.7n {vdd} 397.8n 0 434.4n 0 434.5n {vdd} 469.1n {vdd} 469.2n 0 507.2n 0 507.3n {vdd} 540.5n {vdd} 540.6n 0 582.2n 0 582.3n {vdd} 611.9n {vdd} 612n 0 648.6n 0 648.7n {vdd} 683.3n {vdd} 683.4n 0 721.4n 0 721.5n {vdd} 754.7n {vdd} 754.8n 0 791.4n 0 791.5n {vdd} 826.1n {vdd} 826.2n 0 862.8n 0 862.9n {vdd} 897.5n {vdd} 897.6n 0 935.6n 0 935.7n {vdd} 968.9n {vdd} 969n 0 1010.6n 0 1010.7n {vdd} 1040.3n {vdd} 1040.4n 0 1077n 0 1077.1n {vdd} 1111.7n {vdd} 1111.8n 0 1149.8n 0 1149.9n {vdd} 1183.1n {vdd} 1183.2n 0 1224.8n 0 1224.9n {vdd} 1254.5n {vdd} 1254.6n 0 1291.2n 0 1291.3n {vdd} 1325.9n {vdd} 1326n 0 1364n 0 1364.1n {vdd} 1397.3n {vdd} 1397.4n 0 1439n 0 1439.1n {vdd} 1468.7n {vdd} 1468.8n 0)
+xbcmpv cmpv_b cmpv_s vdd_st 0 sg13g2_buf_1
+xcmpv cmpv cmpv_b stb vdd_st 0 sg13g2_and2_1
+xcmp cmp cmp_b cmpv vdd_st 0 sg13g2_dlhq_1
+* the controller through d_cosim, clocked by CKSW after its clock buffer (ckq); reset from the bench
+vrst rsta 0 pwl(0 0 45.7n 0 45.8n {vdd})
+vtst tsta 0 0
+aadc [ckq rsta cmp tsta] [dcksw drst dcmp dtst] bridge_in
+.model bridge_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
+* ports MSB first: din = {test, cmp, rst_n, cksw}; sw_o[29:0]; st_o = {unc, drdy, dout[9:0], trk, az, dsel}
+actrl [dtst dcmp drst dcksw]
++ [dsw29 dsw28 dsw27 dsw26 dsw25 dsw24 dsw23 dsw22 dsw21 dsw20 dsw19 dsw18 dsw17 dsw16 dsw15 dsw14 dsw13 dsw12 dsw11 dsw10 dsw9 dsw8 dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0
++ dunc ddrdy dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrk daz dds2 dds1 dds0] ash_ctrl
+* clock-to-output of the controller's registers: dfrbpq_1 in the kit's Liberty at this supply
+.param tco = {vdd < 1.17 ? 400e-12 : (vdd > 1.23 ? 200e-12 : 260e-12)}
+.model ash_ctrl d_cosim simulation="$ROOT/build/cosim/ash_ctrl_cosim.so" delay={tco}
+aout [dsw0 dsw1 dsw2 dsw3 dsw4 dsw5 dsw6 dsw7 dsw8 dsw9 dsw10 dsw11 dsw12 dsw13 dsw14 dsw15 dsw16 dsw17 dsw18 dsw19 dsw20 dsw21 dsw22 dsw23 dsw24 dsw25 dsw26 dsw27 dsw28 dsw29 dds0 dds1 dds2 daz dtrk]
++ [bsw0 bsw1 bsw2 bsw3 bsw4 bsw5 bsw6 bsw7 bsw8 bsw9 bsw10 bsw11 bsw12 bsw13 bsw14 bsw15 bsw16 bsw17 bsw18 bsw19 bsw20 bsw21 bsw22 bsw23 bsw24 bsw25 bsw26 bsw27 bsw28 bsw29 bdsel0 bdsel1 bdsel2 baz btrk] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+* each controller output through the output resistance of a small stdcell (as adc_dc)
+rsw0 bsw0 sw0 1k
+rsw1 bsw1 sw1 1k
+rsw2 bsw2 sw2 1k
+rsw3 bsw3 sw3 1k
+rsw4 bsw4 sw4 1k
+rsw5 bsw5 sw5 1k
+rsw6 bsw6 sw6 1k
+rsw7 bsw7 sw7 1k
+rsw8 bsw8 sw8 1k
+rsw9 bsw9 sw9 1k
+rsw10 bsw10 sw10 1k
+rsw11 bsw11 sw11 1k
+rsw12 bsw12 sw12 1k
+rsw13 bsw13 sw13 1k
+rsw14 bsw14 sw14 1k
+rsw15 bsw15 sw15 1k
+rsw16 bsw16 sw16 1k
+rsw17 bsw17 sw17 1k
+rsw18 bsw18 sw18 1k
+rsw19 bsw19 sw19 1k
+rsw20 bsw20 sw20 1k
+rsw21 bsw21 sw21 1k
+rsw22 bsw22 sw22 1k
+rsw23 bsw23 sw23 1k
+rsw24 bsw24 sw24 1k
+rsw25 bsw25 sw25 1k
+rsw26 bsw26 sw26 1k
+rsw27 bsw27 sw27 1k
+rsw28 bsw28 sw28 1k
+rsw29 bsw29 sw29 1k
+rdsel0 bdsel0 dsel0 1k
+rdsel1 bdsel1 dsel1 1k
+rdsel2 bdsel2 dsel2 1k
+raz baz az 1k
+rtrk btrk trk 1k
 * the clock generator and its loads
 xcg clk trk stb mena menb men cksw ck1 ck2 vdd_ck 0 ash_clkgen
 xlck ckq cksw vdd_st 0 sg13g2_buf_4
 ccksw cksw 0 20f
+* the break and make nets' route across the drivers, as ash_adc estimates them
+xw_mena mena 0 cparasitic c=40f
+xw_menb menb 0 cparasitic c=40f
+xw_men men 0 cparasitic c=40f
 xlstb stbq stb vdd_st 0 sg13g2_inv_4
 cstb stb 0 20f
 xlck1 cm1 cm2 ck1 ck1b vdd_st 0 ash_tg wn=2u wp=4u nf=1
@@ -133,10 +121,10 @@ xcore vinp vinn refp refn vcm sn1 sn2 out1 out2
 + vdd_co 0 ash_core
 .control
 set filetype=binary
-save v(clk) v(cksw) v(stb) v(men) v(mena) v(menb) v(aze) v(trke) v(cmpv) v(ck1) v(ck2) v(s_rp_ref) v(s_rp_tv) v(s_p_join) v(s_rp_tn) v(s_rp_bo) v(s_rp_bv) v(s_sp_vin) v(s_sp_tv) v(s_sp_tn) v(s_sp_bv) v(s_sp_bd) v(s_sp_bx) v(s_ip_tn) v(s_ip_bo) v(s_ip_tv) v(s_ip_bv) v(s_rc_ref) v(s_rc_tv) v(s_c_join) v(s_rc_tc) v(s_rc_bv) v(s_rc_bo) v(s_sc_vin) v(s_sc_tv) v(s_sc_tc) v(s_sc_bv) v(s_sc_bd) v(s_sc_bx) v(s_sc_bo) v(s_ic_tc) v(s_ic_bo) v(s_ic_tv) v(s_ic_bv) v(s_cn_v) v(s_rst) v(s_rp_refb) v(s_rp_tvb) v(s_p_joinb) v(s_rp_tnb) v(s_rp_bob) v(s_rp_bvb) v(s_sp_vinb) v(s_sp_tvb) v(s_sp_tnb) v(s_sp_bvb) v(s_sp_bdb) v(s_sp_bxb) v(s_ip_tnb) v(s_ip_bob) v(s_ip_tvb) v(s_ip_bvb) v(s_rc_refb) v(s_rc_tvb) v(s_c_joinb) v(s_rc_tcb) v(s_rc_bvb) v(s_rc_bob) v(s_sc_vinb) v(s_sc_tvb) v(s_sc_tcb) v(s_sc_bvb) v(s_sc_bdb) v(s_sc_bxb) v(s_sc_bob) v(s_ic_tcb) v(s_ic_bob) v(s_ic_tvb) v(s_ic_bvb) v(s_cn_vb) v(s_rstb) v(vdd_ck) vck#branch vdr#branch
-tran 50p 739n 0 0.5n
-meas tran ick avg vck#branch from=5n to=719n
-meas tran idr avg vdr#branch from=5n to=719n
+save v(clk) v(cksw) v(stb) v(men) v(mena) v(menb) v(aze) v(trke) v(cmpv) v(ck1) v(ck2) v(s_rp_ref) v(s_rp_tv) v(s_p_join) v(s_rp_tn) v(s_rp_bo) v(s_rp_bv) v(s_sp_vin) v(s_sp_tv) v(s_sp_tn) v(s_sp_bv) v(s_sp_bd) v(s_sp_bx) v(s_ip_tn) v(s_ip_bo) v(s_ip_tv) v(s_ip_bv) v(s_rc_ref) v(s_rc_tv) v(s_c_join) v(s_rc_tc) v(s_rc_bv) v(s_rc_bo) v(s_sc_vin) v(s_sc_tv) v(s_sc_tc) v(s_sc_bv) v(s_sc_bd) v(s_sc_bx) v(s_sc_bo) v(s_ic_tc) v(s_ic_bo) v(s_ic_tv) v(s_ic_bv) v(s_cn_v) v(s_rst) v(s_rp_refb) v(s_rp_tvb) v(s_p_joinb) v(s_rp_tnb) v(s_rp_bob) v(s_rp_bvb) v(s_sp_vinb) v(s_sp_tvb) v(s_sp_tnb) v(s_sp_bvb) v(s_sp_bdb) v(s_sp_bxb) v(s_ip_tnb) v(s_ip_bob) v(s_ip_tvb) v(s_ip_bvb) v(s_rc_refb) v(s_rc_tvb) v(s_c_joinb) v(s_rc_tcb) v(s_rc_bvb) v(s_rc_bob) v(s_sc_vinb) v(s_sc_tvb) v(s_sc_tcb) v(s_sc_bvb) v(s_sc_bdb) v(s_sc_bxb) v(s_sc_bob) v(s_ic_tcb) v(s_ic_bob) v(s_ic_tvb) v(s_ic_bvb) v(s_cn_vb) v(s_rstb) v(cmp) v(sw0) v(sw1) v(sw2) v(sw3) v(sw4) v(sw5) v(sw6) v(sw7) v(sw8) v(sw9) v(sw10) v(sw11) v(sw12) v(sw13) v(sw14) v(sw15) v(sw16) v(sw17) v(sw18) v(sw19) v(sw20) v(sw21) v(sw22) v(sw23) v(sw24) v(sw25) v(sw26) v(sw27) v(sw28) v(sw29) v(dsel0) v(dsel1) v(dsel2) v(az) v(trk) v(vdd_ck) vck#branch vdr#branch
+tran 50p 1453n 0 0.5n
+meas tran ick avg vck#branch from=5n to=1433n
+meas tran idr avg vdr#branch from=5n to=1433n
 if ick < 0
   let p_clk = -ick * v(vdd_ck)[0] * 1e6
   echo "p_clk_uw = $&p_clk"
@@ -145,6 +133,6 @@ if idr < 0
   let p_drv = -idr * v(vdd_ck)[0] * 1e6
   echo "p_drv_uw = $&p_drv"
 end
-write edge.raw v(clk) v(cksw) v(stb) v(men) v(mena) v(menb) v(aze) v(trke) v(cmpv) v(ck1) v(ck2) v(s_rp_ref) v(s_rp_tv) v(s_p_join) v(s_rp_tn) v(s_rp_bo) v(s_rp_bv) v(s_sp_vin) v(s_sp_tv) v(s_sp_tn) v(s_sp_bv) v(s_sp_bd) v(s_sp_bx) v(s_ip_tn) v(s_ip_bo) v(s_ip_tv) v(s_ip_bv) v(s_rc_ref) v(s_rc_tv) v(s_c_join) v(s_rc_tc) v(s_rc_bv) v(s_rc_bo) v(s_sc_vin) v(s_sc_tv) v(s_sc_tc) v(s_sc_bv) v(s_sc_bd) v(s_sc_bx) v(s_sc_bo) v(s_ic_tc) v(s_ic_bo) v(s_ic_tv) v(s_ic_bv) v(s_cn_v) v(s_rst) v(s_rp_refb) v(s_rp_tvb) v(s_p_joinb) v(s_rp_tnb) v(s_rp_bob) v(s_rp_bvb) v(s_sp_vinb) v(s_sp_tvb) v(s_sp_tnb) v(s_sp_bvb) v(s_sp_bdb) v(s_sp_bxb) v(s_ip_tnb) v(s_ip_bob) v(s_ip_tvb) v(s_ip_bvb) v(s_rc_refb) v(s_rc_tvb) v(s_c_joinb) v(s_rc_tcb) v(s_rc_bvb) v(s_rc_bob) v(s_sc_vinb) v(s_sc_tvb) v(s_sc_tcb) v(s_sc_bvb) v(s_sc_bdb) v(s_sc_bxb) v(s_sc_bob) v(s_ic_tcb) v(s_ic_bob) v(s_ic_tvb) v(s_ic_bvb) v(s_cn_vb) v(s_rstb)
+write edge.raw v(clk) v(cksw) v(stb) v(men) v(mena) v(menb) v(aze) v(trke) v(cmpv) v(ck1) v(ck2) v(s_rp_ref) v(s_rp_tv) v(s_p_join) v(s_rp_tn) v(s_rp_bo) v(s_rp_bv) v(s_sp_vin) v(s_sp_tv) v(s_sp_tn) v(s_sp_bv) v(s_sp_bd) v(s_sp_bx) v(s_ip_tn) v(s_ip_bo) v(s_ip_tv) v(s_ip_bv) v(s_rc_ref) v(s_rc_tv) v(s_c_join) v(s_rc_tc) v(s_rc_bv) v(s_rc_bo) v(s_sc_vin) v(s_sc_tv) v(s_sc_tc) v(s_sc_bv) v(s_sc_bd) v(s_sc_bx) v(s_sc_bo) v(s_ic_tc) v(s_ic_bo) v(s_ic_tv) v(s_ic_bv) v(s_cn_v) v(s_rst) v(s_rp_refb) v(s_rp_tvb) v(s_p_joinb) v(s_rp_tnb) v(s_rp_bob) v(s_rp_bvb) v(s_sp_vinb) v(s_sp_tvb) v(s_sp_tnb) v(s_sp_bvb) v(s_sp_bdb) v(s_sp_bxb) v(s_ip_tnb) v(s_ip_bob) v(s_ip_tvb) v(s_ip_bvb) v(s_rc_refb) v(s_rc_tvb) v(s_c_joinb) v(s_rc_tcb) v(s_rc_bvb) v(s_rc_bob) v(s_sc_vinb) v(s_sc_tvb) v(s_sc_tcb) v(s_sc_bvb) v(s_sc_bdb) v(s_sc_bxb) v(s_sc_bob) v(s_ic_tcb) v(s_ic_bob) v(s_ic_tvb) v(s_ic_bvb) v(s_cn_vb) v(s_rstb) v(cmp) v(sw0) v(sw1) v(sw2) v(sw3) v(sw4) v(sw5) v(sw6) v(sw7) v(sw8) v(sw9) v(sw10) v(sw11) v(sw12) v(sw13) v(sw14) v(sw15) v(sw16) v(sw17) v(sw18) v(sw19) v(sw20) v(sw21) v(sw22) v(sw23) v(sw24) v(sw25) v(sw26) v(sw27) v(sw28) v(sw29) v(dsel0) v(dsel1) v(dsel2) v(az) v(trk)
 .endc
 .end

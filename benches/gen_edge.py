@@ -2,22 +2,28 @@
 """Writes benches/edge.sp and benches/edge_seq.json: the phase-edge bench of design review R4.
 
 ash_clkgen and ash_swdrv drive the real core's switch gates (ash_core with its capacitors, every plate
-at vcm) through eleven phases of a controller-like sequence: pair 1 of a conversion in column R with
-b9 = 1 (SUB) and b8 = 1 (SUB/SUB: settings 13 10 4 5 9 12, thesis Table 2.3), then pair 2 in column S
-with b7 = 0 (7, 10), and one more phi3 with d2inv = 1 that clears C_rc (setting 3). Settings come
-from model/settings.py (rtl/ash_ctrl.sv's table); phi1 and phi3 carry only what both of their
-settings share and name the rest by dsel, as ash_ctrl does.
+at vcm) from the real controller: rtl/ash_ctrl.sv through ngspice's d_cosim (build/cosim, `make
+cosim`), as adc_dc runs it. The controller is held in reset over the first phase, warms up for
+WARMUP phases in the reset configuration, and runs a conversion's first twelve phases (pair 1 and
+the first half of pair 2), 21 phases and 1.45 us in all.
 
-Controller outputs change 1.6 ns after CLK rises (100 ps PWL edges through a kit buffer each); CLK
-comes from a kit inverter. The comparator is a pair of buffered PWL sources: CMP and CMPV rise when
-it decides (early, at 1.0 ns; about with MEN, at 2.8 ns; late, at 6 ns; CMP once 50 ps after CMPV,
-as a latch's SR stage may be), and CMPV falls when its strobe ends at CLK falling. Loads: CKSW a
-controller clock buffer, STB the latch's clock input, CK1/CK2 the CMFB's switches, AZE/TRKE the
-comparator's switches (small TGs), each with its route. The op-amp is absent: its inputs carry their
-input capacitance and a bench-only 100 kOhm to vcm, its outputs 1 kOhm to vcm.
+The controller's clock is CKSW after a controller clock buffer (kit buf_4); its outputs leave
+through a 100 ps bridge and 1 kOhm each. Its registers' clock-to-output is the d_cosim delay,
+from the kit's Liberty for sg13g2_dfrbpq_1 (0.1 ns clock edge into 23 fF) at the deck's supply:
+0.40 ns on the slow corners' 1.14 V (slow file, 1.08 V 125 C: 0.39), 0.26 ns at 1.2 V (typical
+file: 0.26), 0.20 ns at 1.26 V (fast file, 1.32 V -40 C: 0.18). The comparator is a pair of
+buffered PWL sources, valid only under STB: in every phase that strobes, CMPV rises when it
+decides (early, at 1.0 ns; about with MEN at tt, at 2.4 ns; late, at 6 ns; CMP once 50 ps after
+CMPV, as a latch's SR stage may be) and falls when its strobe ends at CLK falling, and a kit latch
+holds CMP while CMPV is low; the decision phases (controller phases 2, 4, 8, 10: bench phases 11,
+13, 17, 19) see each kind and both values. Loads: STB the latch's clock input, CK1/CK2 the CMFB's
+switches, AZE/TRKE the comparator's switches (small TGs), MEN/MENA/MENB and CKSW the route ash_adc
+estimates. The op-amp is absent: its inputs carry their input capacitance and a bench-only 100 kOhm
+to vcm, its outputs 1 kOhm to vcm.
 
-The deck writes the gate nets to edge.raw; meas/edges.py reads it with edge_seq.json and prints the
-figures. The deck prints the clock generator's and the drivers' supply power itself.
+The deck writes the gate nets and the controller's outputs to edge.raw; meas/edges.py reads it with
+edge_seq.json, takes each phase's groups from the controller's outputs as ash_swdrv decodes them,
+and prints the figures. The deck prints the clock generator's and the drivers' supply power itself.
 
 Usage: python3 benches/gen_edge.py
 """
@@ -31,32 +37,23 @@ from model import settings  # noqa: E402
 
 T0 = 5.0           # ns: first CLK rising edge
 PERIOD = 71.4      # ns: 14 MHz
-T_SW = 1.6         # ns: controller outputs move after CLK rises
 EDGE = 0.1         # ns: PWL edges
+WARMUP = 8         # ash_ctrl's phases in the reset configuration after reset
+N_PHASES = 1 + WARMUP + 12   # reset, warm-up, and conversion phases 0 .. 11
+T_RST = T0 + PERIOD / 2 + 5.0       # ns: reset released while CLK is low in the first phase
 GROUPS = [g for g, _ in settings.GROUPS]
+# comparator per bench phase: (cmp, CMPV after CLK rising, ns); the decision phases 11, 13, 17, 19
+# see early, with MEN, late and with MEN again, and both values
+EARLY, WITH_MEN, LATE = 1.0, 2.4, 6.0
+COMPARATOR = {11: (1, EARLY), 13: (0, WITH_MEN), 17: (0, LATE), 19: (1, WITH_MEN)}
+KINDS = (EARLY, WITH_MEN, LATE)
+T_END = T0 + PERIOD * (N_PHASES - 1) + 20.0
 
 
-def bits_of(names):
-    return set(names)
-
-
-# (full setting, controller bits this phase, dsel (d1, d2, d2inv), trk, az, decision) where a decision
-# is (cmp, cmpv time after CLK rising, cmp time after CLK rising)
-S = settings.SETTINGS
-PHASES = [
-    ("1", S["1"], (0, 0, 0), 0, 1, None),
-    ("2", S["2"], (0, 0, 0), 1, 0, None),
-    ("13", S["11"] & S["13"], (1, 0, 0), 0, 1, (1, 1.0, 0.95)),     # phi1, col R, b9 = 1: SUB
-    ("10", S["10"], (0, 0, 0), 1, 0, None),
-    ("4", S["3"] & S["4"], (0, 1, 0), 0, 1, (1, 6.0, 5.95)),       # phi3, b8 = 1: clear C_sc, late
-    ("5", S["5"], (0, 0, 0), 0, 1, None),
-    ("9", S["9"], (0, 0, 0), 0, 1, None),
-    ("12", S["12"], (0, 0, 0), 1, 0, None),
-    ("7", S["7"] & S["9"], (1, 0, 0), 0, 1, (0, 2.8, 2.85)),       # phi1, col S, b7 = 0: ADD; cmp late
-    ("10", S["10"], (0, 0, 0), 1, 0, None),
-    ("3", S["3"] & S["4"], (0, 1, 1), 0, 1, (1, 1.5, 1.45)),       # phi3, d2inv = 1: clear C_rc
-]
-T_END = T0 + PERIOD * (len(PHASES) - 1) + 20.0
+def comparator(k):
+    if k in COMPARATOR:
+        return COMPARATOR[k]
+    return ((0x2D6B >> k) & 1, KINDS[k % 3])
 
 
 def pwl(points, v="{vdd}"):
@@ -73,37 +70,21 @@ def pwl(points, v="{vdd}"):
 
 
 def main():
-    reset = S["reset"]
-    # controller bit waveforms: reset until the first change, then each phase's bits
-    sig = {}
-    for b in settings.BITS:
-        pts = [(0.0, 1 if b in reset else 0)]
-        for k, (_, bits, *_r) in enumerate(PHASES):
-            pts.append((T0 + k * PERIOD + T_SW, 1 if b in bits else 0))
-        sig[f"sw{settings.BITS[b]}"] = pts
-    for j, name in enumerate(("dsel0", "dsel1", "dsel2")):
-        pts = [(0.0, 0)] + [(T0 + k * PERIOD + T_SW, p[2][j]) for k, p in enumerate(PHASES)]
-        sig[name] = pts
-    sig["trk"] = [(0.0, 0)] + [(T0 + k * PERIOD + T_SW, p[3]) for k, p in enumerate(PHASES)]
-    sig["az"] = [(0.0, 1)] + [(T0 + k * PERIOD + T_SW, p[4]) for k, p in enumerate(PHASES)]
     cmp_pts, cmpv_pts = [(0.0, 0)], [(0.0, 0)]
-    for k, p in enumerate(PHASES):
-        if p[5] is None:
-            continue
-        c, tv, tc = p[5]
-        t = T0 + k * PERIOD
-        cmp_pts.append((t + tc, c))
-        cmpv_pts.append((t + tv, 1))
-        cmpv_pts.append((t + PERIOD / 2, 0))
-    sig["cmp"] = sorted(cmp_pts)
-    sig["cmpv"] = sorted(cmpv_pts)
+    for k in range(N_PHASES):
+        c, tv = comparator(k)
+        tc = T0 + k * PERIOD
+        cmpv_pts += [(tc + tv, 1), (tc + PERIOD / 2, 0)]
+        cmp_pts.append((tc + tv + (0.05 if tv == WITH_MEN else -0.05), c))
+    sig = {"cmp": sorted(cmp_pts), "cmpv": sorted(cmpv_pts)}
     clk_pts = [(0.0, 0)]
-    for k in range(len(PHASES)):
+    for k in range(N_PHASES):
         clk_pts += [(T0 + k * PERIOD, 1), (T0 + k * PERIOD + PERIOD / 2, 0)]
+    ctrl = [f"sw{k}" for k in range(30)] + ["dsel0", "dsel1", "dsel2", "az", "trk"]
 
     L = []
     L.append("* edge: Ashledger's phase edge at the switch gates (design review R4); written by benches/gen_edge.py")
-    L.append("* ash_clkgen + ash_swdrv driving ash_core's 70 TGs, eleven phases of a controller-like sequence")
+    L.append("* ash_clkgen + ash_swdrv driving ash_core's 70 TGs from ash_ctrl (d_cosim): reset, warm-up, a conversion's first phases")
     L.append(".param vcm={vdd/2}")
     L.append("* supplies: one a block, so each block's power is measured apart")
     L.append("vck vdd_ck 0 {vdd}")
@@ -127,14 +108,40 @@ def main():
     L.append("* CLK from a kit inverter")
     L.append(f"vclk clkn 0 {pwl([(t, 1 - v) for t, v in clk_pts])}")
     L.append("xclk clk clkn vdd_st 0 sg13g2_inv_4")
-    L.append("* controller and comparator outputs: PWL with 100 ps edges through a kit buffer each")
+    L.append("* the comparator: PWL with 100 ps edges through a kit buffer each; valid only under the strobe")
+    L.append("* (CMPV = PWL & STB, falling at CLK falling), and CMP held by a latch while CMPV is low")
     for name, pts in sig.items():
         L.append(f"v{name} {name}_s 0 {pwl(pts)}")
-        L.append(f"xb{name} {name} {name}_s vdd_st 0 sg13g2_buf_1")
+        L.append(f"xb{name} {name}_b {name}_s vdd_st 0 sg13g2_buf_1")
+    L.append("xcmpv cmpv cmpv_b stb vdd_st 0 sg13g2_and2_1")
+    L.append("xcmp cmp cmp_b cmpv vdd_st 0 sg13g2_dlhq_1")
+    L.append("* the controller through d_cosim, clocked by CKSW after its clock buffer (ckq); reset from the bench")
+    L.append(f"vrst rsta 0 pwl(0 0 {T_RST:.6g}n 0 {T_RST + EDGE:.6g}n {{vdd}})")
+    L.append("vtst tsta 0 0")
+    L.append("aadc [ckq rsta cmp tsta] [dcksw drst dcmp dtst] bridge_in")
+    L.append(".model bridge_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)")
+    L.append("* ports MSB first: din = {test, cmp, rst_n, cksw}; sw_o[29:0]; st_o = {unc, drdy, dout[9:0], trk, az, dsel}")
+    L.append("actrl [dtst dcmp drst dcksw]")
+    L.append("+ [" + " ".join(f"dsw{k}" for k in range(29, -1, -1)))
+    L.append("+ dunc ddrdy " + " ".join(f"dd{k}" for k in range(9, -1, -1)) + " dtrk daz dds2 dds1 dds0] ash_ctrl")
+    L.append("* clock-to-output of the controller's registers: dfrbpq_1 in the kit's Liberty at this supply")
+    L.append(".param tco = {vdd < 1.17 ? 400e-12 : (vdd > 1.23 ? 200e-12 : 260e-12)}")
+    L.append('.model ash_ctrl d_cosim simulation="$ROOT/build/cosim/ash_ctrl_cosim.so" delay={tco}')
+    dig = [f"dsw{k}" for k in range(30)] + ["dds0", "dds1", "dds2", "daz", "dtrk"]
+    L.append("aout [" + " ".join(dig) + "]")
+    L.append("+ [" + " ".join(f"b{n}" for n in ctrl) + "] bridge_out")
+    L.append(".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)")
+    L.append("* each controller output through the output resistance of a small stdcell (as adc_dc)")
+    for n in ctrl:
+        L.append(f"r{n} b{n} {n} 1k")
     L.append("* the clock generator and its loads")
     L.append("xcg clk trk stb mena menb men cksw ck1 ck2 vdd_ck 0 ash_clkgen")
     L.append("xlck ckq cksw vdd_st 0 sg13g2_buf_4")
     L.append("ccksw cksw 0 20f")
+    L.append("* the break and make nets' route across the drivers, as ash_adc estimates them")
+    L.append("xw_mena mena 0 cparasitic c=40f")
+    L.append("xw_menb menb 0 cparasitic c=40f")
+    L.append("xw_men men 0 cparasitic c=40f")
     L.append("xlstb stbq stb vdd_st 0 sg13g2_inv_4")
     L.append("cstb stb 0 20f")
     L.append("xlck1 cm1 cm2 ck1 ck1b vdd_st 0 ash_tg wn=2u wp=4u nf=1")
@@ -160,14 +167,14 @@ def main():
     L.append("+ " + gate)
     L.append("+ vdd_co 0 ash_core")
     nodes = ["clk", "cksw", "stb", "men", "mena", "menb", "aze", "trke", "cmpv", "ck1", "ck2"]
-    nodes += [f"s_{g}" for g in GROUPS] + [f"s_{g}b" for g in GROUPS]
-    t_meas = T0 + PERIOD * (len(PHASES) - 1)
+    nodes += [f"s_{g}" for g in GROUPS] + [f"s_{g}b" for g in GROUPS] + ["cmp"] + ctrl
+    t_meas = T0 + PERIOD * (N_PHASES - 1)
     L.append(".control")
     L.append("set filetype=binary")
     L.append("save " + " ".join(f"v({n})" for n in nodes) + " v(vdd_ck) vck#branch vdr#branch")
     # edges are resolved by the step control; between them a step of up to 0.5 ns
     L.append(f"tran 50p {T_END:.6g}n 0 0.5n")
-    # supply power over ten whole phases (every group breaks and makes in each)
+    # supply power over every phase but the last (every group breaks and makes in each)
     L.append(f"meas tran ick avg vck#branch from={T0:.4g}n to={t_meas:.4g}n")
     L.append(f"meas tran idr avg vdr#branch from={T0:.4g}n to={t_meas:.4g}n")
     L.append("if ick < 0")
@@ -184,27 +191,10 @@ def main():
     with open(os.path.join(ROOT, "benches", "edge.sp"), "w") as f:
         f.write("\n".join(L) + "\n")
 
-    seq = dict(
-        t0_ns=T0, period_ns=PERIOD,
-        core="cells/ash_core.spice",
-        held=["vcm", "vinp", "vinn", "refp", "refn"],
-        initial=sorted(settings.groups(reset)),
-        phases=[dict(setting=p[0], closed=sorted(settings.groups(
-            p[1] | ({"sp_bd"} if p[5] and p[2][0] and not p[5][0] else set())
-            | ({"sp_bx"} if p[5] and p[2][0] and p[5][0] else set())
-            | ({"sc_tv"} if p[5] and p[2][1] and (p[5][0] ^ p[2][2]) else set())
-            | ({"rc_tv"} if p[5] and p[2][1] and not (p[5][0] ^ p[2][2]) else set()))),
-            decided=[g for g in ("sp_bd", "sp_bx", "sc_tv", "rc_tv") if p[5] and
-                     ((g.startswith("sp") and p[2][0]) or (g.endswith("tv") and p[2][1]))],
-            cmpv_ns=(p[5][1] if p[5] else None),
-            trk_before=(PHASES[k - 1][3] if k else 0), az_before=(PHASES[k - 1][4] if k else 1))
-            for k, p in enumerate(PHASES)],
-        groups=[[g, c] for g, c in settings.GROUPS],
-    )
-    # each decided phase must close exactly the setting it names
-    for k, p in enumerate(PHASES):
-        if set(seq["phases"][k]["closed"]) != settings.setting_groups(p[0]):
-            raise SystemExit(f"phase {k}: decided groups do not give setting {p[0]}")
+    # the phases' groups come from the controller's outputs as simulated (meas/edges.py)
+    seq = dict(t0_ns=T0, period_ns=PERIOD, phases_from="controller", n_phases=N_PHASES,
+               core="cells/ash_core.spice", held=["vcm", "vinp", "vinn", "refp", "refn"],
+               groups=[[g, c] for g, c in settings.GROUPS])
     with open(os.path.join(ROOT, "benches", "edge_seq.json"), "w") as f:
         json.dump(seq, f, indent=1)
     print("wrote benches/edge.sp and benches/edge_seq.json")

@@ -1,8 +1,12 @@
 """Figures of Ashledger's phase edge at the switch gates (design review R4), from the edge bench.
 
-The bench (benches/edge.sp) writes the gate nets of ash_core's 35 switch groups (s_<g>, s_<g>b) and the
-clock generator's outputs to edge.raw; benches/edge_seq.json says when each phase starts and which
-groups each phase closes. Figures, in ns:
+The bench (benches/edge.sp) writes the gate nets of ash_core's 35 switch groups (s_<g>, s_<g>b), the
+clock generator's outputs and the controller's (sw0..sw29, dsel0..2, trk, az, with CMP) to edge.raw;
+benches/edge_seq.json says when each phase starts. Each phase's groups are the controller's outputs
+2 ns before the phase ends, decoded as ash_swdrv decodes them (model/settings.py): the groups of the
+set bits, and a decided group of each pair that dsel names when CMPV rose in the phase, chosen by
+CMP (dsel0: sp_bx if CMP else sp_bd; dsel1: sc_tv if CMP ^ dsel2 else rc_tv). A sequence may list
+its phases instead (phases, initial). Figures, in ns:
 
   gap_min_ns     smallest gap between successive edges of the phase edge, at 50 % of vdd: the
                  comparator's (STB rising, TRKE and AZE falling) -> group A opening (s falling,
@@ -21,7 +25,12 @@ groups each phase closes. Figures, in ns:
   ck_gap_min_ns  smallest non-overlap of the CMFB clocks CK1 and CK2: from one falling through 0.3 vdd
                  to the other rising through 0.3 vdd (printed when the waveforms hold them)
   skew_max_ps    largest distance between the s and sb crossings (50 %) of one group's edge
-  wrong_states   groups whose state 2 ns before a phase ends differs from the setting (0 when right)
+  trk_open_after_clk_max_ns  latest of TRKE falling and STB rising after CLK rising, over the phases
+                 that follow a convert phase (TRK high): both must act at CLK rising although TRK
+                 moves only after CKSW
+  wrong_states   groups whose state 2 ns before a phase ends differs from the setting, and phases
+                 whose STB rises where TRK was low in the phase before, or not where it was high
+                 (0 when right)
   glitches       groups not in a phase's setting whose s rose past 0.3 vdd during it (0 when right)
 
 Usage: python3 -m meas.edges SEQ.json [RAW] (RAW defaults to $SIGNOFF_DIR/edge.raw). Prints
@@ -103,6 +112,55 @@ def first(t, v, level, direction, t_from, t_to):
     return float(c[0]) if c.size else None
 
 
+def controller_phases(w, seq):
+    """Phases (closed groups, decided groups, comparator controls) from the controller's outputs."""
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    from model import settings
+    t = w["time"]
+    vdd = float(np.max(w["clk"]))
+    need = [f"sw{k}" for k in range(30)] + ["dsel0", "dsel1", "dsel2", "trk", "az", "cmp", "cmpv"]
+    for n in need:
+        if n not in w:
+            raise ValueError(f"controller net {n} missing from the waveforms")
+    t0, per = seq["t0_ns"] * 1e-9, seq["period_ns"] * 1e-9
+
+    def high(n, at):
+        if at < t[0] or at > t[-1]:
+            raise ValueError(f"{n} sampled at {at * 1e9:.1f} ns, outside the waveforms")
+        return bool(np.interp(at, t, w[n]) > HALF * vdd)
+
+    def state(at):
+        bits = {b for b, i in settings.BITS.items() if high(f"sw{i}", at)}
+        return bits, [high(f"dsel{j}", at) for j in range(3)]
+
+    phases = []
+    for k in range(int(seq["n_phases"])):
+        tc = t0 + k * per
+        late = min(tc + per - 2e-9, t[-1] - 1e-9)
+        bits, (d1, d2, d2inv) = state(late)
+        closed = settings.groups(bits)
+        m = (t > tc + 1.5e-9) & (t < late)
+        cv = bool(np.any(w["cmpv"][m] > HALF * vdd))
+        cmp = high("cmp", late)
+        decided = []
+        if d1:
+            decided += ["sp_bd", "sp_bx"]
+            if cv:
+                closed.add("sp_bx" if cmp else "sp_bd")
+        if d2:
+            decided += ["sc_tv", "rc_tv"]
+            if cv:
+                closed.add("sc_tv" if cmp != d2inv else "rc_tv")
+        cmpv_ns = None
+        if decided and cv:
+            cmpv_ns = (first(t, w["cmpv"], HALF * vdd, 1, tc, late) - tc) * 1e9
+        before = tc - 2e-9
+        phases.append(dict(setting=f"ctrl{k}", closed=sorted(closed), decided=decided, cmpv_ns=cmpv_ns,
+                           trk_before=int(high("trk", before)), az_before=int(high("az", before))))
+    initial = sorted(settings.groups(state(t0 - 2e-9)[0]))
+    return phases, initial
+
+
 def analyse(w, seq, switches):
     """All figures (dict) from waves w, the sequence seq and the core's switches."""
     t = w["time"]
@@ -116,10 +174,14 @@ def analyse(w, seq, switches):
             if n not in w:
                 raise ValueError(f"gate net {n} missing from the waveforms")
     t0, per = seq["t0_ns"] * 1e-9, seq["period_ns"] * 1e-9
-    phases = seq["phases"]
+    if seq.get("phases_from") == "controller":
+        phases, initial = controller_phases(w, seq)
+    else:
+        phases, initial = seq["phases"], seq["initial"]
     held = set(seq["held"])
-    prev = set(seq["initial"])
-    res = dict(window=[], gap=[], sw_gap=[], make=[], make_edge=[], make_men=[], make_cmpv=[], skew=[], wrong=0, glitch=0)
+    prev = set(initial)
+    res = dict(window=[], gap=[], sw_gap=[], make=[], make_edge=[], make_men=[], make_cmpv=[], skew=[],
+               trk_open=[], wrong=0, glitch=0)
     for k, ph in enumerate(phases):
         tc = t0 + k * per
         if tc + 12e-9 > t[-1]:
@@ -134,12 +196,19 @@ def analyse(w, seq, switches):
         stb = first(t, w["stb"], HALF * vdd, 1, clk_r - 0.2e-9, clk_r + 1.5e-9)
         if stb is not None:
             e0.append(stb)
+        # STBEN is unknown until the first CLK falling samples TRK
+        if k > 0 and (stb is not None) != bool(ph["trk_before"]):
+            res["wrong"] += 1
         for n, before in (("trke", ph["trk_before"]), ("aze", ph["az_before"])):
             if before:
                 x = first(t, w[n], HALF * vdd, -1, *win)
                 if x is None:
                     raise ValueError(f"phase {k}: {n} did not open")
                 e0.append(x)
+                if n == "trke":
+                    res["trk_open"].append(x - clk_r)
+        if ph["trk_before"] and stb is not None:
+            res["trk_open"].append(stb - clk_r)
         brk = {"A": [], "B": []}
         for g in prev:
             s = first(t, w[f"s_{g}"], HALF * vdd, -1, *win)
@@ -244,6 +313,8 @@ def analyse(w, seq, switches):
                skew_max_ps=max(res["skew"]) * 1e12, wrong_states=res["wrong"], glitches=res["glitch"])
     if ck_gaps:
         out["ck_gap_min_ns"] = min(ck_gaps) * 1e9
+    if res["trk_open"]:
+        out["trk_open_after_clk_max_ns"] = max(res["trk_open"]) * 1e9
     if res["make_cmpv"]:
         out["make_cmpv_max_ns"] = max(res["make_cmpv"]) * 1e9
     return out
@@ -254,7 +325,8 @@ def main(argv):
         raise SystemExit("usage: python3 -m meas.edges SEQ.json [RAW]")
     with open(argv[1]) as f:
         seq = json.load(f)
-    for key in ("t0_ns", "period_ns", "phases", "groups", "initial", "held", "core"):
+    keys = ("n_phases",) if seq.get("phases_from") == "controller" else ("phases", "initial")
+    for key in ("t0_ns", "period_ns", "groups", "held", "core") + keys:
         if key not in seq:
             raise ValueError(f"{argv[1]}: no '{key}'")
     raw = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "edge.raw")

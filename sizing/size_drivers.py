@@ -283,11 +283,12 @@ def write_swdrv(sel, w, cg):
     L.append(f".subckt ash_swdrv vdd vss {ports} dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk")
     L.append(f"+ {pairs}")
     L.append("+ aze trke")
-    L.append("* -- comparator controls, opened at the edge (MEN low from CLK rising to 3 ns)")
-    L.append("xaze azex az men vdd vss sg13g2_and2_1")
-    L.append("xbaze aze azex vdd vss sg13g2_buf_2")
-    L.append("xtrke trkex trk men vdd vss sg13g2_and2_1")
-    L.append("xbtrke trke trkex vdd vss sg13g2_buf_2")
+    L.append("* -- comparator controls, opened at the edge (MEN low from CLK rising to the make): a NAND and")
+    L.append("* an inverter, two stages where an AND and a buffer took four, so group A may break sooner")
+    L.append("xaze azex az men vdd vss sg13g2_nand2_1")
+    L.append("xbaze aze azex vdd vss sg13g2_inv_2")
+    L.append("xtrke trkex trk men vdd vss sg13g2_nand2_1")
+    L.append("xbtrke trke trkex vdd vss sg13g2_inv_2")
     L.append("* -- the decision: CMPV delayed so CMP settles first, then held until the next edge")
     L.append("xcvd cvd cmpv vdd vss sg13g2_dlygate4sd1_1")
     L.append("xmbd menbd menb vdd vss sg13g2_dlygate4sd3_1")
@@ -299,7 +300,7 @@ def write_swdrv(sel, w, cg):
     L.append("xd2 dec2 dsel1 cv vdd vss sg13g2_and2_1")
     L.append("xsel2 x2 cmp dsel2 vdd vss sg13g2_xor2_1")
     L.append("xsel2n x2n cmp dsel2 vdd vss sg13g2_xnor2_1")
-    L.append("* -- groups, in ash_core's port order")
+    L.append("* -- groups, in ash_core's port order; each s and sb with its estimated route to the two TGs")
     dec = {"sp_bd": ("dec1", "cmpb"), "sp_bx": ("dec1", "cmp"), "sc_tv": ("dec2", "x2"), "rc_tv": ("dec2", "x2n")}
     for g in groups:
         d = sel[g]
@@ -317,6 +318,8 @@ def write_swdrv(sel, w, cg):
         L.append(f"xs_{g} s_{g} n_{g} vdd vss sg13g2_inv_{d['ns']}")
         L.append(f"xp_{g} p_{g} n_{g} vdd vss sg13g2_inv_{d['pre']}")
         L.append(f"xsb_{g} s_{g}b p_{g} vdd vss sg13g2_inv_{d['nsb']}")
+        L.append(f"xw_{g} s_{g} vss cparasitic c={ROUTE_F * 1e15:.0f}f")
+        L.append(f"xw_{g}b s_{g}b vss cparasitic c={ROUTE_F * 1e15:.0f}f")
     L.append(".ends ash_swdrv")
     with open(SWDRV, "w") as f:
         f.write("\n".join(L) + "\n")

@@ -32,7 +32,7 @@ def build(gap01=0.4e-9, gap12=0.2e-9, skew=50e-12, glitch=False, drop_make=False
     w = {"time": t}
     w["clk"] = wave(t, 0, [(c0, 1), (c0 + 35.7e-9, 0), (c1, 1)])
     w["aze"] = wave(t, 1, [(c0 + 0.2e-9, 0), (c0 + 3.1e-9, 1), (c1 + 0.2e-9, 0)])
-    w["trke"] = wave(t, 0, [])
+    w["trke"] = wave(t, 0, [(c0 + 3.1e-9, 1), (c1 + 0.25e-9, 0)])
     w["stb"] = wave(t, 0, [(c1 + 0.1e-9, 1), (c1 + 20e-9, 0)])
     w["men"] = wave(t, 1, [(c0 + 0.1e-9, 0), (c0 + 3.0e-9, 1), (c1 + 0.1e-9, 0), (c1 + 3.0e-9, 1)])
     w["cksw"] = wave(t, 0, [(c0 + 1.5e-9, 1), (c0 + 37e-9, 0), (c1 + 1.0e-9 + gap12, 1)])
@@ -51,7 +51,7 @@ def build(gap01=0.4e-9, gap12=0.2e-9, skew=50e-12, glitch=False, drop_make=False
                phases=[dict(setting="p0", closed=["gb"], decided=[], cmpv_ns=None, trk_before=0, az_before=1),
                        dict(setting="p1", closed=["ga"] + (["gd"] if decided else []),
                             decided=["gd"] if decided else [], cmpv_ns=6.0 if decided else None,
-                            trk_before=0, az_before=1)])
+                            trk_before=1, az_before=1)])
     sw = [("ga", "n1", "vcm"), ("gb", "n1", "x"), ("gc", "n2", "vcm"), ("gd", "n3", "vcm")]
     return w, seq, sw
 
@@ -83,6 +83,49 @@ def test_known_figures():
     assert f["make_men_max_ns"] == pytest.approx(0.2, abs=2e-3)
     assert f["skew_max_ps"] == pytest.approx(50, abs=1)
     assert f["wrong_states"] == 0 and f["glitches"] == 0
+    # TRKE falls 0.25 ns and STB rises 0.1 ns after CLK in phase 1 (TRK high in phase 0)
+    assert f["trk_open_after_clk_max_ns"] == pytest.approx(0.25, abs=2e-3)
+
+
+def test_stb_without_trk_is_wrong():
+    w, seq, sw = build()
+    seq["phases"][1]["trk_before"] = 0
+    w["trke"] = wave(w["time"], 0, [])
+    f = edges.analyse(w, seq, sw)
+    assert f["wrong_states"] == 1 and "trk_open_after_clk_max_ns" not in f
+
+
+def test_controller_decode():
+    from model import settings
+    t = np.arange(0, 220e-9, 50e-12)
+    c = [5e-9 + k * 71.4e-9 for k in range(3)]
+    w = {"time": t, "clk": wave(t, 0, [(c[0], 1), (c[0] + 35.7e-9, 0), (c[1], 1), (c[1] + 35.7e-9, 0),
+                                        (c[2], 1), (c[2] + 35.7e-9, 0)])}
+    # phase 0: rp_dst; phase 1: ip_fb and dsel0, CMP 1 with CMPV at 6 ns; phase 2: dsel1 and dsel2
+    # (d2inv), CMP 1 with CMPV at 1 ns; TRK high in phase 1
+    on = {"rp_dst": [(c[0] + 1.9e-9, 1), (c[1] + 1.9e-9, 0)], "ip_fb": [(c[1] + 1.9e-9, 1), (c[2] + 1.9e-9, 0)]}
+    for b, i in settings.BITS.items():
+        w[f"sw{i}"] = wave(t, 0, on.get(b, []))
+    w["dsel0"] = wave(t, 0, [(c[1] + 1.9e-9, 1), (c[2] + 1.9e-9, 0)])
+    w["dsel1"] = wave(t, 0, [(c[2] + 1.9e-9, 1)])
+    w["dsel2"] = wave(t, 0, [(c[2] + 1.9e-9, 1)])
+    w["trk"] = wave(t, 0, [(c[1] + 1.9e-9, 1), (c[2] + 1.9e-9, 0)])
+    w["az"] = wave(t, 1, [(c[1] + 1.9e-9, 0), (c[2] + 1.9e-9, 1)])
+    w["cmp"] = wave(t, 0, [(c[1] + 5.95e-9, 1)])
+    w["cmpv"] = wave(t, 0, [(c[1] + 6e-9, 1), (c[1] + 35.7e-9, 0), (c[2] + 1e-9, 1), (c[2] + 35.7e-9, 0)])
+    seq = dict(t0_ns=5.0, period_ns=71.4, n_phases=3, phases_from="controller")
+    ph, initial = edges.controller_phases(w, seq)
+    assert initial == []
+    assert ph[0]["closed"] == ["rp_bo", "rp_tn"] and ph[0]["decided"] == [] and ph[0]["cmpv_ns"] is None
+    assert ph[1]["closed"] == ["ip_bo", "ip_tn", "sp_bx"] and ph[1]["decided"] == ["sp_bd", "sp_bx"]
+    assert ph[1]["cmpv_ns"] == pytest.approx(6.0, abs=2e-3)
+    assert ph[1]["trk_before"] == 0 and ph[1]["az_before"] == 1
+    # CMP ^ d2inv = 0: C_rc's top plate to the virtual ground (rc_tv)
+    assert ph[2]["closed"] == ["rc_tv"] and ph[2]["decided"] == ["sc_tv", "rc_tv"]
+    assert ph[2]["trk_before"] == 1 and ph[2]["az_before"] == 0
+    del w["dsel2"]
+    with pytest.raises(ValueError):
+        edges.controller_phases(w, seq)
 
 
 def test_decided_make_after_cmpv():
