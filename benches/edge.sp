@@ -24,13 +24,12 @@ ro2 out2 vcm 1k
 vclk clkn 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 40.7n 0 40.8n {vdd} 76.4n {vdd} 76.5n 0 112.1n 0 112.2n {vdd} 147.8n {vdd} 147.9n 0 183.5n 0 183.6n {vdd} 219.2n {vdd} 219.3n 0 254.9n 0 255n {vdd} 290.6n {vdd} 290.7n 0 326.3n 0 326.4n {vdd} 362n {vdd} 362.1n 0 397.7n 0 397.8n {vdd} 433.4n {vdd} 433.5n 0 469.1n 0 469.2n {vdd} 504.8n {vdd} 504.9n 0 540.5n 0 540.6n {vdd} 576.2n {vdd} 576.3n 0 611.9n 0 612n {vdd} 647.6n {vdd} 647.7n 0 683.3n 0 683.4n {vdd} 719n {vdd} 719.1n 0 754.7n 0 754.8n {vdd} 790.4n {vdd} 790.5n 0 826.1n 0 826.2n {vdd} 861.8n {vdd} 861.9n 0 897.5n 0 897.6n {vdd} 933.2n {vdd} 933.3n 0 968.9n 0 969n {vdd} 1004.6n {vdd} 1004.7n 0 1040.3n 0 1040.4n {vdd} 1076n {vdd} 1076.1n 0 1111.7n 0 1111.8n {vdd} 1147.4n {vdd} 1147.5n 0 1183.1n 0 1183.2n {vdd} 1218.8n {vdd} 1218.9n 0 1254.5n 0 1254.6n {vdd} 1290.2n {vdd} 1290.3n 0 1325.9n 0 1326n {vdd} 1361.6n {vdd} 1361.7n 0 1397.3n 0 1397.4n {vdd} 1433n {vdd} 1433.1n 0 1468.7n 0 1468.8n {vdd})
 xclk clk clkn vdd_st 0 sg13g2_inv_4
 * the comparator: PWL with 100 ps edges through a kit buffer each; valid only under the strobe
-* (CMPV = PWL & STB, falling at CLK falling), and CMP held by a latch while CMPV is low
-vcmp cmp_s 0 pwl(0 0 5.95n 0 6.05n {vdd} 153.75n {vdd} 153.85n 0 220.15n 0 220.25n {vdd} 293.05n {vdd} 293.15n 0 367.95n 0 368.05n {vdd} 507.25n {vdd} 507.35n 0 582.15n 0 582.25n {vdd} 648.55n {vdd} 648.65n 0 721.45n 0 721.55n {vdd} 862.75n {vdd} 862.85n 0 1364.05n 0 1364.15n {vdd} 1438.95n {vdd} 1439.05n 0)
-xbcmp cmp_b cmp_s vdd_st 0 sg13g2_buf_1
+* (CMPV = PWL & STB, falling at CLK falling); CMP moves only in the phases that strobe
+vcmp cmp_s 0 pwl(0 0 791.35n 0 791.45n {vdd} 935.65n {vdd} 935.75n 0 1364.05n 0 1364.15n {vdd})
+xbcmp cmp cmp_s vdd_st 0 sg13g2_buf_1
 vcmpv cmpv_s 0 pwl(0 0 6n 0 6.1n {vdd} 40.7n {vdd} 40.8n 0 78.8n 0 78.9n {vdd} 112.1n {vdd} 112.2n 0 153.8n 0 153.9n {vdd} 183.5n {vdd} 183.6n 0 220.2n 0 220.3n {vdd} 254.9n {vdd} 255n 0 293n 0 293.1n {vdd} 326.3n {vdd} 326.4n 0 368n 0 368.1n {vdd} 397.7n {vdd} 397.8n 0 434.4n 0 434.5n {vdd} 469.1n {vdd} 469.2n 0 507.2n 0 507.3n {vdd} 540.5n {vdd} 540.6n 0 582.2n 0 582.3n {vdd} 611.9n {vdd} 612n 0 648.6n 0 648.7n {vdd} 683.3n {vdd} 683.4n 0 721.4n 0 721.5n {vdd} 754.7n {vdd} 754.8n 0 791.4n 0 791.5n {vdd} 826.1n {vdd} 826.2n 0 862.8n 0 862.9n {vdd} 897.5n {vdd} 897.6n 0 935.6n 0 935.7n {vdd} 968.9n {vdd} 969n 0 1010.6n 0 1010.7n {vdd} 1040.3n {vdd} 1040.4n 0 1077n 0 1077.1n {vdd} 1111.7n {vdd} 1111.8n 0 1149.8n 0 1149.9n {vdd} 1183.1n {vdd} 1183.2n 0 1224.8n 0 1224.9n {vdd} 1254.5n {vdd} 1254.6n 0 1291.2n 0 1291.3n {vdd} 1325.9n {vdd} 1326n 0 1364n 0 1364.1n {vdd} 1397.3n {vdd} 1397.4n 0 1439n 0 1439.1n {vdd} 1468.7n {vdd} 1468.8n 0)
 xbcmpv cmpv_b cmpv_s vdd_st 0 sg13g2_buf_1
 xcmpv cmpv cmpv_b stb vdd_st 0 sg13g2_and2_1
-xcmp cmp cmp_b cmpv vdd_st 0 sg13g2_dlhq_1
 * the controller through d_cosim, clocked by CKSW after its clock buffer (ckq); reset from the bench
 vrst rsta 0 pwl(0 0 45.7n 0 45.8n {vdd})
 vtst tsta 0 0
@@ -119,6 +118,9 @@ xdr vdd_dr 0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw
 xcore vinp vinn refp refn vcm sn1 sn2 out1 out2
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb s_ip_tn s_ip_tnb s_ip_bo s_ip_bob s_ip_tv s_ip_tvb s_ip_bv s_ip_bvb s_rc_ref s_rc_refb s_rc_tv s_rc_tvb s_c_join s_c_joinb s_rc_tc s_rc_tcb s_rc_bv s_rc_bvb s_rc_bo s_rc_bob s_sc_vin s_sc_vinb s_sc_tv s_sc_tvb s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
 + vdd_co 0 ash_core
+* 1 GOhm from every node to ground: without it the operating point failed at ss_cold (no
+* gmin or source stepping converged); against the core's 4 pF plates it is a 4 ms time constant
+.options rshunt=1e9
 .control
 set filetype=binary
 save v(clk) v(cksw) v(stb) v(men) v(mena) v(menb) v(aze) v(trke) v(cmpv) v(ck1) v(ck2) v(s_rp_ref) v(s_rp_tv) v(s_p_join) v(s_rp_tn) v(s_rp_bo) v(s_rp_bv) v(s_sp_vin) v(s_sp_tv) v(s_sp_tn) v(s_sp_bv) v(s_sp_bd) v(s_sp_bx) v(s_ip_tn) v(s_ip_bo) v(s_ip_tv) v(s_ip_bv) v(s_rc_ref) v(s_rc_tv) v(s_c_join) v(s_rc_tc) v(s_rc_bv) v(s_rc_bo) v(s_sc_vin) v(s_sc_tv) v(s_sc_tc) v(s_sc_bv) v(s_sc_bd) v(s_sc_bx) v(s_sc_bo) v(s_ic_tc) v(s_ic_bo) v(s_ic_tv) v(s_ic_bv) v(s_cn_v) v(s_rst) v(s_rp_refb) v(s_rp_tvb) v(s_p_joinb) v(s_rp_tnb) v(s_rp_bob) v(s_rp_bvb) v(s_sp_vinb) v(s_sp_tvb) v(s_sp_tnb) v(s_sp_bvb) v(s_sp_bdb) v(s_sp_bxb) v(s_ip_tnb) v(s_ip_bob) v(s_ip_tvb) v(s_ip_bvb) v(s_rc_refb) v(s_rc_tvb) v(s_c_joinb) v(s_rc_tcb) v(s_rc_bvb) v(s_rc_bob) v(s_sc_vinb) v(s_sc_tvb) v(s_sc_tcb) v(s_sc_bvb) v(s_sc_bdb) v(s_sc_bxb) v(s_sc_bob) v(s_ic_tcb) v(s_ic_bob) v(s_ic_tvb) v(s_ic_bvb) v(s_cn_vb) v(s_rstb) v(cmp) v(sw0) v(sw1) v(sw2) v(sw3) v(sw4) v(sw5) v(sw6) v(sw7) v(sw8) v(sw9) v(sw10) v(sw11) v(sw12) v(sw13) v(sw14) v(sw15) v(sw16) v(sw17) v(sw18) v(sw19) v(sw20) v(sw21) v(sw22) v(sw23) v(sw24) v(sw25) v(sw26) v(sw27) v(sw28) v(sw29) v(dsel0) v(dsel1) v(dsel2) v(az) v(trk) v(vdd_ck) vck#branch vdr#branch

@@ -14,8 +14,8 @@ from the kit's Liberty for sg13g2_dfrbpq_1 (0.1 ns clock edge into 23 fF) at the
 file: 0.26), 0.20 ns at 1.26 V (fast file, 1.32 V -40 C: 0.18). The comparator is a pair of
 buffered PWL sources, valid only under STB: in every phase that strobes, CMPV rises when it
 decides (early, at 1.0 ns; about with MEN at tt, at 2.4 ns; late, at 6 ns; CMP once 50 ps after
-CMPV, as a latch's SR stage may be) and falls when its strobe ends at CLK falling, and a kit latch
-holds CMP while CMPV is low; the decision phases (controller phases 2, 4, 8, 10: bench phases 11,
+CMPV, as a latch's SR stage may be) and falls when its strobe ends at CLK falling; CMP moves only
+in the phases that strobe (those after a convert phase: the decision phases), as the latch holds it; the decision phases (controller phases 2, 4, 8, 10: bench phases 11,
 13, 17, 19) see each kind and both values. Loads: STB the latch's clock input, CK1/CK2 the CMFB's
 switches, AZE/TRKE the comparator's switches (small TGs), MEN/MENA/MENB and CKSW the route ash_adc
 estimates. The op-amp is absent: its inputs carry their input capacitance and a bench-only 100 kOhm
@@ -42,8 +42,8 @@ WARMUP = 8         # ash_ctrl's phases in the reset configuration after reset
 N_PHASES = 1 + WARMUP + 12   # reset, warm-up, and conversion phases 0 .. 11
 T_RST = T0 + PERIOD / 2 + 5.0       # ns: reset released while CLK is low in the first phase
 GROUPS = [g for g, _ in settings.GROUPS]
-# comparator per bench phase: (cmp, CMPV after CLK rising, ns); the decision phases 11, 13, 17, 19
-# see early, with MEN, late and with MEN again, and both values
+# comparator per bench phase: (cmp, CMPV after CLK rising, ns); the decision phases 11, 13, 17, 19,
+# the only ones that strobe, see early, with MEN, late and with MEN again, and both values
 EARLY, WITH_MEN, LATE = 1.0, 2.4, 6.0
 COMPARATOR = {11: (1, EARLY), 13: (0, WITH_MEN), 17: (0, LATE), 19: (1, WITH_MEN)}
 KINDS = (EARLY, WITH_MEN, LATE)
@@ -75,7 +75,8 @@ def main():
         c, tv = comparator(k)
         tc = T0 + k * PERIOD
         cmpv_pts += [(tc + tv, 1), (tc + PERIOD / 2, 0)]
-        cmp_pts.append((tc + tv + (0.05 if tv == WITH_MEN else -0.05), c))
+        if k in COMPARATOR:
+            cmp_pts.append((tc + tv + (0.05 if tv == WITH_MEN else -0.05), c))
     sig = {"cmp": sorted(cmp_pts), "cmpv": sorted(cmpv_pts)}
     clk_pts = [(0.0, 0)]
     for k in range(N_PHASES):
@@ -109,12 +110,12 @@ def main():
     L.append(f"vclk clkn 0 {pwl([(t, 1 - v) for t, v in clk_pts])}")
     L.append("xclk clk clkn vdd_st 0 sg13g2_inv_4")
     L.append("* the comparator: PWL with 100 ps edges through a kit buffer each; valid only under the strobe")
-    L.append("* (CMPV = PWL & STB, falling at CLK falling), and CMP held by a latch while CMPV is low")
-    for name, pts in sig.items():
-        L.append(f"v{name} {name}_s 0 {pwl(pts)}")
-        L.append(f"xb{name} {name}_b {name}_s vdd_st 0 sg13g2_buf_1")
+    L.append("* (CMPV = PWL & STB, falling at CLK falling); CMP moves only in the phases that strobe")
+    L.append(f"vcmp cmp_s 0 {pwl(sig['cmp'])}")
+    L.append("xbcmp cmp cmp_s vdd_st 0 sg13g2_buf_1")
+    L.append(f"vcmpv cmpv_s 0 {pwl(sig['cmpv'])}")
+    L.append("xbcmpv cmpv_b cmpv_s vdd_st 0 sg13g2_buf_1")
     L.append("xcmpv cmpv cmpv_b stb vdd_st 0 sg13g2_and2_1")
-    L.append("xcmp cmp cmp_b cmpv vdd_st 0 sg13g2_dlhq_1")
     L.append("* the controller through d_cosim, clocked by CKSW after its clock buffer (ckq); reset from the bench")
     L.append(f"vrst rsta 0 pwl(0 0 {T_RST:.6g}n 0 {T_RST + EDGE:.6g}n {{vdd}})")
     L.append("vtst tsta 0 0")
@@ -169,6 +170,9 @@ def main():
     nodes = ["clk", "cksw", "stb", "men", "mena", "menb", "aze", "trke", "cmpv", "ck1", "ck2"]
     nodes += [f"s_{g}" for g in GROUPS] + [f"s_{g}b" for g in GROUPS] + ["cmp"] + ctrl
     t_meas = T0 + PERIOD * (N_PHASES - 1)
+    L.append("* 1 GOhm from every node to ground: without it the operating point failed at ss_cold (no")
+    L.append("* gmin or source stepping converged); against the core's 4 pF plates it is a 4 ms time constant")
+    L.append(".options rshunt=1e9")
     L.append(".control")
     L.append("set filetype=binary")
     L.append("save " + " ".join(f"v({n})" for n in nodes) + " v(vdd_ck) vck#branch vdr#branch")

@@ -166,6 +166,33 @@ that made them and say whether they come from the model, the schematic or an ext
   print step; PWL times printed to four digits collided. Fix: an explicit largest step, six digits.
 - **An inverter sweep's measurements failed**: inv_1 into 1.6 pF did not finish its edge within a
   4 ns half-period. Fix: a longer period.
+- **The make missed 4 ns at ss_hot (4.36 ns, edge bench).** Every tap is a kit delay cell, 1.8 times
+  slower at ss_hot than at ff_cold, so gaps set at ff_cold cost twice as much at ss_hot, and the
+  controller's window (CKSW to MEN) was 1.29 ns there, far above what the controller needs. RC taps
+  (rppd and cap_cmim between inverters) spread 1.67 times, too little to help. Fix: the window one
+  delay cell, a buffer and an inverter (0.78 ns ss_hot, 0.42 ff_cold: dfrbpq_1's Liberty
+  clock-to-output is 0.39 ns slow, 0.18 fast), tap a a short cell and a buffer, AZE/TRKE a NAND and
+  an inverter (two stages, not four): make 3.77 ns at ss_hot, smallest gap 0.32 ns at ff_cold.
+- **With the controller's real sequence, SW and DSEL reached ash_swdrv with MEN.** The edge bench now
+  runs ash_ctrl through d_cosim with dfrbpq_1's Liberty clock-to-output behind a clock buffer; with
+  a kit buffer on each output as well, SW moved 0.70 ns (ss_hot) and 0.39 ns (ff_cold) after CKSW,
+  against windows of 0.71 and 0.38 ns, and sp_bd closed for a moment (glitches 2 at both corners).
+  Fix: the window above, and the outputs through 1 kOhm as in adc_dc (SW 0.59 / 0.33 ns after CKSW):
+  0.19 / 0.09 ns to spare. adc_dc's fixed 300 ps and two 100 ps bridges put SW about 0.45 ns after
+  CKSW at every corner, above the 0.42 ns window at ff_cold: that bench needs the corner's
+  clock-to-output too.
+- **A comparator valid in every phase closed a decided group.** The first cosim run's PWL comparator
+  raised CMPV in every phase; in the phase after a decision, ash_swdrv's held decision and the old
+  DSEL met. The real latch is valid only under STB, and no phase after a decision phase strobes.
+  Fix: the bench's CMPV is the PWL and STB, and a kit latch holds CMP while CMPV is low.
+- **d_cosim took the controller's second output vector as inout** ('mismatched output counts 30/47').
+  Fix: one output vector, as adc_dc has it.
+- **The cosim edge bench found no operating point at ss_cold** (gmin and source stepping failed; the
+  earlier PWL bench converged; clock generator, drivers and controller each swapped back did not
+  cure it). Fix: `.options rshunt=1e9` in the bench (4 ms against the core's 4 pF plates); source
+  stepping then converges.
+- **STB rose in the first phase with TRK low**: STBEN's flop starts undetermined until the first
+  CLK falling. Harmless (one strobe in reset); meas/edges.py checks STB against TRK from phase 1 on.
 
 ## The whole converter
 
