@@ -26,6 +26,8 @@
 * 0.95..1.11 / 0.50..0.59, group B 1.71..1.84 / 0.91..0.99, CKSW 2.47 / 1.34, MEN 3.26 / 1.76,
 * make 3.53..3.77 / 1.91..2.05. The window, CKSW to MEN, is 0.78 / 0.42 ns; the bench's controller
 * (its clock buffer and dfrbpq_1's Liberty clock-to-output) moves SW 0.59 / 0.33 ns after CKSW.
+* Smallest gap, window, latest make: ss_hot 0.59 / 0.78 / 3.77 ns, ss_cold 0.49 / 0.70 / 3.47,
+* tt 0.43 / 0.55 / 2.70, ff_cold 0.32 / 0.42 / 2.05.
 * Kit standard cells only; their ports are output first (sg13g2_inv_1 Y A VDD VSS).
 .subckt ash_clkgen clk trk stb mena menb men cksw ck1 ck2 vdd vss
 * -- input: CLK buffered once, the reference of every tap
