@@ -79,15 +79,18 @@ xadc VINP VINN REFP REFN VCM IBIAS CLK
 * reset and test pin from the bench, with the macro's signals into the digital side
 vrst_src rsta 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 vtst_src tsta 0 0
-aadc [CKSW rsta CMP tsta] [dcksw drst dcmp dtst] bridge_in
-.model bridge_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p)
+* the controller's clock buffer, as in the edge bench
+xlck ckq CKSW vdd 0 sg13g2_buf_4
+aadc [ckq rsta CMP tsta] [dcksw drst dcmp dtst] bridge_in
+.model bridge_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
 * ports MSB first: din = {test, cmp, rst_n, cksw}; sw_o[29:0]; st_o = {unc, drdy, dout[9:0], trk, az, dsel}
 actrl [dtst dcmp drst dcksw]
 + [dsw29 dsw28 dsw27 dsw26 dsw25 dsw24 dsw23 dsw22 dsw21 dsw20 dsw19 dsw18 dsw17 dsw16 dsw15
 +  dsw14 dsw13 dsw12 dsw11 dsw10 dsw9 dsw8 dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0
 +  dunc ddrdy dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrk daz dds2 dds1 dds0] ash_ctrl
-* clock-to-output of the controller's registers: 300 ps, a slow-corner stdcell figure
-.model ash_ctrl d_cosim simulation="$ROOT/build/cosim/ash_ctrl_cosim.so" delay=300p
+* clock-to-output of the controller's registers: dfrbpq_1 in the kit's Liberty at this supply
+.param tco = {vdd < 1.17 ? 400e-12 : (vdd > 1.23 ? 200e-12 : 260e-12)}
+.model ash_ctrl d_cosim simulation="$ROOT/build/cosim/ash_ctrl_cosim.so" delay={tco}
 aout [dsw0 dsw1 dsw2 dsw3 dsw4 dsw5 dsw6 dsw7 dsw8 dsw9 dsw10 dsw11 dsw12 dsw13 dsw14 dsw15 dsw16
 + dsw17 dsw18 dsw19 dsw20 dsw21 dsw22 dsw23 dsw24 dsw25 dsw26 dsw27 dsw28 dsw29 dds0 dds1 dds2 daz dtrk]
 + [bsw0 bsw1 bsw2 bsw3 bsw4 bsw5 bsw6 bsw7 bsw8 bsw9 bsw10 bsw11 bsw12 bsw13 bsw14 bsw15 bsw16
