@@ -42,7 +42,7 @@ tables: venv
 sizes: venv
 	@for s in sizing/size_*.py; do echo "== $$s"; $(PYTHON) $$s || exit 1; done
 
-# ---- controller bench and reset test ----------------------------------------------------------
+# controller bench and reset test
 RTL_INC := $(BUILD)/rtl/inc
 VFLAGS  := --binary --timing -Wno-fatal -Wno-WIDTH -Wno-UNUSEDSIGNAL --x-assign unique --x-initial unique
 
@@ -65,7 +65,7 @@ $(BUILD)/rtl/tb_reset: tb/tb_reset.sv rtl/ash_ctrl.sv
 rtl-run: rtl
 	sh tb/rtl_bench.sh
 
-# ---- the controller for d_cosim ---------------------------------------------------------------
+# the controller for d_cosim
 # vlnggen names its library after a .v source and these are .sv, so it writes '.so': renamed here.
 # The deck's bridges assume the wrapper's port order below; the build fails if it differs.
 cosim: $(BUILD)/cosim/ash_ctrl_cosim.so
@@ -79,7 +79,7 @@ $(BUILD)/cosim/ash_ctrl_cosim.so: rtl/ash_ctrl_cosim.sv rtl/ash_ctrl.sv
 	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*,[0-9]*,0)' $(BUILD)/cosim/_obj_dir/outputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ')" = "sw_o,29,0) st_o,16,0) "
 	mv $(BUILD)/cosim/.so $@
 
-# ---- the converter at typical ----------------------------------------------------------------
+# the converter at typical
 convert: venv cosim
 	signoff sim signoff/ashledger.toml adc_dc --corner tt --samples 0
 
@@ -94,13 +94,13 @@ $(GDS) &: layout/ash_ota.py layout/pcells.py cells/ash_ota.spice cells/ash_cmfb.
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py $(BUILD)/gds/ash_ota.gds doc/ash_ota_layout.png
 
-# ---- tests and sign-off ---------------------------------------------------------------------------
+# tests and sign-off
 test: venv
 	$(PYTHON) -m pytest -q tests
 
 check: test rtl cosim layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 mc: venv cosim
 	$(PYTHON) tools/mc.py

@@ -22,20 +22,20 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - every charge frozen onto C_ic and every C_e sample reaches the input at full weight
      - high
      - k = 8 units of 1 pF a capacitor (ash_core); the conversion's noise summed event by event
-       (model/noise.py) from .noise of the op-amp in each setting's network (ota_noise)
-     - noise bench (row noise_sndr_est >= 58 dB at ss_hot and ss_cold): 56.3 dB at ss_hot, 57.9 dB
-       at ss_cold in the sign-off run of `bash .ci/run` on a clean clone; 56.1 dB at ss_hot, 56.4 dB
-       at tt (`signoff sim ... noise`, schematic, k = 8, first-cut op-amp and comparator; events
-       288 uV, comparator 148 uV, quantisation 226 uV rms). Open: pending with its figure (attempt 1
-       of 3, design notes 'Noise')
+       (model/noise.py) from .noise of the op-amp in each setting's network (ota_noise); the op-amp's
+       first stage and the comparator redesigned for noise (design notes 'Noise', attempt 2)
+     - noise bench (row noise_sndr_est >= 58 dB at ss_hot and ss_cold), `signoff sim ... noise
+       --corner ss_hot,ss_cold`, this session, schematic: 58.09 dB at ss_hot, 58.92 dB at ss_cold
+       (attempt 1: 56.3 / 57.9 dB); met
    * - R2
      - headroom at ss_cold: input pair and mid-rail TGs
      - high
-     - NMOS input pair on a simple tail; Ron*W of mid-rail TGs measured (sizing/tables)
-     - ota_settle at ss_cold, once, outside CI (`python3 tools/review_runs.py R2`, first cut):
-       smallest Vds - Vdsat 64.2 mV (tail XM0), settling 33.6 ns. The first cut's sign-off run read
-       39.6 mV at ss_hot and 48.7 mV at ff_cold, under 50 mV: open with N5 (project row
-       vov_margin_min_mv not yet added; the op-amp's redesign is under way)
+     - NMOS input pair on a simple tail; Ron*W of mid-rail TGs measured (sizing/tables); the stack at
+       gm/ID 20 (pair), 22 (cascodes), 14 (loads)
+     - project row vov_margin (ota_settle.vov_margin_min_mv >= 50 mV, every corner), `signoff sim
+       ... ota_settle`, this session: 54.5 mV at ss_hot (77.4 ss_cold, 62.6 tt, 58.3 ff_cold). At
+       the crossings ss 0 C bcs and ff 105 C 1.14 V bcs the pair reads 36 mV (once, outside CI, the
+       op-amp's redesign): open with N5
    * - R3
      - charge injection of large TGs at ff_cold
      - high
@@ -46,31 +46,34 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
    * - R4
      - break-before-make of the phase edge
      - high
-     - ash_clkgen's ordered edge, ash_swdrv's A/B gating, the controller on CKSW
-     - edge at ff_cold and ss_cold, once, outside CI (`python3 tools/review_runs.py R4`, first cut):
-       smallest gap 0.341 / 0.473 ns, off-to-on gap 1.143 / 1.757 ns (>= 0.3); CI holds edge_gap and
-       edge_sw_gap at every corner
+     - ash_clkgen's ordered edge, ash_swdrv's A/B gating, the controller on CKSW; the edge bench
+       drives them from ash_ctrl through d_cosim at the kit's clock-to-output
+     - edge at every corner (`signoff sim ... edge`, this session): smallest gap 0.322 ns (ff_cold),
+       off-to-on gap >= 0.875 ns, make within 3.77 ns of CLK (ss_hot), CKSW to MEN 0.42 to 0.78 ns,
+       wrong states and glitches 0; CI holds edge_gap, edge_sw_gap, edge_make, edge_ctrl_window
+       (>= 0.35 ns) and edge_ctrl_window_slow (>= 0.6 ns at ss_hot, ss_cold)
    * - R5
      - comparator autozero from the previous decision
      - medium
-     - Coos 100 fF, autozero tau <= 10 ns
-     - comp at every corner in CI (rows comp_resolve, comp_tau_az): first cut t_resolve 0.81 to
-       1.59 ns, tau 6.2 to 9.1 ns; the planted fault comp_oos_phase fails comp_resolve
+     - Coos 250 fF, autozero tau <= 10 ns; preamp tail 150 uA for the noise (R1)
+     - comp at every corner (`signoff sim ... comp`, this session): t_resolve 1.14 to 2.44 ns, tau
+       6.65 to 8.96 ns; comp_noise 49.0 to 68.7 uV (row comp_noise_max <= 80); the planted fault
+       comp_oos_phase fails comp_resolve (the bench's pairs carry 2 mV of offset, as a die does)
    * - R6
      - stability measured on the wrong network
      - high
      - every switch setting with its TGs, Tian probe, DM and CM
-     - ota_loop in CI (ota_pm_dm, ota_pm_cm); with the k = 8 core and its switch widths, worst
-       72.9 deg DM and 62.6 deg CM at ff_cold (sign-off run of `bash .ci/run` on a clean clone,
-       schematic, first-cut op-amp); ota_settle 55.6 ns at ss_cold there, over 50 ns: pending;
+     - ota_loop at every corner (`signoff sim ... ota_loop`, this session, redesigned op-amp, 0.7 pF
+       of comparator a side, sc_tv at 96 um): worst 66.4 deg DM and 62.8 deg CM at ff_cold;
        tests/test_meas_loop.py fails a network that gives no value
    * - R7
      - reset and start-up of the CM loop
      - medium
-     - reset = unity feedback, plates at VCM, CMFB clocks running, 8 warm-up phases
-     - adc_dc prints cm_err_mv before the first conversion: 25.0 mV at tt with the k = 8 core
-       (`signoff sim ... adc_dc --corner tt --samples 0`, schematic); over 20 mV: open, pending
-       (startup_cm)
+     - reset = unity feedback, plates at VCM, CMFB clocks running, 8 warm-up phases; CMFB refresh
+       capacitors 300 fF and a 20 uA keep-alive a side
+     - ota_settle prints startup_cm_mv (`signoff sim ... ota_settle`, this session): 9.4 mV tt,
+       5.4 ss_hot, 1.3 ss_cold, 10.5 ff_cold; at the crossing ff 105 C 1.14 V bcs 26.5 mV (once,
+       outside CI): open, pending (startup_cm)
    * - R8
      - the swaps without prediction
      - medium
@@ -97,39 +100,45 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
    * - N1
      - noise does not close 57 dB at the slow corner (52.6 dB estimated at ss_hot, k = 4)
      - high
-     - as R1: k = 8; the op-amp's excess and the comparator to 80 uV are being cut
-     - as R1: 56.1 dB at ss_hot, pending with its figure
+     - as R1: k = 8; the op-amp's excess (its first-stage loads) cut, gm1 9.1 mS with Cc 7.2 pF; the
+       comparator to 49 .. 69 uV
+     - as R1: 58.09 dB at ss_hot, 58.92 dB at ss_cold; met at attempt 2
    * - N2
      - the input does not settle through the bench's 1 kOhm
      - high
-     - input sampling switches (sp_vin, sc_vin, sc_bv) sized so each Ron*C <= 1 ns at ss_cold
-       (sizing/size_switches.py); adc_dc drives VIN through `.param rsrc = 300`
-     - `make sizes`: 149, 160, 160 um; the source impedance through which phase 0 settles to 0.1 LSB
-       at ss_cold is not yet measured (ota_settle does not yet print C_sc's sample): open
+     - input sampling switches sized so each Ron*C <= 1 ns at ss_cold; the README states at most
+       100 Ohm a side, and adc_dc, ota_settle and ota_noise drive VIN through it
+     - ota_settle prints sc_sample_err_lsb (`signoff sim ... ota_settle`, this session): 0.0004 to
+       0.0033 LSB at the four corners through 100 Ohm; at ss_cold 0.020 LSB through 150 Ohm and
+       0.070 through 200 Ohm, but the first step then takes 49.7 and 59.8 ns (50 allowed)
    * - N3
      - a gain error hides between the six inputs
      - high
      - adc_dc prints each conversion's error below one LSB (err_fine_1 .. 6, err_fine_lsb;
-       tests/test_meas_adc_dc.py); the top-plate twins read 19 and 7 fF heavier than the TGs they
-       stand for; twins matched to 1 fF moved the ends a code outward (design notes), not kept
-     - adc_dc at tt before the twins' fix (k = 8, schematic): err_fine +0.515, +0.256, +0.101,
-       -0.096, -0.247, -0.482 LSB for -0.35 .. +0.35 V (gain about -0.11 %). The twelve bin-centre
-       inputs (`python3 tools/review_runs.py N3`) are not run yet: open
+       tests/test_meas_adc_dc.py); the top-plate twins matched to their TGs (TG copies held open)
+     - adc_dc at tt (schematic, first-cut op-amp, this session): err_fine +0.515 .. -0.482 LSB with
+       the old twins (gain about -0.11 %), -0.09 .. +0.12 LSB at -0.35 / +0.35 V with the matched
+       ones (codes 63, 243, 422, 601, 780, 960). The twelve bin-centre inputs
+       (`python3 tools/review_runs.py N3`) are not run yet: open
    * - N4
      - ota_pm_cm 42 deg at ff, 105 C, 1.14 V, bcs
      - medium
-     - C_CM sized at hot with bcs passives: in the op-amp's redesign, not landed
-     - open
+     - C_CM 320 fF, sized at hot with bcs passives
+     - ota_loop at the crossing ff 105 C 1.14 V bcs, once, outside CI (the op-amp's redesign):
+       64.6 deg DM, 56.0 deg CM; CI holds ota_pm_cm at the four corners
    * - N5
      - RX sets the pair's Vds while Vdsat follows the transistors
      - medium
-     - a diode at the pair's current density in place of RX: in the op-amp's redesign, not landed
-     - open
+     - not fixed: a diode's Vgs follows the threshold, not the pair's Vdsat, so a diode at the
+       pair's density would move the failure to ss_cold or ff 105 C; an R-independent current for
+       RX is still to be found
+     - vov_margin at the four corners 54.5 mV and more; 36 mV at the two bcs crossings: open
    * - N6
      - the output branch is not mirrored
      - medium
-     - M5 at the loads' length, mirrored: in the op-amp's redesign, not landed
-     - open
+     - M5 at the loads' finger and length (L 0.35), 92 fingers: a mirror of the loads
+     - ota_settle's i_ota_ua (`signoff sim ... ota_settle`, this session): 1970 uA at tt, 1814 to
+       2112 uA over the corners (-8 % .. +7 %); +13 % and -17 % at the crossings (once, outside CI)
    * - N7
      - a newcomer's start
      - low
@@ -140,16 +149,20 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
    * - N8
      - ideal supply; wire loads only in three cells
      - medium
-     - adc_dc feeds VDD through 0.5 Ohm and 2.5 nH (a bond wire and the package's lead)
-     - adc_dc at tt: power 1.364 mW, dc_tt 0.5 LSB with the supply impedance; wire loads in the
-       other cells: open
+     - adc_dc feeds VDD through 0.5 Ohm and 2.5 nH (a bond wire and the package's lead); estimated
+       route on every switch gate net (15 fF, ash_swdrv), on ash_clkgen's taps and break nets, on
+       the bias lines (ash_adc) and in ash_comp; the op-amp and its CMFB carry their extraction in
+       signoff/ash_ota.toml
+     - adc_dc runs with the supply impedance; ash_preamp and ash_latch carry no wire loads of their
+       own yet (their nets are short, inside ash_comp): open
    * - N9
      - dc_mismatch 4.3 LSB at ff_cold, seed 1: in-loop switches' charge
      - high
      - in-loop switches at sn and c held to 32 um (sizing/size_switches.py --wnode), k = 8
        dividing their charge
-     - dc_mismatch at every corner runs in CI (pending with its figure until met); the -0.21 V
-       residue error at ff_cold, seed 1, after the fix is not yet measured (`make mc`): open
+     - the -0.21 V conversion at ff_cold, seed 1 (adc_dc, schematic, matched twins, first-cut op-amp
+       and comparator, this session): code 242, err_fine -0.97 LSB (first cut: 247, residue error
+       3.37 mV); dc_mismatch at every corner runs in CI
    * - case 2
      - the noise budget does not close at k = 4
      - high
@@ -158,5 +171,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
    * - case 3
      - TRK and STB must act at CLK rising, but no block makes them then
      - high
-     - under study with the phase edge (edge_make); not landed
-     - open
+     - trke = trk & men and STB = CLK & STBEN (STBEN samples TRK at CLK falling): both act at CLK
+       rising whatever time the controller moves TRK
+     - edge bench with ash_ctrl through d_cosim (`signoff sim ... edge`, this session): TRKE falls
+       and STB rises 0.18 to 0.36 ns after CLK rising (row edge_trk_open <= 0.5 ns); a phase whose
+       STB does not match the previous phase's TRK counts as a wrong state: 0

@@ -8,10 +8,11 @@ or the signal capacitor, and removes the op-amp's offset and most of its finite-
 predictive correlated double sampling, the swaps included. The technique is that of the thesis *Error
 Canceling Low Voltage SAR-ADC* (Oregon State University, 2000), sections 2.3 to 3.2.
 
-Status: first cut. Every analog block is on transistors and the whole converter converts with its
-controller at typical within the specification's 1 LSB; corners, mismatch, the drawn op-amp, the
-model, the test mode, the controller's flow and the datasheet are still to come, and every row not
-met stands in `signoff/pending` with its figure and reason.
+Status: second cut. Every analog block is on transistors; the op-amp and the comparator are
+redesigned for noise, the phase edge runs from the real controller, and the op-amp with its CMFB is
+drawn (DRC and LVS clean). The model, the test mode, the controller's flow and the datasheet are still
+to come, and every row not met, or not shown yet, stands in `signoff/pending` with its figure and
+reason.
 
 ## Block diagram
 
@@ -37,38 +38,37 @@ replays them on the core's own netlist against Tables 2.1 to 2.4.
 
 ## Results
 
-Every figure below is from `signoff run signoff/ashledger.toml` on this landing (the run that `make
-check` makes, and CI with it), on the **schematic**: every block on transistors from its SPICE netlist
-with estimated wire loads, no layout extracted, no model yet. Its verdict: **SIGNOFF OPEN** (not signed
-off), everything that failed being on `signoff/pending`. Worst corner of tt, ss_hot, ss_cold, ff_cold
-unless the row names fewer.
+The figures below are from `signoff sim` runs of this landing's circuits in the session that made it,
+one bench at a time on the **schematic** (every block on transistors from its SPICE netlist, estimated
+wire loads) unless the view says extracted; `make check` (and CI with it) runs them all again with
+`signoff run` on both configurations, and its report (build/signoff/NAME/report.json) is the sign-off's
+word. Worst corner of tt, ss_hot, ss_cold, ff_cold unless the row names fewer.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 0.5 LSB (codes 64, 243, 422, 601, 780, 959) | tt | schematic | met |
-| power_tt: supply, references, analog ground, bias | <= 3.6 mW | 1.35 mW | tt | schematic | met |
-| dc_mismatch: as dc_tt, two fixed-seed mismatch samples a corner | <= 3 LSB | 4.3 LSB (0.5 to 2.5 at tt, ss_hot, ss_cold) | ff_cold sample 1 | schematic | missed, pending |
-| ota_settle: 0.4 V step to 0.2 mV | <= 50 ns | 42.5 ns | ss_hot | schematic | met |
-| ota_pm_dm: differential phase margin, every switch setting | >= 60 deg | 67.7 deg | ff_cold | schematic | met |
-| ota_pm_cm: common-mode phase margin, every switch setting | >= 45 deg | 60.3 deg | ff_cold | schematic | met |
-| comp_resolve: 0.4 mV of either sign | <= 8 ns | 1.59 ns | ss_hot | schematic | met |
-| comp_tau_az (R5, project) | <= 10 ns | 9.10 ns | ss_cold | schematic | met |
-| comp_valid_fall (project) | <= 0.5 ns | 0.19 ns | ss_hot | schematic | met |
-| edge_gap (R4, project) | >= 0.3 ns | 0.341 ns | ff_cold | schematic | met |
-| edge_sw_gap (R4, project) | >= 0.3 ns | 1.14 ns | ff_cold | schematic | met |
-| edge_make (project) | <= 4 ns | 4.305 ns | ss_hot | schematic | missed, pending |
-| edge_make_men, edge_make_cmpv (project) | <= 2 ns | 0.47, 0.93 ns | ss_hot | schematic | met |
+| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 0.5 LSB (codes 63, 243, 422, 601, 780, 960; err_fine -0.09 .. +0.12 LSB), first-cut op-amp | tt | schematic | met; run again by CI with this op-amp |
+| power_tt | <= 3.6 mW | op-amp with CMFB and bias 2.36 mW (ota_settle), comparator 0.19 mW (comp); the whole macro 1.36 mW with the first-cut blocks | tt | schematic | measured by CI's adc_dc |
+| dc_mismatch | <= 3 LSB | not shown at every corner: matched twins stopped ngspice at tt sample 1 and ff_cold with the first-cut blocks | | schematic | pending |
+| ota_settle: 0.4 V step to 0.2 mV, VIN through 100 Ohm | <= 50 ns | 39.7 ns (32.9 .. 39.7) | ss_cold | schematic | met |
+| ota_settle_drawn (signoff/ash_ota.toml) | <= 50 ns | 38.8 ns (33.8 .. 38.8; `signoff run signoff/ash_ota.toml --only spec`, this session) | ss_cold | extracted op-amp and CMFB (Magic, C only), schematic fixture | met |
+| ota_pm_dm, ota_pm_cm: every switch setting | >= 60, >= 45 deg | 66.4, 62.8 deg | ff_cold | schematic | met |
+| vov_margin (R2, project) | >= 50 mV | 54.5 mV | ss_hot | schematic | met |
+| noise_sndr_est (R1, N1, project): estimate from .noise | >= 58 dB | 58.09 dB at ss_hot, 58.92 dB at ss_cold | ss_hot | schematic | met |
+| comp_resolve: 0.4 mV of either sign | <= 8 ns | 2.44 ns | ss_hot | schematic | met |
+| comp_noise_max (project) | <= 80 uV | 68.7 uV | ss_hot | schematic | met |
+| comp_tau_az, comp_valid_fall (project) | <= 10, <= 0.5 ns | 8.96, 0.186 ns | ss_cold, ss_hot | schematic | met |
+| edge_gap, edge_sw_gap (R4, project) | >= 0.3 ns | 0.322, 0.875 ns | ff_cold | schematic | met |
+| edge_make (project) | <= 4 ns | 3.77 ns | ss_hot | schematic | met |
+| edge_ctrl_window, _slow; edge_trk_open (project) | >= 0.35, >= 0.6; <= 0.5 ns | 0.42, 0.70; 0.36 ns | ff_cold, ss_cold, ss_hot | schematic | met |
 | edge_states, edge_glitches (project) | 0 | 0, 0 | every corner | schematic | met |
+| DRC, LVS, extraction of ash_ota, ash_cmfb | clean | clean; 60,152 and 6,107 um2 | | layout | met |
 | rtl_failures, rtl_codes, rtl_reset | 0, >= 1024, 0 | 0, 1024, 0 | logic simulation | RTL | met |
 | model_sndr, model_sndr_stretch, model_testmode, model_match | | not measured: no model yet | | | pending |
 | flow_route, flow_setup/hold_slow/fast | | not measured: no flow script yet | | | pending |
-| faults ctrl_column_flag (rtl_failures), comp_oos_phase (comp_resolve) | caught | both caught | | RTL, schematic | met |
+| faults ctrl_column_flag, comp_oos_phase, layout_tail_source | caught | layout_tail_source fails lvs (`signoff run signoff/ash_ota.toml`, this session); comp_oos_phase failed comp_resolve on a patched copy at tt (by hand, this session); ctrl_column_flag judged by CI | | RTL, schematic, layout | see figure |
 
-Long runs (design review R11), from the logs of `bash .ci/run` on a clean clone of this landing: each
-adc_dc run took 17 to 18 min with eight at once on eight cores, 18.1 min for each of the two at
-ss_cold (over the review's 10 min: pending, ci_time); the whole of CI 35 min. Op-amp current 983 uA at tt (ota_settle). The corner runs of the
-review (R2, R3, R4), the reasons behind each figure and what is still open are in the project's review
-table and design notes (both in doc/).
+The runs behind each figure, and the review findings they close or leave open, are in the project's
+review table and design notes (both in doc/).
 
 ## Operating conditions
 
@@ -91,25 +91,29 @@ decoupling; design review N8).
 Both build what they need first, the Python environment included (build/venv, from the pinned
 requirements.txt), so on a clean clone with any HOME they are the whole set-up.
 
-`make tables` redoes the ngspice sweeps behind the sizing, `make sizes` prints every block's sizes
+`make layout` draws the op-amp and its CMFB into build/gds/ (layout/ash_ota.py; `make layout-png`
+redraws doc/ash_ota_layout.png). `make tables` redoes the ngspice sweeps behind the sizing, `make sizes` prints every block's sizes
 from them, `make rtl-run` runs the controller bench alone, `make review` the corner runs of the plan's
 review (outside CI).
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It
-builds nothing; it judges the benches, rows and faults configured in `signoff/ashledger.toml` against
-the locked limits in `signoff/ashledger.limits.toml`. Its last line is the verdict, and only
+builds nothing; it judges the benches, rows and faults configured in `signoff/ashledger.toml` (the macro) and
+`signoff/ash_ota.toml` (the drawn op-amp) against the locked limits they include. Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off: SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which CI prints.
 
 Also needed: the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with d_cosim and its
-`vlnggen` script, Verilator 5, Icarus Verilog, and Python 3 with venv (the Makefile installs numpy,
-scipy, pytest and matplotlib into build/venv). `.ci/run` installs the Debian packages and runs
+`vlnggen` script, Verilator 5, Icarus Verilog, KLayout with the kit's Python (`$PYTHON_EXE`, default
+/opt/eda/bin/python3, for the kit's PCells), Magic and netgen (the drawn op-amp's extraction and LVS),
+and Python 3 with venv (the Makefile installs numpy, scipy, pytest, matplotlib and gdstk into
+build/venv). `.ci/run` installs the Debian packages and runs
 `make check`.
 
 ## Layout of the repository
 
 `cells/` one block a file (SPICE), `rtl/` the controller and its d_cosim wrapper, `tb/` the controller
 bench and reset test, `benches/` ngspice decks, `meas/` measurements (tested), `sizing/` sweeps,
-tables and sizing scripts, `model/` the settings table reader and the ideal charge model, `signoff/`
+tables and sizing scripts, `model/` the settings table reader, the ideal charge model and the noise sum, `layout/` the
+op-amp's layout script, `signoff/`
 configuration, locked limits and pending list, `tests/` pytest (`cases/`, `faults/`), `doc/` design
 notes and the review table.

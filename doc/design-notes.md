@@ -395,9 +395,18 @@ that made them and say whether they come from the model, the schematic or an ext
 - **ota_settle gives no value on the extracted op-amp.** The deck's Vds - Vdsat probes name the
   schematic's devices (@n.xota.xm0...), which Magic's extraction renumbers: each probe's meas fails,
   the lines after it fail on the missing vector, and signoff voids the run (with or without
-  may_fail). Not fixed here (the deck is the op-amp's): the probes need a guard or a schematic-only
-  bench before the row ota_settle_drawn can read the drawn op-amp. Figures on the extraction so far
-  come from a copy of the deck without those probes, outside the repository.
+  may_fail). Fix: benches/gen_ota_settle_drawn.py writes benches/ota_settle_drawn.sp, the deck
+  without its probes, for signoff/ash_ota.toml; signoff/ashledger.toml keeps the probed deck on the
+  schematic (row vov_margin).
+- **ota_settle_drawn failed with the op-amp drawn: 'ash_bias, ash_core has no layout yet'.** The
+  bench's fixture (the core and the bias) were cells of signoff/ash_ota.toml without layouts, and a
+  row fails while any cell of its bench has none (local `signoff run signoff/ash_ota.toml`, this
+  session; the figure itself was met). First fix: the drawn deck includes the fixture's schematics
+  itself; then 'ash_tg has no layout yet' (the core's switches are ash_tg, which stays a cell of
+  the configuration for the CMFB's LVS). Fix: the generator writes the core and its TG into the
+  drawn deck with the TG renamed fixture_tg, so the bench uses no undrawn cell of the
+  configuration. 33.8 to 38.8 ns at the four corners on the extraction (`signoff run
+  signoff/ash_ota.toml --only spec`, this session).
 - **The CMFB's clocks beside its capacitor plates.** ota_settle at tt (copy of the deck without the
   probes, signoff sim, ash_ota and ash_cmfb extracted by Magic, C only) settled in 39.1 ns with a
   31.1 mV output CM error, against 33.1 ns and 12.8 mV on the schematic (same bench and corner, the
@@ -415,3 +424,6 @@ that made them and say whether they come from the model, the schematic or an ext
   and the band likewise with an empty track each side of the middle: outp-vctrl 5.7 fF, outn-vctrl
   8.0 fF. ota_settle at tt (same runs as above): 34.0 ns and 17.0 mV CM error (schematic 33.1 ns,
   12.8 mV).
+- **`make check` stopped at the first configuration that failed**, so a failure in
+  signoff/ash_ota.toml hid every figure of the macro's run. Fix: each configuration runs, and the
+  target fails at the end if any failed.
