@@ -168,12 +168,12 @@ xp_rc_ref p_rc_ref n_rc_ref vdd vss sg13g2_inv_2
 xsb_rc_ref s_rc_refb p_rc_ref vdd vss sg13g2_inv_4
 xw_rc_ref s_rc_ref vss cparasitic c=15f
 xw_rc_refb s_rc_refb vss cparasitic c=15f
-* rc_tv: class B, bit rc_tv (sw14), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* rc_tv: class B, bit rc_tv (sw14), Wn 96 um; s 219 fF, sb 378 fF; 10-90 % 0.45/0.39 ns at ss_cold
 xy_rc_tv y_rc_tv dec2 x2n sw14 vdd vss sg13g2_a21oi_1
 xn_rc_tv n_rc_tv y_rc_tv menb vdd vss sg13g2_nand2b_2
-xs_rc_tv s_rc_tv n_rc_tv vdd vss sg13g2_inv_2
-xp_rc_tv p_rc_tv n_rc_tv vdd vss sg13g2_inv_2
-xsb_rc_tv s_rc_tvb p_rc_tv vdd vss sg13g2_inv_4
+xs_rc_tv s_rc_tv n_rc_tv vdd vss sg13g2_inv_4
+xp_rc_tv p_rc_tv n_rc_tv vdd vss sg13g2_inv_4
+xsb_rc_tv s_rc_tvb p_rc_tv vdd vss sg13g2_inv_8
 xw_rc_tv s_rc_tv vss cparasitic c=15f
 xw_rc_tvb s_rc_tvb vss cparasitic c=15f
 * c_join: class B, bit c_join (sw15), Wn 48 um; s 298 fF, sb 298 fF; 10-90 % 0.32/0.17 ns at ss_cold
@@ -211,12 +211,12 @@ xp_sc_vin p_sc_vin n_sc_vin vdd vss sg13g2_inv_8
 xsb_sc_vin s_sc_vinb p_sc_vin vdd vss sg13g2_inv_16
 xw_sc_vin s_sc_vin vss cparasitic c=15f
 xw_sc_vinb s_sc_vinb vss cparasitic c=15f
-* sc_tv: class B, bit sc_tv (sw20), Wn 48 um; s 117 fF, sb 196 fF; 10-90 % 0.49/0.40 ns at ss_cold
+* sc_tv: class B, bit sc_tv (sw20), Wn 96 um; s 219 fF, sb 378 fF; 10-90 % 0.45/0.39 ns at ss_cold
 xy_sc_tv y_sc_tv dec2 x2 sw20 vdd vss sg13g2_a21oi_1
 xn_sc_tv n_sc_tv y_sc_tv menb vdd vss sg13g2_nand2b_2
-xs_sc_tv s_sc_tv n_sc_tv vdd vss sg13g2_inv_2
-xp_sc_tv p_sc_tv n_sc_tv vdd vss sg13g2_inv_2
-xsb_sc_tv s_sc_tvb p_sc_tv vdd vss sg13g2_inv_4
+xs_sc_tv s_sc_tv n_sc_tv vdd vss sg13g2_inv_4
+xp_sc_tv p_sc_tv n_sc_tv vdd vss sg13g2_inv_4
+xsb_sc_tv s_sc_tvb p_sc_tv vdd vss sg13g2_inv_8
 xw_sc_tv s_sc_tv vss cparasitic c=15f
 xw_sc_tvb s_sc_tvb vss cparasitic c=15f
 * sc_tc: class A, bit sc_tc (sw21), Wn 32 um; s 83 fF, sb 136 fF; 10-90 % 0.35/0.16 ns at ss_cold

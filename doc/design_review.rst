@@ -49,7 +49,7 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - ash_clkgen's ordered edge, ash_swdrv's A/B gating, the controller on CKSW; the edge bench
        drives them from ash_ctrl through d_cosim at the kit's clock-to-output
      - edge at every corner (`signoff sim ... edge`, this session): smallest gap 0.322 ns (ff_cold),
-       off-to-on gap >= 0.875 ns, make within 3.77 ns of CLK (ss_hot), CKSW to MEN 0.42 to 0.78 ns,
+       off-to-on gap >= 0.866 ns, make within 3.76 ns of CLK (ss_hot), CKSW to MEN 0.42 to 0.78 ns,
        wrong states and glitches 0; CI holds edge_gap, edge_sw_gap, edge_make, edge_ctrl_window
        (>= 0.35 ns) and edge_ctrl_window_slow (>= 0.6 ns at ss_hot, ss_cold)
    * - R5
@@ -72,7 +72,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - reset = unity feedback, plates at VCM, CMFB clocks running, 8 warm-up phases; CMFB refresh
        capacitors 300 fF and a 20 uA keep-alive a side
      - ota_settle prints startup_cm_mv (`signoff sim ... ota_settle`, this session): 9.4 mV tt,
-       5.4 ss_hot, 1.3 ss_cold, 10.5 ff_cold; at the crossing ff 105 C 1.14 V bcs 26.5 mV (once,
+       5.4 ss_hot, 1.3 ss_cold, 10.5 ff_cold; adc_dc's cm_err_mv 11.9 mV at tt (`bash .ci/run` on a
+       clean clone, this session); at the crossing ff 105 C 1.14 V bcs 26.5 mV (once,
        outside CI): open, pending (startup_cm)
    * - R8
      - the swaps without prediction
@@ -118,7 +119,9 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        tests/test_meas_adc_dc.py); the top-plate twins matched to their TGs (TG copies held open)
      - adc_dc at tt (schematic, first-cut op-amp, this session): err_fine +0.515 .. -0.482 LSB with
        the old twins (gain about -0.11 %), -0.09 .. +0.12 LSB at -0.35 / +0.35 V with the matched
-       ones (codes 63, 243, 422, 601, 780, 960). The twelve bin-centre inputs
+       ones (codes 63, 243, 422, 601, 780, 960); with the redesigned op-amp and comparator, codes 64,
+       243, 422, 601, 780, 959 and err_fine_lsb 0.357 (`bash .ci/run` on a clean clone, this
+       session). The twelve bin-centre inputs
        (`python3 tools/review_runs.py N3`) are not run yet: open
    * - N4
      - ota_pm_cm 42 deg at ff, 105 C, 1.14 V, bcs
@@ -162,7 +165,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        dividing their charge
      - the -0.21 V conversion at ff_cold, seed 1 (adc_dc, schematic, matched twins, first-cut op-amp
        and comparator, this session): code 242, err_fine -0.97 LSB (first cut: 247, residue error
-       3.37 mV); dc_mismatch at every corner runs in CI
+       3.37 mV). dc_mismatch in `bash .ci/run` on a clean clone (this session): 0.7 to 1.5 LSB in
+       the five runs that finished; three stopped with 'timestep too small' at a CLK edge: open
    * - case 2
      - the noise budget does not close at k = 4
      - high

@@ -38,17 +38,17 @@ replays them on the core's own netlist against Tables 2.1 to 2.4.
 
 ## Results
 
-The figures below are from `signoff sim` runs of this landing's circuits in the session that made it,
-one bench at a time on the **schematic** (every block on transistors from its SPICE netlist, estimated
+The figures below are from this landing's session: `bash .ci/run` on a clean clone where the row
+says so, else `signoff sim` runs of this landing's circuits, one bench at a time on the **schematic** (every block on transistors from its SPICE netlist, estimated
 wire loads) unless the view says extracted; `make check` (and CI with it) runs them all again with
 `signoff run` on both configurations, and its report (build/signoff/NAME/report.json) is the sign-off's
 word. Worst corner of tt, ss_hot, ss_cold, ff_cold unless the row names fewer.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 0.5 LSB (codes 63, 243, 422, 601, 780, 960; err_fine -0.09 .. +0.12 LSB), first-cut op-amp | tt | schematic | met; run again by CI with this op-amp |
-| power_tt | <= 3.6 mW | op-amp with CMFB and bias 2.36 mW (ota_settle), comparator 0.19 mW (comp); the whole macro 1.36 mW with the first-cut blocks | tt | schematic | measured by CI's adc_dc |
-| dc_mismatch | <= 3 LSB | not shown at every corner: matched twins stopped ngspice at tt sample 1 and ff_cold with the first-cut blocks | | schematic | pending |
+| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 0.5 LSB (codes 64, 243, 422, 601, 780, 959; err_fine_lsb 0.357), `bash .ci/run` on a clean clone | tt | schematic | met |
+| power_tt | <= 3.6 mW | 2.65 mW (op-amp with CMFB and bias 2.36 mW in ota_settle, comparator 0.19 mW in comp), `bash .ci/run` on a clean clone | tt | schematic | met |
+| dc_mismatch | <= 3 LSB | no value: 3 of 8 runs stop with 'timestep too small' at a CLK edge; the five that ran 0.7 to 1.5 LSB (`bash .ci/run` on a clean clone) | | schematic | pending |
 | ota_settle: 0.4 V step to 0.2 mV, VIN through 100 Ohm | <= 50 ns | 39.7 ns (32.9 .. 39.7) | ss_cold | schematic | met |
 | ota_settle_drawn (signoff/ash_ota.toml) | <= 50 ns | 38.8 ns (33.8 .. 38.8; `signoff run signoff/ash_ota.toml --only spec`, this session) | ss_cold | extracted op-amp and CMFB (Magic, C only), schematic fixture | met |
 | ota_pm_dm, ota_pm_cm: every switch setting | >= 60, >= 45 deg | 66.4, 62.8 deg | ff_cold | schematic | met |
@@ -57,8 +57,8 @@ word. Worst corner of tt, ss_hot, ss_cold, ff_cold unless the row names fewer.
 | comp_resolve: 0.4 mV of either sign | <= 8 ns | 2.44 ns | ss_hot | schematic | met |
 | comp_noise_max (project) | <= 80 uV | 68.7 uV | ss_hot | schematic | met |
 | comp_tau_az, comp_valid_fall (project) | <= 10, <= 0.5 ns | 8.96, 0.186 ns | ss_cold, ss_hot | schematic | met |
-| edge_gap, edge_sw_gap (R4, project) | >= 0.3 ns | 0.322, 0.875 ns | ff_cold | schematic | met |
-| edge_make (project) | <= 4 ns | 3.77 ns | ss_hot | schematic | met |
+| edge_gap, edge_sw_gap (R4, project) | >= 0.3 ns | 0.322, 0.866 ns | ff_cold | schematic | met |
+| edge_make (project) | <= 4 ns | 3.76 ns | ss_hot | schematic | met |
 | edge_ctrl_window, _slow; edge_trk_open (project) | >= 0.35, >= 0.6; <= 0.5 ns | 0.42, 0.70; 0.36 ns | ff_cold, ss_cold, ss_hot | schematic | met |
 | edge_states, edge_glitches (project) | 0 | 0, 0 | every corner | schematic | met |
 | DRC, LVS, extraction of ash_ota, ash_cmfb | clean | clean; 60,152 and 6,107 um2 | | layout | met |

@@ -328,7 +328,11 @@ that made them and say whether they come from the model, the schematic or an ext
   at the summing node and the output alike. Scratch runs of ota_settle at ss_cold: sc_tv at 96 um
   (48 then): s2 39 ns; sc_tv and sc_bx doubled: 38 ns; ic_tc and ic_bo doubled: 65 ns. Fix: sc_tv
   and its twin rc_tv at 96 um, 16 fingers (sizing/size_switches.py's TRANSFER cap; the rule had
-  asked for more than 48 um and was held at WMAX).
+  asked for more than 48 um and was held at WMAX). Their drivers were not resized with them, and
+  `bash .ci/run` on a clean clone (this session) read edge_gap 0.265 ns at ff_cold (0.3 wanted):
+  the B break of the two doubled groups came late and slow. Fix: sizing/size_drivers.py --write
+  (inv_4 / inv_4 / inv_8 for both): edge_gap 0.322 ns at ff_cold, make 3.76 ns at ss_hot (edge at
+  the four corners, signoff sim, this session).
 - **VIN through 300 Ohm does not settle in a phase.** ota_settle with rsrc = 300 Ohm (N2): s1 reads
   55.8 ns at tt, 66.8 ns at ss_hot, and at ss_cold stays outside the 0.2 mV band at the phase's end
   (VIN's RC into C_sp and C_sc, about 10 ns); C_sc's sample after one phase is 0.36 LSB short at
@@ -362,9 +366,12 @@ that made them and say whether they come from the model, the schematic or an ext
   plate), the geometry of the TGs they stand for: err_fine -0.09 / +0.12 LSB, the six codes 63,
   243, 422, 601, 780, 960 (adc_dc, tt, schematic, this session, first-cut op-amp). Open: with
   either kind of matched twin, adc_dc at tt sample 1 stopped with 'timestep too small' at 7.877 us
-  (47 ns into phase 7 of the fourth conversion) and at ff_cold nominal at 10.734 us (47 ns into a
-  phase as well), with the first-cut op-amp and comparator; the old twins ran through. Not found
-  yet; the comparator and op-amp have since been redesigned.
+  and at ff_cold nominal at 10.734 us, with the first-cut op-amp and comparator; the old twins ran
+  through. With the redesigned op-amp and comparator (`bash .ci/run` on a clean clone, this
+  session) three of the eight mismatch runs stop the same way: ff_cold sample 1 at 10.734 us again,
+  ff_cold sample 2 at 8.806 us, ss_hot sample 2 at 10.449 us. Every one of these times is exactly
+  a CLK rising edge (t0 + n T, the first conversion at edge 18), where STB fires the latch and the
+  break edge begins; the cause is not found yet, and dc_mismatch has no value while it stands.
 
 - **Dummies on the bottom plates were tried and dropped.** Half-width dummies on the plates of
   ic_bo, sc_bo and rc_bo (the B switches to the op-amp output) changed the plate voltages seen in a
