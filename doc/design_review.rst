@@ -120,8 +120,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - adc_dc at tt (schematic, first-cut op-amp, this session): err_fine +0.515 .. -0.482 LSB with
        the old twins (gain about -0.11 %), -0.09 .. +0.12 LSB at -0.35 / +0.35 V with the matched
        ones (codes 63, 243, 422, 601, 780, 960); with the redesigned op-amp and comparator, codes 64,
-       243, 422, 601, 780, 959 and err_fine_lsb 0.357 (`bash .ci/run` on a clean clone, this
-       session). The twelve bin-centre inputs
+       243, 422, 601, 780, 959 and err_fine_lsb 0.350 (`bash .ci/run` on a clean clone of this
+       landing). The twelve bin-centre inputs
        (`python3 tools/review_runs.py N3`) are not run yet: open
    * - N4
      - ota_pm_cm 42 deg at ff, 105 C, 1.14 V, bcs
@@ -165,8 +165,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        dividing their charge
      - the -0.21 V conversion at ff_cold, seed 1 (adc_dc, schematic, matched twins, first-cut op-amp
        and comparator, this session): code 242, err_fine -0.97 LSB (first cut: 247, residue error
-       3.37 mV). dc_mismatch in `bash .ci/run` on a clean clone (this session): 0.7 to 1.5 LSB in
-       the five runs that finished; three stopped with 'timestep too small' at a CLK edge: open
+       3.37 mV). dc_mismatch in `bash .ci/run` on a clean clone of this landing: 1.5 and 0.7 LSB in
+       the two runs that finished; six stopped with 'timestep too small' at a CLK edge: open
    * - case 2
      - the noise budget does not close at k = 4
      - high

@@ -46,9 +46,9 @@ word. Worst corner of tt, ss_hot, ss_cold, ff_cold unless the row names fewer.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 0.5 LSB (codes 64, 243, 422, 601, 780, 959; err_fine_lsb 0.357), `bash .ci/run` on a clean clone | tt | schematic | met |
+| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 0.5 LSB (codes 64, 243, 422, 601, 780, 959; err_fine_lsb 0.350), `bash .ci/run` on a clean clone | tt | schematic | met |
 | power_tt | <= 3.6 mW | 2.65 mW (op-amp with CMFB and bias 2.36 mW in ota_settle, comparator 0.19 mW in comp), `bash .ci/run` on a clean clone | tt | schematic | met |
-| dc_mismatch | <= 3 LSB | no value: 3 of 8 runs stop with 'timestep too small' at a CLK edge; the five that ran 0.7 to 1.5 LSB (`bash .ci/run` on a clean clone) | | schematic | pending |
+| dc_mismatch | <= 3 LSB | no value: 6 of 8 runs stop with 'timestep too small' at a CLK edge; the two that ran 1.5 and 0.7 LSB (`bash .ci/run` on a clean clone) | | schematic | pending |
 | ota_settle: 0.4 V step to 0.2 mV, VIN through 100 Ohm | <= 50 ns | 39.7 ns (32.9 .. 39.7) | ss_cold | schematic | met |
 | ota_settle_drawn (signoff/ash_ota.toml) | <= 50 ns | 38.8 ns (33.8 .. 38.8; `signoff run signoff/ash_ota.toml --only spec`, this session) | ss_cold | extracted op-amp and CMFB (Magic, C only), schematic fixture | met |
 | ota_pm_dm, ota_pm_cm: every switch setting | >= 60, >= 45 deg | 66.4, 62.8 deg | ff_cold | schematic | met |

@@ -369,7 +369,9 @@ that made them and say whether they come from the model, the schematic or an ext
   and at ff_cold nominal at 10.734 us, with the first-cut op-amp and comparator; the old twins ran
   through. With the redesigned op-amp and comparator (`bash .ci/run` on a clean clone, this
   session) three of the eight mismatch runs stop the same way: ff_cold sample 1 at 10.734 us again,
-  ff_cold sample 2 at 8.806 us, ss_hot sample 2 at 10.449 us. Every one of these times is exactly
+  ff_cold sample 2 at 8.806 us, ss_hot sample 2 at 10.449 us; after the sc_tv and rc_tv drivers
+  were resized, six of eight (tt sample 2, ss_cold sample 1, both ff_cold samples, both ss_hot
+  samples, at other edges). Every one of these times is exactly
   a CLK rising edge (t0 + n T, the first conversion at edge 18), where STB fires the latch and the
   break edge begins; the cause is not found yet, and dc_mismatch has no value while it stands.
 
