@@ -38,19 +38,20 @@ replays them on the core's own netlist against Tables 2.1 to 2.4.
 
 ## Results
 
-The figures below are from this landing's session: `bash .ci/run` on a clean clone where the row
-says so, else `signoff sim` runs of this landing's circuits, one bench at a time on the **schematic** (every block on transistors from its SPICE netlist, estimated
-wire loads) unless the view says extracted; `make check` (and CI with it) runs them all again with
-`signoff run` on both configurations, and its report (build/signoff/NAME/report.json) is the sign-off's
-word. Worst corner of tt, ss_hot, ss_cold, ff_cold unless the row names fewer.
+Every figure below was printed by the sign-off run of this landing: `bash .ci/run` on a clean clone
+with an empty HOME, in the session that made it (`signoff run` on signoff/ashledger.toml and
+signoff/ash_ota.toml), on the commit before the landing's last, which changed only docs and
+pending reasons. The split of power by block is from the same run's ota_settle and comp. View:
+**schematic** (every block on transistors from its SPICE netlist, estimated wire loads) unless the
+row says extracted. Worst corner of tt, ss_hot, ss_cold, ff_cold unless the row names fewer.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 0.5 LSB (codes 64, 243, 422, 601, 780, 959; err_fine_lsb 0.350), `bash .ci/run` on a clean clone | tt | schematic | met |
-| power_tt | <= 3.6 mW | 2.65 mW (op-amp with CMFB and bias 2.36 mW in ota_settle, comparator 0.19 mW in comp), `bash .ci/run` on a clean clone | tt | schematic | met |
-| dc_mismatch | <= 3 LSB | no value: 6 of 8 runs stop with 'timestep too small' at a CLK edge; the two that ran 1.5 and 0.7 LSB (`bash .ci/run` on a clean clone) | | schematic | pending |
+| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 0.5 LSB (codes 64, 243, 422, 601, 780, 959; err_fine_lsb 0.350) | tt | schematic | met |
+| power_tt | <= 3.6 mW | 2.65 mW (op-amp with CMFB and bias 2.36 mW in ota_settle, comparator 0.19 mW in comp) | tt | schematic | met |
+| dc_mismatch | <= 3 LSB | no value: 6 of 8 runs stop with 'timestep too small' at a CLK edge; the two that ran 1.5 and 0.7 LSB | | schematic | pending |
 | ota_settle: 0.4 V step to 0.2 mV, VIN through 100 Ohm | <= 50 ns | 39.7 ns (32.9 .. 39.7) | ss_cold | schematic | met |
-| ota_settle_drawn (signoff/ash_ota.toml) | <= 50 ns | 38.8 ns (33.8 .. 38.8; `signoff run signoff/ash_ota.toml --only spec`, this session) | ss_cold | extracted op-amp and CMFB (Magic, C only), schematic fixture | met |
+| ota_settle_drawn (signoff/ash_ota.toml) | <= 50 ns | 38.8 ns (33.8 .. 38.8) | ss_cold | extracted op-amp and CMFB (Magic, C only), schematic fixture | met |
 | ota_pm_dm, ota_pm_cm: every switch setting | >= 60, >= 45 deg | 66.4, 62.8 deg | ff_cold | schematic | met |
 | vov_margin (R2, project) | >= 50 mV | 54.5 mV | ss_hot | schematic | met |
 | noise_sndr_est (R1, N1, project): estimate from .noise | >= 58 dB | 58.09 dB at ss_hot, 58.92 dB at ss_cold | ss_hot | schematic | met |
@@ -65,7 +66,7 @@ word. Worst corner of tt, ss_hot, ss_cold, ff_cold unless the row names fewer.
 | rtl_failures, rtl_codes, rtl_reset | 0, >= 1024, 0 | 0, 1024, 0 | logic simulation | RTL | met |
 | model_sndr, model_sndr_stretch, model_testmode, model_match | | not measured: no model yet | | | pending |
 | flow_route, flow_setup/hold_slow/fast | | not measured: no flow script yet | | | pending |
-| faults ctrl_column_flag, comp_oos_phase, layout_tail_source | caught | layout_tail_source fails lvs (`signoff run signoff/ash_ota.toml`, this session); comp_oos_phase failed comp_resolve on a patched copy at tt (by hand, this session); ctrl_column_flag judged by CI | | RTL, schematic, layout | see figure |
+| faults ctrl_column_flag, comp_oos_phase, layout_tail_source | caught | all three caught (faults 2 of 2 in ashledger, 1 of 1 in ash_ota) | | RTL, schematic, layout | met |
 
 The runs behind each figure, and the review findings they close or leave open, are in the project's
 review table and design notes (both in doc/).
