@@ -8,7 +8,8 @@
 #   make test      pytest
 #   make layout    the drawn op-amp: build/gds/ash_ota.gds, ash_cmfb.gds (layout/ash_ota.py)
 #   make layout-png  doc/ash_ota_layout.png from the drawn op-amp
-#   make check     pytest and the layout, then signoff run on every configuration in signoff/
+#   make extracted   the drawn cells' own extraction, build/extracted_reduced/ (layout/reduce_pex.py)
+#   make check     pytest, the layout and its extraction, then signoff run on every configuration in signoff/
 #   make mc        more mismatch seeds of one conversion, outside CI (doc/mc_results.md)
 #   make review    the corner runs of design review R2, R3, R4 (outside CI; results in doc/design_review.rst)
 # test, check and convert build the Python environment (build/venv, from requirements.txt) first.
@@ -27,7 +28,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONFIGS := $(sort $(wildcard signoff/ashledger.toml signoff/ash_ota.toml))
 
-.PHONY: all venv tables sizes rtl rtl-run cosim convert layout layout-png test check review mc clean
+.PHONY: all venv tables sizes rtl rtl-run cosim convert layout layout-png extracted test check review mc clean
 all: rtl cosim
 
 venv: $(VENV)/.done
@@ -94,11 +95,27 @@ $(GDS) &: layout/ash_ota.py layout/pcells.py cells/ash_ota.spice cells/ash_cmfb.
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py $(BUILD)/gds/ash_ota.gds doc/ash_ota_layout.png
 
+# the drawn cells' own extraction, which signoff/ashledger.toml simulates: Magic's (signoff extract,
+# on ash_ota.toml, which has no extracted key) with its fingers merged
+STDCELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+REDUCED  := $(BUILD)/extracted_reduced/ash_ota.spice $(BUILD)/extracted_reduced/ash_cmfb.spice
+extracted: $(REDUCED)
+
+$(REDUCED) &: $(GDS) layout/reduce_pex.py cells/ash_ota.spice cells/ash_cmfb.spice cells/ash_tg.spice \
+              signoff/ash_ota.toml | $(VENV)/.done
+	rm -f $(REDUCED)
+	signoff extract signoff/ash_ota.toml ash_ota ash_cmfb
+	@mkdir -p $(BUILD)/extracted_reduced
+	$(PYTHON) layout/reduce_pex.py ash_ota $(BUILD)/extracted/ash_ota.spice $(BUILD)/extracted_reduced/ash_ota.spice \
+	  cells/ash_ota.spice
+	$(PYTHON) layout/reduce_pex.py ash_cmfb $(BUILD)/extracted/ash_cmfb.spice $(BUILD)/extracted_reduced/ash_cmfb.spice \
+	  cells/ash_cmfb.spice cells/ash_tg.spice $(STDCELLS)
+
 # tests and sign-off
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: test rtl cosim layout
+check: test rtl cosim layout extracted
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
