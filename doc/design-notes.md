@@ -436,3 +436,28 @@ that made them and say whether they come from the model, the schematic or an ext
 - **`make check` stopped at the first configuration that failed**, so a failure in
   signoff/ash_ota.toml hid every figure of the macro's run. Fix: each configuration runs, and the
   target fails at the end if any failed.
+- **The extraction too large for adc_dc, its devices renamed.** Magic writes one MOS a finger (913
+  for ash_ota, against 17 device lines with ng on the schematic) and numbers them, so adc_dc would
+  nearly double its devices and ota_settle's Vds - Vdsat probes (@n.xota.xm1a...) find nothing.
+  Fix: layout/reduce_pex.py (make extracted) merges each group of parallel fingers into one device
+  with the kit's ng and their summed w, as, ad, ps and pd, named after the schematic device it
+  matches by nets, model, L and total W (it stops on a group that matches none or two); every
+  parasitic capacitor stays as Magic wrote it. signoff/ashledger.toml gives ash_ota and ash_cmfb
+  that netlist as their extracted; signoff checks it against the schematic and Magic's
+  capacitance. ota_settle at tt, ss_cold, ff_cold (signoff sim, op-amp and CMFB extracted, core and
+  bias schematic): 34.08, 38.50, 33.80 ns; vov_margin 63.4, 78.0, 59.4 mV (schematic, same runs
+  with --schematic: 33.19, 39.66, 32.90 ns; 62.6, 77.4, 58.3 mV).
+- **ota_loop gives no margin on the extraction: 7 of 15 networks 'not negative feedback'** (tt,
+  signoff sim, op-amp and CMFB extracted; the schematic passes, pm_dm 77.1 deg). Magic puts 6.7 fF
+  between outp and inp and 7.2 fF between outn and inn (0.06 fF across): each output beside the
+  input it follows, a positive feedback inside the cell that the Tian probe at the op-amp's pins
+  does not break. The probe then reads T = -A beta / (1 - A gamma), and with A about 1800 at 1 kHz
+  and gamma = 7 fF over the summing node's capacitance, A gamma passes 1 in the settings with the
+  lightest summing node: T at 1 kHz reads -935 where the schematic reads +592. The two capacitors
+  taken out of a copy of the deck (a diagnosis, not a fix) give T within 0.1 % of the schematic's.
+  At crossover A gamma is about 1e-3, so the margins there hold (worst 76.6 deg DM, 81.2 deg CM at
+  tt, read from the same AC data outside meas.loop). Cause in layout/ash_ota.py's track_order: the
+  pairs go in order of name, so inp is outp's neighbour (and inn outn's) wherever no other pair's
+  track falls between them (track_order of inp, inn, outp, outn, vdd, vss gives inp, outp, -, vdd,
+  vss, -, outn, inn). Fix (open; the layout is not this helper's): a supply or an empty track
+  between each input and the outputs, in every channel and in the band.
