@@ -444,9 +444,12 @@ that made them and say whether they come from the model, the schematic or an ext
   matches by nets, model, L and total W (it stops on a group that matches none or two); every
   parasitic capacitor stays as Magic wrote it. signoff/ashledger.toml gives ash_ota and ash_cmfb
   that netlist as their extracted; signoff checks it against the schematic and Magic's
-  capacitance. ota_settle at tt, ss_cold, ff_cold (signoff sim, op-amp and CMFB extracted, core and
-  bias schematic): 34.08, 38.50, 33.80 ns; vov_margin 63.4, 78.0, 59.4 mV (schematic, same runs
-  with --schematic: 33.19, 39.66, 32.90 ns; 62.6, 77.4, 58.3 mV).
+  capacitance. ota_settle at tt, ss_hot, ss_cold, ff_cold (signoff sim, op-amp and CMFB extracted,
+  core and bias schematic): 34.08, 36.18, 38.50, 33.80 ns; vov_margin 63.4, 53.7, 78.0, 59.4 mV
+  (schematic, the same runs with --schematic: 33.19, 33.15, 39.66, 32.90 ns; 62.6, 54.5, 77.4,
+  58.3 mV). At ss_hot the convert step (s2) sets the time: its kick reads 12.9 mV against 9.0.
+  The same bench at tt on Magic's own flat netlist (ota_settle_drawn, signoff/ash_ota.toml) read
+  34.10 ns in 348 s, against 34.08 ns in 94 s on the merged one (87 s on the schematic).
 - **ota_loop gives no margin on the extraction: 7 of 15 networks 'not negative feedback'** (tt,
   signoff sim, op-amp and CMFB extracted; the schematic passes, pm_dm 77.1 deg). Magic puts 6.7 fF
   between outp and inp and 7.2 fF between outn and inn (0.06 fF across): each output beside the
@@ -459,5 +462,10 @@ that made them and say whether they come from the model, the schematic or an ext
   tt, read from the same AC data outside meas.loop). Cause in layout/ash_ota.py's track_order: the
   pairs go in order of name, so inp is outp's neighbour (and inn outn's) wherever no other pair's
   track falls between them (track_order of inp, inn, outp, outn, vdd, vss gives inp, outp, -, vdd,
-  vss, -, outn, inn). Fix (open; the layout is not this helper's): a supply or an empty track
-  between each input and the outputs, in every channel and in the band.
+  vss, -, outn, inn). Fix (open; the layout is not this helper's): the inputs outermost in
+  track_order, beside the pair's drains (d1a, d1b: low impedance, and their coupling to the outputs
+  runs the Miller way). Tried on a copy of the script (one line): inp-outp under 0.15 fF, LVS
+  matched, and ota_loop passes on its extraction: pm_dm 76.6, 83.2, 69.0, 65.6 deg and pm_cm 81.1,
+  86.5, 92.6, 69.1 deg at tt, ss_hot, ss_cold, ff_cold (schematic 77.1, 83.0, 76.3, 66.4 and 77.2,
+  83.9, 90.4, 62.8); ota_settle unchanged (34.07 ns at tt, 36.16 at ss_hot). An empty track alone
+  between them left 2.6 fF.
