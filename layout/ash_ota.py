@@ -407,7 +407,8 @@ def track_order(nets):
     rest = supplies[1:] if clocks else supplies
     mirrored = row_order([n for n in nets if n not in clocks + supplies])
     left = mirrored[:len(mirrored) // 2]
-    pairs = [n for n in left if n[-1] in "pa"]
+    # the inputs outermost: beside the pair's drains, not the outputs that follow them (ota_loop)
+    pairs = sorted((n for n in left if n[-1] in "pa"), key=lambda n: n != "inp")
     middle = [n for n in mirrored if n not in pairs and n not in [m[:-1] + {"p": "n", "a": "b"}[m[-1]]
                                                                   for m in pairs]]
     quiet = [n for n in middle if n.startswith("v")]
