@@ -24,9 +24,9 @@ XMS1 ns1 vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 * the sink's cascode
 XMS2 vbp ibias ns1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * one finger of M3 at M3's current per finger: vbp = the first stage's output CM
-XM3R vbp vbp vdd vdd sg13_lv_pmos w=3.25u l=0.35u ng=1 ad=1.105p as=1.105p pd=7.18u ps=7.18u
+XM3R vbp vbp vdd vdd sg13_lv_pmos w=6.5u l=0.35u ng=1 ad=2.21p as=2.21p pd=13.68u ps=13.68u
 * one finger of M3 on vbp: 5 uA for the comparator's reference
-XMPV vbc vbp vdd vdd sg13_lv_pmos w=3.25u l=0.35u ng=1 ad=1.105p as=1.105p pd=7.18u ps=7.18u
+XMPV vbc vbp vdd vdd sg13_lv_pmos w=6.5u l=0.35u ng=1 ad=2.21p as=2.21p pd=13.68u ps=13.68u
 * comparator tail reference (vbc): diode at 1 uA/um, L = 1 um, one finger
 XMNV vbc vbc vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 .ends ash_bias

@@ -13,8 +13,9 @@
 * First stage: NMOS pair (R2: the input CM is vcm = vdd/2, 0.57 V at ss_cold, where a PMOS pair does
 * not fit) on a simple tail, with NMOS cascodes and PMOS loads whose gates take the stage's output CM
 * through R1 (bypassed by C_CM): the stage's CM is defined, its DM load is the loads' ro. The cascode
-* gate vcasn comes from a one-finger replica of the cascode (XMC) sitting I_R * RX above the tail
-* node, so the pair's Vds holds at about 0.2 V over input CM and corner.
+* gate vcasn is the tail node plus the Vgs of a narrow diode (XMC) at M2's length in strong inversion:
+* the pair's Vds is XMC's Vgs less M2's, where the thresholds cancel and what is left rises with
+* temperature as the pair's Vdsat does (N5).
 * Second stage: PMOS common source on the first-stage outputs, NMOS loads on vctrl. Miller capacitor
 * with a nulling resistor (RZ) from each first-stage output to its output.
 * Sizes and reasons: sizing/size_ota.py (gm/ID tables in sizing/tables/). Junction areas from the
@@ -29,7 +30,7 @@ XM0 s vbn vss vss sg13_lv_nmos w=736u l=0.5u ng=184 ad=139.8p as=141p pd=805.9u 
 XM1A d1a inp s vss sg13_lv_nmos w=360u l=0.5u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u
 XM1B d1b inn s vss sg13_lv_nmos w=360u l=0.5u ng=36 ad=68.4p as=71.4p pd=373.7u ps=394.3u
 * NMOS cascodes at gm/ID 22 (vdsat 0.123 V): multiply the pair's poor ro; weak inversion keeps
-* vcasn low enough for XMR at ss_hot; 45 fingers, XMC is one of them
+* vcasn low enough for XMR at ss_hot; 45 fingers of 7.5 um
 XM2A o1a vcasn d1a vss sg13_lv_nmos w=337.5u l=0.25u ng=45 ad=65.25p as=65.25p pd=362.4u ps=362.4u
 XM2B o1b vcasn d1b vss sg13_lv_nmos w=337.5u l=0.25u ng=45 ad=65.25p as=65.25p pd=362.4u ps=362.4u
 * keep-alive: four tail fingers (20 uA) from each cascode's source, so the cascodes, the loads and
@@ -37,47 +38,44 @@ XM2B o1b vcasn d1b vss sg13_lv_nmos w=337.5u l=0.25u ng=45 ad=65.25p as=65.25p p
 * following the output CM to ground), and the output stage pulls the CM back up (R7)
 XMKA d1a vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XMKB d1b vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-* PMOS loads at gm/ID 14 (Vsg 0.47 V, gm/gds 80): first stage's output CM at vdd - Vsg, the
-* cascode's margin at ss_hot; 91 fingers of XM3R (ash_bias); L 0.35, as M5, which mirrors them (N6)
-XM3A o1a cm1 vdd vdd sg13_lv_pmos w=295.8u l=0.35u ng=91 ad=56.68p as=56.68p pd=333.9u ps=333.9u
-XM3B o1b cm1 vdd vdd sg13_lv_pmos w=295.8u l=0.35u ng=91 ad=56.68p as=56.68p pd=333.9u ps=333.9u
-* R1, 600 kOhm rhigh each: averages the first stage's outputs onto the loads' gates: CM gain low,
-* DM load well above ro
-XR1A o1a cm1 vss rhigh w=0.5u l=203u
-XR1B o1b cm1 vss rhigh w=0.5u l=203u
-* C_CM, 320 fF each: bypass R1, first-stage CM defined above R1's pole; sized at ff 105 C with bcs
-* passives (N4)
-XCMA cm1 o1a cap_cmim w=14.61u l=14.61u
-XCMB cm1 o1b cap_cmim w=14.61u l=14.61u
-* ---- cascode gate: vcasn = tail node + I_R * RX + Vgs(M2)
+* PMOS loads at gm/ID 17.5 (Vsg 0.43 V): the first stage's output CM at vdd - Vsg, headroom for the
+* pair and cascode at 105 C (N5); 91 fingers of XM3R (ash_bias); L 0.35, as M5, which mirrors them (N6)
+XM3A o1a cm1 vdd vdd sg13_lv_pmos w=591.5u l=0.35u ng=91 ad=113.4p as=113.4p pd=632.9u ps=632.9u
+XM3B o1b cm1 vdd vdd sg13_lv_pmos w=591.5u l=0.35u ng=91 ad=113.4p as=113.4p pd=632.9u ps=632.9u
+* R1, 300 kOhm rhigh each: averages the first stage's outputs onto the loads' gates: CM gain low,
+* DM load well above ro; half the first cut's, as the loads' gates are twice as wide (start-up, R7)
+XR1A o1a cm1 vss rhigh w=0.5u l=101.5u
+XR1B o1b cm1 vss rhigh w=0.5u l=101.5u
+* C_CM, 640 fF each: bypass R1, first-stage CM defined above R1's pole; sized at ff 105 C with bcs
+* passives (N4), doubled with the loads' gates so that the divider onto cm1 stands
+XCMA cm1 o1a cap_cmim w=20.66u l=20.66u
+XCMB cm1 o1b cap_cmim w=20.66u l=20.66u
+* ---- cascode gate: vcasn = tail node + Vgs(MC)
 * cascode-gate generator, 10 uA: two fingers of M3 on vbp
-XMR vcasn vbp vdd vdd sg13_lv_pmos w=6.5u l=0.35u ng=2 ad=1.235p as=2.21p pd=7.26u ps=14.36u
-* cascode-gate generator diode: one finger of M2 at M2's current per finger, so its source (node
-* x) sits where M2's does: vcasn - Vgs(M2) = tail node + I_R * RX
-XMC vcasn vcasn x vss sg13_lv_nmos w=7.5u l=0.25u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u
-* RX, 20 kOhm rppd: I_R * RX = 0.2 V: the input pair's Vds, tracking the tail node (rppd: small
-* TC)
-XRX x s vss rppd w=0.5u l=39u
+XMR vcasn vbp vdd vdd sg13_lv_pmos w=13u l=0.35u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u
+* cascode-gate diode on the tail node, M2's length, 22 uA/um: Vgs(MC) - Vgs(M2) = the pair's Vds,
+* 0.19 to 0.23 V, Vdsat + 60 to 90 mV at every corner and crossing (N5)
+XMC vcasn vcasn s vss sg13_lv_nmos w=0.45u l=0.25u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 * ---- second stage
 * second stage, 460 uA: 92 fingers of M3's finger at M3's Vsg, a mirror of the loads over the
-* corners (N6); gm/ID 14, gm5 6.4 mS against 0.7 pF of comparator and the core
-XM5A outp o1a vdd vdd sg13_lv_pmos w=299u l=0.35u ng=92 ad=56.81p as=57.79p pd=334u ps=341.1u
-XM5B outn o1b vdd vdd sg13_lv_pmos w=299u l=0.35u ng=92 ad=56.81p as=57.79p pd=334u ps=341.1u
+* corners (N6); gm/ID 17.5, gm5 8 mS against 0.7 pF of comparator and the core
+XM5A outp o1a vdd vdd sg13_lv_pmos w=598u l=0.35u ng=92 ad=113.6p as=115.6p pd=633u ps=646.6u
+XM5B outn o1b vdd vdd sg13_lv_pmos w=598u l=0.35u ng=92 ad=113.6p as=115.6p pd=633u ps=646.6u
 * second-stage loads on vctrl at gm/ID 10 (gm/gds 33, long for gain): 92 fingers of XM6R, so
 * vctrl = vcmref balances the branch
 XM6A outp vctrl vss vss sg13_lv_nmos w=82.8u l=1u ng=92 ad=15.73p as=16p pd=117.8u ps=120.2u
 XM6B outn vctrl vss vss sg13_lv_nmos w=82.8u l=1u ng=92 ad=15.73p as=16p pd=117.8u ps=120.2u
 * ---- CMFB reference: a one-finger replica of the output branch on the first stage's CM
 * one finger of M5 on the first stage's CM node (cm1): the output branch's current per finger
-XM5R vcmref cm1 vdd vdd sg13_lv_pmos w=3.25u l=0.35u ng=1 ad=1.105p as=1.105p pd=7.18u ps=7.18u
+XM5R vcmref cm1 vdd vdd sg13_lv_pmos w=6.5u l=0.35u ng=1 ad=2.21p as=2.21p pd=13.68u ps=13.68u
 * one finger of M6, diode: vcmref = the vctrl that balances the output branch (CMFB reference)
 XM6R vcmref vcmref vss vss sg13_lv_nmos w=0.9u l=1u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 * ---- compensation
-* CC, 7.2 pF each: ft = gm1 / (2 pi Cc), 200 MHz at tt; gm1 and Cc 4.5 times the first cut's
-* for kT/(beta Cc); bottom plate on the output
-XCCA za outp cap_cmim w=69.28u l=69.28u
-XCCB zb outn cap_cmim w=69.28u l=69.28u
-* RZ, about 0.4 kOhm rppd each: (1 + C_L / Cc) / gm5, its zero near the output pole
-XRZA o1a za vss rppd w=4u l=6u
-XRZB o1b zb vss rppd w=4u l=6u
+* CC, 8.4 pF each (the kit's largest MIM, 5625 um2): ft = gm1 / (2 pi Cc), 170 MHz at tt; 7.2 pF left
+* 57 deg in reset at ff_cold once M5's gates doubled (N5); bottom plate on the output
+XCCA za outp cap_cmim w=74.83u l=74.83u
+XCCB zb outn cap_cmim w=74.83u l=74.83u
+* RZ, about 0.33 kOhm rppd each: its zero near the output pole; swept with CC in reset at ff_cold
+XRZA o1a za vss rppd w=4u l=5u
+XRZB o1b zb vss rppd w=4u l=5u
 .ends ash_ota

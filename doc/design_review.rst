@@ -31,11 +31,20 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - headroom at ss_cold: input pair and mid-rail TGs
      - high
      - NMOS input pair on a simple tail; Ron*W of mid-rail TGs measured (sizing/tables); the stack at
-       gm/ID 20 (pair), 22 (cascodes), 14 (loads)
+       gm/ID 20 (pair), 22 (cascodes), 17.5 (loads, 6.5 um fingers); the cascode gate from a narrow
+       diode at M2's length on the tail node (N5)
      - project row vov_margin (ota_settle.vov_margin_min_mv >= 50 mV, every corner), `signoff sim
-       ... ota_settle`, this session: 54.5 mV at ss_hot (77.4 ss_cold, 62.6 tt, 58.3 ff_cold). At
-       the crossings ss 0 C bcs and ff 105 C 1.14 V bcs the pair reads 36 mV (once, outside CI, the
-       op-amp's redesign): open with N5
+       ... ota_settle`, this session: 80.5 mV tt, 70.3 ss_hot, 87.4 ss_cold, 72.2 ff_cold (the
+       pair 80.5, 88.6, 90.2, 72.2). The crossings, once, outside CI (`signoff sim` of a scratch
+       copy of signoff/ashledger.toml with the three corners added), this session:
+       ff 105 C 1.14 V bcs: ota_settle 32.9 ns, vov_margin 48.3 mV (the pair 67.8, the cascode
+       98.4; the least is ash_bias's comparator diode XMNV, 48.3, and the tail's reference XMB1
+       reads 52.4), startup_cm 8.8 mV, i_ota 2255 uA; ota_loop 62.0 deg DM, 61.1 deg CM;
+       ss 0 C bcs: ota_settle 33.9 ns, vov_margin 80.9 mV (the pair 86.1), startup_cm 7.3 mV,
+       i_ota 1651 uA; ota_loop 72.1 deg DM, 77.1 deg CM;
+       ff 0 C wcs: ota_settle 40.2 ns, vov_margin 76.9 mV (the pair 76.9), startup_cm 5.2 mV,
+       i_ota 2349 uA; ota_loop 65.4 deg DM, 81.9 deg CM;
+       comp at the crossings: see below. Open: XMNV at ff 105 C 1.14 V bcs (design notes)
    * - R3
      - charge injection of large TGs at ff_cold
      - high
@@ -71,10 +80,11 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - medium
      - reset = unity feedback, plates at VCM, CMFB clocks running, 8 warm-up phases; CMFB refresh
        capacitors 300 fF and a 20 uA keep-alive a side
-     - ota_settle prints startup_cm_mv (`signoff sim ... ota_settle`, this session): 9.4 mV tt,
-       5.4 ss_hot, 1.3 ss_cold, 10.5 ff_cold; adc_dc's cm_err_mv 11.9 mV at tt (`bash .ci/run` on a
-       clean clone, this session); at the crossing ff 105 C 1.14 V bcs 26.5 mV (once,
-       outside CI): open, pending (startup_cm)
+     - ota_settle prints startup_cm_mv (`signoff sim ... ota_settle`, this session, after N5's
+       fix): 9.3 mV tt, 5.2 ss_hot, 0.5 ss_cold, 10.9 ff_cold; at the crossings (once, outside
+       CI, this session) 8.8 mV ff 105 C 1.14 V bcs, 7.3 ss 0 C bcs, 5.2 ff 0 C wcs (26.5 mV at
+       ff 105 C 1.14 V bcs before); adc_dc's cm_err_mv 11.9 mV at tt (`bash .ci/run` on a clean
+       clone, an earlier session, the op-amp before N5's fix)
    * - R8
      - the swaps without prediction
      - medium
@@ -126,22 +136,29 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
    * - N4
      - ota_pm_cm 42 deg at ff, 105 C, 1.14 V, bcs
      - medium
-     - C_CM 320 fF, sized at hot with bcs passives
-     - ota_loop at the crossing ff 105 C 1.14 V bcs, once, outside CI (the op-amp's redesign):
-       64.6 deg DM, 56.0 deg CM; CI holds ota_pm_cm at the four corners
+     - C_CM 320 fF, sized at hot with bcs passives; 640 fF with R1 300 kOhm since the loads'
+       gates doubled (N5)
+     - ota_loop at the crossing ff 105 C 1.14 V bcs, once, outside CI, this session (after N5's
+       fix): 62.0 deg DM, 61.1 deg CM (the redesign before: 64.6, 56.0); CI holds ota_pm_cm at the
+       four corners: 79.1 tt, 85.0 ss_hot, 90.4 ss_cold, 66.6 ff_cold
    * - N5
      - RX sets the pair's Vds while Vdsat follows the transistors
      - medium
-     - not fixed: a diode's Vgs follows the threshold, not the pair's Vdsat, so a diode at the
-       pair's density would move the failure to ss_cold or ff 105 C; an R-independent current for
-       RX is still to be found
-     - vov_margin at the four corners 54.5 mV and more; 36 mV at the two bcs crossings: open
+     - RX removed: vcasn is the tail node plus the Vgs of a narrow diode (XMC, 0.45/0.25 um,
+       10 uA) at M2's length, so the pair's Vds is Vgs(MC) - Vgs(M2), thresholds cancelled, rising
+       with temperature as the Vdsat does; the loads at 6.5 um fingers (gm/ID 17.5) for 45 mV more
+       headroom at 105 C, where the stack had 110 mV over both Vdsats (design notes)
+     - ota_settle, `signoff sim`, this session: the pair's Vds - Vdsat 80.5 mV tt, 88.6 ss_hot,
+       90.2 ss_cold, 72.2 ff_cold; at the crossings (once, outside CI) 67.8 ff 105 C 1.14 V bcs,
+       86.1 ss 0 C bcs, 76.9 ff 0 C wcs (36.4 and 36.5 before); vov_margin at the crossing
+       ff 105 C 1.14 V bcs 48.3 mV, on ash_bias's comparator diode XMNV: open
    * - N6
      - the output branch is not mirrored
      - medium
      - M5 at the loads' finger and length (L 0.35), 92 fingers: a mirror of the loads
-     - ota_settle's i_ota_ua (`signoff sim ... ota_settle`, this session): 1970 uA at tt, 1814 to
-       2112 uA over the corners (-8 % .. +7 %); +13 % and -17 % at the crossings (once, outside CI)
+     - ota_settle's i_ota_ua (`signoff sim ... ota_settle`, this session, after N5's fix): 1987 uA
+       at tt, 1850 to 2126 uA over the corners (-7 % .. +7 %); 2255 (+13 %), 1651 (-17 %) and 2349
+       (+18 %) uA at the crossings ff 105 C 1.14 V bcs, ss 0 C bcs, ff 0 C wcs (once, outside CI)
    * - N7
      - a newcomer's start
      - low

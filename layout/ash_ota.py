@@ -38,7 +38,7 @@ PLAN = {
         # every device on o1a, o1b in one column: those nets stay out of the long Metal4 band
         [("n", [["XMKA", "XM2A", "XMC", "XM2B", "XMKB"]]),
          ("p", [["XM3A", "XM3B"], ["XM5A", "XM5B"], ["XMR", "XM5R"]]),
-         ("r", [["XCMA", "XCMB"], ["XRZA", "XRZB", "XRX"], ["XR1A", "XR1B"]])],
+         ("r", [["XCMA", "XCMB"], ["XRZA", "XRZB"], ["XR1A", "XR1B"]])],
     ],
     # the clocks' inverters in rows of their own: ck1b, ck2b off the switches' tracks
     "ash_cmfb": [[("n", [["XS*.XMN"], ["XI*"]])], [("p", [["XS*.XMP"], ["XI*"]])],

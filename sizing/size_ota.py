@@ -99,11 +99,12 @@ I_R = 10e-6          # cascode-gate generator current, returned into the tail no
 I_A = 5e-6           # one sink finger: the current of each M3 finger, and of M3R in ash_bias
 I_2 = 460e-6         # each second-stage branch: 92 fingers of M3's finger (mirror, N6)
 N_2 = 92
-VDS1 = 0.20          # input-pair Vds = I_R * RX, tracking the tail node (R2: >= vdsat + 50 mV)
-CC = 7.2e-12         # Miller capacitor, each side: kT/(beta Cc), gm1 and Cc 4.5 times the first cut's
-RZ_SQ = 1.5          # nulling resistor, squares of rppd (w 4 um, l 6 um: about 0.4 kOhm)
-R_CM = 600e3         # first-stage common-mode-defining resistors (rhigh), each side
-C_CM = 0.32e-12      # and their bypass capacitors: sized at ff 105 C with bcs passives (N4)
+VDS1 = 0.20          # input-pair Vds at tt = Vgs(MC) - Vgs(M2) (R2, N5: >= vdsat + 50 mV)
+W_MC = 0.45         # MC, one narrow finger at M2's length: see design()
+CC = 8.4e-12         # Miller capacitor, each side: kT/(beta Cc); 8.4 pF (the largest MIM) for 60 deg in reset once M5 doubled (N5)
+RZ_SQ = 1.25         # nulling resistor, squares of rppd (w 4 um, l 5 um: about 0.33 kOhm), swept with CC
+R_CM = 300e3         # first-stage common-mode-defining resistors (rhigh), each side: R_CM * (C_CM + Cgs3) as the first cut's
+C_CM = 0.64e-12      # and their bypass capacitors: sized at ff 105 C with bcs passives (N4), doubled with Cgs3 (N5)
 I_VBC = 5e-6         # bias: comparator tail reference (L = 1 um at 1 uA/um)
 R_B = 35e3           # bias: IBIAS * RB lifts the sink cascodes' gate above the reference diode
 CS = 0.2e-12         # CMFB sense capacitors
@@ -112,7 +113,7 @@ TG_WN, TG_WP = 2.0, 4.0   # CMFB switches
 
 L1, GMID1 = 0.5, 20.0       # input pair
 L2, GMID2 = 0.25, 22.0      # NMOS cascodes
-L3, GMID3 = 0.35, 14.0      # PMOS loads (and the vbp replica), M5's length (N6)
+L3, GMID3 = 0.35, 17.5      # PMOS loads (and the vbp replica), M5's length (N6); N5's headroom at 105 C
 L0, WF0 = 0.5, 4.0          # tail, reference diode and sinks: 5 uA per 4 um finger
 L5 = L3                     # PMOS second stage: fingers of M3, a mirror of the loads (N6)
 L6, GMID6 = 1.0, 10.0       # NMOS second-stage loads on vctrl (and the vcmref replica)
@@ -125,11 +126,11 @@ def design(corner="tt"):
     nf1 = 36
     wf1 = rnd(i1 / p1["id_per_um"] / nf1, 0.2)
     p2 = at_gmid(corner, "nmos", L2, 0.3, GMID2)
-    nf2 = round(i1 / I_R)                                  # MC is one finger of M2
+    nf2 = round(i1 / I_R)                                  # 45 fingers of 7.5 um
     wf2 = rnd(i1 / p2["id_per_um"] / nf2, 0.5)
     p3 = at_gmid(corner, "pmos", L3, 0.6, GMID3)
     nf3 = round(i1 / I_A)                                  # M3R is one finger of M3
-    wf3 = rnd(i1 / p3["id_per_um"] / nf3, 0.25)
+    wf3 = rnd(i1 / p3["id_per_um"] / nf3, 0.5)
     p5 = at_vgs(corner, "pmos", L5, 0.6, p3["vgs"])
     wf5 = wf3
     p6 = at_gmid(corner, "nmos", L6, 0.6, GMID6)
@@ -145,7 +146,7 @@ def design(corner="tt"):
     a(("ash_ota", "XM2A/B", "nmos", nf2, wf2, L2,
        f"NMOS cascodes at gm/ID {GMID2:g} (vdsat {p2['vdsat']:.3f} V, Vgs {p2['vgs']:.3f} V): multiply the "
        f"pair's poor ro (NMOS gm/gds {p2['gm_gds']:.0f}); weak inversion keeps vcasn low enough for XMR at "
-       f"ss_hot; {nf2} fingers so that XMC is one of them"))
+       f"ss_hot; {nf2} fingers"))
     a(("ash_ota", "XM3A/B", "pmos", nf3, wf3, L3,
        f"PMOS loads at gm/ID {GMID3:g} (Vsg {p3['vgs']:.3f} V, gm/gds {p3['gm_gds']:.0f}): set the first "
        f"stage's output CM at vdd - Vsg; {nf3} fingers so that XM3R in ash_bias is one of them; L {L3:g} as "
@@ -170,9 +171,17 @@ def design(corner="tt"):
        f"input CM following the output CM to ground), and the output stage pulls the CM back up (R7)"))
     a(("ash_ota", "XMR", "pmos", round(I_R / I_A), wf3, L3,
        f"cascode-gate generator, {I_R*1e6:g} uA: two fingers of M3 on vbp"))
-    a(("ash_ota", "XMC", "nmos", 1, wf2, L2,
-       "cascode-gate generator diode: one finger of M2 at M2's current per finger, so its source "
-       "(node x) sits where M2's does: vcasn - Vgs(M2) = tail node + I_R * RX"))
+    # MC: vcasn = s + Vgs(MC), so Vds1 = Vgs(MC) - Vgs(M2) at the same length: the thresholds cancel,
+    # and MC's overdrive (strong inversion) rises with temperature as the pair's Vdsat does. The
+    # tables' 10 um finger gives MC's density for Vgs(M2) + VDS1 (plus M2's body effect at VDS1);
+    # a 0.45 um finger carries several times less per um (narrow-width effect), so W_MC is set on
+    # the op-amp's operating point at the seven corners and crossings, not from that density.
+    vgs_mc = p2["vgs"] + VDS1 * 1.3
+    pmc = at_vgs(corner, "nmos", L2, 0.6, vgs_mc)
+    a(("ash_ota", "XMC", "nmos", 1, W_MC, L2,
+       f"cascode-gate diode on the tail node at M2's length: Vgs(MC) - Vgs(M2) = the pair's Vds, "
+       f"{VDS1} V at tt; the table asks {pmc['id_per_um']*1e6:.0f} uA/um for Vgs {vgs_mc:.3f} V, the narrow "
+       f"finger gives it at {I_R/W_MC*1e6:.0f} uA/um (N5)"))
     a(("ash_bias", "XMB1", "nmos", 2, WF0, L0, f"reference diode: the bench's {IBIAS*1e6:g} uA in 2 tail fingers"))
     a(("ash_bias", "XMS1/XMS2", "nmos", 1, WF0, L0,
        f"cascoded sink, one tail finger ({I_A*1e6:g} uA) for XM3R; cascode gate = the ibias node"))
@@ -185,15 +194,11 @@ def design(corner="tt"):
 
 def passives():
     """Resistors and capacitors: (cell, name, kind, value, geometry, reason)."""
-    rx = VDS1 / I_R
-    rx_l = rx / 260.0 * 0.506          # rppd 260 Ohm/sq, w + 0.006 um effective
     r1_l = R_CM / 1360.0 * 0.46        # rhigh 1360 Ohm/sq, w - 0.04 um effective
     rb_l = R_B / 260.0 * 0.506
     side = lambda c: math.sqrt(c / 1.5e-15)          # um, at 1.5 fF/um2
     return [
-        ("ash_ota", "XRX", "rppd", rx, f"w=0.5u l={rx_l:.0f}u",
-         f"I_R * RX = {VDS1} V: the input pair's Vds, tracking the tail node (rppd: small TC)"),
-        ("ash_ota", "XR1A/B", "rhigh", R_CM, f"w=0.5u l={r1_l:.0f}u",
+        ("ash_ota", "XR1A/B", "rhigh", R_CM, f"w=0.5u l={r1_l:.1f}u",
          "averages the first stage's outputs onto the loads' gates: CM gain low, DM load well above ro"),
         ("ash_ota", "XCMA/B", "cap_cmim", C_CM, f"w=l={side(C_CM):.2f}u",
          "bypass R1 so that the first stage's CM stays defined above R1's pole (else the tail's "
@@ -201,7 +206,7 @@ def passives():
         ("ash_ota", "XCCA/B", "cap_cmim", CC, f"w=l={side(CC):.2f}u",
          "Miller capacitor: ft = gm1 / (2 pi Cc)"),
         ("ash_ota", "XRZA/B", "rppd", 260.0 * RZ_SQ, f"w=4u l={RZ_SQ*4:.0f}u",
-         "nulling resistor: (1 + C_L / Cc) / gm5, its zero near the output pole"),
+         "nulling resistor: its zero near the output pole; swept with Cc in reset at ff_cold (N5)"),
         ("ash_bias", "XRB", "rppd", R_B, f"w=0.5u l={rb_l:.0f}u",
          "IBIAS * RB = 0.35 V lifts the sinks' cascode gate so that their lower device sits near the reference diode's Vds"),
         ("ash_cmfb", "XCSP/N", "cap_cmim", CS, f"w=l={side(CS):.2f}u", "CM sense from each output to vctrl"),

@@ -436,3 +436,36 @@ that made them and say whether they come from the model, the schematic or an ext
 - **`make check` stopped at the first configuration that failed**, so a failure in
   signoff/ash_ota.toml hid every figure of the macro's run. Fix: each configuration runs, and the
   target fails at the end if any failed.
+
+## Op-amp: the pair's bias (N5), start-up and the crossings (schematic, signoff sim; the crossings from a scratch copy of signoff/ashledger.toml with three corners added, once, outside CI)
+
+- **The pair's Vds followed RX's corner (N5).** vcasn sat I_R * RX (20 kOhm rppd) above the tail
+  node: the pair read Vds 0.150 V against Vdsat 0.114 V at ss 0 C bcs and 0.193 V against 0.157 V
+  at ff 105 C 1.14 V bcs, 36.4 and 36.5 mV (ota_settle, this session, before the fix).
+- **The pair's Vds alone could not meet it at 105 C.** Operating points of the op-amp at the seven
+  corners (scratch deck, ideal CM and DM feedback) left 110 mV between the tail node and o1 over
+  the pair's and the cascode's Vdsat, at ss_hot and at ff 105 C 1.14 V bcs alike: both margins
+  >= 50 mV needed the pair's Vds within +-5 mV at either, which no bias holds over R's +-10 %. A
+  wider pair (twice) lowers its Vgs and lifts the tail node by as much: 85 mV of slack. Fix: the
+  loads and every finger of theirs (M3, M5, M5R, XMR, XM3R, XMPV) at 6.5 um fingers, gm/ID 17.5
+  instead of 14: o1 45 mV higher, 160 mV of slack at 105 C.
+- **A diode at the pair's density follows the threshold, not the Vdsat.** RX gave way to a narrow
+  diode XMC from vcasn to the tail node at M2's length: the pair's Vds is Vgs(MC) - Vgs(M2), the
+  thresholds cancel and MC's strong-inversion overdrive rises with temperature as the pair's Vdsat
+  does. Swept on the operating points: 0.5 um left the pair 56 mV at ff 105 C, 0.4 um the cascode
+  56 mV at ss_hot; 1 um at L 0.5 gave the pair about 0 (the threshold at L 0.5 is lower than at
+  0.25: MC must share M2's length). 0.45/0.25 um at 10 uA: ota_settle's vov_margin_min_mv reads
+  80.5 mV tt, 70.3 ss_hot, 87.4 ss_cold, 72.2 ff_cold (the pair 80.5, 88.6, 90.2, 72.2).
+- **Start-up latched low at ff 105 C 1.14 V bcs with the wider loads.** ota_settle: both outputs
+  at 40 mV at the end of reset, 122 uA drawn, startup_cm_mv 528 mV (41.8 mV at tt). The loads'
+  gates, twice as wide, doubled R1 * (C_CM + Cgs3): cm1 lagged o1 by up to 0.15 V for hundreds of
+  ns, M5 stayed off (o1 near vdd) and the CMFB's vctrl, swinging -0.15 to 0.26 V a phase, could
+  not lift the outputs. Fix: R1 300 kOhm and C_CM 640 fF, the first cut's time constant and
+  divider onto cm1: startup_cm_mv 3.6 mV there, 9.9 mV at tt. C_CM back at 320 fF with R1 300 kOhm
+  gave ota_pm_cm 32.9 deg in reset at ff_cold (N4 again).
+- **The differential margin in reset fell to 56.9 deg at ff_cold** (ota_loop; M5's gates and C_CM
+  doubled on o1; ss_cold 58.8, ff 0 C wcs 57.6, ff 105 C 1.14 V bcs 59.7). RZ alone at 293, 390,
+  520 Ohm: 57.3, 56.9, 48.9 deg; Cc 8.6 pF: 60.1; Cc 8.6 pF with RZ 325 Ohm: 63.0; Cc 9 pF with RZ
+  293 Ohm: 63.9. A 75.7 um plate broke the kit's largest MIM (DRC MIM.g, 5625 um2). Fix: Cc 8.4 pF
+  (74.83 um), RZ 325 Ohm: 62.4 deg at ff_cold, 73.4 tt, 79.6 ss_hot, 79.2 ss_cold; ota_settle
+  35.1 ns tt, 41.4 ss_hot, 41.7 ss_cold, 32.9 ff_cold.
