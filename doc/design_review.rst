@@ -44,7 +44,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        i_ota 1651 uA; ota_loop 72.1 deg DM, 77.1 deg CM;
        ff 0 C wcs: ota_settle 40.2 ns, vov_margin 76.9 mV (the pair 76.9), startup_cm 5.2 mV,
        i_ota 2349 uA; ota_loop 65.4 deg DM, 81.9 deg CM;
-       comp at the crossings: see below. Open: XMNV at ff 105 C 1.14 V bcs (design notes)
+       comp (t_resolve, tau_az): 1.47 and 6.22 ns ff 105 C 1.14 V bcs, 2.29 and 7.29 ns
+       ss 0 C bcs, 1.18 and 8.35 ns ff 0 C wcs. Open: XMNV at ff 105 C 1.14 V bcs (design notes)
    * - R3
      - charge injection of large TGs at ff_cold
      - high
@@ -73,7 +74,9 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - high
      - every switch setting with its TGs, Tian probe, DM and CM
      - ota_loop at every corner (`signoff sim ... ota_loop`, this session, redesigned op-amp, 0.7 pF
-       of comparator a side, sc_tv at 96 um): worst 66.4 deg DM and 62.8 deg CM at ff_cold;
+       of comparator a side, sc_tv at 96 um; after N5's fix): worst 62.4 deg DM and 66.6 deg CM at
+       ff_cold (73.4 / 79.1 tt, 79.6 / 85.0 ss_hot, 79.2 / 90.4 ss_cold; 66.4 / 62.8 at ff_cold
+       before N5's fix);
        tests/test_meas_loop.py fails a network that gives no value
    * - R7
      - reset and start-up of the CM loop

@@ -468,4 +468,18 @@ that made them and say whether they come from the model, the schematic or an ext
   520 Ohm: 57.3, 56.9, 48.9 deg; Cc 8.6 pF: 60.1; Cc 8.6 pF with RZ 325 Ohm: 63.0; Cc 9 pF with RZ
   293 Ohm: 63.9. A 75.7 um plate broke the kit's largest MIM (DRC MIM.g, 5625 um2). Fix: Cc 8.4 pF
   (74.83 um), RZ 325 Ohm: 62.4 deg at ff_cold, 73.4 tt, 79.6 ss_hot, 79.2 ss_cold; ota_settle
-  35.1 ns tt, 41.4 ss_hot, 41.7 ss_cold, 32.9 ff_cold.
+  35.1 ns tt, 41.4 ss_hot, 41.7 ss_cold, 32.9 ff_cold; the op-amp with CMFB and bias 2.38 mW at tt
+  (2.36 before).
+- **The crossings, once (issue 6 part 5).** ff 105 C 1.14 V bcs: ota_settle 32.9 ns, startup_cm
+  8.8 mV, the pair 67.8 mV, ota_loop 62.0 deg DM and 61.1 deg CM, comp 1.47 ns (tau_az 6.22 ns);
+  ss 0 C bcs: 33.9 ns, 7.3 mV, 86.1 mV, 72.1 and 77.1 deg, comp 2.29 ns (7.29 ns); ff 0 C wcs:
+  40.2 ns, 5.2 mV, 76.9 mV, 65.4 and 81.9 deg, comp 1.18 ns (8.35 ns). Every row met but
+  vov_margin at ff 105 C 1.14 V bcs (next entry).
+- **ash_bias's comparator diode XMNV reads 48.3 mV at ff 105 C 1.14 V bcs (open; 47.3 before).** A
+  diode's Vds - Vdsat is its Vgs - Vdsat, least where the threshold is lowest; at 1 uA/um and
+  L 1 um it has nothing to spare there (the tail's reference XMB1 reads 52.4 mV). A follower or a
+  resistor lifting its drain would move its Vds from the preamp tail's 0.26 V, and at L 1 um the
+  current rises 20 % from 0.3 to 0.6 V (tables, tt): the copy would follow. Proposed, across
+  ash_bias, ash_preamp and comp.sp's copy: vbc's diode and the preamp's tail at 2 uA/um (about
+  25 mV more diode margin at tt, tables), that is XMNV on two fingers of MPV (10 uA) and the tail
+  in 15 fingers of 5 um.
