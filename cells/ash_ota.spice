@@ -12,10 +12,10 @@
 *
 * First stage: NMOS pair (R2: the input CM is vcm = vdd/2, 0.57 V at ss_cold, where a PMOS pair does
 * not fit) on a simple tail, with NMOS cascodes and PMOS loads whose gates take the stage's output CM
-* through R1 (bypassed by C_CM): the stage's CM is defined, its DM load is the loads' ro. The cascode
-* gate vcasn is the tail node plus the Vgs of a narrow diode (XMC) at M2's length in strong inversion:
-* the pair's Vds is XMC's Vgs less M2's, where the thresholds cancel and what is left rises with
-* temperature as the pair's Vdsat does (N5).
+* through R1 (bypassed by C_CM): the stage's CM is defined, its DM load is the loads' ro. The
+* cascode gate vcasn is the tail node plus the Vgs of a narrow diode (XMC) at M2's length in strong
+* inversion: the pair's Vds is XMC's Vgs less M2's, where the thresholds cancel and what is left
+* rises with temperature as the pair's Vdsat does (N5).
 * Second stage: PMOS common source on the first-stage outputs, NMOS loads on vctrl. Miller capacitor
 * with a nulling resistor (RZ) from each first-stage output to its output.
 * Sizes and reasons: sizing/size_ota.py (gm/ID tables in sizing/tables/). Junction areas from the
@@ -38,8 +38,8 @@ XM2B o1b vcasn d1b vss sg13_lv_nmos w=337.5u l=0.25u ng=45 ad=65.25p as=65.25p p
 * following the output CM to ground), and the output stage pulls the CM back up (R7)
 XMKA d1a vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XMKB d1b vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-* PMOS loads at gm/ID 17.5 (Vsg 0.43 V): the first stage's output CM at vdd - Vsg, headroom for the
-* pair and cascode at 105 C (N5); 91 fingers of XM3R (ash_bias); L 0.35, as M5, which mirrors them (N6)
+* PMOS loads at gm/ID 17.5 (Vsg 0.43 V): output CM at vdd - Vsg, headroom for pair and cascode
+* at 105 C (N5); 91 fingers of XM3R (ash_bias); L 0.35, as M5, which mirrors them (N6)
 XM3A o1a cm1 vdd vdd sg13_lv_pmos w=591.5u l=0.35u ng=91 ad=113.4p as=113.4p pd=632.9u ps=632.9u
 XM3B o1b cm1 vdd vdd sg13_lv_pmos w=591.5u l=0.35u ng=91 ad=113.4p as=113.4p pd=632.9u ps=632.9u
 * R1, 300 kOhm rhigh each: averages the first stage's outputs onto the loads' gates: CM gain low,
@@ -54,7 +54,7 @@ XCMB cm1 o1b cap_cmim w=20.66u l=20.66u
 * cascode-gate generator, 10 uA: two fingers of M3 on vbp
 XMR vcasn vbp vdd vdd sg13_lv_pmos w=13u l=0.35u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u
 * cascode-gate diode on the tail node, M2's length, 22 uA/um: Vgs(MC) - Vgs(M2) = the pair's Vds,
-* 0.19 to 0.23 V, Vdsat + 60 to 90 mV at every corner and crossing (N5)
+* 0.19 to 0.23 V, Vdsat + 68 to 90 mV at every corner and crossing (N5)
 XMC vcasn vcasn s vss sg13_lv_nmos w=0.45u l=0.25u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 * ---- second stage
 * second stage, 460 uA: 92 fingers of M3's finger at M3's Vsg, a mirror of the loads over the
@@ -71,8 +71,8 @@ XM5R vcmref cm1 vdd vdd sg13_lv_pmos w=6.5u l=0.35u ng=1 ad=2.21p as=2.21p pd=13
 * one finger of M6, diode: vcmref = the vctrl that balances the output branch (CMFB reference)
 XM6R vcmref vcmref vss vss sg13_lv_nmos w=0.9u l=1u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 * ---- compensation
-* CC, 8.4 pF each (the kit's largest MIM, 5625 um2): ft = gm1 / (2 pi Cc), 170 MHz at tt; 7.2 pF left
-* 57 deg in reset at ff_cold once M5's gates doubled (N5); bottom plate on the output
+* CC, 8.4 pF each, the kit's largest MIM: ft = gm1 / (2 pi Cc), 170 MHz at tt; 60 deg in reset
+* at ff_cold with M5's doubled gates (N5); bottom plate on the output
 XCCA za outp cap_cmim w=74.83u l=74.83u
 XCCB zb outn cap_cmim w=74.83u l=74.83u
 * RZ, about 0.33 kOhm rppd each: its zero near the output pole; swept with CC in reset at ff_cold

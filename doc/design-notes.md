@@ -483,3 +483,10 @@ that made them and say whether they come from the model, the schematic or an ext
   ash_bias, ash_preamp and comp.sp's copy: vbc's diode and the preamp's tail at 2 uA/um (about
   25 mV more diode margin at tt, tables), that is XMNV on two fingers of MPV (10 uA) and the tail
   in 15 fingers of 5 um.
+- **The drawn op-amp's CM at the end of reset: 140 mV off at ff_cold (open).** `signoff run
+  signoff/ash_ota.toml` (this session, extracted ash_ota and ash_cmfb, C only): ota_settle_drawn
+  34.5 ns tt, 43.0 ss_hot, 42.1 ss_cold, 33.9 ff_cold (row met, SIGNOFF PASS), startup_cm_mv 8.6,
+  4.5, 1.9 and 140 mV (the earlier drawn run of the lead's checkout read 174 mV at ff_cold). The
+  output CM alternates from phase to phase through reset (0.29 V, 0.96 V, ... 0.59 V, 0.64 V)
+  where the schematic's alternation dies within 10 phases: the CMFB's refresh overcorrects there.
+  Cause in the layout's loads on vctrl or the outputs not yet found.
