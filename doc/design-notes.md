@@ -469,3 +469,58 @@ that made them and say whether they come from the model, the schematic or an ext
   86.5, 92.6, 69.1 deg at tt, ss_hot, ss_cold, ff_cold (schematic 77.1, 83.0, 76.3, 66.4 and 77.2,
   83.9, 90.4, 62.8); ota_settle unchanged (34.07 ns at tt, 36.16 at ss_hot). An empty track alone
   between them left 2.6 fF.
+
+
+## Op-amp: the pair's bias (N5), start-up and the crossings (schematic, signoff sim; the crossings from a scratch copy of signoff/ashledger.toml with three corners added, once, outside CI)
+
+- **The pair's Vds followed RX's corner (N5).** vcasn sat I_R * RX (20 kOhm rppd) above the tail
+  node: the pair read Vds 0.150 V against Vdsat 0.114 V at ss 0 C bcs and 0.193 V against 0.157 V
+  at ff 105 C 1.14 V bcs, 36.4 and 36.5 mV (ota_settle, this session, before the fix).
+- **The pair's Vds alone could not meet it at 105 C.** Operating points of the op-amp at the seven
+  corners (scratch deck, ideal CM and DM feedback) left 110 mV between the tail node and o1 over
+  the pair's and the cascode's Vdsat, at ss_hot and at ff 105 C 1.14 V bcs alike: both margins
+  >= 50 mV needed the pair's Vds within +-5 mV at either, which no bias holds over R's +-10 %. A
+  wider pair (twice) lowers its Vgs and lifts the tail node by as much: 85 mV of slack. Fix: the
+  loads and every finger of theirs (M3, M5, M5R, XMR, XM3R, XMPV) at 6.5 um fingers, gm/ID 17.5
+  instead of 14: o1 45 mV higher, 160 mV of slack at 105 C.
+- **A diode at the pair's density follows the threshold, not the Vdsat.** RX gave way to a narrow
+  diode XMC from vcasn to the tail node at M2's length: the pair's Vds is Vgs(MC) - Vgs(M2), the
+  thresholds cancel and MC's strong-inversion overdrive rises with temperature as the pair's Vdsat
+  does. Swept on the operating points: 0.5 um left the pair 56 mV at ff 105 C, 0.4 um the cascode
+  56 mV at ss_hot; 1 um at L 0.5 gave the pair about 0 (the threshold at L 0.5 is lower than at
+  0.25: MC must share M2's length). 0.45/0.25 um at 10 uA: ota_settle's vov_margin_min_mv reads
+  80.5 mV tt, 70.3 ss_hot, 87.4 ss_cold, 72.2 ff_cold (the pair 80.5, 88.6, 90.2, 72.2).
+- **Start-up latched low at ff 105 C 1.14 V bcs with the wider loads.** ota_settle: both outputs
+  at 40 mV at the end of reset, 122 uA drawn, startup_cm_mv 528 mV (41.8 mV at tt). The loads'
+  gates, twice as wide, doubled R1 * (C_CM + Cgs3): cm1 lagged o1 by up to 0.15 V for hundreds of
+  ns, M5 stayed off (o1 near vdd) and the CMFB's vctrl, swinging -0.15 to 0.26 V a phase, could
+  not lift the outputs. Fix: R1 300 kOhm and C_CM 640 fF, the first cut's time constant and
+  divider onto cm1: startup_cm_mv 3.6 mV there, 9.9 mV at tt. C_CM back at 320 fF with R1 300 kOhm
+  gave ota_pm_cm 32.9 deg in reset at ff_cold (N4 again).
+- **The differential margin in reset fell to 56.9 deg at ff_cold** (ota_loop; M5's gates and C_CM
+  doubled on o1; ss_cold 58.8, ff 0 C wcs 57.6, ff 105 C 1.14 V bcs 59.7). RZ alone at 293, 390,
+  520 Ohm: 57.3, 56.9, 48.9 deg; Cc 8.6 pF: 60.1; Cc 8.6 pF with RZ 325 Ohm: 63.0; Cc 9 pF with RZ
+  293 Ohm: 63.9. A 75.7 um plate broke the kit's largest MIM (DRC MIM.g, 5625 um2). Fix: Cc 8.4 pF
+  (74.83 um), RZ 325 Ohm: 62.4 deg at ff_cold, 73.4 tt, 79.6 ss_hot, 79.2 ss_cold; ota_settle
+  35.1 ns tt, 41.4 ss_hot, 41.7 ss_cold, 32.9 ff_cold; the op-amp with CMFB and bias 2.38 mW at tt
+  (2.36 before).
+- **The crossings, once (issue 6 part 5).** ff 105 C 1.14 V bcs: ota_settle 32.9 ns, startup_cm
+  8.8 mV, the pair 67.8 mV, ota_loop 62.0 deg DM and 61.1 deg CM, comp 1.47 ns (tau_az 6.22 ns);
+  ss 0 C bcs: 33.9 ns, 7.3 mV, 86.1 mV, 72.1 and 77.1 deg, comp 2.29 ns (7.29 ns); ff 0 C wcs:
+  40.2 ns, 5.2 mV, 76.9 mV, 65.4 and 81.9 deg, comp 1.18 ns (8.35 ns). Every row met but
+  vov_margin at ff 105 C 1.14 V bcs (next entry).
+- **ash_bias's comparator diode XMNV reads 48.3 mV at ff 105 C 1.14 V bcs (open; 47.3 before).** A
+  diode's Vds - Vdsat is its Vgs - Vdsat, least where the threshold is lowest; at 1 uA/um and
+  L 1 um it has nothing to spare there (the tail's reference XMB1 reads 52.4 mV). A follower or a
+  resistor lifting its drain would move its Vds from the preamp tail's 0.26 V, and at L 1 um the
+  current rises 20 % from 0.3 to 0.6 V (tables, tt): the copy would follow. Proposed, across
+  ash_bias, ash_preamp and comp.sp's copy: vbc's diode and the preamp's tail at 2 uA/um (about
+  25 mV more diode margin at tt, tables), that is XMNV on two fingers of MPV (10 uA) and the tail
+  in 15 fingers of 5 um.
+- **The drawn op-amp's CM at the end of reset: 140 mV off at ff_cold (open).** `signoff run
+  signoff/ash_ota.toml` (this session, extracted ash_ota and ash_cmfb, C only): ota_settle_drawn
+  34.5 ns tt, 43.0 ss_hot, 42.1 ss_cold, 33.9 ff_cold (row met, SIGNOFF PASS), startup_cm_mv 8.6,
+  4.5, 1.9 and 140 mV (the earlier drawn run of the lead's checkout read 174 mV at ff_cold). The
+  output CM alternates from phase to phase through reset (0.29 V, 0.96 V, ... 0.59 V, 0.64 V)
+  where the schematic's alternation dies within 10 phases: the CMFB's refresh overcorrects there.
+  Cause in the layout's loads on vctrl or the outputs not yet found.
