@@ -1,0 +1,64 @@
+"""Command bench `model`: the converter's model at the run's corner.
+
+Runs the block benches ota_settle, ota_noise and comp_noise through the sign-off's $SIGNOFF_HEADER
+and $SIGNOFF_NETLIST in $SIGNOFF_DIR, takes the model's parameters from their figures
+(model/params.py), then converts a -1 dBFS coherent tone near 240 kHz on DRAWS fixed-seed dies with
+capacitor-ratio sigma $SIGNOFF_CAP_SIGMA_PCT. Prints the parameters, each die's SNDR and sndr_db, the
+worst of them. Exits non-zero, printing no figure, when a simulation fails or a figure is missing.
+The noise is an estimate from .noise: ngspice's devices are silent in transient.
+"""
+import os
+import sys
+
+import numpy as np
+
+from . import converter, params, run_noise, spectrum
+
+DRAWS = 8
+
+
+def dies(p_block, sigma_pct, draws=DRAWS):
+    """(seed, Params) of each fixed-seed die: the block figures with its own capacitor draw."""
+    for seed in range(1, draws + 1):
+        p = converter.Params(**p_block)
+        p.caps = converter.draw_caps(np.random.default_rng(seed), sigma_pct)
+        yield seed, p
+
+
+def sndr(p, seed):
+    c = converter.Converter(p, np.random.default_rng(1000 + seed))
+    return spectrum.sndr_db([c.convert(v) for v in spectrum.tone()])
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        sigma = float(os.environ["SIGNOFF_CAP_SIGMA_PCT"])
+        where = os.environ.get("SIGNOFF_DIR", ".")
+        st = run_noise.simulate("ota_settle.sp", "ota_settle", header, netlist, where)
+        ota = run_noise.simulate("ota_noise.sp", "ota_noise", header, netlist, where)
+        comp = run_noise.simulate("comp_noise.sp", "comp_noise", header, netlist, where)
+        for name, figs, key in (("ota_settle", st, "a0_swing_db"), ("comp_noise", comp, "noise_uv")):
+            if key not in figs:
+                raise ValueError(f"{name} printed no {key}")
+        block = dict(gain_db=st["a0_swing_db"], eps=params.residual(where),
+                     vos=params.pair_offset_3sigma(), comp_vos=params.COMP_VOS_BUDGET,
+                     comp_noise=comp["noise_uv"] * 1e-6, noise_figs=ota)
+        res = [(seed, sndr(p, seed)) for seed, p in dies(block, sigma)]
+    except (KeyError, OSError, RuntimeError, ValueError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+    print(f"gain_db = {block['gain_db']:.2f}")
+    print(f"eps_ppm = {block['eps'] * 1e6:.2f}")
+    print(f"vos_mv = {block['vos'] * 1e3:.3f}")
+    print(f"comp_vos_mv = {block['comp_vos'] * 1e3:.3f}")
+    print(f"comp_noise_uv = {block['comp_noise'] * 1e6:.2f}")
+    for seed, s in res:
+        print(f"sndr_die{seed}_db = {s:.3f}")
+    print(f"sndr_db = {min(s for _, s in res):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
