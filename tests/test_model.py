@@ -150,3 +150,59 @@ def test_model_bench_fails_without_the_signoff_environment(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "sndr_db" not in run.stdout
+
+
+@pytest.mark.parametrize("b", [0, 1])
+def test_equal_capacitors_reproduce_thesis_equations(b):
+    """Thesis section 3.2 (equal capacitors, gain 1/mu, offset v_os, no swaps, empty capacitors to
+    start): the sampling phases give (3.4) to (3.14), a SUB (b = 0: predict setting 13, convert 10,
+    direct coupling) or ADD (b = 1: 11, 8, cross coupling) cycle gives (3.18) to (3.20), (3.22),
+    (3.26) and (3.28). The reference charges follow (3.17) and (3.25); their closed forms (3.21)
+    and (3.27) as printed are those of b = 1, and are held to that case. One side of the
+    differential core is the thesis's circuit with v_in = vin / 2 and v_os = vos / 2; Q_p and Q_c
+    are minus the charges of C_ip and C_ic, whose top plates face the summing node."""
+    mu, vos, vin = 1e-2, 0.02, 0.3
+    vi, vo = vin / 2, vos / 2
+    core = converter.Core(converter.Params(gain_db=40, vos=vos))
+    src = dict(refp=0.2, refn=-0.2, vinp=vin / 2, vinn=-vin / 2)
+    q = lambda n: core.q[core.names.index(n)]
+    core.q[:] = 0.0
+    v = core.step(frozenset(settings.setting_groups("1")), src)
+    vn = (vo + mu * vi) / (1 + 3 * mu)
+    assert v[core.ni["out1"]] == pytest.approx((-vi + 3 * vo) / (1 + 3 * mu), rel=1e-8)      # (3.4)
+    assert v[core.ni["sn1"]] == pytest.approx(vn, rel=1e-8)                                  # (3.5)
+    assert q("e1") == pytest.approx(vn, rel=1e-8)                                            # (3.6)
+    assert -q("ip1") == pytest.approx((2 * vo - (1 + mu) * vi) / (1 + 3 * mu), rel=1e-8)   # (3.7)
+    v = core.step(frozenset(settings.setting_groups("2")), src)
+    d2 = (1 + 2 * mu) * (1 + 3 * mu)
+    assert v[core.ni["out1"]] == pytest.approx((-(1 + 5 * mu) * vi + 6 * mu * vo) / d2, rel=1e-8)  # (3.10)
+    assert v[core.ni["c1"]] == pytest.approx(3 * mu * (mu * vi + vo) / d2, rel=1e-6)                # (3.11)
+    assert -q("ic1") == pytest.approx((3 * mu * vo - (1 + 5 * mu + 3 * mu ** 2) * vi) / d2, rel=1e-8)  # (3.12)
+    assert q("rp1") == pytest.approx(0.2) and q("rc1") == pytest.approx(0.2)               # (3.13), (3.14)
+    qe0, Qp0, qp0, qc0, Qc0 = q("e1"), -q("ip1"), q("rp1"), q("rc1"), -q("ic1")
+    s = (-1) ** (b + 1)
+    pred, conv = ("11", "8") if b else ("13", "10")
+    v = core.step(frozenset(settings.setting_groups(pred)), src)
+    d = 2 + 5 * mu
+    assert v[core.ni["out1"]] == pytest.approx((5 * vo + 2 * (Qp0 - qe0) - s * qp0) / d, rel=1e-8)      # (3.18)
+    vn = (2 * vo + 2 * mu * (qe0 - Qp0) + s * mu * qp0) / d
+    assert v[core.ni["sn1"]] == pytest.approx(vn, rel=1e-8)                                              # (3.19)
+    assert q("e1") == pytest.approx(vn, rel=1e-8)                                                         # (3.20)
+    assert -q("ip1") == pytest.approx((3 * vo + 2 * (1 + mu) * (Qp0 - qe0) - s * (1 + mu) * qp0) / d,
+                                      rel=1e-8)                                                          # (3.22)
+    assert q("rp1") + q("sp1") == pytest.approx(qp0, rel=1e-10)                                        # (3.17)
+    if b:
+        assert q("sp1") == pytest.approx((-vo + (1 + 2 * mu) * qp0 + s * mu * (Qp0 - qe0)) / d, rel=1e-8)  # (3.21)
+    v = core.step(frozenset(settings.setting_groups(conv)), src)
+    dd = (2 + 3 * mu) * (2 + 5 * mu)
+    assert v[core.ni["out1"]] == pytest.approx(
+        (15 * mu * vo + 6 * mu * (Qp0 - qe0) + (4 + 10 * mu) * Qc0 - s * (3 * mu * qp0 + (2 + 5 * mu) * qc0)) / dd,
+        rel=1e-8)                                                                                         # (3.26)
+    assert -q("ic1") == pytest.approx(
+        (5 * mu * vo + 2 * mu * (Qp0 - qe0) + 2 * (1 + mu) * (2 + 5 * mu) * Qc0) / dd
+        - s * (mu * qp0 + (1 + mu) * (2 + 5 * mu) * qc0) / dd, rel=1e-8)                                # (3.28)
+    assert q("rc1") + q("sc1") == pytest.approx(qc0, rel=1e-10)                                        # (3.25)
+    if b:
+        assert q("sc1") == pytest.approx(
+            (-5 * mu * vo + (1 + mu) * (2 + 5 * mu) * qc0 + mu * qp0) / dd
+            + s * mu * ((2 + 5 * mu) * Qc0 + 2 * (qe0 - Qp0)) / dd, rel=1e-8)                            # (3.27)
