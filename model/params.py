@@ -9,6 +9,7 @@
     comp_vos     the comparator's offset after storage: the architecture's budget (0.8 mV, 3 sigma),
                  no bench prints it yet
     noise_figs   ota_noise: the noise frozen across the capacitors in each setting (model/noise.py)
+    cpar         the core's plate parasitics, in units of each plate's capacitor (model/core_par.py)
 """
 import math
 import os

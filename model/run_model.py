@@ -1,6 +1,7 @@
 """Command bench `model`: the converter's model at the run's corner.
 
-Runs the block benches ota_settle, ota_noise and comp_noise through the sign-off's $SIGNOFF_HEADER
+Runs the block benches ota_settle, ota_noise, comp_noise and the core's plate parasitics
+(model/core_par.py) through the sign-off's $SIGNOFF_HEADER
 and $SIGNOFF_NETLIST in $SIGNOFF_DIR, takes the model's parameters from their figures
 (model/params.py), then converts a -1 dBFS coherent tone near 240 kHz on DRAWS fixed-seed dies with
 capacitor-ratio sigma $SIGNOFF_CAP_SIGMA_PCT. Prints the parameters, each die's SNDR and sndr_db, the
@@ -12,7 +13,7 @@ import sys
 
 import numpy as np
 
-from . import converter, params, run_noise, spectrum
+from . import converter, core_par, params, run_noise, spectrum
 
 DRAWS = 8
 
@@ -39,12 +40,13 @@ def main():
         st = run_noise.simulate("ota_settle.sp", "ota_settle", header, netlist, where)
         ota = run_noise.simulate("ota_noise.sp", "ota_noise", header, netlist, where)
         comp = run_noise.simulate("comp_noise.sp", "comp_noise", header, netlist, where)
+        cpar, _ = core_par.measure(header, netlist, where)
         for name, figs, key in (("ota_settle", st, "a0_swing_db"), ("comp_noise", comp, "noise_uv")):
             if key not in figs:
                 raise ValueError(f"{name} printed no {key}")
         block = dict(gain_db=st["a0_swing_db"], eps=params.residual(where),
                      vos=params.pair_offset_3sigma(), comp_vos=params.COMP_VOS_BUDGET,
-                     comp_noise=comp["noise_uv"] * 1e-6, noise_figs=ota)
+                     comp_noise=comp["noise_uv"] * 1e-6, noise_figs=ota, cpar=cpar)
         res = [(seed, sndr(p, seed)) for seed, p in dies(block, sigma)]
     except (KeyError, OSError, RuntimeError, ValueError) as e:
         print(f"model: {e}", file=sys.stderr)
@@ -54,6 +56,7 @@ def main():
     print(f"vos_mv = {block['vos'] * 1e3:.3f}")
     print(f"comp_vos_mv = {block['comp_vos'] * 1e3:.3f}")
     print(f"comp_noise_uv = {block['comp_noise'] * 1e6:.2f}")
+    print(f"cpar_max_pct = {100 * max(cpar.values()):.2f}")
     for seed, s in res:
         print(f"sndr_die{seed}_db = {s:.3f}")
     print(f"sndr_db = {min(s for _, s in res):.3f}")

@@ -206,3 +206,32 @@ def test_equal_capacitors_reproduce_thesis_equations(b):
         assert q("sc1") == pytest.approx(
             (-5 * mu * vo + (1 + mu) * (2 + 5 * mu) * qc0 + mu * qp0) / dd
             + s * mu * ((2 + 5 * mu) * Qc0 + 2 * (qe0 - Qp0)) / dd, rel=1e-8)                            # (3.27)
+
+
+def test_core_parasitics_from_known_currents():
+    """Both plates driven: the parasitic alone; one plate: the capacitor too."""
+    from model import core_netlist, core_par
+    _, _, caps = core_netlist.read()
+    figs = {}
+    for cap, (t, b, _) in caps.items():
+        figs[f"i_{cap}_{t}_both"], figs[f"i_{cap}_{t}_alone"] = 0.2e-12, 8.2e-12
+        figs[f"i_{cap}_{b}_both"], figs[f"i_{cap}_{b}_alone"] = 0.4e-12, 8.4e-12
+    rel, cx = core_par.parse(figs)
+    assert cx["rc1"] == pytest.approx(8e-12)
+    t, b, _ = caps["rc1"]
+    assert rel[t] == pytest.approx(0.025) and rel[b] == pytest.approx(0.05)
+    bad = dict(figs)
+    bad[f"i_rc1_{t}_both"] = 9e-12
+    with pytest.raises(ValueError):
+        core_par.parse(bad)
+    del figs[f"i_rc1_{t}_alone"]
+    with pytest.raises(KeyError):
+        core_par.parse(figs)
+
+
+def test_plate_parasitics_of_a_few_percent_leave_codes_ideal():
+    """Parasitics of 2 to 9 % of each capacitor (core_par at ss_hot) on held plates move no code."""
+    from model import core_netlist
+    _, _, caps = core_netlist.read()
+    cpar = {n: 0.09 if n.startswith(("rtc", "stc")) else 0.04 for t, b, _ in caps.values() for n in (t, b)}
+    assert worst_error(converter.Params(cpar=cpar)) == 0
