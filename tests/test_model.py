@@ -235,3 +235,17 @@ def test_plate_parasitics_of_a_few_percent_leave_codes_ideal():
     _, _, caps = core_netlist.read()
     cpar = {n: 0.09 if n.startswith(("rtc", "stc")) else 0.04 for t, b, _ in caps.values() for n in (t, b)}
     assert worst_error(converter.Params(cpar=cpar)) == 0
+
+
+def test_match_compares_the_six_codes():
+    from model import run_match
+    vins = [(c - 511.5) * LSB for c in (64, 243, 422, 601, 780, 959)]
+    tran = {f"vin_{k}": v for k, v in enumerate(vins, 1)}
+    tran.update({f"code_{k}": c for k, c in enumerate([64, 243, 422, 601, 780, 959], 1)})
+    codes, got, diff = run_match.compare(tran, {})
+    assert got == [64, 243, 422, 601, 780, 959] and diff == 0
+    tran["code_3"] = 425
+    assert run_match.compare(tran, {})[2] == 3
+    del tran["vin_6"]
+    with pytest.raises(ValueError):
+        run_match.compare(tran, {})
