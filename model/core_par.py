@@ -7,7 +7,8 @@ own plate capacitance), and a drive on that plate alone adds X:
 
     C_par,plate = |I_both| / (2 pi f),      C_X = |I_alone| / (2 pi f) - C_par,plate
 
-The model takes C_par of every plate in units of its own capacitor's C_X.
+The model takes C_par of every plate in units of its own capacitor's C_X, and each C_X in units of
+their mean (a unit left off shows as 7/8).
 """
 import math
 import os
@@ -96,3 +97,11 @@ def parse(figs):
         for plate in (t, b):
             rel[plate] = par[plate] / cx[cap]
     return rel, cx
+
+
+def relative(cx):
+    """{capacitor: C_X / mean C_X}"""
+    if not cx:
+        raise ValueError("core_par: no capacitor measured")
+    mean = sum(cx.values()) / len(cx)
+    return {k: v / mean for k, v in cx.items()}

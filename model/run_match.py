@@ -43,8 +43,9 @@ def main():
         st = run_noise.simulate("ota_settle.sp", "ota_settle", header, netlist, where)
         if "a0_swing_db" not in st:
             raise ValueError("ota_settle printed no a0_swing_db")
-        cpar, _ = core_par.measure(header, netlist, where)
-        block = dict(gain_db=st["a0_swing_db"], eps=params.residual(where), cpar=cpar)
+        cpar, cx = core_par.measure(header, netlist, where)
+        block = dict(gain_db=st["a0_swing_db"], eps=params.residual(where), cpar=cpar,
+                     caps=core_par.relative(cx))
         tran = run_noise.simulate("adc_dc.sp", "adc_dc", header, netlist, where)
         codes, got, diff = compare(tran, block)
     except (KeyError, OSError, RuntimeError, ValueError) as e:

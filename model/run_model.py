@@ -19,10 +19,12 @@ DRAWS = 8
 
 
 def dies(p_block, sigma_pct, draws=DRAWS):
-    """(seed, Params) of each fixed-seed die: the block figures with its own capacitor draw."""
+    """(seed, Params) of each fixed-seed die: the block figures, the capacitors as the netlist has
+    them (p_block's caps) times the die's own draw."""
     for seed in range(1, draws + 1):
         p = converter.Params(**p_block)
-        p.caps = converter.draw_caps(np.random.default_rng(seed), sigma_pct)
+        draw = converter.draw_caps(np.random.default_rng(seed), sigma_pct)
+        p.caps = {n: p_block.get("caps", {}).get(n, 1.0) * v for n, v in draw.items()}
         yield seed, p
 
 
@@ -40,13 +42,14 @@ def main():
         st = run_noise.simulate("ota_settle.sp", "ota_settle", header, netlist, where)
         ota = run_noise.simulate("ota_noise.sp", "ota_noise", header, netlist, where)
         comp = run_noise.simulate("comp_noise.sp", "comp_noise", header, netlist, where)
-        cpar, _ = core_par.measure(header, netlist, where)
+        cpar, cx = core_par.measure(header, netlist, where)
         for name, figs, key in (("ota_settle", st, "a0_swing_db"), ("comp_noise", comp, "noise_uv")):
             if key not in figs:
                 raise ValueError(f"{name} printed no {key}")
         block = dict(gain_db=st["a0_swing_db"], eps=params.residual(where),
                      vos=params.pair_offset_3sigma(), comp_vos=params.COMP_VOS_BUDGET,
-                     comp_noise=comp["noise_uv"] * 1e-6, noise_figs=ota, cpar=cpar)
+                     comp_noise=comp["noise_uv"] * 1e-6, noise_figs=ota, cpar=cpar,
+                     caps=core_par.relative(cx))
         res = [(seed, sndr(p, seed)) for seed, p in dies(block, sigma)]
     except (KeyError, OSError, RuntimeError, ValueError) as e:
         print(f"model: {e}", file=sys.stderr)
@@ -57,6 +60,7 @@ def main():
     print(f"comp_vos_mv = {block['comp_vos'] * 1e3:.3f}")
     print(f"comp_noise_uv = {block['comp_noise'] * 1e6:.2f}")
     print(f"cpar_max_pct = {100 * max(cpar.values()):.2f}")
+    print(f"cap_spread_pct = {100 * (max(block['caps'].values()) - min(block['caps'].values())):.3f}")
     for seed, s in res:
         print(f"sndr_die{seed}_db = {s:.3f}")
     print(f"sndr_db = {min(s for _, s in res):.3f}")

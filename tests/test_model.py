@@ -249,3 +249,21 @@ def test_match_compares_the_six_codes():
     del tran["vin_6"]
     with pytest.raises(ValueError):
         run_match.compare(tran, {})
+
+
+def test_capacitors_relative_to_their_mean_and_dies_keep_them():
+    from model import core_par, run_model
+    rel = core_par.relative({"a": 8e-12, "b": 8e-12, "c": 7e-12, "d": 9e-12})
+    assert rel == pytest.approx({"a": 1.0, "b": 1.0, "c": 0.875, "d": 1.125})
+    with pytest.raises(ValueError):
+        core_par.relative({})
+    (seed, p), = list(run_model.dies({"caps": {"sc1": 0.875}}, 0.0, draws=1))
+    assert p.caps["sc1"] == pytest.approx(0.875) and p.caps["rc1"] == pytest.approx(1.0)
+
+
+def test_a_unit_left_off_one_capacitor_costs_sndr():
+    """One of eight units of C_sc missing on one side (the planted fault core_unit_missing): the
+    tone's SNDR falls far below model_sndr's 57 dB."""
+    p = converter.Params(caps={"sc1": 0.875}, gain_db=63)
+    c = converter.Converter(p)
+    assert spectrum.sndr_db([c.convert(v) for v in spectrum.tone()]) < 55
