@@ -4,6 +4,7 @@
 #   make sizes     print every block's device sizes from the tables
 #   make rtl       controller bench (Verilator, around the ideal charge model) and reset test (Icarus)
 #   make cosim     the controller as a d_cosim library for the transistor benches
+#   make flow      the controller through the kit's OpenROAD flow, in build/flow (flow/run.sh)
 #   make convert   the whole converter at typical: signoff sim of adc_dc at tt, nominal circuit alone
 #   make test      pytest
 #   make layout    the drawn op-amp: build/gds/ash_ota.gds, ash_cmfb.gds (layout/ash_ota.py)
@@ -28,7 +29,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONFIGS := $(sort $(wildcard signoff/ashledger.toml signoff/ash_ota.toml))
 
-.PHONY: all venv tables sizes rtl rtl-run cosim convert layout layout-png extracted test check review mc clean
+.PHONY: all venv tables sizes rtl rtl-run cosim flow convert layout layout-png extracted test check review mc clean
 all: rtl cosim
 
 venv: $(VENV)/.done
@@ -79,6 +80,10 @@ $(BUILD)/cosim/ash_ctrl_cosim.so: rtl/ash_ctrl_cosim.sv rtl/ash_ctrl.sv
 	grep -q 'VL_DATA([0-9]*,din,3,0)' $(BUILD)/cosim/_obj_dir/inputs.h
 	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*,[0-9]*,0)' $(BUILD)/cosim/_obj_dir/outputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ')" = "sw_o,29,0) st_o,16,0) "
 	mv $(BUILD)/cosim/.so $@
+
+# the controller's layout: OpenROAD-flow-scripts, slow and fast corners, then the flow bench's figures
+flow: venv
+	sh flow/run.sh
 
 # the converter at typical
 convert: venv cosim
