@@ -19,7 +19,8 @@ export PLACE_DENSITY   = 0.50
 
 # Liberty's fanout limit of 8 binds the tree too
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
+export CTS_CLUSTER_DIAMETER = 60
 
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.02
