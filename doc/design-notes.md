@@ -469,3 +469,25 @@ that made them and say whether they come from the model, the schematic or an ext
   86.5, 92.6, 69.1 deg at tt, ss_hot, ss_cold, ff_cold (schematic 77.1, 83.0, 76.3, 66.4 and 77.2,
   83.9, 90.4, 62.8); ota_settle unchanged (34.07 ns at tt, 36.16 at ss_hot). An empty track alone
   between them left 2.6 fF.
+
+## Controller through the OpenROAD flow (flow/run.sh; figures from `signoff sim signoff/ashledger.toml flow`)
+
+- **The clock root drove 16 buffers against Liberty's fanout limit of 8.** With CTS_BUF_DISTANCE 100
+  the H-tree's middle level fell away in the 120 um core and clkbuf_0 fed all 16 leaves (also with
+  CTS_CLUSTER_DIAMETER 60). Fix: CTS_BUF_DISTANCE 50, three buffers deep, fanout 4 to 5 each; the
+  tree's latency at the slow corner went from 0.55 to 0.53 ns.
+- **SW misses MEN at the slow corner: setup_slack_slow_ns -0.348 ns** (flow_setup_slow; the other
+  four rows met: 0 violations, hold 0.366 slow, setup 0.236 and hold 0.123 fast). The SDC holds SW,
+  DSEL, AZ and TRK to the 0.70 ns CKSW-to-MEN window that the edge bench measured at the slow corner,
+  counted from the cksw pin, less 0.05 ns uncertainty. On the routed block at the slow Liberty
+  (1.08 V, 125 C, 5 % derate) sw[20] arrives 1.00 ns after CKSW: pin 0.04, three clock buffers 0.49,
+  dfrbpq_1 clock-to-output 0.29, an inverter 0.06 (SW's reset value is 1 and the kit has no flop
+  with a set, so synthesis inverts a reset flop) and the port's buf_8 0.12. Cause: the edge bench's
+  controller is one clock buffer and one flop (0.59 ns at ss_hot); a routed controller of 65 flops
+  needs a tree of three levels under the fanout limit of 8, and that alone takes most of the window.
+  Not fixed in the flow (no setting shortens a three-level tree by 0.35 ns, and the window is the
+  measured one, not eased). The fix lies outside flow/: a window of about 1.1 ns at the slow corner
+  in ash_clkgen (CKSW earlier or MEN later, against make <= 4 ns at ss_hot), or SW registered nearer
+  the pin. Open, for the lead. At the fast Liberty (1.32 V, -40 C) SW arrives 0.41 ns after CKSW
+  against the 0.42 ns window measured at ff_cold: the SDC's one output delay holds the slow window
+  only, so that margin is not checked by the flow.
