@@ -22,16 +22,16 @@ set_load 0.010 [all_outputs]
 set_input_delay -clock cksw -min 0.0 [get_ports cmp]
 set_input_delay -clock cksw -max [expr {$clk_period / 2 - 1.5}] [get_ports cmp]
 
-# rst_n: asynchronous, released long before the first edge matters; a bound, no hold
+# rst_n: asynchronous; its release reaches every flop within 5 ns, no hold
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-
-# SW, DSEL, AZ, TRK reach ash_swdrv, whose gates MEN opens 1.5 ns after CKSW (CLK + 1.5 and + 3 ns).
+# SW, DSEL, AZ, TRK reach ash_swdrv, whose gates MEN makes 1.5 ns after CKSW (CLK + 1.5 and + 3 ns).
 # The output delay stands for what the window leaves: SW must settle within 0.70 ns of CKSW at this
 # pin, the CKSW-to-MEN window that the edge bench measured at the slow corner after ash_swdrv's own
 # delay (edge.ctrl_window_min_ns, ss_cold and ss_hot). Clocks propagate from the pin, so the tree's
-# latency counts against the window. Hold: no new value before the edge (the old groups opened
+# latency counts against the window. The fast corner's own window (0.42 ns, ff_cold) is not held:
+# one output delay serves both corners. Hold: no new value before the edge (the old groups opened
 # 0.5 ns before it).
 set ctrl_window 0.70
 set fast_out [get_ports {sw[*] dsel[*] az trk}]
