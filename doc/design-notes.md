@@ -462,7 +462,7 @@ that made them and say whether they come from the model, the schematic or an ext
   tt, read from the same AC data outside meas.loop). Cause in layout/ash_ota.py's track_order: the
   pairs go in order of name, so inp is outp's neighbour (and inn outn's) wherever no other pair's
   track falls between them (track_order of inp, inn, outp, outn, vdd, vss gives inp, outp, -, vdd,
-  vss, -, outn, inn). Fix (open; the layout is not this helper's): the inputs outermost in
+  vss, -, outn, inn). Fix (applied by the lead afterwards, one line of the script): the inputs outermost in
   track_order, beside the pair's drains (d1a, d1b: low impedance, and their coupling to the outputs
   runs the Miller way). Tried on a copy of the script (one line): inp-outp under 0.15 fF, LVS
   matched, and ota_loop passes on its extraction: pm_dm 76.6, 83.2, 69.0, 65.6 deg and pm_cm 81.1,
@@ -523,7 +523,11 @@ that made them and say whether they come from the model, the schematic or an ext
   4.5, 1.9 and 140 mV (the earlier drawn run of the lead's checkout read 174 mV at ff_cold). The
   output CM alternates from phase to phase through reset (0.29 V, 0.96 V, ... 0.59 V, 0.64 V)
   where the schematic's alternation dies within 10 phases: the CMFB's refresh overcorrects there.
-  Cause in the layout's loads on vctrl or the outputs not yet found.
+  Cause: the same outp-inp and outn-inn coupling as in ota_loop's entry above (6.7 and 7.2 fF), a
+  positive common-mode feedback inside the cell. Fix: the inputs outermost in the layout's channel
+  order (applied in the lead's checkout): ota_settle on the merged extraction at ff_cold then read
+  startup_cm_mv 11.99 mV, t_settle 33.9 ns, vov_margin 72.2 mV (`signoff sim signoff/ashledger.toml
+  ota_settle --corner ff_cold --samples 0`, this session, after the pair's bias of this section).
 
 ## Controller through the OpenROAD flow (flow/run.sh; figures from `signoff sim signoff/ashledger.toml flow`)
 
