@@ -59,9 +59,11 @@ xclkdrv CLK clkr vdd_s 0 sg13g2_inv_4
 * ---- the run: to the sixth code's DRDY and 2 phases more ---------------------------------------------
 * reltol 1e-3 for this bench alone (the other benches keep the sign-off's 1e-4): the first conversion
 * at reltol 1e-3 and 1e-4 gave residues within 0.07 mV (0.09 LSB) after all 28 phases, with 2.4 times
-* fewer minutes (Ashledger design notes, 'The whole converter'); steps of at most 2 ns between edges
+* fewer minutes (Ashledger design notes, 'The whole converter'); steps of at most 1 ns: at 2 ns,
+* six of eight mismatch runs stopped with 'timestep too small' at a clock edge, at 1 ns one of the
+* six (design notes, 'Timestep too small at the clock edges')
 .options reltol=1e-3
-.tran 1n {tc1+6*tconv+2*T} 0 2n
+.tran 1n {tc1+6*tconv+2*T} 0 1n
 * the timing parameters, for the measurements below (.control does not see .param)
 vp_tc1 p_tc1 0 {tc1}
 vp_tconv p_tconv 0 {tconv}

@@ -24,7 +24,7 @@ def make(samples):
     deck, n1 = re.subn(r"^\.param v1 = .*$", ".param v1 = -0.21 v2 = -0.21 v3 = -0.21 v4 = -0.21 v5 = -0.21 v6 = -0.21",
                        deck, flags=re.M)
     # to the first code's DRDY and its reading: the second conversion's phase 1
-    deck, n2 = re.subn(r"^\.tran 1n \{tc1\+6\*tconv\+2\*T\} 0 2n$", ".tran 1n {tc1+tconv+2*T} 0 2n", deck, flags=re.M)
+    deck, n2 = re.subn(r"^\.tran 1n \{tc1\+6\*tconv\+2\*T\} 0 1n$", ".tran 1n {tc1+tconv+2*T} 0 1n", deck, flags=re.M)
     # power over the first conversion; the measurements of conversions 2 to 6 are not reached
     deck = deck.replace("let tb = tc1+6*tconv", "let tb = tc1+tconv").replace("let ta = tc1+tconv\n", "let ta = tc1\n")
     keep = []
