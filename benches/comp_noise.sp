@@ -28,8 +28,8 @@ vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
 vcms cms 0 {vcmv}
 rvcm cms vcm 100
-* preamp tail bias: a copy of ash_bias's vbc, one 5 um diode finger at L = 1 um carrying 5 uA
-ibias vddb vb 5u
+* preamp tail bias: a copy of ash_bias's vbc, one 5 um diode finger at L = 1 um carrying 10 uA
+ibias vddb vb 10u
 xmbias vb vb 0 0 sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * op-amp-like sources at VCM, differential AC drive for the gain; their 1 kOhm is the op-amp's output

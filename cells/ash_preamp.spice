@@ -1,7 +1,7 @@
 * ash_preamp: the comparator's preamplifier (Ashledger, architecture.md; design review R5, R1/N1).
 * Ports: inp inn  inputs (held gate nodes, common mode at VCM = VDD/2)
 *        outp outn  outputs into the offset-storage capacitors Coos; outp - outn = +A (inp - inn)
-*        vb  tail bias from ash_bias's vbc (gate of a diode NMOS, L = 1 um, 1 uA per um of width)
+*        vb  tail bias from ash_bias's vbc (gate of a diode NMOS, L = 1 um, 2 uA per um of width)
 *        vdd vss
 * NMOS pair with a differential load of kit rppd poly resistors. The resistors' midpoint drives the
 * gates of a PMOS pair that carries the DC current, so the resistors carry none and set the gain
@@ -15,8 +15,9 @@
 .subckt ash_preamp inp inn outp outn vb vdd vss
 * tail: 150 uA. The noise frozen at each decision goes as kT / (gm tau_az) and R5 caps tau_az at
 * 10 ns, so gm alone is left: 40 uA gave 121 uV at tt. Mirror of ash_bias's vbc diode (one 5 um
-* finger, L = 1 um, 1 uA/um): 30 of the same fingers
-XMT tail vb vss vss sg13_lv_nmos w=150u l=1u ng=30 ad=28.5p as=30p pd=161.4u ps=172u
+* finger, L = 1 um, 2 uA/um, for the diode's Vds margin): 15 of the same fingers; Vds 0.36 V at tt,
+* 0.26 V at ss_cold against the diode's 0.32 and 0.37 V (copy +2 %, -7 %, table)
+XMT tail vb vss vss sg13_lv_nmos w=75u l=1u ng=15 ad=15p as=15p pd=86u ps=86u
 * input pair: 75 uA each at 0.5 uA/um, weak inversion: gm/ID = 24.6 at tt (1.85 mS), Vgs = 0.24 V
 * (0.31 V at ss_cold) so the tail keeps 0.26 V; L = 0.5 um: gm/gds 21, ro_n = 11 kOhm. Cgd about
 * 90 fF, neutralised in ash_comp

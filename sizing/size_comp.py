@@ -26,7 +26,8 @@ BUDGET = dict(noise_uv=80.0, tau_az=10e-9, gain=(10, 20), coos_max=0.3e-12)
 NOISE_AIM = 70.0           # uV at the worst corner: 10 uV under the row, for what the estimate leaves out
 TAILS_UA = (40, 80, 120, 150, 200)
 SS_HOT = dict(kt=378.15 / 300.15, gm_id=0.80)   # ss_hot against tt: kT up, gm/ID down (tables at 105 C: none)
-FINGER_TAIL_UM = 5.0       # ash_bias's vbc diode is one 5 um finger at L = 1 um, 1 uA/um
+FINGER_TAIL_UM = 5.0       # ash_bias's vbc diode is one 5 um finger at L = 1 um
+J_TAIL = 2e-6              # A/um in that diode: at 1 uA/um its Vgs - Vdsat was 48 mV at ff 105 C 1.14 V bcs
 
 def load(path):
     with open(path) as f:
@@ -61,10 +62,11 @@ def fingers(w_um, even=True):
 
 
 def junctions(w_um, nf):
-    """ad, as (um2) and pd, ps (um) of nf fingers, drains inside, as ash_tg (nf even or 1)."""
+    """ad, as (um2) and pd, ps (um) of nf fingers, drains inside when nf is even, as ash_tg."""
     z1, z2, wf = 0.34, 0.38, w_um / nf
-    if nf == 1:
-        a, p = wf * z1, 2 * (wf + z1)
+    if nf % 2:
+        a = wf * (z1 + (nf - 1) / 2 * z2)
+        p = 2 * (wf * ((nf - 1) / 2 + 1) + z1 + (nf - 1) / 2 * z2)
         return a, a, p, p
     return (wf * z2 / 2 * nf, wf * (2 * z1 + (nf - 2) / 2 * z2),
             (wf + z2) * nf, 2 * (wf * (2 + (nf - 2) / 2) + 2 * z1 + (nf - 2) / 2 * z2))
@@ -136,9 +138,16 @@ def main():
     n_tt, p_tt, gm, gm_p, r_load, r_out, a_tt = (pa[k] for k in ("n", "p", "gm", "gm_p", "r_load", "r_out", "a"))
     print(f"  picked {pick} uA: 1.25 x estimate (+) 22 uV within {NOISE_AIM:.0f} uV at ss_hot (row {BUDGET['noise_uv']:.0f}); "
           f"{pick * 1.2:.0f} uW at tt against the architecture's 0.1 mW for the comparator")
-    nt = round(i_tail / 1e-6 / FINGER_TAIL_UM)
+    nt = round(i_tail / J_TAIL / FINGER_TAIL_UM)
     line("XMT", mos_line(nt * FINGER_TAIL_UM, 1.0, nt),
-         f"tail {i_tail*1e6:.0f} uA: {nt} fingers of ash_bias's 5 um vbc diode (1 uA/um, L = 1 um)")
+         f"tail {i_tail*1e6:.0f} uA: {nt} fingers of ash_bias's 5 um vbc diode ({J_TAIL*1e6:g} uA/um, L = 1 um)")
+    # the copy: the tail's Vds is VCM - Vgs(pair) against the diode's Vgs; ID moves as gds/ID = (gm/ID)/(gm/gds)
+    for name, rows, vdd in (("tt", tt, 1.2), ("ss_cold", sc, 1.14)):
+        d = at_density(rows, "nmos", 1.0, 0.3, J_TAIL)
+        vds_t = vdd / 2 - at_density(rows, "nmos", l_in, 0.3, j_in)["vgs"]
+        err = (vds_t - d["vgs"]) * d["gm_id"] / d["gm_gds"]
+        print(f"  {'':10s} {name}: tail Vds {vds_t:.2f} V, diode {d['vgs']:.2f} V, Vdsat {d['vdsat']:.2f} V: "
+              f"copy {err:+.1%} (table, Vds 0.3 V)")
     w_in = i_tail / 2 / j_in
     n_sc = at_density(sc, "nmos", l_in, 0.3, j_in)
     line("XM1,XM2", mos_line(w_in, l_in, fingers(w_in)),

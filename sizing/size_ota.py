@@ -105,7 +105,8 @@ CC = 8.4e-12         # Miller capacitor, each side: kT/(beta Cc); 8.4 pF (the la
 RZ_SQ = 1.25         # nulling resistor, squares of rppd (w 4 um, l 5 um: about 0.33 kOhm), swept with CC
 R_CM = 300e3         # first-stage common-mode-defining resistors (rhigh), each side: R_CM * (C_CM + Cgs3) as the first cut's
 C_CM = 0.64e-12      # and their bypass capacitors: sized at ff 105 C with bcs passives (N4), doubled with Cgs3 (N5)
-I_VBC = 5e-6         # bias: comparator tail reference (L = 1 um at 1 uA/um)
+I_VBC = 10e-6        # bias: comparator tail reference, two M3 fingers
+J_VBC = 2e-6         # its diode at 2 uA/um, L = 1 um: Vgs - Vdsat 48 mV at 1 uA/um at ff 105 C 1.14 V bcs
 R_B = 35e3           # bias: IBIAS * RB lifts the sink cascodes' gate above the reference diode
 CS = 0.2e-12         # CMFB sense capacitors
 CR = 0.3e-12         # CMFB refresh capacitors: against M6's gate load on vctrl, the CM converges in reset (R7)
@@ -186,8 +187,13 @@ def design(corner="tt"):
     a(("ash_bias", "XMS1/XMS2", "nmos", 1, WF0, L0,
        f"cascoded sink, one tail finger ({I_A*1e6:g} uA) for XM3R; cascode gate = the ibias node"))
     a(("ash_bias", "XM3R", "pmos", 1, wf3, L3, "one finger of M3 at M3's current per finger: vbp = the first stage's output CM"))
-    a(("ash_bias", "XMPV", "pmos", 1, wf3, L3, f"one finger of M3 on vbp: {I_A*1e6:g} uA for the comparator's reference"))
-    a(("ash_bias", "XMNV", "nmos", 1, I_VBC / 1e-6, 1.0, "comparator tail reference (vbc): diode at 1 uA/um, L = 1 um, one finger"))
+    a(("ash_bias", "XMPV", "pmos", round(I_VBC / I_A), wf3, L3,
+       f"{round(I_VBC / I_A)} fingers of M3 on vbp: {I_VBC*1e6:g} uA for the comparator's reference"))
+    v1, v2 = (at_density(corner, "nmos", 1.0, 0.3, j) for j in (1e-6, J_VBC))
+    a(("ash_bias", "XMNV", "nmos", 1, I_VBC / J_VBC, 1.0,
+       f"comparator tail reference (vbc): diode at {J_VBC*1e6:g} uA/um, L = 1 um, one finger; Vgs - Vdsat "
+       f"{(v2['vgs'] - v2['vdsat'])*1e3:.0f} mV at {corner}, {(v2['vgs'] - v2['vdsat'] - v1['vgs'] + v1['vdsat'])*1e3:.0f} mV "
+       f"more than at 1 uA/um (R2, N5)"))
     info = dict(p1=p1, p2=p2, p3=p3, p5=p5, p6=p6, p0=p0, i1=i1)
     return d, info
 
