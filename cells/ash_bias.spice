@@ -27,7 +27,7 @@ XMS2 vbp ibias ns1 vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u 
 XM3R vbp vbp vdd vdd sg13_lv_pmos w=6.5u l=0.35u ng=1 ad=2.21p as=2.21p pd=13.68u ps=13.68u
 * two fingers of M3 on vbp: 10 uA for the comparator's reference
 XMPV vbc vbp vdd vdd sg13_lv_pmos w=13u l=0.35u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u
-* vbc diode, one 5 um finger at 2 uA/um, L = 1 um: Vgs - Vdsat 26 mV above 1 uA/um's (48 mV at
-* ff 105 C 1.14 V bcs, R2)
+* vbc diode, one 5 um finger at 2 uA/um, L = 1 um: Vgs - Vdsat 26 mV above 1 uA/um's (table, tt);
+* 79 mV at ff 105 C 1.14 V bcs, where 1 uA/um left 48 (R2)
 XMNV vbc vbc vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 .ends ash_bias
