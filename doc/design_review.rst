@@ -32,20 +32,21 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - high
      - NMOS input pair on a simple tail; Ron*W of mid-rail TGs measured (sizing/tables); the stack at
        gm/ID 20 (pair), 22 (cascodes), 17.5 (loads, 6.5 um fingers); the cascode gate from a narrow
-       diode at M2's length on the tail node (N5)
-     - project row vov_margin (ota_settle.vov_margin_min_mv >= 50 mV, every corner), `signoff sim
-       ... ota_settle`, this session: 80.5 mV tt, 70.3 ss_hot, 87.4 ss_cold, 72.2 ff_cold (the
-       pair 80.5, 88.6, 90.2, 72.2). The crossings, once, outside CI (`signoff sim` of a scratch
-       copy of signoff/ashledger.toml with the three corners added), this session:
-       ff 105 C 1.14 V bcs: ota_settle 32.9 ns, vov_margin 48.3 mV (the pair 67.8, the cascode
-       98.4; the least is ash_bias's comparator diode XMNV, 48.3, and the tail's reference XMB1
-       reads 52.4), startup_cm 8.8 mV, i_ota 2255 uA; ota_loop 62.0 deg DM, 61.1 deg CM;
-       ss 0 C bcs: ota_settle 33.9 ns, vov_margin 80.9 mV (the pair 86.1), startup_cm 7.3 mV,
-       i_ota 1651 uA; ota_loop 72.1 deg DM, 77.1 deg CM;
-       ff 0 C wcs: ota_settle 40.2 ns, vov_margin 76.9 mV (the pair 76.9), startup_cm 5.2 mV,
-       i_ota 2349 uA; ota_loop 65.4 deg DM, 81.9 deg CM;
-       comp (t_resolve, tau_az): 1.47 and 6.22 ns ff 105 C 1.14 V bcs, 2.29 and 7.29 ns
-       ss 0 C bcs, 1.18 and 8.35 ns ff 0 C wcs. Open: XMNV at ff 105 C 1.14 V bcs (design notes)
+       diode at M2's length on the tail node (N5); the comparator's tail reference (ash_bias's vbc
+       diode XMNV and the preamp tail XMT) at 2 uA/um, XMNV on two fingers of M3 (10 uA)
+     - project row vov_margin (ota_settle.vov_margin_min_mv >= 50 mV, every corner, and since
+       this landing at the three crossings, corners of signoff/ashledger.toml), `signoff sim ...
+       ota_settle --corner C --samples 0`, one corner a run, this session, branch compbias
+       (schematic, the op-amp from its extraction): 80.3 mV tt, 71.2 ss_hot (the cascode M2),
+       87.3 ss_cold, 72.2 ff_cold; ff 105 C 1.14 V bcs 52.5 mV (the least now the op-amp tail's
+       reference XMB1, 52.5; XMNV 79.5, 48.3 before; the pair 67.7), ss 0 C bcs 81.7 mV (the pair
+       85.8), ff 0 C wcs 76.9 mV (the pair 76.9). ota_settle at the same runs: 34.8 ns tt, 43.3
+       ss_hot, 41.8 ss_cold, 33.9 ff_cold, 34.1, 35.9 and 41.5 ns at the three crossings;
+       startup_cm 9.1, 5.1, 0.4, 12.0 mV and 9.9, 6.3, 6.5 mV; i_ota 2255, 1653, 2295 uA at the
+       crossings. comp (t_resolve, tau_az), same session: 1.47 and 6.60 ns ff 105 C 1.14 V bcs,
+       2.30 and 7.50 ns ss 0 C bcs, 1.18 and 8.76 ns ff 0 C wcs; comp_noise 70.6, 64.3, 44.6 uV.
+       ota_loop, same session: 63.3 / 63.9 deg DM / CM ff 105 C 1.14 V bcs, 73.9 / 78.2 ss 0 C
+       bcs, 63.7 / 84.1 ff 0 C wcs, 62.1 / 69.6 ff_cold
    * - R3
      - charge injection of large TGs at ff_cold
      - high
@@ -66,8 +67,10 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - comparator autozero from the previous decision
      - medium
      - Coos 250 fF, autozero tau <= 10 ns; preamp tail 150 uA for the noise (R1)
-     - comp at every corner (`signoff sim ... comp`, this session): t_resolve 1.14 to 2.44 ns, tau
-       6.65 to 8.96 ns; comp_noise 49.0 to 68.7 uV (row comp_noise_max <= 80); the planted fault
+     - comp at every corner (`signoff sim ... comp`, branch compbias, the tail at 2 uA/um):
+       t_resolve 1.62 tt, 2.43 ss_hot, 2.42 ss_cold, 1.14 ff_cold ns; tau 7.87, 8.65, 9.24, 6.95 ns
+       (7.52, 8.23, 8.96 at tt, ss_hot, ss_cold with the tail at 1 uA/um); comp_noise 55.3, 68.7,
+       61.7, 49.0 uV (row comp_noise_max <= 80); the crossings in R2; the planted fault
        comp_oos_phase fails comp_resolve (the bench's pairs carry 2 mV of offset, as a die does)
    * - R6
      - stability measured on the wrong network
@@ -154,7 +157,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - ota_settle, `signoff sim`, this session: the pair's Vds - Vdsat 80.5 mV tt, 88.6 ss_hot,
        90.2 ss_cold, 72.2 ff_cold; at the crossings (once, outside CI) 67.8 ff 105 C 1.14 V bcs,
        86.1 ss 0 C bcs, 76.9 ff 0 C wcs (36.4 and 36.5 before); vov_margin at the crossing
-       ff 105 C 1.14 V bcs 48.3 mV, on ash_bias's comparator diode XMNV: open
+       ff 105 C 1.14 V bcs 48.3 mV on ash_bias's comparator diode XMNV, 52.5 mV with vbc at
+       2 uA/um (R2)
    * - N6
      - the output branch is not mirrored
      - medium

@@ -509,7 +509,7 @@ that made them and say whether they come from the model, the schematic or an ext
   ss 0 C bcs: 33.9 ns, 7.3 mV, 86.1 mV, 72.1 and 77.1 deg, comp 2.29 ns (7.29 ns); ff 0 C wcs:
   40.2 ns, 5.2 mV, 76.9 mV, 65.4 and 81.9 deg, comp 1.18 ns (8.35 ns). Every row met but
   vov_margin at ff 105 C 1.14 V bcs (next entry).
-- **ash_bias's comparator diode XMNV reads 48.3 mV at ff 105 C 1.14 V bcs (open; 47.3 before).** A
+- **ash_bias's comparator diode XMNV reads 48.3 mV at ff 105 C 1.14 V bcs (47.3 before).** A
   diode's Vds - Vdsat is its Vgs - Vdsat, least where the threshold is lowest; at 1 uA/um and
   L 1 um it has nothing to spare there (the tail's reference XMB1 reads 52.4 mV). A follower or a
   resistor lifting its drain would move its Vds from the preamp tail's 0.26 V, and at L 1 um the
@@ -517,6 +517,26 @@ that made them and say whether they come from the model, the schematic or an ext
   ash_bias, ash_preamp and comp.sp's copy: vbc's diode and the preamp's tail at 2 uA/um (about
   25 mV more diode margin at tt, tables), that is XMNV on two fingers of MPV (10 uA) and the tail
   in 15 fingers of 5 um.
+- **Fix: vbc at 2 uA/um** (XMPV two fingers of M3, 10 uA into XMNV's 5 um finger; XMT 15 fingers of
+  5 um, 150 uA; comp.sp's and comp_noise.sp's diode copies at 10 uA). ota_settle, one corner a run,
+  scratch copy with the crossings: XMNV 79.5 mV at ff 105 C 1.14 V bcs (188 tt, 163 ss_hot, 253
+  ss_cold, 170 ff_cold); vov_margin 52.5 mV there, the least now XMB1 (the op-amp tail's reference,
+  10 uA in 8 um at L 0.5, unchanged: 2.5 mV to spare). The tail's copy (tables): tail Vds 0.36 /
+  0.26 V against the diode's 0.32 / 0.37 V at tt / ss_cold, +2 % / -7 %; at 1 uA/um the diode sat
+  lower and the tail ran hotter. comp before and after, the same corner: i_comp 157.9 to 154.0 uA
+  tt, 155.5 to 151.4 ss_hot, 139.8 to 138.6 ss_cold, 173.8 to 165.9 ff 105 C 1.14 V bcs; tau_az 7.52
+  to 7.87, 8.23 to 8.65, 8.96 to 9.24, 6.22 to 6.60 ns (less tail current, higher ro under the
+  loads); t_resolve within 0.01 ns; comp_noise within 0.1 uV. Rows unchanged in status at the four
+  corners and the crossings (comp, comp_noise, ota_settle, ota_loop); tau_az has 0.76 ns left at
+  ss_cold.
+- **The crossings as corners of signoff/ashledger.toml.** Every row without a corners list runs
+  there: ota_settle, vov_margin, ota_pm_dm, ota_pm_cm, comp_resolve, comp_tau_az, comp_valid_fall,
+  comp_noise_max, the edge rows and model_testmode. adc_dc's, noise's, model_sndr's, model_match's,
+  rtl's and flow's rows name their corners; model_testmode (locked, `model.testmode_agree`, no
+  corners list) would pull the model bench onto all seven corners once it is built. edge at ff 0 C
+  wcs (schematic, `--corner`, once): gap 0.323 ns, off-to-on 0.871 ns, make 2.07 ns, CKSW to MEN
+  0.429 ns, wrong states and glitches 0; `--corner` replaces a row's list, so edge_ctrl_window_slow
+  (ss_hot, ss_cold only) printed a miss there that a default run does not make.
 - **The drawn op-amp's CM at the end of reset: 140 mV off at ff_cold (open).** `signoff run
   signoff/ash_ota.toml` (this session, extracted ash_ota and ash_cmfb, C only): ota_settle_drawn
   34.5 ns tt, 43.0 ss_hot, 42.1 ss_cold, 33.9 ff_cold (row met, SIGNOFF PASS), startup_cm_mv 8.6,
