@@ -536,7 +536,9 @@ that made them and say whether they come from the model, the schematic or an ext
   corners list) would pull the model bench onto all seven corners once it is built. edge at ff 0 C
   wcs (schematic, `--corner`, once): gap 0.323 ns, off-to-on 0.871 ns, make 2.07 ns, CKSW to MEN
   0.429 ns, wrong states and glitches 0; `--corner` replaces a row's list, so edge_ctrl_window_slow
-  (ss_hot, ss_cold only) printed a miss there that a default run does not make.
+  (ss_hot, ss_cold only) printed a miss there that a default run does not make. The planted fault
+  comp_oos_phase, now rerun at seven corners, still leaves comp_resolve with no value at tt and at
+  ff 105 C 1.14 V bcs (comp on a patched copy of this branch, once).
 - **The drawn op-amp's CM at the end of reset: 140 mV off at ff_cold (open).** `signoff run
   signoff/ash_ota.toml` (this session, extracted ash_ota and ash_cmfb, C only): ota_settle_drawn
   34.5 ns tt, 43.0 ss_hot, 42.1 ss_cold, 33.9 ff_cold (row met, SIGNOFF PASS), startup_cm_mv 8.6,
