@@ -381,6 +381,25 @@ that made them and say whether they come from the model, the schematic or an ext
   after A, when the top plate already floats, so the charge on the top node, which is what the next
   share moves, does not change; the jump was only the floating pair's voltage. Not kept.
 
+## Timestep too small at the clock edges (adc_dc with mismatch; runs in /work/dbg of this session, copies of the clean-clone CI's run folders)
+
+- **Six of eight mismatch runs stopped with 'timestep too small ... cause unrecorded'.** Reproduced
+  tt sample 2 from its CI run folder: it stops at 7.94857 us every time, the first step after the
+  bench clock's pulse breakpoint (CLK edge 111, conversion 4, phase 9), each retry cut by 8 down to
+  the minimum step (2e-20 s) and once more (2.5e-21 s): a Newton iteration that fails however short
+  the step, with no node named. Nothing is near a rail there (every node within -0.22 .. 1.41 V over
+  the 50 ns before it; the extremes are internal nodes of kit cells in ash_clkgen). All nine stops
+  seen (CI and here) fall in conversions 4 to 6, the positive inputs, and none in a nominal run.
+  Tried on that sample, each a whole run to the stop: bypass off, trtol 1 (xtrtol removed), gear
+  order 2 at most, itl4 40, reltol 1e-4 for the bench: the same stop at the same time; rshunt 1e12:
+  an earlier stop at another clock edge (5.30752 us). Steps of at most 1 ns (was 2 ns): ran through.
+  The six CI runs that had stopped, rerun with 1 ns: five ran to the end (codes within the 3 LSB of
+  dc_mismatch: ff_cold sample 2 61, 241, 420, 600, 778, 960; the others within 1.5 LSB), ff_cold
+  sample 1 stopped at 10.7356 us (1.3 ns after CLK edge 150, the controller's clock edge). Taken: 1 ns
+  (benches/adc_dc.sp), at no cost in run time on the sample that ran through. Cause still not
+  found; a bench clock without breakpoints (a 14 MHz sine squared by three kit inverters) is being
+  tried on the two samples that still stop.
+
 ## Op-amp layout (layout/ash_ota.py; checks from `signoff run signoff/ash_ota.toml --only drc,lvs`)
 
 - **N+ diffusion more than 20 um from a substrate tie (LU.b).** The first cut had guard rings only,
