@@ -22,12 +22,12 @@
 * at ff_cold (about 0.32 to 0.35 ns at the switch gates) and the make at ss_hot. MEN and STB come
 * straight from the CLK pin (one NAND and a buffer), every other output from a tap through the same
 * NAND and buffer, so the taps set the gaps. At the switch gates, after ash_swdrv (benches/edge.sp
-* with ash_ctrl through d_cosim, schematic), ss_hot / ff_cold: TRKE/AZE 0.35 / 0.18 ns, group A
-* 0.95..1.11 / 0.50..0.59, group B 1.71..1.84 / 0.91..0.99, CKSW 2.47 / 1.34, MEN 3.26 / 1.76,
-* make 3.53..3.77 / 1.91..2.05. The window, CKSW to MEN, is 0.78 / 0.42 ns; the bench's controller
+* with ash_ctrl through d_cosim, schematic), ss_hot / ff_cold: TRKE/AZE 0.33 / 0.17 ns, group A
+* 0.95..1.15 / 0.50..0.61, group B 1.74..1.91 / 0.93..1.02, CKSW 2.47 / 1.34, MEN 3.26 / 1.76,
+* make 3.57..3.75 / 1.94..2.04. The window, CKSW to MEN, is 0.79 / 0.42 ns; the bench's controller
 * (its clock buffer and dfrbpq_1's Liberty clock-to-output) moves SW 0.59 / 0.33 ns after CKSW.
-* Smallest gap, window, latest make: ss_hot 0.59 / 0.78 / 3.77 ns, ss_cold 0.49 / 0.70 / 3.47,
-* tt 0.43 / 0.55 / 2.70, ff_cold 0.32 / 0.42 / 2.05.
+* Smallest gap, window, latest make: ss_hot 0.56 / 0.79 / 3.75 ns, ss_cold 0.41 / 0.71 / 3.50,
+* tt 0.39 / 0.56 / 2.67, ff_cold 0.32 / 0.42 / 2.04.
 * Kit standard cells only; their ports are output first (sg13g2_inv_1 Y A VDD VSS).
 .subckt ash_clkgen clk trk stb mena menb men cksw ck1 ck2 vdd vss
 * -- input: CLK buffered once, the reference of every tap

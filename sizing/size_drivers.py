@@ -5,18 +5,23 @@ sized from ngspice sweeps of the kit's standard cells and of ash_tg.
 Sweeps, each at tt, ss_cold and ff_cold (kit cells on transistors, kit models):
   gate load   charge drawn by ash_tg's en (NMOS gates) and enb (PMOS gates) pins over a full
               complementary swing, per um of NMOS width, with both TG nodes at vcm
-  inverters   delay (50 %) and 10-90 % transition of sg13g2_inv_1/2/4/8/16 into 20 fF .. 1.6 pF
+  drivers     break and make (50 %), 10-90 % edges and s-to-sb skew of a nand2_2 gated by MEN and
+              either form of driver, on each group's load: the chain (NAND -> inv -> s -> inv -> sb,
+              eight MOS) and the balanced form (s one inverter after the NAND, sb a pre-driver and
+              an inverter, ten MOS)
   delay cells sg13g2_dlygate4sd1/2/3_1 and buf_1 into one inverter
 
 Each group drives two TGs (one a side): s carries 2 x w_<g> of NMOS gate, sb 2 x 2 w_<g> of PMOS gate,
-plus ROUTE_F of wire each. The final inverter of each is the smallest kit inverter whose transition
-on that load is <= EDGE_MAX at ss_cold (about 0.3 ns at tt): edges short against the 0.5 ns gaps of
-the phase edge, and not so fast that they couple more than needed into the plates. s is one inverter
-after the gate's NAND, sb two (a pre-driver a quarter of the final's size), and the s inverter is
-the pre-driver works at fan-out 2, so sb's extra inversion costs about 30 ps.
+plus ROUTE_F of wire each. Groups of one break class whose bits agree in every setting of ash_ctrl
+share one driver and add their loads. A driver is the chain of least skew whose edges are <= EDGE_MAX at
+ss_cold (short against the 0.3 ns gaps of the phase edge, not so fast that they couple more than
+needed into the plates), where its sb lags s by <= SKEW_MAX there; where no chain does, the balanced
+form. MOS count alone sets adc_dc's run time (each kit inverter is two MOS at any size), so sizes are
+free and stages are not.
 
 Usage: python3 sizing/size_drivers.py [--write]
-  --write writes cells/ash_swdrv.spice from the chosen sizes and cells/ash_core.spice's widths.
+  --write writes cells/ash_swdrv.spice from the chosen sizes and cells/ash_core.spice's widths,
+          and prints its MOS count.
 """
 import argparse
 import os
@@ -44,11 +49,10 @@ CORNERS = {
     "ss_cold": dict(mos="mos_ss", vdd=1.14, temp=0),
     "ff_cold": dict(mos="mos_ff", vdd=1.26, temp=0),
 }
-SIZES = [1, 2, 4, 8, 16]
-LOADS_F = [20e-15, 50e-15, 100e-15, 200e-15, 400e-15, 800e-15, 1600e-15]
 ROUTE_F = 15e-15      # wire from the driver to the two TGs of a group (one a side)
 EDGE_MAX = 0.5e-9     # 10-90 % at ss_cold
-CIN_F = 3e-15         # input capacitance of sg13g2_inv_1 (larger inverters in proportion), estimate
+STRAP_R = 20         # ohm: strap from a shared driver to its second group (about 200 um of metal)
+SKEW_MAX = 130e-12    # s to sb, 50 % crossings, at ss_cold: a chain's lag (edge bench: gaps hold with 123 ps)
 DECIDED = ("sp_bd", "sp_bx", "sc_tv", "rc_tv")
 
 
@@ -86,39 +90,11 @@ def gate_load(corner, wd, wn=10.0):
         f"vv x 0 {h}\n"
         f"ven en 0 pwl(0 0 1n 0 1.2n {v} 4n {v})\nvenb enb 0 pwl(0 {v} 1n {v} 1.2n 0 4n 0)\n"
         f"x1 x x en enb vdd 0 ash_tg wn={wn}u wp={2 * wn}u nf=2\n"
-        ".control\ntran 1p 4n\n"
+        ".control\nset num_threads=1\ntran 1p 4n\n"
         "meas tran qen integ i(ven) from=0.5n to=4n\nmeas tran qenb integ i(venb) from=0.5n to=4n\n"
         ".endc\n.end\n")
     m = meas_values(run(deck, wd))
     return abs(m["qen"]) / v / wn, abs(m["qenb"]) / v / wn
-
-
-def inverter_table(corner, wd):
-    """{(size, load): (delay, transition)} of sg13g2_inv_<size>, worst of rise and fall."""
-    c = CORNERS[corner]
-    v = c["vdd"]
-    lines, meas = [], []
-    lines.append(f"vin in0 0 pulse(0 {v} 1n 60p 60p 15n 30n)")
-    k = 0
-    keys = []
-    for n in SIZES:
-        for cl in LOADS_F:
-            # a real edge: each inverter under test is driven by one a quarter its size
-            pre = max(1, n // 4)
-            pre = pre if pre in SIZES else 1
-            lines.append(f"xp{k} a{k} in0 vdd 0 sg13g2_inv_{pre}")
-            lines.append(f"xu{k} y{k} a{k} vdd 0 sg13g2_inv_{n}")
-            lines.append(f"cl{k} y{k} 0 {cl:.4g}")
-            for e, tr in (("r", "rise"), ("f", "fall")):
-                other = "fall" if tr == "rise" else "rise"
-                meas.append(f"meas tran d{e}{k} trig v(a{k}) val={v / 2} {other}=1 targ v(y{k}) val={v / 2} {tr}=1")
-                lo, hi = (0.1 * v, 0.9 * v) if tr == "rise" else (0.9 * v, 0.1 * v)
-                meas.append(f"meas tran t{e}{k} trig v(y{k}) val={lo} {tr}=1 targ v(y{k}) val={hi} {tr}=1")
-            keys.append((n, cl))
-            k += 1
-    deck = head(corner) + "\n".join(lines) + "\n.control\ntran 2p 32n\n" + "\n".join(meas) + "\n.endc\n.end\n"
-    m = meas_values(run(deck, wd))
-    return {key: (max(m[f"dr{j}"], m[f"df{j}"]), max(m[f"tr{j}"], m[f"tf{j}"])) for j, key in enumerate(keys)}
 
 
 def delay_cells(corner, wd):
@@ -131,7 +107,7 @@ def delay_cells(corner, wd):
         lines += [f"xc{k} y{k} a vdd 0 sg13g2_{cell}", f"xl{k} o{k} y{k} vdd 0 sg13g2_inv_1"]
         meas.append(f"meas tran r{k} trig v(a) val={v / 2} rise=1 targ v(y{k}) val={v / 2} rise=1")
         meas.append(f"meas tran f{k} trig v(a) val={v / 2} fall=1 targ v(y{k}) val={v / 2} fall=1")
-    deck = head(corner) + "\n".join(lines) + "\n.control\ntran 2p 10n\n" + "\n".join(meas) + "\n.endc\n.end\n"
+    deck = head(corner) + "\n".join(lines) + "\n.control\nset num_threads=1\ntran 2p 10n\n" + "\n".join(meas) + "\n.endc\n.end\n"
     m = meas_values(run(deck, wd))
     return {cell: 0.5 * (m[f"r{k}"] + m[f"f{k}"]) for k, cell in enumerate(cells)}
 
@@ -157,44 +133,91 @@ def core_dummies():
     return out
 
 
-def interp_tr(table, n, cl):
-    xs = np.log(LOADS_F)
-    ys = [table[(n, c)][1] for c in LOADS_F]
-    return float(np.interp(np.log(cl), xs, ys))
+def shared_drivers():
+    """Groups that switch together share one driver: same break group, same column in every setting
+    of ash_ctrl, and not steered by the comparator. [(driver name, [groups], bit)], in port order."""
+    cls = dict(settings.GROUPS)
+    bit_of = {}
+    for b in settings.BITS:
+        for g in settings.SPLIT.get(b, (b,)):
+            bit_of[g] = b
+    col = {g: tuple(bit_of[g] in settings.SETTINGS[k] for k in sorted(settings.SETTINGS)) for g in cls}
+    out, seen = [], set()
+    for g, _ in settings.GROUPS:
+        if g in seen:
+            continue
+        mates = [h for h, _ in settings.GROUPS if h not in seen and cls[h] == cls[g] and col[h] == col[g]
+                 and g not in DECIDED and h not in DECIDED]
+        mates = mates or [g]
+        seen.update(mates)
+        out.append((g, mates, bit_of[g]))
+    return out
 
 
-def interp_d(table, n, cl):
-    xs = np.log(LOADS_F)
-    ys = [table[(n, c)][0] for c in LOADS_F]
-    return float(np.interp(np.log(cl), xs, ys))
+CHAIN_SIZES = [(4, 8), (8, 16), (16, 16)]
+# a chain's NAND is x1: its s then falls about 30 ps later at ff_cold, after the comparator's controls
+# (edge_gap 0.306 ns with x2), and still makes 0.1 ns before the balanced drivers at ss_hot
+NAND = {"chain": "1", "bal": "2"}
+BAL_SIZES = [(4, 4, 8), (8, 8, 16), (16, 8, 16)]
 
 
-def choose(loads, inv):
-    """Final inverter sizes of s and sb for each group, and the s/sb crossing skew at tt."""
+def driver_table(corner, wd, loads):
+    """Break and make of the two driver forms into each load (C_s, C_sb), after a nand2_2 gated by a
+    buf_8's edge: chain (NAND -> inv_ns -> s -> inv_nsb -> sb) and balanced (NAND -> inv_ns -> s;
+    NAND -> inv_pre -> inv_nsb -> sb). {(form, sizes, load): dict of delays and 10-90 % edges, s}."""
+    c = CORNERS[corner]
+    v, h = c["vdd"], c["vdd"] / 2
+    lines = [f"vm m0 0 pulse(0 {v} 1n 100p 100p 15n 30n)", "xm men m0 vdd 0 sg13g2_buf_8", "cm men 0 100f",
+             f"vb bit 0 {v}"]
+    meas, keys = [], []
+    for j, (cs, csb) in enumerate(loads):
+        for sz in CHAIN_SIZES:
+            k = len(keys)
+            lines += [f"xn{k} n{k} bit men vdd 0 sg13g2_nand2_{NAND['chain']}",
+                      f"xs{k} s{k} n{k} vdd 0 sg13g2_inv_{sz[0]}", f"xb{k} sb{k} s{k} vdd 0 sg13g2_inv_{sz[1]}"]
+            keys.append(("chain", sz, (cs, csb)))
+        for sz in BAL_SIZES:
+            k = len(keys)
+            lines += [f"xn{k} n{k} bit men vdd 0 sg13g2_nand2_{NAND['bal']}", f"xs{k} s{k} n{k} vdd 0 sg13g2_inv_{sz[0]}",
+                      f"xp{k} p{k} n{k} vdd 0 sg13g2_inv_{sz[1]}", f"xb{k} sb{k} p{k} vdd 0 sg13g2_inv_{sz[2]}"]
+            keys.append(("bal", sz, (cs, csb)))
+    for k, (_f, _sz, (cs, csb)) in enumerate(keys):
+        lines += [f"c1{k} s{k} 0 {cs:.4g}", f"c2{k} sb{k} 0 {csb:.4g}"]
+        meas += [f"meas tran bs{k} trig v(men) val={h} fall=1 targ v(s{k}) val={h} fall=1",
+                 f"meas tran bb{k} trig v(men) val={h} fall=1 targ v(sb{k}) val={h} rise=1",
+                 f"meas tran ms{k} trig v(men) val={h} rise=2 targ v(s{k}) val={h} rise=2",
+                 f"meas tran mb{k} trig v(men) val={h} rise=2 targ v(sb{k}) val={h} fall=2",
+                 f"meas tran tsr{k} trig v(s{k}) val={0.1 * v} rise=2 targ v(s{k}) val={0.9 * v} rise=2",
+                 f"meas tran tsf{k} trig v(s{k}) val={0.9 * v} fall=1 targ v(s{k}) val={0.1 * v} fall=1",
+                 f"meas tran tbr{k} trig v(sb{k}) val={0.1 * v} rise=1 targ v(sb{k}) val={0.9 * v} rise=1",
+                 f"meas tran tbf{k} trig v(sb{k}) val={0.9 * v} fall=2 targ v(sb{k}) val={0.1 * v} fall=2"]
+    deck = head(corner) + "\n".join(lines) + "\n.control\nset num_threads=1\ntran 2p 45n\n" + "\n".join(meas) + "\n.endc\n.end\n"
+    m = meas_values(run(deck, wd))
     out = {}
-    for g, (cs, csb) in loads.items():
-        def final(c):
-            for n in SIZES:
-                if interp_tr(inv["ss_cold"], n, c) <= EDGE_MAX:
-                    return n
-            return SIZES[-1]
-        ns = final(cs)
+    for k, key in enumerate(keys):
+        d = {n: m[f"{n}{k}"] for n in ("bs", "bb", "ms", "mb", "tsr", "tsf", "tbr", "tbf")}
+        d["tr"] = max(d["tsr"], d["tsf"], d["tbr"], d["tbf"])
+        d["skew"] = max(abs(d["bb"] - d["bs"]), abs(d["mb"] - d["ms"]))
+        out[key] = d
+    return out
 
-        def skew(ns_, nsb_):
-            # s: NAND -> inv_ns ; sb: NAND -> inv_pre -> inv_nsb (the NAND's own delay is common);
-            # the pre-driver works at fan-out 2 (about 30 ps)
-            pre_ = max(1, nsb_ // 2)
-            ts = interp_d(inv["tt"], ns_, cs)
-            tsb = interp_d(inv["tt"], pre_, CIN_F * nsb_ + 5e-15) + interp_d(inv["tt"], nsb_, csb)
-            return tsb - ts
-        # sb: the size that meets the edge limit, or one larger if that brings the crossings closer
-        cands = [n for n in SIZES if n >= final(csb)][:2]
-        nsb = min(cands, key=lambda n: abs(skew(ns, n)))
-        pre = max(1, nsb // 2)
-        best = ns
-        out[g] = dict(ns=best, nsb=nsb, pre=pre, skew=skew(best, nsb), cs=cs, csb=csb,
-                      tr_s={c: interp_tr(inv[c], best, cs) for c in CORNERS},
-                      tr_sb={c: interp_tr(inv[c], nsb, csb) for c in CORNERS})
+
+def choose(drivers, loads, table):
+    """Each driver's form and sizes: the chain (two inverters, s then sb) of least skew among those that
+    meet the edge limit, where its sb lags s by <= SKEW_MAX at ss_cold; the balanced form otherwise."""
+    out = {}
+    for name, _groups, _bit in drivers:
+        ld = loads[name]
+        t = table["ss_cold"]
+        ok = [sz for sz in CHAIN_SIZES if t[("chain", sz, ld)]["tr"] <= EDGE_MAX]
+        best = min(ok, key=lambda z: t[("chain", z, ld)]["skew"]) if ok else None
+        if best and t[("chain", best, ld)]["skew"] <= SKEW_MAX:
+            form, sz = "chain", best
+        else:
+            ok = [sz for sz in BAL_SIZES if t[("bal", sz, ld)]["tr"] <= EDGE_MAX] or [BAL_SIZES[-1]]
+            form, sz = "bal", min(ok[:2], key=lambda z: t[("bal", z, ld)]["skew"])
+        out[name] = dict(form=form, sizes=sz, cs=ld[0], csb=ld[1],
+                         fig={c: table[c][(form, sz, ld)] for c in CORNERS})
     return out
 
 
@@ -202,61 +225,97 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--write", action="store_true")
     args = ap.parse_args()
+    w = core_widths()
+    drivers = shared_drivers()
     with tempfile.TemporaryDirectory(prefix="core_drv_") as wd:
         os.symlink(SPICEINIT, os.path.join(wd, ".spiceinit"))
         cg = {c: gate_load(c, wd) for c in CORNERS}
-        inv = {c: inverter_table(c, wd) for c in CORNERS}
         dly = {c: delay_cells(c, wd) for c in CORNERS}
+        # a group's charge-injection dummies (half-width TGs, gates the other way round): s drives
+        # their PMOS gates, sb their NMOS gates
+        dm = core_dummies()
+        en, enb = cg["ss_cold"]
+        gl = {g: (2 * w[g] * 1e6 * en + dm.get(g, 0) * w[g] / 2 * 1e6 * enb + ROUTE_F,
+                  2 * w[g] * 1e6 * enb + dm.get(g, 0) * w[g] / 2 * 1e6 * en + ROUTE_F) for g in w}
+        def load(groups):
+            cs, csb = sum(gl[g][0] for g in groups), sum(gl[g][1] for g in groups)
+            return round(cs * 1e15) * 1e-15, round(csb * 1e15) * 1e-15
+        alone = [(g, [g], b) for n, gs, b in drivers for g in gs]
+        loads = {tuple(gs): load(gs) for _n, gs, _b in drivers + alone}
+        uniq = sorted(set(loads.values()))
+        table = {c: driver_table(c, wd, uniq) for c in CORNERS}
+        # a shared driver stays only where one form meets the edge limit on both groups' load
+        t = table["ss_cold"]
+        split = []
+        for n, gs, b in drivers:
+            if len(gs) > 1 and not any(t[k]["tr"] <= EDGE_MAX for k in t if k[2] == loads[tuple(gs)]):
+                split += [(g, [g], b) for g in gs]
+            else:
+                split.append((n, gs, b))
+        order = [g for g, _ in settings.GROUPS]
+        drivers = sorted(split, key=lambda d: order.index(d[0]))
     print("ash_tg gate load per um of NMOS width (en: NMOS gates, enb: PMOS gates, 2x wide):")
     for c in CORNERS:
         print(f"  {c:8s} en {cg[c][0] * 1e15:.2f} fF/um   enb {cg[c][1] * 1e15:.2f} fF/um")
     print("delay cells into one inverter, ns (mean of rise and fall):")
     for c in CORNERS:
         print(f"  {c:8s} " + "  ".join(f"{k} {v * 1e9:.3f}" for k, v in dly[c].items()))
-    print("inverter 10-90% transition, ns, at ss_cold (rows: size; columns: load fF)")
-    print("        " + " ".join(f"{c * 1e15:7.0f}" for c in LOADS_F))
-    for n in SIZES:
-        print(f"  inv_{n:<3d}" + " ".join(f"{inv['ss_cold'][(n, c)][1] * 1e9:7.3f}" for c in LOADS_F))
-    w = core_widths()
-    loads = {g: (2 * w[g] * 1e6 * cg["ss_cold"][0] + ROUTE_F, 2 * w[g] * 1e6 * cg["ss_cold"][1] + ROUTE_F)
-             for g, _ in settings.GROUPS}
-    # charge-injection dummies (half-width TGs with gates the other way round): s drives their PMOS
-    # gates, sb their NMOS gates
-    for g, n in core_dummies().items():
-        cs, csb = loads[g]
-        loads[g] = (cs + n * w[g] / 2 * 1e6 * cg["ss_cold"][1], csb + n * w[g] / 2 * 1e6 * cg["ss_cold"][0])
-        print(f"{g}: {n} half-width dummies add their gates to s and sb")
-    sel = choose(loads, inv)
-    print(f"\ndrivers (final inverter: 10-90% <= {EDGE_MAX * 1e9:g} ns at ss_cold; s one inverter after the NAND,"
-          " sb a pre-driver and an inverter)")
-    print(f"{'group':8s} {'Wn um':>6s} {'C_s fF':>7s} {'C_sb fF':>7s} {'s':>6s} {'pre':>6s} {'sb':>6s} "
-          f"{'tr_s tt/ss/ff ns':>17s} {'tr_sb tt/ss/ff ns':>18s} {'skew ps':>7s}")
-    for g, _ in settings.GROUPS:
-        d = sel[g]
-        print(f"{g:8s} {w[g] * 1e6:6.1f} {d['cs'] * 1e15:7.0f} {d['csb'] * 1e15:7.0f} inv_{d['ns']:<2d} inv_{d['pre']:<2d} "
-              f"inv_{d['nsb']:<2d} " + "/".join(f"{d['tr_s'][c] * 1e9:.2f}" for c in CORNERS).rjust(17) + " " +
-              "/".join(f"{d['tr_sb'][c] * 1e9:.2f}" for c in CORNERS).rjust(18) + f" {d['skew'] * 1e12:7.0f}")
+    print("drivers at ss_cold: break s/sb, make s/sb, worst 10-90 %, skew (ps); rows: load C_s/C_sb fF")
+    for ld in uniq:
+        print(f"  {ld[0] * 1e15:4.0f}/{ld[1] * 1e15:4.0f}")
+        t = table["ss_cold"]
+        for key in [k for k in t if k[2] == ld]:
+            d = t[key]
+            print(f"    {key[0]:5s} {'/'.join(str(x) for x in key[1]):8s} " +
+                  " ".join(f"{d[n] * 1e12:5.0f}" for n in ("bs", "bb", "ms", "mb", "tr", "skew")))
+    sel = choose(drivers, {n: loads[tuple(gs)] for n, gs, _b in drivers}, table)
+    print(f"\ndrivers (10-90 % <= {EDGE_MAX * 1e9:g} ns and chain skew <= {SKEW_MAX * 1e12:g} ps at ss_cold)")
+    print(f"{'driver':8s} {'groups':16s} {'C_s fF':>7s} {'C_sb fF':>7s} {'form':5s} {'sizes':8s} "
+          f"{'make s tt/ss/ff ps':>19s} {'skew ss ps':>10s}")
+    for name, groups, _bit in drivers:
+        d = sel[name]
+        print(f"{name:8s} {'+'.join(groups):16s} {d['cs'] * 1e15:7.0f} {d['csb'] * 1e15:7.0f} {d['form']:5s} "
+              f"{'/'.join(str(x) for x in d['sizes']):8s} " +
+              "/".join(f"{d['fig'][c]['ms'] * 1e12:.0f}" for c in CORNERS).rjust(19) +
+              f" {d['fig']['ss_cold']['skew'] * 1e12:10.0f}")
     if args.write:
-        write_swdrv(sel, w, cg)
+        write_swdrv(drivers, sel, w, cg)
     return sel
 
 
-def write_swdrv(sel, w, cg):
+def mos_count(path):
+    """MOS in a subcircuit of kit cells: each instance's cell counted from the kit's netlist."""
+    per, cell = {}, None
+    for line in open(STDCELL):
+        t = line.split()
+        if t and t[0].lower() == ".subckt":
+            cell, per[t[1]] = t[1], 0
+        elif t and cell and "sg13_lv_" in line and t[0][0] in "xXmM":
+            per[cell] += 1
+    n = 0
+    for line in open(path):
+        t = line.split()
+        if t and t[0][0] in "xX" and t[-1].startswith("sg13g2_"):
+            n += per[t[-1]]
+    return n
+
+
+def write_swdrv(drivers, sel, w, cg):
     groups = [g for g, _ in settings.GROUPS]
     cls = dict(settings.GROUPS)
-    bit_of = {}
-    for b, n in settings.BITS.items():
-        for g in settings.SPLIT.get(b, (b,)):
-            bit_of[g] = (b, n)
     ports = " ".join(f"sw{k}" for k in range(30))
     pairs = " ".join(f"s_{g} s_{g}b" for g in groups)
+    shared = [(n, gs) for n, gs, _b in drivers if len(gs) > 1]
     L = []
     L.append("* ash_swdrv: Ashledger's switch drivers: each of ash_core's 35 switch groups is closed when its")
     L.append("* controller bit is set and its break signal is high (MENA for group A, the summing nodes and")
     L.append("* bottom plates at analog ground; MENB for group B, the signal side), so every group opens at the")
-    L.append("* phase edge, A 0.5 ns before B, and the new setting makes when MEN, MENA and MENB rise at 3 ns")
+    L.append("* phase edge, A before B, and the new setting makes when MEN, MENA and MENB rise together")
     L.append("* (design review R4). Bits that drive two groups (model/settings.py SPLIT): rp_dst -> rp_tn, rp_bo;")
     L.append("* ip_fb -> ip_tn, ip_bo; ip_clr -> ip_tv, ip_bv; ic_fb -> ic_tc, ic_bo; ic_clr -> ic_tv, ic_bv.")
+    L.append("* Groups of one break class whose bits agree in every setting of ash_ctrl share a driver, strapped")
+    L.append("* to both groups' gate lines: " + "; ".join(" and ".join(gs) for _n, gs in shared) + ".")
+    L.append("* Their other bits are left unused (tests/test_swdrv.py fails if the settings ever part them).")
     L.append("*")
     L.append("* Decided groups (phi1 and phi3 wait on the comparator), dsel0 = d1, dsel1 = d2, dsel2 = d2inv:")
     L.append("*   sp_bd = MENA & (sw9  | d1 & cv & !cmp)          sp_bx = MENA & (sw10 | d1 & cv & cmp)")
@@ -273,23 +332,23 @@ def write_swdrv(sel, w, cg):
     L.append("* Drive: s carries the NMOS gates of the group's two TGs (2 x w_<g>), sb the PMOS gates (2 x 2 w_<g>).")
     L.append("* sizing/size_drivers.py measures the TG gate load (ss_cold: "
              f"{cg['ss_cold'][0] * 1e15:.2f} fF/um on en, {cg['ss_cold'][1] * 1e15:.2f} fF/um on enb,")
-    L.append(f"* per um of NMOS width, plus {ROUTE_F * 1e15:.0f} fF of route) and picks the smallest final inverter with a 10-90 %")
-    L.append(f"* edge <= {EDGE_MAX * 1e9:g} ns at ss_cold (about 0.3 ns at tt); s is one inverter after the NAND, sb a")
-    L.append("* pre-driver at fan-out 2 and an inverter, so the two cross within a few tens of ps.")
-    L.append("* Kit standard cells only (ports output first).")
+    L.append(f"* per um of NMOS width, plus {ROUTE_F * 1e15:.0f} fF of route a net) and sweeps both driver forms on each load:")
+    L.append("* a chain, NAND x1 -> s -> sb (two inverters, s's inverter the pre-driver of sb's), where one meets")
+    L.append(f"* a 10-90 % edge <= {EDGE_MAX * 1e9:g} ns with sb within {SKEW_MAX * 1e12:.0f} ps of s at ss_cold; else the balanced form,")
+    L.append("* s one inverter after the NAND and sb a pre-driver and an inverter (the large TGs).")
+    L.append("* Kit standard cells only (ports output first): @MOS@ MOS with the cells expanded.")
     L.append("* Supply ports first: ngspice 45 took a node of this 114-port instance, past about the")
     L.append("* hundredth, for a parameter where it was named like one (vdd), and made it a net '{vdd}' of its")
     L.append("* own, cut off from the supply, once any .param followed the instances (design notes, 'The whole converter').")
     L.append(f".subckt ash_swdrv vdd vss {ports} dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk")
     L.append(f"+ {pairs}")
     L.append("+ aze trke")
-    L.append("* -- comparator controls, opened at the edge (MEN low from CLK rising to the make): a NAND and")
-    L.append("* an inverter, two stages where an AND and a buffer took four, so group A may break sooner")
-    L.append("xaze azex az men vdd vss sg13g2_nand2_1")
-    L.append("xbaze aze azex vdd vss sg13g2_inv_2")
-    L.append("xtrke trkex trk men vdd vss sg13g2_nand2_1")
-    L.append("xbtrke trke trkex vdd vss sg13g2_inv_2")
-    L.append("* -- the decision: CMPV delayed so CMP settles first, then held until the next edge")
+    L.append("* comparator controls, opened at the edge; x2 and x4, so they open before the first chain's s")
+    L.append("xaze azex az men vdd vss sg13g2_nand2_2")
+    L.append("xbaze aze azex vdd vss sg13g2_inv_4")
+    L.append("xtrke trkex trk men vdd vss sg13g2_nand2_2")
+    L.append("xbtrke trke trkex vdd vss sg13g2_inv_4")
+    L.append("* the decision, held until the next edge")
     L.append("xcvd cvd cmpv vdd vss sg13g2_dlygate4sd1_1")
     L.append("xmbd menbd menb vdd vss sg13g2_dlygate4sd3_1")
     L.append("xclr cvm menb menbd vdd vss sg13g2_nand2b_1")
@@ -298,32 +357,49 @@ def write_swdrv(sel, w, cg):
     L.append("xcmpb cmpb cmp vdd vss sg13g2_inv_1")
     L.append("xd1 dec1 dsel0 cv vdd vss sg13g2_and2_1")
     L.append("xd2 dec2 dsel1 cv vdd vss sg13g2_and2_1")
+    L.append("* x2n after x2: the held decision comes a delay cell after CMP")
     L.append("xsel2 x2 cmp dsel2 vdd vss sg13g2_xor2_1")
-    L.append("xsel2n x2n cmp dsel2 vdd vss sg13g2_xnor2_1")
-    L.append("* -- groups, in ash_core's port order; each s and sb with its estimated route to the two TGs")
+    L.append("xsel2n x2n x2 vdd vss sg13g2_inv_1")
+    L.append("* drivers, in ash_core's port order; each gate net with its estimated route")
     dec = {"sp_bd": ("dec1", "cmpb"), "sp_bx": ("dec1", "cmp"), "sc_tv": ("dec2", "x2"), "rc_tv": ("dec2", "x2n")}
-    for g in groups:
-        d = sel[g]
-        b, n = bit_of[g]
-        brk = "mena" if cls[g] == "A" else "menb"
-        L.append(f"* {g}: class {cls[g]}, bit {b} (sw{n}), Wn {w[g] * 1e6:g} um; s {d['cs'] * 1e15:.0f} fF, "
-                 f"sb {d['csb'] * 1e15:.0f} fF; 10-90 % {d['tr_s']['ss_cold'] * 1e9:.2f}/"
-                 f"{d['tr_sb']['ss_cold'] * 1e9:.2f} ns at ss_cold")
+    for name, gs, bit in drivers:
+        d = sel[name]
+        n = settings.BITS[bit]
+        brk = "mena" if cls[name] == "A" else "menb"
+        f = d["fig"]["ss_cold"]
+        what = " and ".join(gs) + (" (shared)" if len(gs) > 1 else "")
+        L.append(f"* {what}: class {cls[name]}, bit {bit} (sw{n}), Wn {'+'.join(f'{w[g] * 1e6:g}' for g in gs)} um; "
+                 f"s {d['cs'] * 1e15:.0f} fF, sb {d['csb'] * 1e15:.0f} fF; {d['form']}, "
+                 f"10-90 % {f['tr'] * 1e9:.2f} ns, skew {f['skew'] * 1e12:.0f} ps at ss_cold")
+        g = name
         if g in dec:
             a1, a2 = dec[g]
             L.append(f"xy_{g} y_{g} {a1} {a2} sw{n} vdd vss sg13g2_a21oi_1")
-            L.append(f"xn_{g} n_{g} y_{g} {brk} vdd vss sg13g2_nand2b_2")
+            L.append(f"xn_{g} n_{g} y_{g} {brk} vdd vss sg13g2_nand2b_{NAND[d['form']]}")
         else:
-            L.append(f"xn_{g} n_{g} sw{n} {brk} vdd vss sg13g2_nand2_2")
-        L.append(f"xs_{g} s_{g} n_{g} vdd vss sg13g2_inv_{d['ns']}")
-        L.append(f"xp_{g} p_{g} n_{g} vdd vss sg13g2_inv_{d['pre']}")
-        L.append(f"xsb_{g} s_{g}b p_{g} vdd vss sg13g2_inv_{d['nsb']}")
-        L.append(f"xw_{g} s_{g} vss cparasitic c={ROUTE_F * 1e15:.0f}f")
-        L.append(f"xw_{g}b s_{g}b vss cparasitic c={ROUTE_F * 1e15:.0f}f")
+            L.append(f"xn_{g} n_{g} sw{n} {brk} vdd vss sg13g2_nand2_{NAND[d['form']]}")
+        if d["form"] == "chain":
+            ns, nsb = d["sizes"]
+            L.append(f"xs_{g} s_{g} n_{g} vdd vss sg13g2_inv_{ns}")
+            L.append(f"xsb_{g} s_{g}b s_{g} vdd vss sg13g2_inv_{nsb}")
+        else:
+            ns, pre, nsb = d["sizes"]
+            L.append(f"xs_{g} s_{g} n_{g} vdd vss sg13g2_inv_{ns}")
+            L.append(f"xp_{g} p_{g} n_{g} vdd vss sg13g2_inv_{pre}")
+            L.append(f"xsb_{g} s_{g}b p_{g} vdd vss sg13g2_inv_{nsb}")
+        for h in gs[1:]:
+            L.append(f"rj_{h} s_{g} s_{h} {STRAP_R:g}")
+            L.append(f"rj_{h}b s_{g}b s_{h}b {STRAP_R:g}")
+        for h in gs:
+            L.append(f"xw_{h} s_{h} vss cparasitic c={ROUTE_F * 1e15:.0f}f")
+            L.append(f"xw_{h}b s_{h}b vss cparasitic c={ROUTE_F * 1e15:.0f}f")
     L.append(".ends ash_swdrv")
     with open(SWDRV, "w") as f:
         f.write("\n".join(L) + "\n")
-    print(f"written {SWDRV}")
+    n = mos_count(SWDRV)
+    with open(SWDRV, "w") as f:
+        f.write("\n".join(L).replace("@MOS@", str(n)) + "\n")
+    print(f"written {SWDRV}: {n} MOS")
 
 
 if __name__ == "__main__":

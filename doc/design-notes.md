@@ -436,3 +436,29 @@ that made them and say whether they come from the model, the schematic or an ext
 - **`make check` stopped at the first configuration that failed**, so a failure in
   signoff/ash_ota.toml hid every figure of the macro's run. Fix: each configuration runs, and the
   target fails at the end if any failed.
+
+## Leaner switch drivers (design review R11; figures from edge, schematic, signoff sim of each corner)
+
+- **Half the MOS was not reached: 458 to 374.** Each group needs the AND of its bit and its break
+  signal in both polarities, so a kit NAND and one inverter (six MOS) is the floor; but no kit
+  two-input gate drives more than x2, and a nand2_2 straight on sb gave 10-90 % edges of 0.49 to
+  1.9 ns at ff_cold and 0.86 to 2.3 ns at ss_hot on 136 to 620 fF (a one-off sweep of kit cells on
+  lumped loads, not kept). The chain (NAND,
+  s's inverter, sb's inverter fed from s: eight MOS) is the floor with usable edges. Groups of one
+  break class whose bits agree in every setting share a driver (rp_ref with rc_ref, rp_tn with sp_tn,
+  rc_tc with sc_tc); the groups on 166 fF and more keep the balanced form (ten MOS). adc_dc's netlist
+  holds 809 MOS, from 893 (every subcircuit instance expanded down to the kit's MOS). The 600 of R11
+  needs the drivers near 170 MOS, which no per-group gating in kit cells reaches.
+- **Sharing sp_vin's driver with sc_vin's gave 0.59 ns edges at ss_cold** (685 and 1198 fF; the
+  balanced form's largest sizes). Fix: a shared driver stays only where one form meets the 0.5 ns
+  edge limit on both groups' load; sp_vin and sc_vin keep a driver each.
+- **The rewritten driver sweep first lost the dummies' gate load** (c_join sized on 117/196 fF, not
+  298/298). Found in the sweep's table before any bench; fix: the dummies' gates added back.
+- **Chains opened group A 0.293 ns after the comparator's controls at ff_cold (edge_gap, min 0.3).**
+  A chain's s inverter is larger than the balanced form's, so s falls about 40 ps earlier, and sb,
+  fed from s, lags it by 60 ps at ff_cold, 120 ps at ss_hot. Fix: the comparator's controls x2 and
+  x4 (AZE 0.180 to 0.167 ns at ff_cold: 0.306 ns) and the chains' NANDs x1, which move s and sb
+  together (0.321 ns at ff_cold, and make 3.75 ns at ss_hot against 3.76 before). The chains' s then
+  crosses up to 123 ps before sb at ss_cold, so SKEW_MAX is 130 ps.
+- **The driver sweep's measurements ran out of the half-period** (a chain of inv_2 into 1.2 pF).
+  Fix: a 15 ns half-period.
