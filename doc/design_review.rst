@@ -48,10 +48,15 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - high
      - ash_clkgen's ordered edge, ash_swdrv's A/B gating, the controller on CKSW; the edge bench
        drives them from ash_ctrl through d_cosim at the kit's clock-to-output
-     - edge at every corner (`signoff sim ... edge`, this session): smallest gap 0.322 ns (ff_cold),
-       off-to-on gap >= 0.866 ns, make within 3.76 ns of CLK (ss_hot), CKSW to MEN 0.42 to 0.78 ns,
-       wrong states and glitches 0; CI holds edge_gap, edge_sw_gap, edge_make, edge_ctrl_window
-       (>= 0.35 ns) and edge_ctrl_window_slow (>= 0.6 ns at ss_hot, ss_cold)
+     - edge at every corner (`signoff sim ... edge`, this session, the leaner ash_swdrv): smallest
+       gap 0.321 ns (ff_cold), off-to-on gap >= 0.88 ns, make within 3.75 ns of CLK (ss_hot), CKSW
+       to MEN 0.42 to 0.79 ns, wrong states and glitches 0; CI holds edge_gap, edge_sw_gap,
+       edge_make, edge_ctrl_window (>= 0.35 ns) and edge_ctrl_window_slow (>= 0.6 ns at ss_hot,
+       ss_cold). The crossings, once, outside CI (edge, a scratch configuration with three more
+       corners): ff 105 C 1.14 V bcs gap 0.420 ns, off-to-on 1.21, make 2.70, window 0.561; ss 0 C
+       bcs 0.419, 1.36, 3.50, 0.690; ff 0 C wcs 0.318, 0.89, 2.06, 0.432; wrong states and
+       glitches 0, every row met (the slow window row holds at the ss corners only; the old drivers
+       read 0.558 ns at ff 105 C 1.14 V)
    * - R5
      - comparator autozero from the previous decision
      - medium
@@ -95,9 +100,12 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
    * - R11
      - CI time of the long runs
      - medium
-     - adc_dc at its own reltol 1e-3 and a 2 ns step limit; a leaner ash_swdrv is next
+     - adc_dc at its own reltol 1e-3 and a 2 ns step limit; a leaner ash_swdrv (chains where their
+       skew allows, one driver for groups that switch together): 458 to 374 MOS
      - first cut: adc_dc 18.1 min at ss_cold, eight at once, about 880 MOS; k = 8 core: 24 min at
-       tt (one run, machine loaded). Open: pending (ci_time)
+       tt (one run, machine loaded). adc_dc's netlist, every subcircuit expanded to the kit's MOS:
+       893, now 809 (this session; 600 not reached, design notes 'Leaner switch drivers'); its run
+       time with the leaner drivers not measured yet. Open: pending (ci_time)
    * - N1
      - noise does not close 57 dB at the slow corner (52.6 dB estimated at ss_hot, k = 4)
      - high

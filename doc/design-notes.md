@@ -462,3 +462,8 @@ that made them and say whether they come from the model, the schematic or an ext
   crosses up to 123 ps before sb at ss_cold, so SKEW_MAX is 130 ps.
 - **The driver sweep's measurements ran out of the half-period** (a chain of inv_2 into 1.2 pF).
   Fix: a 15 ns half-period.
+- **The crossings missed nothing.** edge once at ff 105 C 1.14 V bcs, ss 0 C bcs and ff 0 C wcs
+  (scratch corners, schematic), old drivers then new: smallest gap 0.404 / 0.420, 0.491 / 0.419,
+  0.323 / 0.318 ns; make 2.72 / 2.70, 3.50 / 3.50, 2.07 / 2.06 ns; window 0.558 / 0.561, 0.686 /
+  0.690, 0.429 / 0.432 ns; wrong states and glitches 0. ff 0 C wcs sits with ff_cold (0.321 ns),
+  18 ps above edge_gap's 0.3 ns, so no corner is added to the edge bench.
