@@ -64,9 +64,10 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--samples", type=int, default=30)
+    ap.add_argument("-j", dest="jobs", type=int, default=4, help="runs at once, one ngspice thread each")
     a = ap.parse_args()
     cfg = make(a.samples)
-    cmd = ["signoff", "sim", cfg, "adc_one", "--corner", a.corner, "--out", "build/mc/run"]
+    cmd = ["signoff", "sim", cfg, "adc_one", "--corner", a.corner, "-j", str(a.jobs), "--out", "build/mc/run"]
     run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     text = run.stdout + run.stderr
     rows = []

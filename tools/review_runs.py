@@ -2,7 +2,7 @@
 """The corner runs of the plan's review (design review R2, R3, R4), outside CI.
 
 Each is one `signoff sim` of one bench at one corner, in its own folder under build/review/, one at a
-time (one ngspice thread each); the figures it prints are echoed, with the run's wall time, for the
+time by default, or N at once with -jN (one ngspice thread each); the figures it prints are echoed, with the run's wall time, for the
 review table (the project's review findings and what shows each handled). A run that fails to give its figures makes this script exit non-zero.
 
   R2  ota_settle at ss_cold: each op-amp device's Vds - Vdsat (vov_margin_min_mv)
@@ -11,6 +11,7 @@ review table (the project's review findings and what shows each handled). A run 
   N3  adc_dc on twelve bin-centre inputs of its own (two decks of six, around the major carries) at
       tt and ss_hot: each code, its error and the error resolved below one LSB (err_fine)
 """
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -54,19 +55,20 @@ def n3_config(half):
 
 
 def main(argv):
-    only = set(argv[1:])
+    only = {a for a in argv[1:] if not a.startswith("-j")}
     bad = 0
     runs = [(r, b, c, w, CONFIG) for r, b, c, w in RUNS]
     if "N3" in only:
         runs += [("N3", "adc_dc", c, N3_WANT, n3_config(h)) for c in ("tt", "ss_hot") for h in (0, 1)]
-    for rid, bench, corner, want, config in runs:
-        if only and rid not in only:
-            continue
+    runs = [r for r in runs if not only or r[0] in only]
+
+    def one(run):
+        rid, bench, corner, want, config = run
         out = os.path.join(ROOT, "build", "review", f"{bench}_{corner}_{os.path.basename(config)[:-5]}")
         t0 = time.time()
         # --samples 0: the nominal circuit alone (adc_dc's dc_mismatch row would add its samples)
         res = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
-                              "--out", out],
+                              "-j", "1", "--out", out],
                              cwd=ROOT, capture_output=True, text=True)
         dt = time.time() - t0
         text = res.stdout + res.stderr
@@ -80,12 +82,19 @@ def main(argv):
                 figs.update(re.findall(r"^\s*([a-z_0-9]+)\s*=\s*(-?[0-9.eE+-]+)\s*$", open(path).read(), re.M))
         figs.update(re.findall(r"\b([a-z_0-9]+)=(-?[0-9.eE+-]+)", text))
         missing = [w for w in want if w not in figs]
-        print(f"{rid} {bench} {corner} ({dt / 60:.1f} min): " +
-              ", ".join(f"{w} = {figs[w]}" for w in want if w in figs) +
-              (f"; MISSING {', '.join(missing)}" if missing else ""))
-        if missing or res.returncode != 0:
-            bad += 1
-            sys.stderr.write(text[-2000:])
+        line = (f"{rid} {bench} {corner} {os.path.basename(config)} ({dt / 60:.1f} min): " +
+                ", ".join(f"{w} = {figs[w]}" for w in want if w in figs) +
+                (f"; MISSING {', '.join(missing)}" if missing else ""))
+        return line, bool(missing or res.returncode != 0), text
+
+    # -jN: N runs at once (one ngspice thread each); one at a time by default
+    jobs = max([int(a[2:]) for a in argv[1:] if re.fullmatch(r"-j\d+", a)] or [1])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for line, failed, text in pool.map(one, runs):
+            print(line, flush=True)
+            if failed:
+                bad += 1
+                sys.stderr.write(text[-2000:])
     return 1 if bad else 0
 
 
