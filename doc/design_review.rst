@@ -101,13 +101,19 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - medium
      - phi3's p-set transfer predicts, phi4's c-set transfer converts
      - controller bench (`make rtl-run`, ideal charge model, A = 60 dB, Vos = 10 mV): sum of code
-       errors over 128 conversions 1 LSB with the swap's CDS, 39 LSB without; the model's own test
-       comes with the model
+       errors over 128 conversions 1 LSB with the swap's CDS, 39 LSB without; the model's test
+       (tests/test_model.py, test_cds_beats_no_cds_at_60_db_and_10_mv, pytest in CI): worst code
+       error over 41 inputs 1 LSB with CDS, 74 LSB when C_e keeps no charge (model)
    * - R9
      - a model of an uncancelled converter
      - medium
-     - the model replays ash_ctrl's schedule from the same settings table (model/schedule.py today)
-     - not built yet: pending (model)
+     - the model (model/converter.py) replays ash_ctrl's schedule from the same settings table, with
+       every capacitor as measured at the corner, finite gain, offset, residual settling, frozen
+       noise and the comparator's offset and noise; its untracked arm comes with the test mode
+     - tests/test_model.py (pytest in CI): A -> oo reproduces Tables 2.1 to 2.4; equal capacitors
+       reproduce thesis equations (3.4) to (3.28); 0.5 % ratio errors leave INL 0.49 LSB with
+       tracking (model). The test that tracking off gives INL in proportion to alpha waits for the
+       untracked arm: pending (testmode)
    * - R10
      - test mode
      - medium
