@@ -13,6 +13,7 @@
 #   make check     pytest, the layout and its extraction, then signoff run on every configuration in signoff/
 #   make mc        more mismatch seeds of one conversion, outside CI (doc/mc_results.md)
 #   make review    the corner runs of design review R2, R3, R4 (outside CI; results in doc/design_review.rst)
+#   make datasheet-plots  doc/ds_*.png, the datasheet's curves, from the model and the runs they name
 # test, check and convert build the Python environment (build/venv, from requirements.txt) first.
 
 BUILD  := build
@@ -29,7 +30,8 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONFIGS := $(sort $(wildcard signoff/ashledger.toml signoff/ash_ota.toml))
 
-.PHONY: all venv tables sizes rtl rtl-run cosim flow convert layout layout-png extracted test check review mc clean
+.PHONY: all venv tables sizes rtl rtl-run cosim flow convert layout layout-png extracted test check review mc \
+        datasheet-plots clean
 all: rtl cosim
 
 venv: $(VENV)/.done
@@ -129,6 +131,28 @@ mc: venv cosim
 
 review: venv
 	$(PYTHON) tools/review_runs.py
+
+# the datasheet's curves (tools/datasheet_plots.py): its runs are kept in build/datasheet/, since each
+# signoff sim empties its bench's folder; delete that folder to run them again
+DS     := $(BUILD)/datasheet
+SIMDIR := $(BUILD)/signoff/ashledger.sim
+datasheet-plots: $(DS)/settle/settle.txt $(DS)/ota_noise/run.log $(DS)/comp_tt.done $(DS)/comp_ss_hot.done \
+                 | $(VENV)/.done
+	$(PYTHON) tools/datasheet_plots.py plots
+
+$(DS)/settle/settle.txt: | $(REDUCED)
+	signoff sim signoff/ashledger.toml ota_settle --corner ss_cold --samples 0
+	rm -rf $(DS)/settle && mkdir -p $(DS) && cp -r $(SIMDIR).ota_settle/spec/ota_settle/ss_cold $(DS)/settle
+
+$(DS)/ota_noise/run.log: | $(REDUCED)
+	signoff sim signoff/ashledger.toml ota_noise --corner ss_hot --samples 0
+	rm -rf $(DS)/ota_noise && mkdir -p $(DS) && cp -r $(SIMDIR).ota_noise/spec/ota_noise/ss_hot $(DS)/ota_noise
+
+# comp at the corner, then its deck again at each overdrive (two ngspice runs at once)
+$(DS)/comp_%.done: | $(REDUCED)
+	signoff sim signoff/ashledger.toml comp --corner $* --samples 0
+	$(PYTHON) tools/datasheet_plots.py comp-sweep $* $(SIMDIR).comp/spec/comp/$*
+	touch $@
 
 clean:
 	rm -rf $(BUILD)

@@ -572,3 +572,12 @@ that made them and say whether they come from the model, the schematic or an ext
   the pin. Open, for the lead. At the fast Liberty (1.32 V, -40 C) SW arrives 0.41 ns after CKSW
   against the 0.42 ns window measured at ff_cold: the SDC's one output delay holds the slow window
   only, so that margin is not checked by the flow.
+
+## Datasheet curves (tools/datasheet_plots.py, `make datasheet-plots`)
+
+- **ota_settle gave no value in a fresh worktree** ("extracted of ash_ota: there is no file
+  build/extracted_reduced/ash_ota.spice", `signoff sim ... ota_settle --corner ss_cold`). Cause:
+  signoff/ashledger.toml simulates the drawn op-amp's own extraction, which only `make extracted`
+  builds; `make check` builds it first, a bare `signoff sim` does not. Fix: the runs behind the
+  datasheet's curves take the reduced extraction as an order-only prerequisite; ota_settle then read
+  41.76 ns at ss_cold (s1 40.52, s2 41.76; extracted op-amp and CMFB, schematic core).

@@ -1,0 +1,274 @@
+# Ashledger: 10-bit, 500 kS/s ratio-independent algorithmic ADC (IHP SG13G2)
+
+Ashledger is a fully differential 10-bit analog-to-digital converter hard macro for a processor's
+on-die supply and temperature telemetry, on IHP SG13G2's sg13_lv devices. It halves a reference
+charge once per bit on 8 pF capacitors of 1 pF MIM units, and cancels the capacitors' ratio error
+with six-phase ADD/SUB sequences that track whether the error-free charge sits on the reference or
+the signal capacitor, so that its linearity does not rest on capacitor matching. Predictive
+correlated double sampling removes the op-amp's offset and most of its finite-gain error, in the
+swap phases too. A conversion takes 28 phases of a 14 MHz clock. The technique is that of the thesis
+*Error Canceling Low Voltage SAR-ADC* (Oregon State University, 2000), sections 2.3 to 3.2.
+
+Status: second cut. Every analog block is on transistors; the op-amp and its common-mode feedback
+are drawn (DRC and LVS clean). The converter's layout, the production test mode and several rows
+of the specification are not done yet: see [Not met or not shown yet](#not-met-or-not-shown-yet).
+
+## Features
+
+- 10 bits, 500 kS/s, offset-binary code (512 at 0 V), one code every 28 clock phases
+- ±0.4 V differential full scale around VCM = VDD/2, set by REFP - REFN = 0.4 V
+- Ratio-independent: tracked ADD/ADD, ADD/SUB, SUB/ADD, SUB/SUB sequences cancel first-order
+  capacitor mismatch (thesis, section 2.3); a capacitor-ratio sigma of 0.3 % is the model's case
+- Predictive correlated double sampling on offset-storage capacitors, the swaps included
+- One fully differential two-stage Miller op-amp with switched-capacitor common-mode feedback; a
+  comparator of a resistively loaded preamplifier with output offset storage and a latch
+- Ordered phase edge (break before make) from one 14 MHz clock; a synthesisable controller
+  (`rtl/ash_ctrl.sv`)
+- 1.14 to 1.26 V, 0 to 105 C; 2.65 mW at tt (schematic)
+- No trim, no calibration
+
+## Block diagram
+
+```
+ VINP,VINN ──►┌──────────────── ash_core ─────────────────┐    ┌──── ash_comp ─────────┐
+ REFP,REFN ──►│ p set: Cr Cs Ci   c set: Cr Cs Ci  (x2)   │    │ ash_preamp ─ Coos ─►  │──► CMP, CMPV
+ VCM ───────►│ Ce (offset storage, x2), 70 TGs + dummies │───►│ ash_latch + SR hold   │
+              └──────┬───────────────────▲────────────────┘    └──▲────────────────────┘
+                     ▼ sn1, sn2          │ outp, outn              │ STB, AZ, TRK
+              ┌── ash_ota ──┐ ◄─ vctrl ─ ash_cmfb (ck1, ck2)     │
+              └─────▲───────┘                                    │
+ IBIAS ──► ash_bias ┴──────────────────────────────────────────┘
+ CLK ────► ash_clkgen ── STB, MENA, MENB, MEN, CKSW, ck1, ck2 ──► ash_swdrv (gates SW groups,
+                                                                  steers DSEL groups by CMP)
+ ash_ctrl (rtl/ash_ctrl.sv), clocked by CKSW:
+   CKSW, RST_N, TEST, CMP ──► SW[29:0], DSEL[2:0], AZ, TRK, DOUT[9:0], DRDY, UNC
+```
+
+The analog macro is `ash_adc` (`cells/ash_adc.spice`); the controller `ash_ctrl` is a separate
+standard-cell block that sits beside it and is wired to it pin for pin.
+
+## Pins
+
+### Analog macro, ash_adc
+
+| pin | direction | description |
+|---|---|---|
+| VINP, VINN | analog in | signal input, ±0.4 V differential full scale around VCM; in phase 0 each side charges 16 pF: C_sp (8 pF) to the op-amp's summing node and C_sc (8 pF) to analog ground |
+| REFP, REFN | analog in | reference, REFP - REFN = 0.4 V around VCM |
+| VCM | analog in | analog ground, VDD/2 |
+| IBIAS | current in | 10 µA into the pin (ash_bias's reference diode) |
+| CLK | digital in | 14 MHz conversion clock; a phase starts at its rising edge |
+| SW[29:0] | digital in, from ash_ctrl | switch groups closed in this phase (bit list in `rtl/ash_ctrl.sv`) |
+| DSEL[2:0] | digital in, from ash_ctrl | decided groups {d2inv, d2, d1}, which ash_swdrv steers by the comparator |
+| AZ, TRK | digital in, from ash_ctrl | comparator autozero; comparator tracks the op-amp (a convert phase) |
+| CKSW | digital out, to ash_ctrl | the controller's clock, CLK + 1.5 ns |
+| CMP | digital out, to ash_ctrl | the comparator's held decision: 1 = residue above zero |
+| CMPV | digital out | the decision is valid (the latch has resolved) |
+| VDD, VSS | supply | 1.14 to 1.26 V |
+
+### Controller, ash_ctrl
+
+| pin | direction | description |
+|---|---|---|
+| cksw | in | clock, from the macro's CKSW |
+| rst_n | in | asynchronous reset, active low |
+| test | in | production test mode (not built yet: ignored) |
+| cmp | in | the macro's CMP |
+| sw[29:0], dsel[2:0], az, trk | out | to the macro's pins of the same names |
+| dout[9:0] | out | the last code, offset binary (512 at +0 V) |
+| drdy | out | high for the one phase after dout is updated |
+| unc | out | test mode: dout is an uncancelled code (always 0 until the test mode is built) |
+
+## Timing
+
+### The conversion: 28 phases of 71.4 ns
+
+| phase | 0 | 1 | 2..7 | 8..13 | 14..19 | 20..25 | 26 | 27 |
+|---|---|---|---|---|---|---|---|---|
+| does | sample, predict (setting 1) | sample, convert (2) → b9 | pair 1 → b8, b7 | pair 2 → b6, b5 | pair 3 → b4, b3 | pair 4 → b2, b1 | LSB predict | LSB convert → b0 |
+
+Each pair runs ϕ1 predict, ϕ2 convert (high bit), ϕ3/ϕ4 swap, ϕ5 predict, ϕ6 convert (low bit).
+The switch setting of each phase follows the thesis's Tables 2.1 to 2.4; R = error-free charge on
+C_ref, S = on C_sig:
+
+| sequence | R: ϕ1..ϕ6 | S: ϕ1..ϕ6 | next pair |
+|---|---|---|---|
+| ADD/ADD | 11 8 4 5 7 14 | 7 10 3 6 11 12 | column flips |
+| ADD/SUB | 11 8 3 6 13 14 | 7 10 4 5 9 12 | column kept |
+| SUB/ADD | 13 10 3 6 11 12 | 9 8 4 5 7 14 | column kept |
+| SUB/SUB | 13 10 4 5 9 12 | 9 8 3 6 13 14 | column flips |
+
+Both sets sample the input in phase 0 (setting 1: C_sp through the op-amp, C_sc passively), and hold
+it when the signal-side switches open, 1.0 ns after the CLK rising edge that ends phase 0. Conversions
+run back to back.
+
+### The phase edge, from CLK rising
+
+| event | time after CLK rising | source |
+|---|---|---|
+| STB fires the latch (phases that end a step: 1, 3, 7, 9, ..., 25, 27); TRK opens | 0.18 to 0.36 ns | edge bench, schematic, every corner (row edge_trk_open ≤ 0.5 ns) |
+| MENA falls: summing-node and VCM bottom-plate switches open | +0.5 ns | architecture |
+| MENB falls: signal-side switches open (VIN, REF, shared top plates, op-amp output) | +1.0 ns | architecture |
+| CKSW rises: ash_ctrl clocks | +1.5 ns | architecture |
+| MEN rises: the decision-independent groups make | +3 ns | architecture |
+| CKSW to MEN, the controller's window | 0.42 ns (ff_cold) to 0.70 ns (ss_cold) | edge bench, schematic (rows edge_ctrl_window ≥ 0.35, _slow ≥ 0.6 ns) |
+| smallest break-before-make gap; off-to-on gap | 0.322 ns (ff_cold); ≥ 0.866 ns | edge bench, schematic (rows edge_gap, edge_sw_gap ≥ 0.3 ns) |
+| latest make of MEN's groups | 3.76 ns (ss_hot) | edge bench, schematic (row edge_make ≤ 4 ns) |
+| decided groups (ϕ1: phases 2, 8, 14, 20, 26; ϕ3: phases 4, 10, 16, 22) make on MEN and CMPV | by 12 ns at every corner | architecture's budget |
+| op-amp settled | by 62 ns of the 71.4 ns phase | architecture's budget (ota_settle ≤ 50 ns after the make) |
+
+A latch still undecided at CLK falling is forced, and ash_ctrl registers the same value. The edge
+figures are from the sign-off run named under [Electrical characteristics](#electrical-characteristics).
+
+### Output and reset
+
+- DOUT takes a conversion's code at the CKSW rising edge that starts phase 1 of the next conversion,
+  and DRDY is high for that phase (71.4 ns): a code is out 29 phases (2.07 µs) after its sampling
+  phase began, one code every 2 µs.
+- rst_n low puts the core in reset: the op-amp in unity feedback, every plate at VCM, the comparator
+  in autozero, the common-mode feedback clocked. After rst_n rises the core stays so for 8 more
+  phases, and DRDY first rises after a whole conversion, so the common-mode loop has settled before
+  the first code.
+
+## Operating conditions
+
+| | value | why |
+|---|---|---|
+| supply VDD | 1.14 to 1.26 V | the corners of the specification |
+| junction temperature | 0 to 105 C | the corners of the specification |
+| input source impedance | at most 100 Ω a side | ota_settle at ss_cold (schematic): C_sc's sample after one phase is within 0.02 LSB at 150 Ω and 0.07 LSB at 200 Ω, but the first step through the source settles in 49.7 ns at 150 Ω and 59.8 ns at 200 Ω against 50; adc_dc and ota_settle drive VIN through 100 Ω |
+| reference and analog ground | REFP - REFN = 0.4 V around VCM = VDD/2, each through at most 100 Ω | as the benches |
+| bias | 10 µA into IBIAS | ash_bias's reference |
+| clock | 14 MHz, 28 phases a conversion | 500 kS/s |
+| supply source | as adc_dc: 0.5 Ω and 2.5 nH (a 1.5 mm bond wire, the package lead and the board's decoupling) | design review N8 |
+
+## Electrical characteristics
+
+Unless a row says otherwise, a figure is from the sign-off run of the last landing that set README's
+results table: `bash .ci/run` on a clean clone (`signoff run` on `signoff/ashledger.toml` and
+`signoff/ash_ota.toml`), worst of tt, ss_hot, ss_cold and ff_cold; "README run" below. That run
+predates the model, the controller's flow and the op-amp's extraction in `signoff/ashledger.toml`.
+"This session" is a run made for this datasheet: `signoff sim signoff/ashledger.toml BENCH --corner
+C --samples 0` on branch datasheet (commit 734c388's circuit). Schematic means every block on
+transistors from its SPICE netlist with estimated wire loads; extracted means Magic's extraction
+(capacitance only) of the drawn op-amp and CMFB, the rest schematic.
+
+| parameter | limit | model | schematic | extracted | run, corner |
+|---|---|---|---|---|---|
+| resolution | | | 10 bits | | design |
+| conversion rate | | | 500 kS/s at 14 MHz | | design |
+| DC code error, six inputs -0.35 to +0.35 V (dc_tt) | ≤ 1 LSB | | 0.5 LSB (codes 64, 243, 422, 601, 780, 959) | | adc_dc, README run, tt |
+| DC code error with mismatch (dc_mismatch) | ≤ 3 LSB | | no value: see signoff/pending (the two runs that finished read 1.5 and 0.7 LSB) | | adc_dc, README run, every corner, 2 seeds |
+| SNDR, -1 dBFS near 240 kHz, 0.3 % capacitor sigma (model_sndr) | ≥ 57 dB (59 stretch) | not measured: see signoff/pending | | | |
+| SNDR estimate from .noise (noise_sndr_est) | ≥ 58 dB | | 58.09 dB ss_hot, 58.92 dB ss_cold | | noise, README run |
+| model against transistors (model_match) | ≤ 1 LSB | not measured: see signoff/pending | | | |
+| test-mode verdict (model_testmode) | ≥ 36 of 40 | not measured: see signoff/pending | | | |
+| power (power_tt) | ≤ 3.6 mW | | 2.65 mW (op-amp, CMFB and bias 2.36; comparator 0.19) | | adc_dc, ota_settle, comp, README run, tt |
+| op-amp settling, 0.4 V to 0.2 mV, VIN through 100 Ω (ota_settle) | ≤ 50 ns | | 39.7 ns (32.9 to 39.7) | 38.8 ns (33.8 to 38.8), ota_settle_drawn; 41.8 ns, ota_settle (this session) | README run, ss_cold; this session, ss_cold |
+| op-amp phase margin, every switch setting (ota_pm_dm, ota_pm_cm) | ≥ 60, ≥ 45 deg | | 66.4, 62.8 deg | | ota_loop, README run, ff_cold |
+| headroom, smallest Vds - Vdsat (vov_margin) | ≥ 50 mV | | 54.5 mV | 87.3 mV at ss_cold (this session) | ota_settle, README run, ss_hot |
+| comparator resolve time, 0.4 mV either sign (comp_resolve) | ≤ 8 ns | | 2.44 ns; 2.43 ns ss_hot and 1.62 ns tt (this session) | | comp, README run, ss_hot |
+| comparator noise, input referred (comp_noise_max) | ≤ 80 µV rms | | 68.7 µV | | comp_noise, README run, ss_hot |
+| comparator autozero τ; STB to valid falling | ≤ 10; ≤ 0.5 ns | | 8.96; 0.186 ns | | comp, README run, ss_cold; ss_hot |
+| phase edge: gaps, make, controller window, TRK open | see [Timing](#the-phase-edge-from-clk-rising) | | 0.322, 0.866; 3.76; 0.42, 0.70; 0.36 ns | | edge, README run |
+| phase edge: wrong states, glitches | 0 | | 0, 0 | | edge, README run, every corner |
+| op-amp and CMFB layout: DRC, LVS, extraction | clean | | | clean; 60,152 and 6,107 µm² | signoff/ash_ota.toml, README run |
+| controller: RTL bench failures, codes checked, reset unknowns | 0, ≥ 1024, 0 | | 0, 1024, 0 (RTL) | | rtl, README run |
+| controller routed, slack at slow and fast corners (flow_*) | 0 violations, slack ≥ 0 | | see signoff/pending | | |
+
+The figures of the curves below are from the model and from this session's runs, as each says.
+
+## Curves
+
+### Transfer and linearity (model)
+
+![transfer](ds_transfer.png) ![INL and DNL](ds_inl_dnl.png)
+
+The model (`model/converter.py`) with the block figures of the model bench's run at ss_hot on
+23 Dec 2026 (the lead's run; not repeated for this datasheet): op-amp gain 63.4 dB, residual
+settling 1.4e-4 of a step, comparator noise 68.7 µV rms; the input pair's offset (1.23 mV, 3 sigma
+from the kit's threshold mismatch) and the comparator's offset budget (0.8 mV) as `model/params.py`
+gives them; the frozen op-amp and switch noise from ota_noise at ss_hot (this session); one die,
+seeded as model_sndr's first, capacitor-ratio sigma 0.3 %; the core's plate parasitics left out. A
+slow ramp of 64 samples per LSB: gain error +0.29 %, offset +0.99 LSB (the comparator's 0.8 mV: with
+it at zero the offset reads -0.03 LSB), DNL -0.44 to +0.49 LSB and INL -0.21 to +0.31 LSB by the
+histogram, end points fitted. The largest DNL steps sit at the transitions 255/256 and 767/768,
+where b8 changes.
+
+### Spectrum, -1 dBFS at 239.75 kHz (model)
+
+![spectrum](ds_spectrum.png)
+
+The same die: 1024 samples at 500 kS/s holding 491 cycles, no window. SNDR 58.5 dB and SFDR 77.5 dB;
+the noise in it is an estimate from .noise (ngspice's devices are silent in transient). This is one
+die, not the row model_sndr, which takes the worst of eight fixed-seed dies with every block figure
+from the same run.
+
+### Op-amp settling (extracted op-amp and CMFB, schematic core)
+
+![settling](ds_settle.png)
+
+ota_settle at ss_cold, this session: s1, the 0.4 V step of setting 1 (the p set samples VIN through
+the op-amp, the lowest feedback factor and heaviest load), settles to 0.2 mV in 40.5 ns; s2, the
+convert step of setting 2, which CDS keeps to 9 mV, in 41.8 ns, the bench's figure against 50 ns.
+
+### Comparator resolve time against overdrive (schematic)
+
+![resolve time](ds_comp_resolve.png)
+
+benches/comp.sp as `signoff sim` composed it at tt and ss_hot, copied into build/datasheet/ with its
+±0.4 mV steps replaced by ±0.1, 0.4, 1, 4 and 10 mV; the bench plants 2 mV of offset on the
+preamplifier's pair and on the latch's, towards a 0, as a die might have. The time is from STB's
+50 % crossing to q at 90 % (a 1) or 10 % (a 0) of VDD. From 0.4 to 10 mV it falls from 1.62 to
+1.33 ns at tt and from 2.43 to 2.00 ns at ss_hot (the + sign, the slower). At +0.1 mV the comparator
+decided 0 at both corners, likely because what the autozero leaves of the planted offsets, with the
+latch's 2 mV divided by the preamplifier's gain, exceeds 0.1 mV (not analysed); -0.1 mV resolved in 1.23 ns
+(tt) and 1.87 ns (ss_hot). The 0.4 mV points repeat the comp bench's own figures.
+
+### Op-amp and CMFB layout
+
+![op-amp layout](ash_ota_layout.png)
+
+ash_ota (376.5 × 164.9 µm) and ash_cmfb (112.8 × 54.1 µm; both from this session's `make layout`)
+drawn by `layout/ash_ota.py`: common-centroid
+input pair with dummies, mirrored second stages, symmetric Miller capacitors.
+
+## Not met or not shown yet
+
+Each row of `signoff/pending`, in plain words:
+
+- **dc_mismatch** (row of the specification, ≤ 3 LSB with fixed-seed mismatch): no value. Six of
+  eight mismatch runs of the whole converter stopped with ngspice's 'timestep too small', each
+  exactly at a CLK rising edge; the two that ran read 1.5 LSB (tt) and 0.7 LSB (ss_cold). The cause
+  at the clock edge is not found yet (design notes, 'The whole converter at k = 8').
+- **model_sndr, model_testmode, model_match**: pending says the model is not built yet. The model is
+  now in the tree (`model/converter.py`, `model/run_model.py`, `model/run_match.py`); README's run
+  predates it, and the rows stand in pending. The curves above are one die of the model, not the rows.
+- **flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast**: pending says the
+  controller's flow script is not built yet. It is now in the tree (`flow/run.sh`); the design notes
+  record SW arriving 0.348 ns after the 0.70 ns CKSW-to-MEN window at the slow corner
+  (flow_setup_slow -0.348 ns), the other four rows met, from `signoff sim ... flow`. Open: the fix
+  lies in ash_clkgen's window or in where SW is registered.
+- **startup_cm** (design review R7, output common mode within 20 mV of VCM before the first
+  conversion): 1.3 to 10.5 mV at the four corners, but 26.5 mV at the crossing ff 105 C 1.14 V bcs.
+- **ci_time** (design review R11): adc_dc took 18 min at ss_cold on the first cut and carries about
+  880 MOS against 600; not measured on this landing.
+- **n3_inputs** (design review N3): the twelve bin-centre inputs at tt and ss_hot not run yet with
+  this circuit.
+- **n5_vds** (design review N5): the input pair's Vds - Vdsat reads 36 mV at the bcs crossings
+  against 50; a bias for RX that does not follow the resistor is still to be found.
+- **crossings** (issue 6 part 5): each block's shortest bench at the three crossings with this
+  circuit is not complete.
+- **mc_record** (issue 6 part 4): `make mc` not yet run with this circuit; no records.
+- **opamp_layout**: the op-amp is drawn, DRC and LVS clean; pending says the whole converter's benches
+  still use the schematic op-amp. `signoff/ashledger.toml` now simulates the drawn op-amp's own
+  extraction in every bench (ota_settle above is one); README's run predates that.
+- **model, fault_model**: the model and the planted circuit fault that moves a figure of the model:
+  pending says not built; both are now in the tree (the fault is core_unit_missing, a unit of C_sc1
+  left out, for model_sndr), and README's run predates them.
+- **testmode**: the one-pin production test mode (R10) is not built; TEST is ignored and UNC is 0.
+- **flow**: see the flow rows above.
+- **datasheet**: this document; it stays listed until the lead's landing removes the row.
+
+Not shown here: the macro's layout and area (only the op-amp and CMFB are drawn; the core's 112
+units of 26 × 26 µm come to about 0.08 mm² by the architecture's estimate), and any figure on silicon.
