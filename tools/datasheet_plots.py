@@ -44,7 +44,7 @@ CAP_SIGMA_PCT = 0.3
 DIE = 1
 PER_CODE = 64                     # ramp samples per LSB
 
-OVERDRIVES_MV = (0.1, 0.4, 1.0, 4.0, 10.0)
+OVERDRIVES_MV = (0.1, 0.2, 0.4, 1.0, 4.0, 10.0)
 PARALLEL = 2                      # ngspice runs at once
 FIG = (6.0, 4.0)
 DPI = 100

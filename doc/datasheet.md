@@ -106,19 +106,20 @@ run back to back.
 
 | event | time after CLK rising | source |
 |---|---|---|
-| STB fires the latch (phases that end a step: 1, 3, 7, 9, ..., 25, 27); TRK opens | 0.18 to 0.36 ns | edge bench, schematic, every corner (row edge_trk_open ≤ 0.5 ns) |
+| STB fires the latch (phases that end a step: 1, 3, 7, 9, ..., 25, 27); TRK opens | 0.18 to 0.36 ns | edge bench, schematic: 0.36 ns at most (ss_hot, README run; row edge_trk_open ≤ 0.5 ns), 0.18 ns at least (design review, case 3) |
 | MENA falls: summing-node and VCM bottom-plate switches open | +0.5 ns | architecture |
 | MENB falls: signal-side switches open (VIN, REF, shared top plates, op-amp output) | +1.0 ns | architecture |
 | CKSW rises: ash_ctrl clocks | +1.5 ns | architecture |
 | MEN rises: the decision-independent groups make | +3 ns | architecture |
-| CKSW to MEN, the controller's window | 0.42 ns (ff_cold) to 0.70 ns (ss_cold) | edge bench, schematic (rows edge_ctrl_window ≥ 0.35, _slow ≥ 0.6 ns) |
+| CKSW to MEN, the controller's window | at least 0.42 ns (ff_cold); at least 0.70 ns at the slow corners (ss_cold) | edge bench, schematic (rows edge_ctrl_window ≥ 0.35, _slow ≥ 0.6 ns) |
 | smallest break-before-make gap; off-to-on gap | 0.322 ns (ff_cold); ≥ 0.866 ns | edge bench, schematic (rows edge_gap, edge_sw_gap ≥ 0.3 ns) |
 | latest make of MEN's groups | 3.76 ns (ss_hot) | edge bench, schematic (row edge_make ≤ 4 ns) |
 | decided groups (ϕ1: phases 2, 8, 14, 20, 26; ϕ3: phases 4, 10, 16, 22) make on MEN and CMPV | by 12 ns at every corner | architecture's budget |
 | op-amp settled | by 62 ns of the 71.4 ns phase | architecture's budget (ota_settle ≤ 50 ns after the make) |
 
 A latch still undecided at CLK falling is forced, and ash_ctrl registers the same value. The edge
-figures are from the sign-off run named under [Electrical characteristics](#electrical-characteristics).
+bench's figures are from the README run named under
+[Electrical characteristics](#electrical-characteristics) unless the row says otherwise.
 
 ### Output and reset
 
@@ -127,7 +128,7 @@ figures are from the sign-off run named under [Electrical characteristics](#elec
   phase began, one code every 2 µs.
 - rst_n low puts the core in reset: the op-amp in unity feedback, every plate at VCM, the comparator
   in autozero, the common-mode feedback clocked. After rst_n rises the core stays so for 8 more
-  phases, and DRDY first rises after a whole conversion, so the common-mode loop has settled before
+  CKSW edges (ash_ctrl's WARMUP), and DRDY first rises after a whole conversion, so the common-mode loop has settled before
   the first code.
 
 ## Operating conditions
@@ -216,14 +217,15 @@ convert step of setting 2, which CDS keeps to 9 mV, in 41.8 ns, the bench's figu
 
 ![resolve time](ds_comp_resolve.png)
 
-benches/comp.sp as `signoff sim` composed it at tt and ss_hot, copied into build/datasheet/ with its
-±0.4 mV steps replaced by ±0.1, 0.4, 1, 4 and 10 mV; the bench plants 2 mV of offset on the
-preamplifier's pair and on the latch's, towards a 0, as a die might have. The time is from STB's
-50 % crossing to q at 90 % (a 1) or 10 % (a 0) of VDD. From 0.4 to 10 mV it falls from 1.62 to
-1.33 ns at tt and from 2.43 to 2.00 ns at ss_hot (the + sign, the slower). At +0.1 mV the comparator
-decided 0 at both corners, likely because what the autozero leaves of the planted offsets, with the
-latch's 2 mV divided by the preamplifier's gain, exceeds 0.1 mV (not analysed); -0.1 mV resolved in 1.23 ns
-(tt) and 1.87 ns (ss_hot). The 0.4 mV points repeat the comp bench's own figures.
+benches/comp.sp as `signoff sim` composed it at tt and ss_hot (this session), copied into
+build/datasheet/ with its ±0.4 mV steps replaced by ±0.1, 0.2, 0.4, 1, 4 and 10 mV; the bench plants
+2 mV of offset on the preamplifier's pair and on the latch's, towards a 0, as a die might have. The
+time is from STB's 50 % crossing to q at 90 % (a 1) or 10 % (a 0) of VDD. From 0.2 to 10 mV it falls
+from 1.71 to 1.33 ns at tt and from 2.59 to 2.00 ns at ss_hot (the + sign, the slower). At +0.1 mV
+the comparator decided 0 at both corners, and at +0.2 mV 1: what the autozero and the preamplifier's
+gain leave of the planted offsets lies between 0.1 and 0.2 mV towards 0 in this bench (0.13 to 0.26
+LSB, within the 0.8 mV budget after storage); -0.1 mV resolved in 1.23 ns (tt) and 1.87 ns (ss_hot).
+The 0.4 mV points repeat the comp bench's own figures.
 
 ### Op-amp and CMFB layout
 
@@ -250,15 +252,19 @@ Each row of `signoff/pending`, in plain words:
   (flow_setup_slow -0.348 ns), the other four rows met, from `signoff sim ... flow`. Open: the fix
   lies in ash_clkgen's window or in where SW is registered.
 - **startup_cm** (design review R7, output common mode within 20 mV of VCM before the first
-  conversion): 1.3 to 10.5 mV at the four corners, but 26.5 mV at the crossing ff 105 C 1.14 V bcs.
+  conversion): pending reads 1.3 to 10.5 mV at the four corners, but 26.5 mV at the crossing
+  ff 105 C 1.14 V bcs. The design review's later runs (R2: ota_settle with the op-amp from its
+  extraction) read 0.4 to 12.0 mV at the four corners and 9.9 mV at that crossing.
 - **ci_time** (design review R11): adc_dc took 18 min at ss_cold on the first cut and carries about
   880 MOS against 600; not measured on this landing.
 - **n3_inputs** (design review N3): the twelve bin-centre inputs at tt and ss_hot not run yet with
   this circuit.
-- **n5_vds** (design review N5): the input pair's Vds - Vdsat reads 36 mV at the bcs crossings
-  against 50; a bias for RX that does not follow the resistor is still to be found.
+- **n5_vds** (design review N5): pending reads the input pair's Vds - Vdsat at 36 mV at the bcs
+  crossings against 50, with no bias for RX yet that does not follow the resistor. The design
+  review's later runs (R2) read the pair at 67.7 mV at ff 105 C 1.14 V bcs and 85.8 mV at ss 0 C bcs.
 - **crossings** (issue 6 part 5): each block's shortest bench at the three crossings with this
-  circuit is not complete.
+  circuit; the design review (R2, R5) now records ota_settle, ota_loop, comp and comp_noise there,
+  and the crossings are corners of `signoff/ashledger.toml`; pending still lists the row.
 - **mc_record** (issue 6 part 4): `make mc` not yet run with this circuit; no records.
 - **opamp_layout**: the op-amp is drawn, DRC and LVS clean; pending says the whole converter's benches
   still use the schematic op-amp. `signoff/ashledger.toml` now simulates the drawn op-amp's own
