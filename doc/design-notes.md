@@ -623,3 +623,12 @@ that made them and say whether they come from the model, the schematic or an ext
   0.323 / 0.318 ns; make 2.72 / 2.70, 3.50 / 3.50, 2.07 / 2.06 ns; window 0.558 / 0.561, 0.686 /
   0.690, 0.429 / 0.432 ns; wrong states and glitches 0. ff 0 C wcs sits with ff_cold (0.321 ns),
   18 ps above edge_gap's 0.3 ns, so no corner is added to the edge bench.
+
+## Datasheet curves (tools/datasheet_plots.py, `make datasheet-plots`)
+
+- **ota_settle gave no value in a fresh worktree** ("extracted of ash_ota: there is no file
+  build/extracted_reduced/ash_ota.spice", `signoff sim ... ota_settle --corner ss_cold`). Cause:
+  signoff/ashledger.toml simulates the drawn op-amp's own extraction, which only `make extracted`
+  builds; `make check` builds it first, a bare `signoff sim` does not. Fix: the runs behind the
+  datasheet's curves take the reduced extraction as an order-only prerequisite; ota_settle then read
+  41.76 ns at ss_cold (s1 40.52, s2 41.76; extracted op-amp and CMFB, schematic core).
