@@ -25,6 +25,8 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+# one BLAS thread for the model, as one for each ngspice run
+export OPENBLAS_NUM_THREADS := 1
 # the kit's python with the klayout module: its PCells, and the layout's picture
 export PYTHON_EXE ?= /opt/eda/bin/python3
 

@@ -197,26 +197,31 @@ class Converter:
         self.p = p
         self.rng = rng or np.random.default_rng(0)
         self.core = Core(p)
-        self.closed = {}
         self.chol = {}
         self.need = noise.needed() if p.noise_figs else {}
         self.reset()
 
-    def _closed(self, names):
+    _closed_cache = {}
+
+    @classmethod
+    def _closed_of(cls, names):
         key = tuple(names)
-        if key not in self.closed:
+        if key not in cls._closed_cache:
             g = set()
             for n in names:
                 g |= settings.setting_groups(n)
-            self.closed[key] = frozenset(g)
-        return self.closed[key]
+            cls._closed_cache[key] = frozenset(g)
+        return cls._closed_cache[key]
+
+    def _closed(self, names):
+        return self._closed_of(names)
 
     def reset(self):
         for _ in range(2):
             self.core.step(self._closed(["reset"]), dict(refp=0.2, refn=-0.2, vinp=0.0, vinn=0.0))
 
     def _frozen(self, setting):
-        caps = self.need.get(setting)
+        caps = self.need.get(setting) if setting else None
         if not caps:
             return {}
         if setting not in self.chol:
@@ -231,20 +236,90 @@ class Converter:
         r = -self.core.vd + self.p.comp_vos + self.p.comp_noise * self.rng.standard_normal()
         return int(r > 0)
 
-    def convert(self, vin, trace=None):
-        """Code (offset binary) of a differential input vin (V), one conversion after the last."""
+    def convert(self, vin, trace=None, mode=None):
+        """Code (offset binary) of a differential input vin (V), one conversion after the last;
+        mode: a test-mode conversion (TestMode), whose input is analog ground."""
         src = dict(refp=0.2, refn=-0.2, vinp=vin / 2, vinn=-vin / 2)
-        sched = schedule.Schedule()
+        sched = schedule.Schedule(*(mode.sched() if mode else ()))
         cmp, bits = 0, []
         for ph in range(28):
             names = sched.setting(ph, cmp)
             sched.advance(ph, cmp)
             self.core.step(self._closed(names), src)
             if self.p.noise_figs and ph != 27:
-                self.core.freeze(self._frozen(noise.base_setting("+".join(names))))
+                base = noise.base_setting("+".join(names))
+                self.core.freeze(self._frozen(NOISE_AS.get(base, base)))
             if trace is not None:
                 trace.append((ph, names, self.core.vd))
             if ph in schedule.DECIDE:
                 cmp = self.decide()
+                if ph == 1 and mode is not None and mode.force is not None:
+                    cmp = mode.force
                 bits.append(cmp)
         return sum(b << (9 - k) for k, b in enumerate(bits))
+
+
+class TestMode:
+    """A conversion of the test mode (design review R10): input at analog ground (test), b9 forced
+    to force (None: decided), and, if unc, the untracked sequence in column colu. TestMode(None,
+    True, c, test=False) is the untracked converter on a real input, whose INL the test screens."""
+
+    def __init__(self, force, unc=False, colu=0, test=True):
+        self.force, self.unc, self.colu, self.test = force, unc, colu, test
+
+    def sched(self):
+        return (self.test, self.unc, self.colu)
+
+
+# test-mode settings' frozen noise: 1t samples analog ground through setting 1's network; u4 holds
+# every capacitor, and the C_e that it charges is stored again by phi5's predict
+NOISE_AS = {"1t": "1", "u4": None}
+
+
+def codes_batch(p, vins, mode=None):
+    """Codes of many inputs at once, each one conversion after reset, without noise (the static
+    transfer: equations (1) to (3) and (5) with n = 0)."""
+    core = Core(p)
+    for _ in range(2):
+        core.step(Converter._closed_of(["reset"]), dict(refp=0.2, refn=-0.2, vinp=0.0, vinn=0.0))
+    vins = np.asarray(vins, float)
+    n = len(vins)
+    Q = np.tile(core.q[:, None], (1, n))
+    vd = np.full(n, core.vd)
+    S = np.vstack([np.full(n, 0.2), np.full(n, -0.2), vins / 2, -vins / 2])
+    sched = schedule.Schedule(*(mode.sched() if mode else ()))
+    state = np.zeros((4, n), int)                     # col, op1, op2, onsc of each input
+    cmp = np.zeros(n, int)
+    code = np.zeros(n, int)
+    o1, o2 = core.ni["out1"], core.ni["out2"]
+    ke = [core.names.index(e) for e in ("e1", "e2")]
+    for ph in range(28):
+        groups = {}
+        key = state[0] + 2 * state[1] + 4 * state[2] + 8 * state[3] + 16 * cmp
+        for k in np.unique(key):
+            idx = np.flatnonzero(key == k)
+            sched.col, sched.op1, sched.op2, sched.onsc = (int(x) for x in state[:, idx[0]])
+            names = tuple(sched.setting(ph, int(cmp[idx[0]])))
+            sched.advance(ph, int(cmp[idx[0]]))
+            state[:, idx] = np.array([[sched.col], [sched.op1], [sched.op2], [sched.onsc]])
+            groups.setdefault(names, []).extend(idx.tolist())
+        for names, idx in groups.items():
+            closed = Converter._closed_of(list(names))
+            x = np.vstack([Q[:, idx], S[:, idx], np.full((1, len(idx)), p.vos)])
+            v = core._map(closed, False) @ x
+            vdi = v[o1] - v[o2]
+            if p.eps:
+                vdi = vdi + p.eps * (vd[idx] - vdi)
+                x[-1] = vdi
+                v = core._map(closed, True) @ x
+            q = core.D @ v
+            if not p.cds:
+                q[ke] = 0.0
+            Q[:, idx] = q
+            vd[idx] = v[o1] - v[o2]
+        if ph in schedule.DECIDE:
+            cmp = ((-vd + p.comp_vos) > 0).astype(int)
+            if ph == 1 and mode is not None and mode.force is not None:
+                cmp[:] = mode.force
+            code = 2 * code + cmp
+    return code

@@ -5,15 +5,17 @@ Runs the block benches ota_settle, ota_noise, comp_noise and the core's plate pa
 and $SIGNOFF_NETLIST in $SIGNOFF_DIR, takes the model's parameters from their figures
 (model/params.py), then converts a -1 dBFS coherent tone near 240 kHz on DRAWS fixed-seed dies with
 capacitor-ratio sigma $SIGNOFF_CAP_SIGMA_PCT. Prints the parameters, each die's SNDR and sndr_db, the
-worst of them. Exits non-zero, printing no figure, when a simulation fails or a figure is missing.
+worst of them; then the production test mode on 40 more fixed-seed dies (model/testmode.py):
+testmode_agree, the dies whose verdict agrees with their uncancelled INL against 1 LSB. Exits non-zero, printing no figure, when a simulation fails or a figure is missing.
 The noise is an estimate from .noise: ngspice's devices are silent in transient.
 """
 import os
 import sys
 
-import numpy as np
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")     # one thread, as each ngspice run
+import numpy as np  # noqa: E402
 
-from . import converter, core_par, params, run_noise, spectrum
+from . import converter, core_par, params, run_noise, spectrum, testmode  # noqa: E402
 
 DRAWS = 8
 
@@ -51,6 +53,7 @@ def main():
                      comp_noise=comp["noise_uv"] * 1e-6, noise_figs=ota, cpar=cpar,
                      caps=core_par.relative(cx))
         res = [(seed, sndr(p, seed)) for seed, p in dies(block, sigma)]
+        thr, tm = testmode.agreement(block, sigma)
     except (KeyError, OSError, RuntimeError, ValueError) as e:
         print(f"model: {e}", file=sys.stderr)
         return 1
@@ -64,6 +67,13 @@ def main():
     for seed, s in res:
         print(f"sndr_die{seed}_db = {s:.3f}")
     print(f"sndr_db = {min(s for _, s in res):.3f}")
+    with open(os.path.join(where, "testmode.txt"), "w") as f:
+        f.write("die  mean|dcode|  uncancelled_INL_lsb  verdict_agrees\n")
+        for seed, fig, inl, ok in tm:
+            f.write(f"{seed:3d}  {fig:.4f}  {inl:.3f}  {int(ok)}\n")
+    print(f"testmode_threshold_lsb = {thr:.4f}")
+    print(f"testmode_inl_over_1lsb = {sum(inl > 1.0 for _, _, inl, _ in tm)}")
+    print(f"testmode_agree = {sum(ok for *_, ok in tm)}")
     return 0
 
 

@@ -8,6 +8,12 @@ their start; here they get the setting that ash_swdrv completes from it.
     col   0 = column R (error-free charge on C_rc), 1 = column S (on C_sc)
     op1   first operation of a pair (the bit decided just before it)
     op2   the pair's high bit
+
+Test mode (design review R10): the input at analog ground (setting 1t), b9 forced (the converter
+replaces the decision of phase 1), and in the uncancelled conversion the untracked sequence of thesis
+section 2.4 in a fixed column colu from the first share on: in column S, setting 2s puts the
+reference on C_sc (whose sample of analog ground has nothing to transfer) and not on C_rc; every
+phi3 keeps C_r (R) or C_s (S), phi4 holds (u4), phi5 and phi6 share by the high bit in colu.
 """
 
 DECIDE = (1, 3, 7, 9, 13, 15, 19, 21, 25, 27)   # phases whose end makes a decision, b9 .. b0
@@ -24,13 +30,18 @@ class Schedule:
     decision held at its start (or made during it, for phi1 and phi3); advance(phase, cmp) registers
     what ash_ctrl registers at the edge that starts the phase."""
 
-    def __init__(self):
+    def __init__(self, test=False, unc=False, colu=0):
+        self.test = test
+        self.unc = unc
+        self.colu = colu
         self.col = 0
         self.op1 = 0
         self.op2 = 0
         self.onsc = 0
 
     def _col_n(self, ph):
+        if self.unc and ph in PHI1:
+            return self.colu
         if ph == 2:
             return 0
         if ph in PHI1:
@@ -41,16 +52,24 @@ class Schedule:
         """Setting names closed in phase ph, from the registers before its edge: ['1'], ['8', 'lsbclr']"""
         col = self._col_n(ph)
         if ph == 0:
-            return ["1"]
+            return ["1t"] if self.test else ["1"]
         if ph == 1:
-            return ["2"]
+            return ["2s"] if self.unc and self.colu else ["2"]
         if ph in PHI1:
             return [("9" if cmp else "7") if col else ("13" if cmp else "11")]
         if ph in PHI2:
             s = ["10" if cmp ^ col else "8"]
             return s + ["lsbclr"] if ph == 27 else s
+        if ph in PHI3 and self.unc:
+            return ["3" if self.colu else "4"]
         if ph in PHI3:
             return ["4" if (cmp ^ self.op1 ^ col) == 0 else "3"]
+        if ph in PHI4 and self.unc:
+            return ["u4"]
+        if ph in PHI5 and self.unc:
+            return [("9" if self.op2 else "7") if self.colu else ("13" if self.op2 else "11")]
+        if ph in PHI6 and self.unc:
+            return ["14" if self.op2 ^ self.colu else "12"]
         if ph in PHI4:
             return ["6" if cmp ^ self.op1 ^ col else "5"]
         if ph in PHI5:

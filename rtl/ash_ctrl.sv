@@ -161,6 +161,14 @@ module ash_ctrl #(
   localparam logic [NSW-1:0] SET_14 = C_JOIN | RC_BV | SC_BX | IC_FB | SP_TV | SP_BV | RP_BV;
   // LSB phase 27 adds the p-set clear that readies setting 1 (thesis section 4.4.1, signal LSB).
   localparam logic [NSW-1:0] SET_LSBCLR = SP_TV | SP_BV | IP_CLR;
+  // Test mode (R10). 1T: setting 1 sampling analog ground on both sets.
+  localparam logic [NSW-1:0] SET_1T = SP_TV | SP_BD | IP_FB | RP_TV | RP_BV
+                                    | SC_TV | SC_BV | IC_CLR | RC_TV | RC_BV | CN_V;
+  // 2S: the untracked arm in column S: the reference onto C_sc (through C_rc's top, whose bottom
+  //     floats, so C_rc stays empty); C_sc's sample of analog ground has nothing to transfer.
+  localparam logic [NSW-1:0] SET_2S = RC_REF | C_JOIN | SC_BV | IC_FB | RP_REF | RP_BV | SP_TV | SP_BV;
+  // U4: the untracked arm's phi4: every capacitor held, the op-amp in its reset loop.
+  localparam logic [NSW-1:0] SET_U4 = RST | RP_BV | SP_TV | SP_BV | RC_BV | SC_BV | CN_V;
   // Reset (R7): every plate at analog ground, op-amp in unity feedback, c nodes at ground.
   localparam logic [NSW-1:0] SET_RESET = RP_TV | RP_BV | SP_TV | SP_BV | IP_CLR
                                        | RC_TV | RC_BV | SC_TV | SC_BV | IC_CLR | CN_V | RST;
