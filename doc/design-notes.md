@@ -632,3 +632,29 @@ that made them and say whether they come from the model, the schematic or an ext
   builds; `make check` builds it first, a bare `signoff sim` does not. Fix: the runs behind the
   datasheet's curves take the reduced extraction as an order-only prerequisite; ota_settle then read
   41.76 ns at ss_cold (s1 40.52, s2 41.76; extracted op-amp and CMFB, schematic core).
+
+## The model's test mode (model/testmode.py; figures from the model, tests/test_testmode.py and one-off runs of it)
+
+- **An untracked arm in column S that starts from C_rc's reference is blind to every mismatch.**
+  Issue 4 case 1 asked for half the uncancelled conversions in column S (keep C_sig, clear C_ref).
+  Run that way, the first share still takes its charge from C_rc (setting 2 puts the reference
+  there): it gives C_ic q s (s = C_s / (C_r + C_s)), C_s keeps the same q s, and the column-S shares
+  after it give back q s r (1 + s + s^2 + ...) = q s, to every order. With b9 forced on analog ground
+  the code difference was 0 at C_sig / C_ref = 0.988, 0.994, 1.006 and 1.012 alike. Fix: in the
+  column-S arm, setting 2S puts the reference on C_sc (through C_rc's top, C_rc's bottom floating)
+  in place of the sample transfer, which on analog ground carries nothing; the arm is then column S
+  from its first share, its sum is q (s - r), and 1.006 moves its code by one (column R's arm, whose
+  sum is q (r - s), moves at 0.994). The INL the test judges is column R's untracked converter on a
+  real input (column S cannot hold a real sample and the reference at once): 1.50 and 1.49 LSB at
+  1.006 and 0.994, 3.02 at 1.012 (in proportion to alpha).
+- **The tracked converter keeps a first-order INL at the quarter codes.** 0.72 LSB at C_sig / C_ref =
+  0.994 or 1.006 (codes 256 and 768), 1.49 LSB at 0.988 (model, ideal blocks). The pair's high bit is
+  decided after its first share, on a residue that still carries that share's first-order error; the
+  pair cancels the error in the charge, not in the decision already taken. No row of the
+  specification judges INL; the model carries it into model_sndr (at 0.3 % sigma it is within the
+  quantisation's share).
+- **The ramp for the INL first ran to full scale only.** With C_sc / C_rc = 0.994 the top code sat
+  beyond +0.4 V, so the ramp histogram closed the last transitions at the ramp's end: 1.68 LSB of
+  INL that was not there. Fix: the ramp runs 5 % beyond full scale (0.72 LSB then).
+- **The ramp of 8,640 inputs took 2.3 s with the machine loaded** (numpy's BLAS on every core against
+  eight ngspice runs); 0.39 s with one thread. The model bench and the Makefile set one BLAS thread.
