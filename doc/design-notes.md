@@ -651,8 +651,7 @@ that made them and say whether they come from the model, the schematic or an ext
   0.994 or 1.006 (codes 256 and 768), 1.49 LSB at 0.988 (model, ideal blocks). The pair's high bit is
   decided after its first share, on a residue that still carries that share's first-order error; the
   pair cancels the error in the charge, not in the decision already taken. No row of the
-  specification judges INL; the model carries it into model_sndr (at 0.3 % sigma it is within the
-  quantisation's share).
+  specification judges INL; model_sndr's dies carry it, since the model decides as the circuit does.
 - **The ramp for the INL first ran to full scale only.** With C_sc / C_rc = 0.994 the top code sat
   beyond +0.4 V, so the ramp histogram closed the last transitions at the ramp's end: 1.68 LSB of
   INL that was not there. Fix: the ramp runs 5 % beyond full scale (0.72 LSB then).
