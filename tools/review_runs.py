@@ -10,6 +10,9 @@ review table (the project's review findings and what shows each handled). A run 
   R4  edge at ff_cold and ss_cold: smallest gap of the phase edge and of switches sharing a node
   N3  adc_dc on twelve bin-centre inputs of its own (two decks of six, around the major carries) at
       tt and ss_hot: each code, its error and the error resolved below one LSB (err_fine)
+  R10 adc_dc in test mode at tt (TEST high from the start): six conversions, three pairs of the
+      cycle (canc/unc R with b9 forced 1, then 0, then canc/unc S with b9 forced 1): each code and
+      the comparator's own b9 decision (CMP during phase 2), to show a pair where CMP opposes b9
 """
 import concurrent.futures
 import os
@@ -54,12 +57,39 @@ def n3_config(half):
     return cfg
 
 
+R10_WANT = [f"code_{i}" for i in range(1, 7)] + [f"cmp_b9_{i}" for i in range(1, 7)]
+
+
+def r10_config():
+    """adc_dc with TEST high from the supply's ramp on, and CMP read in each conversion's phase 2."""
+    deck = open(os.path.join(ROOT, "benches", "adc_dc.sp")).read()
+    deck, n1 = re.subn(r"^vtst_src tsta 0 0$", "vtst_src tsta 0 pwl(0 0 {tramp} {vdd})", deck, flags=re.M)
+    deck, n2 = re.subn(r"^\.param v1 = .*$", ".param v1 = 0 v2 = 0 v3 = 0 v4 = 0 v5 = 0 v6 = 0", deck, flags=re.M)
+    meas = []
+    for k in range(1, 7):
+        meas += [f"let ta = tc1+{k - 1}*tconv+2.5*tph", f"meas tran cb{k} find v(CMP) at=$&ta",
+                 f'echo "cmp_b9_{k} = $&cb{k}"']
+    deck, n3 = re.subn(r'^(echo "code_1 = \$&c1")$', "\n".join(meas) + "\n\\1", deck, flags=re.M)
+    if (n1, n2, n3) != (1, 1, 1):
+        raise RuntimeError("benches/adc_dc.sp: its test pin, inputs or first echo line was not found")
+    os.makedirs(os.path.join(ROOT, "build", "review"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", "review", "adc_dc_r10.sp"), "w") as f:
+        f.write(deck)
+    cfg = os.path.join("build", "review", "adc_dc_r10.toml")
+    base = open(os.path.join(ROOT, CONFIG)).read()
+    with open(os.path.join(ROOT, cfg), "w") as f:
+        f.write(base.replace('deck = "benches/adc_dc.sp"', 'deck = "build/review/adc_dc_r10.sp"'))
+    return cfg
+
+
 def main(argv):
     only = {a for a in argv[1:] if not a.startswith("-j")}
     bad = 0
     runs = [(r, b, c, w, CONFIG) for r, b, c, w in RUNS]
     if "N3" in only:
         runs += [("N3", "adc_dc", c, N3_WANT, n3_config(h)) for c in ("tt", "ss_hot") for h in (0, 1)]
+    if "R10" in only:
+        runs += [("R10", "adc_dc", "tt", R10_WANT, r10_config())]
     runs = [r for r in runs if not only or r[0] in only]
 
     def one(run):
