@@ -80,7 +80,7 @@ $(BUILD)/cosim/ash_ctrl_cosim.so: rtl/ash_ctrl_cosim.sv rtl/ash_ctrl.sv
 	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ash_ctrl_cosim ash_ctrl_cosim.sv ash_ctrl.sv \
 	  > vlnggen.log 2>&1 || { tail -30 vlnggen.log; exit 1; }
 	grep -q 'VL_DATA([0-9]*,din,3,0)' $(BUILD)/cosim/_obj_dir/inputs.h
-	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*,[0-9]*,0)' $(BUILD)/cosim/_obj_dir/outputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ')" = "sw_o,29,0) st_o,16,0) "
+	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*,[0-9]*,0)' $(BUILD)/cosim/_obj_dir/outputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ')" = "sw_o,29,0) st_o,17,0) "
 	mv $(BUILD)/cosim/.so $@
 
 # the controller's layout: OpenROAD-flow-scripts, slow and fast corners, then the flow bench's figures

@@ -37,7 +37,7 @@ module ash_ctrl #(
     input  logic        test,             // production test mode pin (not built yet: ignored)
     input  logic        cmp,              // held comparator decision: 1 = residue above zero
     output logic [29:0] sw,               // switch groups closed in this phase (see the bit list)
-    output logic [2:0]  dsel,             // {d2inv, d2, d1}: groups steered by cmp in ash_swdrv
+    output logic [3:0]  dsel,             // {sel1, sel0, d2, d1}: groups steered by cmp in ash_swdrv
     output logic        az,               // comparator autozero in this phase
     output logic        trk,              // comparator tracks the op-amp (a convert phase)
     output logic [9:0]  dout,             // last code, offset binary (512 at +0 V)
@@ -193,11 +193,11 @@ module ash_ctrl #(
 
   // the switch setting and comparator control of phase ph_n, given the decision cmp held now
   logic [NSW-1:0] sw_n;
-  logic [2:0]     dsel_n;
+  logic [3:0]     dsel_n;
   logic           trk_n;
   always_comb begin
     sw_n   = SET_RESET;
-    dsel_n = 3'b000;
+    dsel_n = 4'b0000;
     trk_n  = 1'b0;
     case (ph_n)
       5'd0:  sw_n = SET_1;
@@ -206,7 +206,7 @@ module ash_ctrl #(
       // so only what the ADD and SUB settings share is closed here (7/9 in column S, 11/13 in R)
       5'd2, 5'd8, 5'd14, 5'd20, 5'd26: begin
         sw_n   = col_n ? (SET_7 & SET_9) : (SET_11 & SET_13);
-        dsel_n = 3'b001;
+        dsel_n = 4'b1001;                 // crossed (SUB) if cmp = 1
       end
       // phi2 and the LSB convert: cmp is the bit decided in the phase just ended (= first op)
       5'd3, 5'd9, 5'd15, 5'd21, 5'd27: begin
@@ -218,7 +218,7 @@ module ash_ctrl #(
       // clear C_sc (setting 4) when high bit ^ op1 ^ col is 0, else C_rc (setting 3)
       5'd4, 5'd10, 5'd16, 5'd22: begin
         sw_n   = SET_3 & SET_4;
-        dsel_n = {~(op1 ^ col), 2'b10};
+        dsel_n = {op1 ^ col, ~(op1 ^ col), 2'b10};
       end
       // phi4: cmp is the high bit; setting 5 (C_rc -> C_sc) when high bit ^ op1 ^ col is 0
       5'd5, 5'd11, 5'd17, 5'd23:
@@ -247,7 +247,7 @@ module ash_ctrl #(
       bits  <= '0;
       have  <= 1'b0;
       sw    <= SET_RESET;
-      dsel  <= 3'b000;
+      dsel  <= 4'b0000;
       az    <= 1'b1;
       trk   <= 1'b0;
       dout  <= 10'd0;

@@ -24,7 +24,7 @@ module tb_ash_ctrl;
 
   logic        cksw = 1'b0, rst_n = 1'b0, cmp = 1'b0;
   logic [29:0] sw;
-  logic [2:0]  dsel;
+  logic [3:0]  dsel;
   logic        az, trk, drdy, unc;
   logic [9:0]  dout;
 
@@ -174,12 +174,14 @@ module tb_ash_ctrl;
   // the groups closed this phase: the controller's sw, and its decided groups steered by cmp
   function automatic logic [NG-1:0] groups_now();
     logic [NG-1:0] g;
+    logic          x;                   // the pair's choice: sel1 if cmp, else sel0
     for (int k = 0; k < NG; k++) g[k] = sw[G_BIT[k]];
     if (no_swap_cds && dsel[1]) g[G_CN_V] = 1'b0;
-    g[G_SP_BD] = g[G_SP_BD] | (dsel[0] & ~cmp);
-    g[G_SP_BX] = g[G_SP_BX] | (dsel[0] & cmp);
-    g[G_SC_TV] = g[G_SC_TV] | (dsel[1] & (cmp ^ dsel[2]));
-    g[G_RC_TV] = g[G_RC_TV] | (dsel[1] & ~(cmp ^ dsel[2]));
+    x = cmp ? dsel[3] : dsel[2];
+    g[G_SP_BD] = g[G_SP_BD] | (dsel[0] & ~x);
+    g[G_SP_BX] = g[G_SP_BX] | (dsel[0] & x);
+    g[G_SC_TV] = g[G_SC_TV] | (dsel[1] & x);
+    g[G_RC_TV] = g[G_RC_TV] | (dsel[1] & ~x);
     return g;
   endfunction
 

@@ -6,7 +6,7 @@
 module tb_reset;
   logic        cksw = 1'b0, rst_n = 1'bx, cmp = 1'bx, test = 1'b0;
   logic [29:0] sw;
-  logic [2:0]  dsel;
+  logic [3:0]  dsel;
   logic        az, trk, drdy, unc;
   logic [9:0]  dout;
   integer      unknowns = 0;
