@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Write the controller bench's includes (build output, not committed):
-
-  core_map.svh       nodes, capacitors and switches of cells/ash_core.spice, and which bit of
-                     ash_ctrl's sw drives each core switch group (model/settings.py)
-  thesis_tables.svh  thesis Tables 2.1 to 2.4 as typed in tests/cases/thesis_tables.txt, as
-                     first-order coefficients (k0, ka, kb) per sequence, column, phase, capacitor
+"""The controller bench's includes, core_map.svh and thesis_tables.svh (build output).
 
 Usage: python3 tb/gen_tb_include.py OUTDIR
 """
@@ -27,7 +22,7 @@ def main(outdir):
     ix = {n: k for k, n in enumerate(nodes)}
     groups = [g for g, _ in settings.GROUPS]
     gix = {g: k for k, g in enumerate(groups)}
-    # which sw bit closes each group
+    # sw bit of each group
     bit_of = {}
     for bit, pos in settings.BITS.items():
         for g in settings.SPLIT.get(bit, (bit,)):

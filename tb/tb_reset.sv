@@ -1,7 +1,4 @@
-// tb_reset: Icarus reset test of ash_ctrl. With the comparator input unknown (x) and the clock
-// running, the asynchronous reset must put every output bit at a defined level, and keep it there
-// while reset is held. Prints reset_unknowns = the number of output bits found x or z over the
-// samples taken (first 1 ns after reset falls, then at every clock edge while it is held).
+// tb_reset: no unknown output bit under reset, test low and high
 `timescale 1ns/1ps
 module tb_reset;
   logic        cksw = 1'b0, rst_n = 1'bx, cmp = 1'bx, test = 1'b0;
@@ -9,11 +6,18 @@ module tb_reset;
   logic [3:0]  dsel;
   logic        az, trk, drdy, unc;
   logic [9:0]  dout;
+  logic [29:0] sw_h;
+  logic [3:0]  dsel_h;
+  logic        az_h, trk_h, drdy_h, unc_h;
+  logic [9:0]  dout_h;
   integer      unknowns = 0;
   integer      samples = 0;
 
   ash_ctrl dut (.cksw(cksw), .rst_n(rst_n), .test(test), .cmp(cmp), .sw(sw), .dsel(dsel),
                 .az(az), .trk(trk), .dout(dout), .drdy(drdy), .unc(unc));
+  // test high from power-up
+  ash_ctrl dut_h (.cksw(cksw), .rst_n(rst_n), .test(1'b1), .cmp(cmp), .sw(sw_h), .dsel(dsel_h),
+                  .az(az_h), .trk(trk_h), .dout(dout_h), .drdy(drdy_h), .unc(unc_h));
 
   function automatic integer count_x(input logic [47:0] v);
     integer n = 0;
@@ -22,16 +26,35 @@ module tb_reset;
   endfunction
 
   task automatic sample();
-    unknowns = unknowns + count_x({sw, dsel, az, trk, dout, drdy, unc});
+    unknowns = unknowns + count_x({sw, dsel, az, trk, dout, drdy, unc})
+                        + count_x({sw_h, dsel_h, az_h, trk_h, dout_h, drdy_h, unc_h});
     samples = samples + 1;
+  endtask
+
+  // reset falls, then 40 edges held
+  task automatic hold_reset();
+    rst_n = 1'b0;
+    #1 sample();
+    repeat (40) begin
+      @(posedge cksw);
+      #2 sample();
+    end
   endtask
 
   always #35.7 cksw = ~cksw;
 
   initial begin
-    #10 rst_n = 1'b0;               // reset falls with the registers still unknown
-    #1 sample();
-    repeat (40) begin
+    // registers unknown: test low (dut), high (dut_h)
+    #10 hold_reset();
+    // converting with test high and cmp unknown, then reset
+    test = 1'b1;
+    #5 rst_n = 1'b1;
+    repeat (200) @(posedge cksw);
+    #7 hold_reset();
+    // released with cmp defined: test cycle defined
+    cmp = 1'b0;
+    #5 rst_n = 1'b1;
+    repeat (3 * 28 + 10) begin
       @(posedge cksw);
       #2 sample();
     end
