@@ -632,3 +632,25 @@ that made them and say whether they come from the model, the schematic or an ext
   builds; `make check` builds it first, a bare `signoff sim` does not. Fix: the runs behind the
   datasheet's curves take the reduced extraction as an order-only prerequisite; ota_settle then read
   41.76 ns at ss_cold (s1 40.52, s2 41.76; extracted op-amp and CMFB, schematic core).
+
+## Test mode (R10) and the controller bench's pair-end check (branch tm; figures from `sh tb/rtl_bench.sh`, ideal charge model)
+
+- **Column S's uncancelled conversion had no reference.** Built as first defined (column colU from
+  phase 2 on), the uncancelled conversions of pairs 2 and 3 gave C_rc's reference nothing to share
+  with: setting 2 loads the reference onto C_rc alone, and phase 2 in column S (7/9) clears C_rc. The
+  bench read code 1023 for 512 in pairs 2 and 6 (mean |dcode| 255.5 in column S at equal
+  capacitors; 96 and 507.5 at C_sig/C_ref 1.006 and 0.994), and the uncancelled pair-end check found
+  no reference charge (failures = 63). Fix: phase 1 of an uncancelled column-S conversion runs
+  SET_2S, the reference onto C_rc and C_sc together (C_JOIN, both bottoms at ground, no sample
+  transfer: the test-mode sample is zero), so C_sc holds q = C_sc VREF when phase 2 clears C_rc.
+  After it: every test code 512 or 511, dcode 0 at equal capacitors, failures = 0.
+- **A grounded input pins the code.** With b9 forced, the code stays at 512 or 511 while the first
+  step is larger than the sum of the rest, so only the column whose kept reference grows moves: at
+  C_sig/C_ref 1.006 mean |dcode| is 0 in column R and 1.0 in column S, at 0.994 1.0 in R and 0 in S
+  (16 test conversions each). The cancelled codes of the same pairs stay 512/511.
+- **The opposite-order check read zeros.** Declarations with initialisers inside a begin-end of the
+  bench's initial block are static and ran at time 0, before the runs they were to read. Fix:
+  declare, then assign.
+- **The pair-end check failed at equal capacitors.** The bench's node parasitics (cpar, 1e-9 of a
+  unit) leave 2.5e-7 of the last pairs' small q. Fix: a floor of 1e-6 of q on the relative check;
+  the mismatch runs hold 2 alpha^2 (the largest seen, 0.25 alpha^2 at C_sig/C_ref 1.02 and 0.98).
