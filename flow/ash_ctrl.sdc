@@ -12,7 +12,7 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports cksw]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n test}]
 # ash_swdrv's NAND inputs and the route to the macro
 set_load 0.010 [all_outputs]
 
@@ -25,6 +25,9 @@ set_input_delay -clock cksw -max [expr {$clk_period / 2 - 1.5}] [get_ports cmp]
 # rst_n: asynchronous; its release reaches every flop within 5 ns, no hold
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# test: a mode pin, held over many conversions; read once a conversion, at the edge into phase 0
+set_false_path -from [get_ports test]
 
 # SW, DSEL, AZ, TRK reach ash_swdrv, whose gates MEN makes 1.5 ns after CKSW (CLK + 1.5 and + 3 ns).
 # The output delay stands for what the window leaves: SW must settle within 0.70 ns of CKSW at this

@@ -641,8 +641,9 @@ that made them and say whether they come from the model, the schematic or an ext
   there): it gives C_ic q s (s = C_s / (C_r + C_s)), C_s keeps the same q s, and the column-S shares
   after it give back q s r (1 + s + s^2 + ...) = q s, to every order. With b9 forced on analog ground
   the code difference was 0 at C_sig / C_ref = 0.988, 0.994, 1.006 and 1.012 alike. Fix: in the
-  column-S arm, setting 2S puts the reference on C_sc (through C_rc's top, C_rc's bottom floating)
-  in place of the sample transfer, which on analog ground carries nothing; the arm is then column S
+  column-S arm, setting 2S puts the reference on C_sc as well as C_rc (the controller bench found the
+  same, next section), in place of the sample transfer, which on analog ground carries nothing, and
+  phase 2 clears C_rc; the arm is then column S
   from its first share, its sum is q (s - r), and 1.006 moves its code by one (column R's arm, whose
   sum is q (r - s), moves at 0.994). The INL the test judges is column R's untracked converter on a
   real input (column S cannot hold a real sample and the reference at once): 1.50 and 1.49 LSB at
@@ -657,3 +658,25 @@ that made them and say whether they come from the model, the schematic or an ext
   INL that was not there. Fix: the ramp runs 5 % beyond full scale (0.72 LSB then).
 - **The ramp of 8,640 inputs took 2.3 s with the machine loaded** (numpy's BLAS on every core against
   eight ngspice runs); 0.39 s with one thread. The model bench and the Makefile set one BLAS thread.
+
+## Test mode (R10) and the controller bench's pair-end check (branch tm; figures from `sh tb/rtl_bench.sh`, ideal charge model)
+
+- **Column S's uncancelled conversion had no reference.** Built as first defined (column colU from
+  phase 2 on), the uncancelled conversions of pairs 2 and 3 gave C_rc's reference nothing to share
+  with: setting 2 loads the reference onto C_rc alone, and phase 2 in column S (7/9) clears C_rc. The
+  bench read code 1023 for 512 in pairs 2 and 6 (mean |dcode| 255.5 in column S at equal
+  capacitors; 96 and 507.5 at C_sig/C_ref 1.006 and 0.994), and the uncancelled pair-end check found
+  no reference charge (failures = 63). Fix: phase 1 of an uncancelled column-S conversion runs
+  SET_2S, the reference onto C_rc and C_sc together (C_JOIN, both bottoms at ground, no sample
+  transfer: the test-mode sample is zero), so C_sc holds q = C_sc VREF when phase 2 clears C_rc.
+  After it: every test code 512 or 511, dcode 0 at equal capacitors, failures = 0.
+- **A grounded input pins the code.** With b9 forced, the code stays at 512 or 511 while the first
+  step is larger than the sum of the rest, so only the column whose kept reference grows moves: at
+  C_sig/C_ref 1.006 mean |dcode| is 0 in column R and 1.0 in column S, at 0.994 1.0 in R and 0 in S
+  (16 test conversions each). The cancelled codes of the same pairs stay 512/511.
+- **The opposite-order check read zeros.** Declarations with initialisers inside a begin-end of the
+  bench's initial block are static and ran at time 0, before the runs they were to read. Fix:
+  declare, then assign.
+- **The pair-end check failed at equal capacitors.** The bench's node parasitics (cpar, 1e-9 of a
+  unit) leave 2.5e-7 of the last pairs' small q. Fix: a floor of 1e-6 of q on the relative check;
+  the mismatch runs hold 2 alpha^2 (the largest seen, 0.25 alpha^2 at C_sig/C_ref 1.02 and 0.98).
