@@ -1,27 +1,10 @@
-* ash_adc: the Ashledger analog macro. The controller (rtl/ash_ctrl.sv) is outside it: it takes CKSW,
-* CMP and drives SW, DSEL, AZ, TRK; in benches it runs through d_cosim, in silicon it is the
-* stdcell block from the flow.
-*
-*   VINP, VINN     input, +-0.4 V differential full scale around VCM
-*   REFP, REFN     reference, REFP - REFN = 0.4 V around VCM; VCM = VDD/2 is analog ground
-*   IBIAS          10 uA from the bench, into the pin
-*   CLK            14 MHz; a phase starts at its rising edge
-*   SW0..SW29      the controller's switch groups for this phase (bit list in rtl/ash_ctrl.sv)
-*   DSEL0..DSEL2   decided groups {d2inv, d2, d1}, steered by the comparator in ash_swdrv
-*   AZ, TRK        comparator autozero and track, from the controller
-*   CKSW           the controller's clock (CLK + 1.5 ns, ash_clkgen)
-*   CMP, CMPV      the comparator's held decision and its valid flag
-*
-* Blocks: ash_core (capacitors and switches), ash_ota and ash_cmfb (op-amp and its switched-capacitor
-* common-mode feedback, side by side so that a loop bench can break both loops at the op-amp's pins),
-* ash_bias, ash_comp, ash_clkgen (the ordered phase edge of design review R4), ash_swdrv (gating and
-* steering of every switch group).
+* ash_adc: analog macro, controller outside
 .subckt ash_adc VINP VINN REFP REFN VCM IBIAS CLK
 + SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11
 + SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 SW23
 + SW24 SW25 SW26 SW27 SW28 SW29
 + DSEL0 DSEL1 DSEL2 AZ TRK CKSW CMP CMPV VDD VSS
-* capacitor core: sn1 is the op-amp's inverting input, out1 its outp
+* capacitor core
 xcore VINP VINN REFP REFN VCM sn1 sn2 outp outn
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb
 + s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb
@@ -30,12 +13,13 @@ xcore VINP VINN REFP REFN VCM sn1 sn2 outp outn
 + s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb
 + s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
 + VDD VSS ash_core
-* op-amp: inp = sn2, inn = sn1
+* op-amp, its CMFB, bias
 xota sn2 sn1 outp outn vctrl vcmref vbn vbp VDD VSS ash_ota
 xcmfb outp outn VCM vctrl vcmref ck1 ck2 VDD VSS ash_cmfb
 xbias IBIAS vbn vbp vbc VDD VSS ash_bias
-* comparator: inp from outn, inn from outp, so CMP = 1 when the residue is above zero
+* comparator, inputs crossed
 xcomp outn outp aze trke stb CMP cmpb CMPV VCM vbc VDD VSS ash_comp
+* phase edge, CMFB clocks
 xclk CLK TRK stb mena menb men CKSW ck1 ck2 VDD VSS ash_clkgen
 xdrv VDD VSS
 + SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11
