@@ -1,47 +1,21 @@
-* comp: Ashledger's comparator, one-phase autozero from the opposite saturated decision, then +-0.4 mV
-*
-* Figures (schematic; signoff supplies models, corner, temperature and cells):
-*   t_resolve_ns  worse of the two resolve times, stb's 50 % crossing to q reaching the right logic
-*                 level: 90 % of VDD rising for a 1, 10 % of VDD falling for a 0; printed only when both
-*                 signs resolve the right way within the strobe's high half-phase
-*   t_res_pos_ns, t_res_neg_ns  each sign's time; dec_pos, dec_neg  each sign's decision (q, 1 or 0)
-*   dec_sat_neg, dec_sat_pos  the saturated decisions that precede them (0 and 1 expected)
-*   valid_fall_ns  stb rising to valid falling (the +0.4 mV strobe); valid_rise_ns  stb to valid rising
-*   hold_ok  1 when q kept each decision through the autozero phase after it (stb still high)
-*   tau_az_ns  the autozero time constant, from the preamp output's decay after the +0.4 V decision
-*   i_comp_ua, p_comp_uw  the comparator's mean supply current and power over the run's 8 phases
-*   ctl_ok  1 when the bench's az and trk never overlap (every figure above needs it)
-*
-* Phases of 71.4 ns (14 MHz CLK), CLK rising at E0 = 2 ns, Ek = E0 + k x 71.4 ns; vd = vinp - vinn:
-*   0 autozero (from t = 0)      vd = -0.4 V
-*   1 convert, strobe at E2      vd = -0.4 V          -> q = 0 (saturated)
-*   2 autozero
-*   3 convert, strobe at E4      vd = +0.4 mV from E3 + 1 ns   -> q = 1, t_res_pos
-*   4 autozero
-*   5 convert, strobe at E6      vd = +0.4 V from E5 + 1 ns    -> q = 1 (saturated)
-*   6 autozero
-*   7 convert, strobe at E8      vd = -0.4 mV from E7 + 1 ns   -> q = 0, t_res_neg
-* trk is high from Ek + 3 ns to the next edge in convert phases, az from Ek + 3 ns to the next edge in
-* autozero phases, stb for 35.7 ns from the end of each convert phase. Each is a PWL with 100 ps edges
-* through a kit inverter, as ash_swdrv's gates would drive it. Each input comes from an op-amp-like
-* source: a step (1 ns ramp) behind 1 kOhm with 4 pF to ground, around VCM.
-* E: 2 73.4 144.8 216.2 287.6 359 430.4 501.8 573.2 ns
+* comp: comparator, autozero from a saturated decision, then +-0.4 mV
+* phase edges Ek = 2 ns + k x 71.4 ns
 
 .param vcmv={vdd/2}
 
-* supplies: the comparator alone on vddc (its current is measured), the bench's gates on vddb
+* supplies: comparator on vddc, bench on vddb
 vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
 
-* analog ground: an ideal VCM source, reaching the comparator through 100 Ohm (architecture's bench)
+* analog ground through 100 Ohm
 vcms cms 0 {vcmv}
 rvcm cms vcm 100
 
-* preamp tail bias: a copy of ash_bias's vbc, one 5 um diode finger at L = 1 um carrying 10 uA
+* preamp bias: a copy of vbc's diode
 ibias vddb vb 10u
 xmbias vb vb 0 0 sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* op-amp-like sources: vinp = VCM + vd/2 on inp, VCM - vd/2 on inn
+* op-amp-like sources, 1 kOhm, 4 pF
 vdp sp cms pwl(0 -0.2 217.2n -0.2 218.2n 0.2m 360n 0.2m 361n 0.2 502.8n 0.2 503.8n -0.2m)
 vdn sn cms pwl(0 0.2 217.2n 0.2 218.2n -0.2m 360n -0.2m 361n -0.2 502.8n -0.2 503.8n 0.2m)
 rsp sp inp 1k
@@ -49,7 +23,7 @@ rsn sn inn 1k
 csp inp 0 4p
 csn inn 0 4p
 
-* control: PWL of the complement (100 ps edges) through a kit inverter
+* controls: complements through kit inverters
 vazn azn 0 pwl(0 0 73.35n 0 73.45n {vdd} 147.75n {vdd} 147.85n 0 216.15n 0 216.25n {vdd}
 + 290.55n {vdd} 290.65n 0 358.95n 0 359.05n {vdd} 433.35n {vdd} 433.45n 0 501.75n 0 501.85n {vdd})
 vtrkn trkn 0 pwl(0 {vdd} 76.35n {vdd} 76.45n 0 144.75n 0 144.85n {vdd} 219.15n {vdd} 219.25n 0
@@ -64,7 +38,7 @@ xdstb stb stbn vddb 0 sg13g2_inv_1
 
 xdut inp inn az trk stb q qb valid vcm vb vddc 0 ash_comp
 
-* next stage: a kit buffer and 20 fF of wire on each output
+* next stage: kit buffer, 20 fF
 xlq lq q vddb 0 sg13g2_buf_2
 xlqb lqb qb vddb 0 sg13g2_buf_2
 xlv lv valid vddb 0 sg13g2_buf_2
@@ -73,9 +47,7 @@ cqb qb 0 20f
 cv valid 0 20f
 
 .control
-* offsets as a die has them: 2 mV on the preamp's pair (3 sigma) and on the latch's (1 sigma), both
-* towards q = 0; the autozero must store the first and the gain ahead of the latch divide the second,
-* or the +0.4 mV strobe decides 0
+* die offsets, 2 mV each
 alter @n.xdut.xpre.xm1.nsg13_lv_nmos[delvto] = 2m
 alter @n.xdut.xlat.xm1.nsg13_lv_nmos[delvto] = 2m
 save v(q) v(valid) v(stb) v(az) v(trk) v(vddc) v(xdut.p1) v(xdut.p2) vddc#branch
@@ -85,13 +57,12 @@ let vh = 0.9 * vddv
 let vl = 0.1 * vddv
 let vm = 0.5 * vddv
 
-* the bench's own controls: az and trk never high together (a convert phase with the clamp closed
-* would decide on nothing); every figure below is void without it
+* az and trk never together
 let ovl = vecmax(v(az) * v(trk)) / (vddv * vddv)
 let ctl_ok = ovl lt 0.25
 echo "ctl_ok = $&ctl_ok"
 
-* saturated decisions and the hold through the following autozero phase (stb still high at +30 ns)
+* saturated decisions and their hold
 meas tran qs1 find v(q) at=174.8n > /dev/null
 meas tran qh1 find v(q) at=216n > /dev/null
 meas tran qs2 find v(q) at=460.4n > /dev/null
@@ -101,7 +72,7 @@ let dec_sat_pos = qs2 gt vm
 echo "dec_sat_neg = $&dec_sat_neg"
 echo "dec_sat_pos = $&dec_sat_pos"
 
-* +0.4 mV: q must go from below 10 % before the strobe to above 90 % at +30 ns (so a crossing exists)
+* +0.4 mV: q rises
 meas tran qp0 find v(q) at=287.6n > /dev/null
 meas tran qp1 find v(q) at=317.6n > /dev/null
 let dec_pos = qp1 gt vm
@@ -110,7 +81,7 @@ let tres_p = -1
 if (qp0 lt vl) and (qp1 gt vh)
   meas tran tres_p trig v(stb) val=vm rise=1 td=285n targ v(q) val=vh rise=1 td=285n > /dev/null
 end
-* -0.4 mV: q must go from above 90 % to below 10 %
+* -0.4 mV: q falls
 meas tran qn0 find v(q) at=573.2n > /dev/null
 meas tran qn1 find v(q) at=603.2n > /dev/null
 let dec_neg = qn1 gt vm
@@ -127,18 +98,17 @@ if tres_n gt 0
   let t_res_neg_ns = tres_n * 1e9
   echo "t_res_neg_ns = $&t_res_neg_ns"
 end
-* the row's figure: both signs right, both resolved within the strobe's high half (35.7 ns)
+* t_resolve: both signs right
 if (ctl_ok gt 0.5) and (tres_p gt 0) and (tres_n gt 0) and (tres_p lt 35n) and (tres_n lt 35n) and (dec_sat_neg lt 0.5) and (dec_sat_pos gt 0.5)
   let t_resolve_ns = 1e9 * ((tres_p gt tres_n) * tres_p + (tres_p le tres_n) * tres_n)
   echo "t_resolve_ns = $&t_resolve_ns"
 end
 
-* q held through each autozero phase after a decision
+* q held through autozero
 let hold_ok = (qh1 lt vl) and (qs1 lt vl) and (qh2 gt vh) and (qs2 gt vh)
 echo "hold_ok = $&hold_ok"
 
-* valid around the +0.4 mV strobe (q changes there, so valid must wait for it): high before the
-* strobe, low at some point within 5 ns of it, high again 30 ns later
+* valid around the +0.4 mV strobe
 meas tran vv0 find v(valid) at=287n > /dev/null
 meas tran vvmin min v(valid) from=287.6n to=292.6n > /dev/null
 meas tran vv2 find v(valid) at=317.6n > /dev/null
@@ -151,8 +121,7 @@ if (vv0 gt vh) and (vvmin lt vl) and (vv2 gt vh)
   echo "valid_rise_ns = $&valid_rise_ns"
 end
 
-* autozero time constant: the preamp's differential output decays after the +0.4 V decision (phase 6,
-* az high from 433.4 ns); read 12 and 22 ns into the phase against its end value
+* tau_az: preamp decay after +0.4 V
 meas tran vz1p find v(xdut.p1) at=445.4n > /dev/null
 meas tran vz1n find v(xdut.p2) at=445.4n > /dev/null
 meas tran vz2p find v(xdut.p1) at=455.4n > /dev/null
@@ -165,7 +134,7 @@ if ra gt 1.01
   echo "tau_az_ns = $&tau_az_ns"
 end
 
-* supply: the comparator's mean current over phases 1..8
+* mean supply current
 meas tran iavg avg vddc#branch from=73.4n to=614n > /dev/null
 let i_comp_ua = -iavg * 1e6
 let p_comp_uw = i_comp_ua * vddv

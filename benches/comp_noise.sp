@@ -1,50 +1,28 @@
-* comp_noise: Ashledger's comparator, input-referred noise estimate from .noise (an estimate: ngspice's
-* devices are silent in transient, and it has no periodic noise analysis)
-*
-* The comparator's noise at a decision has four parts, each frozen at a switch edge or a strobe:
-*   track: the latch-side plates l1/l2 float in a convert phase, so the latch sees the preamp's output
-*          noise (through Coos) at the strobe: v(l1,l2) with trk high, integrated
-*   autozero: when the clamps open, the noise across the two Coos, v(p1,l1) - v(p2,l2) with az high,
-*          is stored (read through two noiseless bench-only probes that load nothing)
-*   gate: trk opens at the strobe and freezes kT/C_g on each gate (C_g from an .ac with trk and az
-*          open); the preamp passes the step's first part, 1 - exp(-t_int/tau_pre), before the latch
-*          has decided (tau_pre from the gate-to-latch .ac, t_int from the latch's integration below)
-*   latch: a copy of ash_latch strobed alone with both inputs at VCM; its input pair integrates its
-*          own noise until the outputs a/b have fallen by the PMOS |Vth| and regeneration takes over:
-*          v^2 = 4 kT gamma / integral(gm dt), gamma = 1 (the pair near moderate inversion, 0.7, and
-*          the cross-coupled NMOS that join it late)
-* Each is referred to the input by the low-frequency gain from the comparator's input to v(l1,l2) in
-* the convert configuration. The integrals run from 100 kHz: the autozero cancels what is slower than
-* one or two phases. kT is read from an ideal resistor's kT/C in the same run.
-*
-* Figures: gain_latch (comparator input to latch input), noise_track_uv, noise_az_uv, noise_gate_uv,
-* noise_latch_uv, noise_uv (their root sum); c_in_pf, the comparator's input load on each op-amp
-* output in the convert phase (differential drive, 1 MHz), c_gate_ff, tau_pre_ns, t_int_ns; and
-* rppd_noise_ratio: the integrated noise of a kit rppd resistor on 1 pF against an ideal resistor of
-* the same value on 1 pF (1 when the poly resistor makes its thermal noise; both are kT/C).
+* comp_noise: comparator's input-referred noise, an estimate from .noise
+* no transient noise in ngspice: four .noise parts
+* from 100 kHz: autozero cancels slower
 
 .param vcmv={vdd/2}
 vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
 vcms cms 0 {vcmv}
 rvcm cms vcm 100
-* preamp tail bias: a copy of ash_bias's vbc, one 5 um diode finger at L = 1 um carrying 10 uA
+* preamp bias: a copy of vbc's diode
 ibias vddb vb 10u
 xmbias vb vb 0 0 sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* op-amp-like sources at VCM, differential AC drive for the gain; their 1 kOhm is the op-amp's output
-* impedance, whose noise is the op-amp's (counted in its own budget), so it is noiseless here
+* op-amp-like sources, noiseless 1 kOhm
 vdp sp cms dc 0 ac 0.5
 vdn sn cms dc 0 ac 0.5 180
 rsp sp inp 1k noisy=0
 rsn sn inn 1k noisy=0
 csp inp 0 4p
 csn inn 0 4p
-* input current probes: the comparator's load on each op-amp output
+* input current probes
 vip inp ip 0
 vin inn in 0
 
-* static controls through kit inverters: convert configuration first (trk high, az low, stb low)
+* static controls, convert first
 vazn azn 0 {vdd}
 vtrkn trkn 0 0
 vstbn stbn 0 {vdd}
@@ -57,29 +35,26 @@ xlq lq q vddb 0 sg13g2_buf_2
 xlqb lqb qb vddb 0 sg13g2_buf_2
 xlv lv valid vddb 0 sg13g2_buf_2
 
-* bench-only bleeders give the floating latch-side plates their DC level, VCM, against the latch's
-* gate leakage (a 1 TOhm bleeder leaves them near 0.86 V at tt), and the gates theirs when trk and az
-* are both open. Noiseless, and with Coos (or C_g) their pole is below 100 Hz, far under the 100 kHz
-* where the integral starts and the 1 MHz of the gain
+* 10 GOhm bleeders: DC of floating nodes
 rbl1 xdut.l1 vcm 10G noisy=0
 rbl2 xdut.l2 vcm 10G noisy=0
 rbg1 xdut.g1 vcm 10G noisy=0
 rbg2 xdut.g2 vcm 10G noisy=0
-* gate capacitance probes: AC currents into the gates, off except for C_g's .ac
+* gate capacitance probes, off but for C_g
 igp 0 xdut.g1 dc 0 ac 0
 ign 0 xdut.g2 dc 0 ac 0 180
 
-* probes of the voltage across each Coos (bench only: noiseless, infinite input impedance)
+* voltage across each Coos
 eco1 dco1 0 xdut.p1 xdut.l1 1
 eco2 dco2 0 xdut.p2 xdut.l2 1
 
-* the latch alone for its integration: both inputs at VCM, its own strobe at 1 ns (100 ps edge)
+* latch alone, strobed at 1 ns
 vll ll 0 {vcmv}
 vstln stln 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xdstl stl stln vddb 0 sg13g2_inv_1
 xlt ll ll stl qlt qblt vlt vddb 0 ash_latch
 
-* resistor noise check: the preamp's rppd and an ideal resistor of the same value, each on 1 pF
+* rppd against ideal resistor
 vrt rt 0 0 ac 1
 xrpc rt rc vss_r rppd w=0.5u l=202u
 vssr vss_r 0 0
@@ -91,14 +66,14 @@ cri ri 0 1p
 op
 let vddv = v(vddc)
 set vddvs = "$&vddv"
-* gain to the latch input and input load, convert configuration
+* gain to latch input, input load
 ac lin 1 1e6 1e6
 let gain_latch = mag(v(xdut.l1) - v(xdut.l2))
 echo "gain_latch = $&gain_latch"
 set gls = "$&gain_latch"
 let c_in_pf = imag(i(vip) / v(ip)) / (2 * pi * 1e6) * 1e12
 echo "c_in_pf = $&c_in_pf"
-* the preamp's own pole, gate to latch input
+* preamp pole, gate to latch
 ac dec 20 1e5 1e10
 let hgl = mag((v(xdut.l1) - v(xdut.l2)) / (v(xdut.g1) - v(xdut.g2)))
 let h3 = hgl[0] / sqrt(2)
@@ -110,19 +85,19 @@ if f3 gt 0
   set tps = "$&tau_pre_ns"
   echo "tau_pre_ns = $&tau_pre_ns"
 end
-* track: the latch input's noise
+* track: noise at the latch input
 noise v(xdut.l1, xdut.l2) vdp dec 20 1e5 1e11
-* (noise leaves its integrated totals as the current plot)
+* integrated totals: the current plot
 let vtr = onoise_total
 set vtrs = "$&vtr"
-* autozero configuration
+* autozero: noise Coos stores
 alter vazn dc = 0
 alter vtrkn dc = $vddvs
 op
 noise v(dco1, dco2) vdp dec 20 1e5 1e11
 let vaz = onoise_total
 set vazs = "$&vaz"
-* hold configuration (trk and az open): the gates' capacitance, differential, per side
+* hold: gate capacitance C_g per side
 alter vazn dc = $vddvs
 op
 alter @igp[acmag] = 1
@@ -133,7 +108,7 @@ set cgs = "$&c_gate_ff"
 echo "c_gate_ff = $&c_gate_ff"
 alter @igp[acmag] = 0
 alter @ign[acmag] = 0
-* poly resistor noise check, and kT from the ideal resistor's kT/C
+* rppd check; kT from kT/C
 noise v(rc) vrt dec 20 1e3 1e12
 let nrppd = onoise_total
 set nrs = "$&nrppd"
@@ -142,7 +117,7 @@ let rppd_noise_ratio = ($nrs / onoise_total)^2
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 let kt = onoise_total^2 * 1e-12
 set kts = "$&kt"
-* the latch's integration: gm of its input device from the strobe until a has fallen by |Vth,p|
+* latch: integral of gm until regeneration
 save v(stl) v(xlt.a) @n.xlt.xm1.nsg13_lv_nmos[gm] @n.xlt.xm5.nsg13_lv_pmos[vth]
 tran 5p 6n
 let vm = $vddvs / 2

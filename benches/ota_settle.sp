@@ -1,36 +1,12 @@
-* ota_settle: the op-amp in closed loop with the capacitor core, a 0.4 V differential step
-*
-* ash_ota with ash_cmfb (clocked) and ash_bias (10 uA into ibias) drives the core (ash_core with its
-* transmission gates) and a 0.7 pF comparator-input estimate on each output. The supply ramps from 0;
-* the core sits in reset (unity feedback, plates at vcm, CMFB clocks running) for 20 phases, then:
-*   step s1: setting 1 (predict: the p set samples VIN through the op-amp, beta about 1/3, C_ip in
-*            feedback, C_sp and C_e on the summing node). VIN = +-0.2 V a side through rsrc: the
-*            output goes from 0 to -0.4 V differential. The heaviest case: lowest beta (as the
-*            swaps 3/4), the largest step, the heaviest output load (C_ip in series with C_sp + C_e).
-*   step s2: setting 2 (convert: C_sc transfers into C_ic through C_e): by predictive CDS the output
-*            hardly moves, but the c node is kicked by the cleared C_ic; measured for its recovery.
-* Each setting is held 4 phases so that its final value is the settled one (2 us in all).
-* Phase = 71.4286 ns (14 MHz); at each edge group A breaks at +0.5 ns, group B at +1 ns, and the
-* new setting makes at +3 ns (cells/ash_core.spice, rtl/ash_ctrl.sv). The settings' closed groups
-* are typed below from
-* model.settings (reset, 1, 2); a change of rtl/ash_ctrl.sv's table must be copied here.
-* ck2 is high from +1 ns to mid-phase, ck1 from mid-phase +0.3 ns to the next edge.
-*
-* Prints (post: meas/settle.py) t_settle_ns = the worst of the steps' times from the make to the last
-* exit of +-0.2 mV around the settled value. From the deck: i_ota_ua and p_ota_mw (ash_ota, ash_cmfb
-* and ash_bias from their own supply, last phase of reset); cm_err_mv (worst output CM error from
-* vcm at the end of a settled phase); a0_swing_db (settled output over settled input at -0.4 V
-* differential output); vov_margin_min_mv (least Vds - Vdsat over the op-amp's and bias devices at
-* the end of reset; R2, N5: >= 50 mV at every corner) and each device's as vov_<dev>_mv;
-* startup_cm_mv (output CM from vcm at the end of reset, R7); sc_sample_err_lsb (C_sc's sample of
-* VIN after one phase against the source, N2).
+* ota_settle: op-amp settling in the core, 0.4 V differential steps
 .param tph=71.4286n t1={20*tph} t2={24*tph} t3={28*tph} tramp=100n
+* reset 20 phases, then settings 1 and 2, 4 each
 .param vcm={vdd/2}
-* supplies: vdda feeds the op-amp, its CMFB and bias; vdd the core's gates and the drivers
+* supplies: vdda op-amp side, vdd gates
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibias vdda ibias dc 10u
-* references through 100 Ohm; the input through the datasheet's source impedance (benches/adc_dc.sp)
+* references through 100 Ohm, VIN through rsrc
 .param rsrc=100
 vcms vcms 0 pwl(0 0 {tramp} {vcm})
 rcm vcms vcm 100
@@ -46,20 +22,20 @@ rin vin vinn {rsrc}
 xbias ibias vbn vbp vbc vdda 0 ash_bias
 xota sn2 sn1 ap an vctrl vcmref vbn vbp vdda 0 ash_ota
 xcmfb ap an vcm vctrl vcmref ck1 ck2 vdda 0 ash_cmfb
-* comparator input load on each output, 0.7 pF (the redesigned comparator's)
+* comparator load, 0.7 pF
 xclp ap 0 cparasitic c=700f
 xcln an 0 cparasitic c=700f
-* CMFB clocks from pulses through kit inverters (100 ps edges)
+* CMFB clocks through kit inverters
 vck2 ck2i 0 pulse({vdd} 0 1n 0.1n 0.1n {tph/2-1.1n} {tph})
 xck2 ck2 ck2i vdd 0 sg13g2_inv_1
 vck1 ck1i 0 pulse({vdd} 0 {tph/2+0.3n} 0.1n 0.1n {tph/2-0.5n} {tph})
 xck1 ck1 ck1i vdd 0 sg13g2_inv_1
-* the core: out1 = op-amp outp (ap), out2 = outn (an), sn1 = inn, sn2 = inp
+* the core; sn1 = op-amp inn
 xcore vinp vinn refp refn vcm sn1 sn2 ap an
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb s_ip_tn s_ip_tnb s_ip_bo s_ip_bob s_ip_tv s_ip_tvb s_ip_bv s_ip_bvb s_rc_ref s_rc_refb s_rc_tv s_rc_tvb s_c_join s_c_joinb s_rc_tc s_rc_tcb s_rc_bv s_rc_bvb s_rc_bo s_rc_bob s_sc_vin s_sc_vinb s_sc_tv s_sc_tvb s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
 + vdd 0 ash_core
-* switch groups: r_, a_, b_ = 1 where the group is closed in reset, setting 1, setting 2;
-* k_ = its break delay (group A 0.5 ns, group B 1 ns)
+* closed: r_ reset, a_ setting 1, b_ setting 2
+* k_: break delay, A 0.5 ns, B 1 ns
 .param r_rp_ref=0 r_rp_tv=1 r_p_join=0 r_rp_tn=0 r_rp_bo=0 r_rp_bv=1 r_sp_vin=0 r_sp_tv=1 r_sp_tn=0
 + r_sp_bv=1 r_sp_bd=0 r_sp_bx=0 r_ip_tn=0 r_ip_bo=0 r_ip_tv=1 r_ip_bv=1 r_rc_ref=0 r_rc_tv=1
 + r_c_join=0 r_rc_tc=0 r_rc_bv=1 r_rc_bo=0 r_sc_vin=0 r_sc_tv=1 r_sc_tc=0 r_sc_bv=1 r_sc_bd=0
@@ -76,8 +52,7 @@ xcore vinp vinn refp refn vcm sn1 sn2 ap an
 + k_sp_bv=0.5n k_sp_bd=0.5n k_sp_bx=0.5n k_ip_tn=0.5n k_ip_bo=1n k_ip_tv=1n k_ip_bv=0.5n k_rc_ref=1n k_rc_tv=1n
 + k_c_join=1n k_rc_tc=0.5n k_rc_bv=0.5n k_rc_bo=1n k_sc_vin=1n k_sc_tv=1n k_sc_tc=0.5n k_sc_bv=0.5n k_sc_bd=0.5n
 + k_sc_bx=0.5n k_sc_bo=1n k_ic_tc=0.5n k_ic_bo=1n k_ic_tv=1n k_ic_bv=0.5n k_cn_v=0.5n k_rst=0.5n
-* each group: a PWL at the inverted level, 100 ps edges, through a kit inverter to s_<g>, and a
-* second inverter for s_<g>b
+* group drives: PWL through two kit inverters
 vc_rp_ref i_rp_ref 0 pwl(0 {vdd*(1-r_rp_ref)} {t1+k_rp_ref} {vdd*(1-r_rp_ref)} {t1+k_rp_ref+0.1n} {vdd} {t1+3n} {vdd} {t1+3.1n} {vdd*(1-a_rp_ref)} {t2+k_rp_ref} {vdd*(1-a_rp_ref)} {t2+k_rp_ref+0.1n} {vdd} {t2+3n} {vdd} {t2+3.1n} {vdd*(1-b_rp_ref)})
 xs_rp_ref s_rp_ref i_rp_ref vdd 0 sg13g2_inv_1
 xsb_rp_ref s_rp_refb s_rp_ref vdd 0 sg13g2_inv_1
@@ -201,14 +176,13 @@ save @n.xota.xm6r.nsg13_lv_nmos[vdss] @n.xbias.xmb1.nsg13_lv_nmos[vds] @n.xbias.
 save @n.xbias.xms1.nsg13_lv_nmos[vdss] @n.xbias.xms2.nsg13_lv_nmos[vds] @n.xbias.xms2.nsg13_lv_nmos[vdss] @n.xbias.xm3r.nsg13_lv_pmos[vds]
 save @n.xbias.xm3r.nsg13_lv_pmos[vdss] @n.xbias.xmpv.nsg13_lv_pmos[vds] @n.xbias.xmpv.nsg13_lv_pmos[vdss] @n.xbias.xmnv.nsg13_lv_nmos[vds]
 save @n.xbias.xmnv.nsg13_lv_nmos[vdss]
-* times below are the params' values: t1 = 1428.571 ns, t2 = 1714.286 ns, t3 = 2000.000 ns
+* t1 1428.571 ns, t2 1714.286 ns, t3 2000 ns
 tran 0.05n 2000.000n 0 0.1n
-* the waveform and the steps for meas/settle.py: make at +3 ns; settled within the phase (to 1 ns
-* before its end) against the value 1 ns before the end of the 4-phase hold
+* steps for meas/settle.py: make, phase end, hold end
 wrdata settle.txt v(ap) v(an)
 echo "s1 1.431571e-06 1.499000e-06 1.713286e-06" > settle_steps.txt
 echo "s2 1.717286e-06 1.784714e-06 1.999000e-06" >> settle_steps.txt
-* supply current of the op-amp, its CMFB and bias: mean over the last phase of reset
+* op-amp supply current
 meas tran iavg avg i(vdda) from=1357.143n to=1428.571n
 meas tran vsup find v(vdda) at=1428.571n
 if iavg < 0
@@ -217,7 +191,7 @@ if iavg < 0
   echo "i_ota_ua = $&i_ua"
   echo "p_ota_mw = $&p_mw"
 end
-* output CM error at the ends of the setting-1 and setting-2 holds (settled, ck1 phase)
+* output CM error, ends of both holds
 meas tran cmr find v(ap) at=1713.286n
 meas tran cnr find v(an) at=1713.286n
 meas tran vcr find v(vcm) at=1713.286n
@@ -231,8 +205,7 @@ if e1 > e0
   let cme = e1
 end
 let cm_mv = cme*1e3
-* large-signal gain at -0.4 V differential output: settled output over settled input, end of the
-* setting-1 hold (inp = sn2, inn = sn1)
+* gain at -0.4 V output, settled
 meas tran si1 find v(sn1) at=1713.286n
 meas tran si2 find v(sn2) at=1713.286n
 let vind = abs(si2-si1)
@@ -242,14 +215,13 @@ if vind > 1e-9
   echo "a0_swing_db = $&a0"
 end
 echo "cm_err_mv = $&cm_mv"
-* output CM at the end of reset, before the first setting (R7)
+* output CM at the end of reset (R7)
 meas tran cmsp find v(ap) at=1427.571n
 meas tran cmsn find v(an) at=1427.571n
 meas tran cmsv find v(vcm) at=1427.571n
 let su_mv = abs((cmsp+cmsn)/2-cmsv)*1e3
 echo "startup_cm_mv = $&su_mv"
-* C_sc's sample after one phase of setting 1: across its plates where sc_bv breaks (+0.5 ns), against
-* the source's 0.4 V; LSB 0.78125 mV
+* C_sc's sample after one phase (N2)
 meas tran sct1 find v(xcore.stc1) at=1500.5n
 meas tran scb1 find v(xcore.sbc1) at=1500.5n
 meas tran sct2 find v(xcore.stc2) at=1500.5n
@@ -259,7 +231,7 @@ meas tran vsrn find v(vin) at=1500.5n
 let scs = (sct1-scb1)-(sct2-scb2)
 let sc_lsb = ((vsrp-vsrn)-scs)/0.78125e-3
 echo "sc_sample_err_lsb = $&sc_lsb"
-* Vds - Vdsat of every device of the op-amp and its bias at the end of reset
+* Vds - Vdsat of every device, end of reset
 let vmin = 10000
 meas tran q_xm0 find @n.xota.xm0.nsg13_lv_nmos[vds] at=1426.571n
 meas tran u_xm0 find @n.xota.xm0.nsg13_lv_nmos[vdss] at=1426.571n
