@@ -1,20 +1,4 @@
-# Ashledger: build, benches and checks. Everything is made from source into build/.
-#
-#   make tables    ngspice sweeps -> sizing/tables/*.csv (committed; regenerate after a kit change)
-#   make sizes     print every block's device sizes from the tables
-#   make rtl       controller bench (Verilator, around the ideal charge model) and reset test (Icarus)
-#   make cosim     the controller as a d_cosim library for the transistor benches
-#   make flow      the controller through the kit's OpenROAD flow, in build/flow (flow/run.sh)
-#   make convert   the whole converter at typical: signoff sim of adc_dc at tt, nominal circuit alone
-#   make test      pytest
-#   make layout    the drawn op-amp: build/gds/ash_ota.gds, ash_cmfb.gds (layout/ash_ota.py)
-#   make layout-png  doc/ash_ota_layout.png from the drawn op-amp
-#   make extracted   the drawn cells' own extraction, build/extracted_reduced/ (layout/reduce_pex.py)
-#   make check     pytest, the layout and its extraction, then signoff run on every configuration in signoff/
-#   make mc        more mismatch seeds of one conversion, outside CI (doc/mc_results.md)
-#   make review    the corner runs of design review R2, R3, R4 (outside CI; results in doc/design_review.rst)
-#   make datasheet-plots  doc/ds_*.png, the datasheet's curves, from the model and the runs they name
-# test, check and convert build the Python environment (build/venv, from requirements.txt) first.
+# Ashledger: build, benches and checks, into build/
 
 BUILD  := build
 VENV   := $(BUILD)/venv
@@ -40,13 +24,15 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
+# sizing tables from ngspice sweeps
 tables: venv
 	$(PYTHON) sizing/tables.py
 
+# every block's sizes from the tables
 sizes: venv
 	@for s in sizing/size_*.py; do echo "== $$s"; $(PYTHON) $$s || exit 1; done
 
-# controller bench and reset test
+# controller bench (Verilator) and reset test (Icarus)
 RTL_INC := $(BUILD)/rtl/inc
 VFLAGS  := --binary --timing -Wno-fatal -Wno-WIDTH -Wno-UNUSEDSIGNAL --x-assign unique --x-initial unique
 
@@ -70,8 +56,8 @@ rtl-run: rtl
 	sh tb/rtl_bench.sh
 
 # the controller for d_cosim
-# vlnggen names its library after a .v source and these are .sv, so it writes '.so': renamed here.
-# The deck's bridges assume the wrapper's port order below; the build fails if it differs.
+# vlnggen writes '.so' for .sv sources: renamed here
+# the deck's bridges assume this port order: checked
 cosim: $(BUILD)/cosim/ash_ctrl_cosim.so
 
 $(BUILD)/cosim/ash_ctrl_cosim.so: rtl/ash_ctrl_cosim.sv rtl/ash_ctrl.sv
@@ -83,11 +69,11 @@ $(BUILD)/cosim/ash_ctrl_cosim.so: rtl/ash_ctrl_cosim.sv rtl/ash_ctrl.sv
 	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*,[0-9]*,0)' $(BUILD)/cosim/_obj_dir/outputs.h | sed 's/VL_DATA([0-9]*,//' | tr '\n' ' ')" = "sw_o,29,0) st_o,16,0) "
 	mv $(BUILD)/cosim/.so $@
 
-# the controller's layout: OpenROAD-flow-scripts, slow and fast corners, then the flow bench's figures
+# the controller's layout, OpenROAD flow
 flow: venv
 	sh flow/run.sh
 
-# the converter at typical
+# the converter at tt, nominal
 convert: venv cosim
 	signoff sim signoff/ashledger.toml adc_dc --corner tt --samples 0
 
@@ -102,8 +88,8 @@ $(GDS) &: layout/ash_ota.py layout/pcells.py cells/ash_ota.spice cells/ash_cmfb.
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py $(BUILD)/gds/ash_ota.gds doc/ash_ota_layout.png
 
-# the drawn cells' own extraction, which signoff/ashledger.toml simulates: Magic's (signoff extract,
-# on ash_ota.toml, which has no extracted key) with its fingers merged
+# the drawn cells' extraction, fingers merged
+# signoff extract on ash_ota.toml: it has no extracted key
 STDCELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 REDUCED  := $(BUILD)/extracted_reduced/ash_ota.spice $(BUILD)/extracted_reduced/ash_cmfb.spice
 extracted: $(REDUCED)
@@ -126,14 +112,16 @@ check: test rtl cosim layout extracted
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
+# more mismatch seeds, outside CI
 mc: venv cosim
 	$(PYTHON) tools/mc.py
 
+# design review corner runs, outside CI
 review: venv
 	$(PYTHON) tools/review_runs.py
 
-# the datasheet's curves (tools/datasheet_plots.py): its runs are kept in build/datasheet/, since each
-# signoff sim empties its bench's folder; delete that folder to run them again
+# the datasheet's curves (tools/datasheet_plots.py)
+# runs kept in build/datasheet/ (signoff sim empties its own): delete it to rerun
 DS     := $(BUILD)/datasheet
 SIMDIR := $(BUILD)/signoff/ashledger.sim
 datasheet-plots: $(DS)/settle/settle.txt $(DS)/ota_noise/run.log $(DS)/comp_tt.done $(DS)/comp_ss_hot.done \
@@ -148,7 +136,7 @@ $(DS)/ota_noise/run.log: | $(REDUCED)
 	signoff sim signoff/ashledger.toml ota_noise --corner ss_hot --samples 0
 	rm -rf $(DS)/ota_noise && mkdir -p $(DS) && cp -r $(SIMDIR).ota_noise/spec/ota_noise/ss_hot $(DS)/ota_noise
 
-# comp at the corner, then its deck again at each overdrive (two ngspice runs at once)
+# comp, then its deck at each overdrive, two runs at once
 $(DS)/comp_%.done: | $(REDUCED)
 	signoff sim signoff/ashledger.toml comp --corner $* --samples 0
 	$(PYTHON) tools/datasheet_plots.py comp-sweep $* $(SIMDIR).comp/spec/comp/$*

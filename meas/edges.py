@@ -191,7 +191,7 @@ def analyse(w, seq, switches):
             raise ValueError(f"no CLK rising edge near {tc * 1e9:.1f} ns")
         win = (clk_r - 0.2e-9, clk_r + 12e-9)
         closed = set(ph["closed"])
-        # -- the phase edge at 50 %
+        # phase edge at 50 %
         e0 = []
         stb = first(t, w["stb"], HALF * vdd, 1, clk_r - 0.2e-9, clk_r + 1.5e-9)
         if stb is not None:
@@ -252,7 +252,7 @@ def analyse(w, seq, switches):
         edges = [e for e in edges if e]
         for a, b in zip(edges[:-1], edges[1:]):
             res["gap"].append(min(b) - max(a))
-        # -- off-to-on on every node whose switches change
+        # off-to-on gaps on changing nodes
         t_off, t_on = {}, {}
         for g in prev:
             s = first(t, w[f"s_{g}"], OFF_N * vdd, -1, *win)
@@ -277,7 +277,7 @@ def analyse(w, seq, switches):
                 for j in gs & closed:
                     if i != j:
                         res["sw_gap"].append(t_on[j] - t_off[i])
-        # -- states late in the phase, and glitches of groups that stay open
+        # late states, glitches
         t_end = t0 + (k + 1) * per - 2e-9 if k + 1 < len(phases) else t[-1] - 1e-9
         j = int(np.searchsorted(t, t_end))
         for g in groups:
