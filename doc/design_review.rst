@@ -109,16 +109,27 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - medium
      - the model (model/converter.py) replays ash_ctrl's schedule from the same settings table, with
        every capacitor as measured at the corner, finite gain, offset, residual settling, frozen
-       noise and the comparator's offset and noise; its untracked arm comes with the test mode
-     - tests/test_model.py (pytest in CI): A -> oo reproduces Tables 2.1 to 2.4; equal capacitors
-       reproduce thesis equations (3.4) to (3.28); 0.5 % ratio errors leave INL 0.49 LSB with
-       tracking (model). The test that tracking off gives INL in proportion to alpha waits for the
-       untracked arm: pending (testmode)
+       noise and the comparator's offset and noise; the untracked arm (model/schedule.py) is the
+       test mode's, from the same settings (1T, 2S, U4)
+     - tests/test_model.py and tests/test_testmode.py (pytest in CI): A -> oo reproduces Tables 2.1
+       to 2.4; equal capacitors reproduce thesis equations (3.4) to (3.28); tracking off gives INL
+       in proportion to alpha (1.49 LSB at C_sig/C_ref 0.994, twice that within 5 % at 0.988; model);
+       tracked, 0.72 LSB at 0.6 %, from the pair's high bit decided before the pair has cancelled
+       its first share's error (design notes, 'The model's test mode')
    * - R10
      - test mode
      - medium
-     - the untracked sequence, b9 forced on alternate pairs
-     - not built yet: pending (testmode)
+     - ash_ctrl's test mode: analog ground sampled (setting 1T), pairs of a cancelled and an
+       uncancelled conversion, b9 forced to 1 and 0 on alternate pairs through DSEL, the untracked
+       arm in column R on two pairs of the cycle and in column S on the other two (case 1), UNC
+       with the code; the verdict is max over the columns of the mean abs(dcode) over 16 pairs,
+       against a threshold the model sets on dies of its own (model/testmode.py)
+     - controller bench (`sh tb/rtl_bench.sh`, branch tm, ideal charge model): every test code
+       512/511 and dcode 0 at equal capacitors; 16 uncancelled pairs a column checked against the
+       untracked sequence's charges; unc right at every DRDY. Model bench (`signoff sim ... model
+       --corner ss_hot`, this session, block figures from the schematic): testmode_agree 40 of 40
+       (threshold 0.53 LSB, 2 dies over 1 LSB). CI: row model_testmode at every corner. The
+       transistor run: see case 4
    * - R11
      - CI time of the long runs
      - medium
@@ -151,8 +162,16 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        the old twins (gain about -0.11 %), -0.09 .. +0.12 LSB at -0.35 / +0.35 V with the matched
        ones (codes 63, 243, 422, 601, 780, 960); with the redesigned op-amp and comparator, codes 64,
        243, 422, 601, 780, 959 and err_fine_lsb 0.350 (`bash .ci/run` on a clean clone of this
-       landing). The twelve bin-centre inputs
-       (`python3 tools/review_runs.py N3`) are not run yet: open
+       landing). The twelve bin-centre inputs 40, 180, 255, 256, 400, 511 and 512, 620, 767, 768,
+       850, 985 (`python3 tools/review_runs.py N3 -j4`, once, outside CI, this session, the op-amp
+       from its extraction): codes at tt 40, 180, 255, 256, 400, 510 and 512, 619, 766, 767, 849,
+       984 (err_fine +0.39 at 40 to -1.33 LSB at 985); at ss_hot 41, 180, 255, 256, 400, 511 and
+       512, 619, 766, 768, 849, 984 (+0.51 to -1.16 LSB). Every code within one of its bin, but the
+       positive half reads one low: a gain error of about -0.18 % remains (err_fine falls 1.7 LSB
+       from code 40 to 985 at tt), with a step of 0.55 LSB at the mid-scale carry (511: -0.66,
+       512: -0.10 LSB at tt).
+       The model with the same corner's plate parasitics gives every code right (no injection in
+       it), so the parasitics do not explain it: open (pending n3_gain)
    * - N4
      - ota_pm_cm 42 deg at ff, 105 C, 1.14 V, bcs
      - medium
