@@ -26,9 +26,9 @@ reason.
               └─────▲───────┘                                    │
  IBIAS ──► ash_bias ┴──────────────────────────────────────────┘
  CLK ────► ash_clkgen ── STB, MENA, MENB, MEN, CKSW, ck1, ck2 ──► ash_swdrv (gates SW groups,
-                                                                  steers DSEL groups by CMP)
+                                                                  steers DSEL groups by CMP ? sel1 : sel0)
  ash_ctrl (rtl/ash_ctrl.sv), clocked by CKSW; in benches through ngspice's d_cosim (Verilator):
-   CKSW, RST_N, TEST, CMP ──► SW[29:0], DSEL[2:0], AZ, TRK, DOUT[9:0], DRDY, UNC
+   CKSW, RST_N, TEST, CMP ──► SW[29:0], DSEL[3:0], AZ, TRK, DOUT[9:0], DRDY, UNC
 ```
 
 A conversion is 28 phases of a 14 MHz clock: two sampling phases give the MSB, four six-phase pairs
@@ -93,9 +93,17 @@ Both build what they need first, the Python environment included (build/venv, fr
 requirements.txt), so on a clean clone with any HOME they are the whole set-up.
 
 `make layout` draws the op-amp and its CMFB into build/gds/ (layout/ash_ota.py; `make layout-png`
-redraws doc/ash_ota_layout.png). `make tables` redoes the ngspice sweeps behind the sizing, `make sizes` prints every block's sizes
-from them, `make rtl-run` runs the controller bench alone, `make review` the corner runs of the plan's
-review (outside CI).
+redraws doc/ash_ota_layout.png). `make tables` redoes the ngspice sweeps behind the sizing, `make sizes`
+prints every block's sizes from them, `make rtl-run` runs the controller bench alone (the test mode
+included).
+
+Outside CI: `make review` runs the corner runs of the plan's review R2, R3 and R4 (tools/review_runs.py,
+one `signoff sim` a run under build/review/, its figures echoed with its wall time);
+`build/venv/bin/python tools/review_runs.py N3 R10` runs N3's twelve bin-centre inputs at tt and
+ss_hot and R10's converter in test mode at tt (add -jN for N runs at once). `make mc` runs more
+mismatch seeds of one conversion than the sign-off's two (tools/mc.py: 30 at tt, four at once, by
+default) and writes every sample's code and error, failures too, to doc/mc_results.md. `make
+datasheet-plots` redraws the datasheet's curves (doc/datasheet.md).
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It
 builds nothing; it judges the benches, rows and faults configured in `signoff/ashledger.toml` (the macro) and

@@ -10,8 +10,10 @@ swap phases too. A conversion takes 28 phases of a 14 MHz clock. The technique i
 *Error Canceling Low Voltage SAR-ADC* (Oregon State University, 2000), sections 2.3 to 3.2.
 
 Status: second cut. Every analog block is on transistors; the op-amp and its common-mode feedback
-are drawn (DRC and LVS clean). The converter's layout, the production test mode and several rows
-of the specification are not done yet: see [Not met or not shown yet](#not-met-or-not-shown-yet).
+are drawn (DRC and LVS clean). The controller carries the production test mode, checked by its RTL
+bench, with its threshold from the model; no transistor run in test mode is recorded yet. The
+converter's layout and several rows of the specification are not done yet: see [Not met or not
+shown yet](#not-met-or-not-shown-yet).
 
 ## Features
 
@@ -26,6 +28,9 @@ of the specification are not done yet: see [Not met or not shown yet](#not-met-o
   (`rtl/ash_ctrl.sv`)
 - 1.14 to 1.26 V, 0 to 105 C; 2.65 mW at tt (schematic)
 - No trim, no calibration
+- One-pin production test mode (TEST): pairs of a cancelled and an uncancelled conversion of analog
+  ground, the uncancelled code flagged by UNC; their code difference screens for capacitor-ratio
+  mismatch ([Production test mode](#production-test-mode))
 
 ## Block diagram
 
@@ -39,9 +44,9 @@ of the specification are not done yet: see [Not met or not shown yet](#not-met-o
               └─────▲───────┘                                    │
  IBIAS ──► ash_bias ┴──────────────────────────────────────────┘
  CLK ────► ash_clkgen ── STB, MENA, MENB, MEN, CKSW, ck1, ck2 ──► ash_swdrv (gates SW groups,
-                                                                  steers DSEL groups by CMP)
+                                                                  steers DSEL groups by CMP ? sel1 : sel0)
  ash_ctrl (rtl/ash_ctrl.sv), clocked by CKSW:
-   CKSW, RST_N, TEST, CMP ──► SW[29:0], DSEL[2:0], AZ, TRK, DOUT[9:0], DRDY, UNC
+   CKSW, RST_N, TEST, CMP ──► SW[29:0], DSEL[3:0], AZ, TRK, DOUT[9:0], DRDY, UNC
 ```
 
 The analog macro is `ash_adc` (`cells/ash_adc.spice`); the controller `ash_ctrl` is a separate
@@ -53,13 +58,13 @@ standard-cell block that sits beside it and is wired to it pin for pin.
 
 | pin | direction | description |
 |---|---|---|
-| VINP, VINN | analog in | signal input, ±0.4 V differential full scale around VCM; in phase 0 each side charges 16 pF: C_sp (8 pF) to the op-amp's summing node and C_sc (8 pF) to analog ground |
+| VINP, VINN | analog in | signal input, ±0.4 V differential full scale around VCM; in phase 0 each side charges 16 pF: C_sp (8 pF) to the op-amp's summing node and C_sc (8 pF) to analog ground. In test mode their switches stay open |
 | REFP, REFN | analog in | reference, REFP - REFN = 0.4 V around VCM |
 | VCM | analog in | analog ground, VDD/2 |
 | IBIAS | current in | 10 µA into the pin (ash_bias's reference diode) |
 | CLK | digital in | 14 MHz conversion clock; a phase starts at its rising edge |
 | SW[29:0] | digital in, from ash_ctrl | switch groups closed in this phase (bit list in `rtl/ash_ctrl.sv`) |
-| DSEL[2:0] | digital in, from ash_ctrl | decided groups {d2inv, d2, d1}, which ash_swdrv steers by the comparator |
+| DSEL[3:0] | digital in, from ash_ctrl | decided groups {sel1, sel0, d2, d1}. ash_swdrv makes the choice x = CMP ? sel1 : sel0 (a kit mux2); d1 enables ϕ1's groups (sp_bd if x = 0, sp_bx if x = 1), d2 ϕ3's (sc_tv if x = 1, rc_tv if x = 0). sel1 = sel0 forces the choice (test mode's b9) |
 | AZ, TRK | digital in, from ash_ctrl | comparator autozero; comparator tracks the op-amp (a convert phase) |
 | CKSW | digital out, to ash_ctrl | the controller's clock, CLK + 1.5 ns |
 | CMP | digital out, to ash_ctrl | the comparator's held decision: 1 = residue above zero |
@@ -72,12 +77,12 @@ standard-cell block that sits beside it and is wired to it pin for pin.
 |---|---|---|
 | cksw | in | clock, from the macro's CKSW |
 | rst_n | in | asynchronous reset, active low |
-| test | in | production test mode (not built yet: ignored) |
+| test | in | production test mode; registered at the edge that starts each conversion (phase 0), no synchroniser |
 | cmp | in | the macro's CMP |
-| sw[29:0], dsel[2:0], az, trk | out | to the macro's pins of the same names |
+| sw[29:0], dsel[3:0], az, trk | out | to the macro's pins of the same names |
 | dout[9:0] | out | the last code, offset binary (512 at +0 V) |
 | drdy | out | high for the one phase after dout is updated |
-| unc | out | test mode: dout is an uncancelled code (always 0 until the test mode is built) |
+| unc | out | with drdy: dout is a test mode's uncancelled code; 0 outside test mode |
 
 ## Timing
 
@@ -85,7 +90,7 @@ standard-cell block that sits beside it and is wired to it pin for pin.
 
 | phase | 0 | 1 | 2..7 | 8..13 | 14..19 | 20..25 | 26 | 27 |
 |---|---|---|---|---|---|---|---|---|
-| does | sample, predict (setting 1) | sample, convert (2) → b9 | pair 1 → b8, b7 | pair 2 → b6, b5 | pair 3 → b4, b3 | pair 4 → b2, b1 | LSB predict | LSB convert → b0 |
+| does | sample, predict (setting 1; test mode 1T) | sample, convert (2; test mode 2 or 2S) → b9 (test mode: forced) | pair 1 → b8, b7 | pair 2 → b6, b5 | pair 3 → b4, b3 | pair 4 → b2, b1 | LSB predict | LSB convert → b0 |
 
 Each pair runs ϕ1 predict, ϕ2 convert (high bit), ϕ3/ϕ4 swap, ϕ5 predict, ϕ6 convert (low bit).
 The switch setting of each phase follows the thesis's Tables 2.1 to 2.4; R = error-free charge on
@@ -100,7 +105,8 @@ C_ref, S = on C_sig:
 
 Both sets sample the input in phase 0 (setting 1: C_sp through the op-amp, C_sc passively), and hold
 it when the signal-side switches open, 1.0 ns after the CLK rising edge that ends phase 0. Conversions
-run back to back.
+run back to back. In test mode both sets sample analog ground (setting 1T), and the uncancelled
+conversion runs its own settings in one column (see [Production test mode](#production-test-mode)).
 
 ### The phase edge, from CLK rising
 
@@ -114,7 +120,7 @@ run back to back.
 | CKSW to MEN, the controller's window | at least 0.42 ns (ff_cold); at least 0.70 ns at the slow corners (ss_cold) | edge bench, schematic (rows edge_ctrl_window ≥ 0.35, _slow ≥ 0.6 ns) |
 | smallest break-before-make gap; off-to-on gap | 0.322 ns (ff_cold); ≥ 0.866 ns | edge bench, schematic (rows edge_gap, edge_sw_gap ≥ 0.3 ns) |
 | latest make of MEN's groups | 3.76 ns (ss_hot) | edge bench, schematic (row edge_make ≤ 4 ns) |
-| decided groups (ϕ1: phases 2, 8, 14, 20, 26; ϕ3: phases 4, 10, 16, 22) make on MEN and CMPV | by 12 ns at every corner | architecture's budget |
+| decided groups (ϕ1: phases 2, 8, 14, 20, 26; ϕ3: phases 4, 10, 16, 22) make on MEN and CMPV, steered by DSEL's choice x | by 12 ns at every corner | architecture's budget |
 | op-amp settled | by 62 ns of the 71.4 ns phase | architecture's budget (ota_settle ≤ 50 ns after the make) |
 
 A latch still undecided at CLK falling is forced, and ash_ctrl registers the same value. The edge
@@ -130,6 +136,78 @@ bench's figures are from the README run named under
   in autozero, the common-mode feedback clocked. After rst_n rises the core stays so for 8 more
   CKSW edges (ash_ctrl's WARMUP), and DRDY first rises after a whole conversion, so the common-mode loop has settled before
   the first code.
+- TEST is registered, with no synchroniser, at the CKSW rising edge that starts each conversion's
+  phase 0, and holds for that conversion: drive it from CKSW's domain, or change it away from that
+  edge. UNC changes with DOUT and holds for the code: high for a test mode's uncancelled code.
+
+## Production test mode
+
+With TEST high the converter pairs a conversion that cancels the capacitors' ratio error with one
+that does not, both of analog ground, so that a tester reads the capacitor mismatch from their code
+difference with no input signal (design review R10).
+
+**Entering.** Drive TEST high (see [Output and reset](#output-and-reset) for its timing). The
+conversion that starts at the edge that samples it is the first of the cycle; the cycle starts again
+each time TEST is sampled high after a low, and the first conversion after TEST is sampled low is a
+normal one. REFP, REFN, VCM, IBIAS and CLK are as in normal use. Both capacitor sets sample VCM
+(setting 1T) and the VINP and VINN switches stay open, so a source may stay on the inputs.
+
+**The cycle.** Eight conversions, four pairs of (cancelled, uncancelled):
+
+| conversion | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| pair | 1 | 1 | 2 | 2 | 3 | 3 | 4 | 4 |
+| arm | cancelled | uncancelled, column R | cancelled | uncancelled, column R | cancelled | uncancelled, column S | cancelled | uncancelled, column S |
+| b9 forced to | 1 | 1 | 0 | 0 | 1 | 1 | 0 | 0 |
+| UNC with its code | 0 | 1 | 0 | 1 | 0 | 1 | 0 | 1 |
+
+b9 is forced in both conversions of a pair (DSEL's sel1 = sel0 in phase 2), since analog ground
+sits on b9's threshold. The uncancelled conversion is the untracked sequence of the thesis's
+section 2.4, in one column from its first share: ϕ3 keeps the column's capacitor and clears the
+other, ϕ4 holds every capacitor with the op-amp in reset (setting U4), ϕ5 and ϕ6 share by the pair's
+high bit in the same column. In column S, phase 1 puts the reference on C_sc as well as C_rc
+(setting 2S), since C_sc's sample of analog ground has nothing to transfer.
+
+**What comes out.** One code each 2 µs with DRDY, as in normal use, one conversion late: the first
+DRDY after TEST is sampled high carries the last normal code (UNC low), the second the cycle's first
+(from reset with TEST high, the first DRDY carries the cycle's first code).
+With equal capacitors every test code is 512 (b9 forced to 1) or 511 (forced to 0) and the code
+difference is 0 (controller bench, ideal charge model; design review R10).
+
+**Judging.** Pair each code that comes with UNC high with the code just before it, its cancelled
+partner, and take d = |code_unc − code_canc|. Pairs 1 and 2 of each cycle are column R, pairs 3 and
+4 column S, counted from entry. Over 32 pairs (64 conversions, 128 µs) each column has 16:
+D_R and D_S are the mean d of each. The part fails when max(D_R, D_S) exceeds the threshold T that
+the model sets (`model/testmode.py`: the cut between the figures of 40 calibration dies of its own
+that agrees best with their INL judgement, never from the scored dies), which the model bench prints
+as testmode_threshold_lsb: 0.53 LSB at ss_hot (model run).
+
+Two columns, since each column's arm sees one sign of C_sig/C_ref mismatch: column R's arm sums
+q (r − s), column S's q (s − r) (design notes, 'The model's test mode'), and while the first step
+outweighs the rest only the column whose kept reference grows moves the code. At C_sig/C_ref = 1.006
+the mean d read 0 in column R and 1.0 in column S, at 0.994 1.0 in R and 0 in S (controller bench,
+16 test conversions each).
+
+**What it screens.** The uncancelled converter's INL above 1 LSB (end-point fit of a ramp's
+transitions, `model/testmode.py`'s (7)), in proportion to the capacitor ratio's error: 1.49 and
+1.50 LSB at C_sig/C_ref = 0.994 and 1.006, 3.02 LSB at 1.012 (model, ideal blocks). Row
+model_testmode asks that the verdict agree with that judgement on at least 36 of 40 fixed-seed model
+dies at 0.3 % capacitor-ratio sigma: 40 of 40 at ss_hot (model run), where 2 of the 40 dies were
+over 1 LSB. The other corners: see the README's results.
+
+**What it cannot.**
+- It reads one point of the transfer, mid-scale (codes 511 and 512, from analog ground). An INL
+  elsewhere shows only through the capacitor ratio it comes from; an error that the op-amp's gain or
+  settling, the comparator or charge injection make at other codes is not read.
+- It judges the uncancelled converter, not the one that ships. The tracked converter keeps a
+  first-order INL of its own at the quarter codes (0.72 LSB at C_sig/C_ref 0.994 or 1.006, where the
+  uncancelled INL is 1.5 LSB; model, ideal blocks), which the test does not read; no row of the
+  specification judges INL.
+- The input path is not exercised (setting 1T), nor the reference's value or the gain: from analog
+  ground they scale every step of both arms alike.
+- T and the agreement are the model's. On silicon the verdict holds as far as the model holds the
+  transistors' codes (model_match: see the README's results); no transistor run in test mode is
+  recorded yet (`tools/review_runs.py R10`, adc_dc at tt with TEST high, is in the tree).
 
 ## Operating conditions
 
@@ -145,39 +223,44 @@ bench's figures are from the README run named under
 
 ## Electrical characteristics
 
-Unless a row says otherwise, a figure is from the sign-off run of the last landing that set README's
-results table: `bash .ci/run` on a clean clone (`signoff run` on `signoff/ashledger.toml` and
+Unless a row says otherwise, a figure is from the sign-off run behind README's results table as it
+stood at commit 2a8fc35: `bash .ci/run` on a clean clone (`signoff run` on `signoff/ashledger.toml` and
 `signoff/ash_ota.toml`), worst of tt, ss_hot, ss_cold and ff_cold; "README run" below. That run
-predates the model, the controller's flow and the op-amp's extraction in `signoff/ashledger.toml`.
-"This session" is a run made for this datasheet: `signoff sim signoff/ashledger.toml BENCH --corner
-C --samples 0` on branch datasheet (commit 734c388's circuit). Schematic means every block on
-transistors from its SPICE netlist with estimated wire loads; extracted means Magic's extraction
-(capacitance only) of the drawn op-amp and CMFB, the rest schematic.
+predates the model, the test mode, the controller's flow and the op-amp's extraction in
+`signoff/ashledger.toml`; the rows whose figures come from this landing's CI run say "see the
+README's results". "Datasheet run" is a run made for the first issue of this datasheet: `signoff sim
+signoff/ashledger.toml BENCH --corner C --samples 0` on branch datasheet (commit 734c388's circuit).
+"Model run" is the model bench at ss_hot in the lead's session of this landing (`signoff sim
+signoff/ashledger.toml model --corner ss_hot`, block figures from the schematic). Schematic means
+every block on transistors from its SPICE netlist with estimated wire loads; extracted means Magic's
+extraction (capacitance only) of the drawn op-amp and CMFB, the rest schematic.
 
 | parameter | limit | model | schematic | extracted | run, corner |
 |---|---|---|---|---|---|
 | resolution | | | 10 bits | | design |
 | conversion rate | | | 500 kS/s at 14 MHz | | design |
 | DC code error, six inputs -0.35 to +0.35 V (dc_tt) | ≤ 1 LSB | | 0.5 LSB (codes 64, 243, 422, 601, 780, 959) | | adc_dc, README run, tt |
+| DC code, twelve bin-centre inputs, codes 40 to 985 (design review N3) | | | every code within one of its bin; the positive half one low, a gain error of about -0.18 % (err_fine +0.39 to -1.33 LSB at tt, +0.51 to -1.16 LSB at ss_hot) | | `tools/review_runs.py N3`, once, outside CI, the op-amp from its extraction; tt, ss_hot |
 | DC code error with mismatch (dc_mismatch) | ≤ 3 LSB | | no value: see signoff/pending (the two runs that finished read 1.5 and 0.7 LSB) | | adc_dc, README run, every corner, 2 seeds |
-| SNDR, -1 dBFS near 240 kHz, 0.3 % capacitor sigma (model_sndr) | ≥ 57 dB (59 stretch) | not measured: see signoff/pending | | | |
+| SNDR, -1 dBFS near 240 kHz, 0.3 % capacitor sigma (model_sndr) | ≥ 57 dB (59 stretch) | see the README's results | | | this landing's CI run, ss_hot and ss_cold |
 | SNDR estimate from .noise (noise_sndr_est) | ≥ 58 dB | | 58.09 dB ss_hot, 58.92 dB ss_cold | | noise, README run |
-| model against transistors (model_match) | ≤ 1 LSB | not measured: see signoff/pending | | | |
-| test-mode verdict (model_testmode) | ≥ 36 of 40 | not measured: see signoff/pending | | | |
+| model against transistors (model_match) | ≤ 1 LSB | see the README's results | | | this landing's CI run, tt, ss_hot, ss_cold |
+| test-mode verdict (model_testmode) | ≥ 36 of 40 | 40 of 40 (threshold 0.53 LSB; 2 dies over 1 LSB); other corners: see the README's results | | | model run, ss_hot |
 | power (power_tt) | ≤ 3.6 mW | | 2.65 mW (op-amp, CMFB and bias 2.36; comparator 0.19) | | adc_dc, ota_settle, comp, README run, tt |
-| op-amp settling, 0.4 V to 0.2 mV, VIN through 100 Ω (ota_settle) | ≤ 50 ns | | 39.7 ns (32.9 to 39.7) | 38.8 ns (33.8 to 38.8), ota_settle_drawn; 41.8 ns, ota_settle (this session) | README run, ss_cold; this session, ss_cold |
+| op-amp settling, 0.4 V to 0.2 mV, VIN through 100 Ω (ota_settle) | ≤ 50 ns | | 39.7 ns (32.9 to 39.7) | 38.8 ns (33.8 to 38.8), ota_settle_drawn; 41.8 ns, ota_settle (datasheet run) | README run, ss_cold; datasheet run, ss_cold |
 | op-amp phase margin, every switch setting (ota_pm_dm, ota_pm_cm) | ≥ 60, ≥ 45 deg | | 66.4, 62.8 deg | | ota_loop, README run, ff_cold |
-| headroom, smallest Vds - Vdsat (vov_margin) | ≥ 50 mV | | 54.5 mV | 87.3 mV at ss_cold (this session) | ota_settle, README run, ss_hot |
-| comparator resolve time, 0.4 mV either sign (comp_resolve) | ≤ 8 ns | | 2.44 ns; 2.43 ns ss_hot and 1.62 ns tt (this session) | | comp, README run, ss_hot |
+| headroom, smallest Vds - Vdsat (vov_margin) | ≥ 50 mV | | 54.5 mV | 87.3 mV at ss_cold (datasheet run) | ota_settle, README run, ss_hot |
+| comparator resolve time, 0.4 mV either sign (comp_resolve) | ≤ 8 ns | | 2.44 ns; 2.43 ns ss_hot and 1.62 ns tt (datasheet run) | | comp, README run, ss_hot |
 | comparator noise, input referred (comp_noise_max) | ≤ 80 µV rms | | 68.7 µV | | comp_noise, README run, ss_hot |
 | comparator autozero τ; STB to valid falling | ≤ 10; ≤ 0.5 ns | | 8.96; 0.186 ns | | comp, README run, ss_cold; ss_hot |
 | phase edge: gaps, make, controller window, TRK open | see [Timing](#the-phase-edge-from-clk-rising) | | 0.322, 0.866; 3.76; 0.42, 0.70; 0.36 ns | | edge, README run |
 | phase edge: wrong states, glitches | 0 | | 0, 0 | | edge, README run, every corner |
 | op-amp and CMFB layout: DRC, LVS, extraction | clean | | | clean; 60,152 and 6,107 µm² | signoff/ash_ota.toml, README run |
-| controller: RTL bench failures, codes checked, reset unknowns | 0, ≥ 1024, 0 | | 0, 1024, 0 (RTL) | | rtl, README run |
-| controller routed, slack at slow and fast corners (flow_*) | 0 violations, slack ≥ 0 | | see signoff/pending | | |
+| controller: RTL bench failures, codes checked, reset unknowns | 0, ≥ 1024, 0 | | 0, 1024, 0 (RTL, before the test mode); with it: see the README's results | | rtl, README run |
+| controller's test mode in its bench (design review R10) | | | every test code 512 or 511, code difference 0 at equal capacitors; 16 uncancelled pairs a column checked against the untracked sequence's charges; UNC right at every DRDY (RTL, ideal charge model) | | `sh tb/rtl_bench.sh`, branch tm |
+| controller routed, slack at slow and fast corners (flow_*) | 0 violations, slack ≥ 0 | | slow setup -0.348 ns (not met); 0 violations, slow hold 0.366, fast setup 0.236 and hold 0.123 ns; this landing's run: see the README's results | | `signoff sim signoff/ashledger.toml flow` (design notes, 'Controller through the OpenROAD flow') |
 
-The figures of the curves below are from the model and from this session's runs, as each says.
+The figures of the curves below are from the model and from the datasheet runs, as each says.
 
 ## Curves
 
@@ -189,7 +272,7 @@ The model (`model/converter.py`) with the block figures of the model bench's run
 23 Dec 2026 (the lead's run; not repeated for this datasheet): op-amp gain 63.4 dB, residual
 settling 1.4e-4 of a step, comparator noise 68.7 µV rms; the input pair's offset (1.23 mV, 3 sigma
 from the kit's threshold mismatch) and the comparator's offset budget (0.8 mV) as `model/params.py`
-gives them; the frozen op-amp and switch noise from ota_noise at ss_hot (this session); one die,
+gives them; the frozen op-amp and switch noise from ota_noise at ss_hot (datasheet run); one die,
 seeded as model_sndr's first, capacitor-ratio sigma 0.3 %; the core's plate parasitics left out. A
 slow ramp of 64 samples per LSB: gain error +0.29 %, offset +0.99 LSB (the comparator's 0.8 mV: with
 it at zero the offset reads -0.03 LSB), DNL -0.44 to +0.49 LSB and INL -0.21 to +0.31 LSB by the
@@ -209,7 +292,7 @@ from the same run.
 
 ![settling](ds_settle.png)
 
-ota_settle at ss_cold, this session: s1, the 0.4 V step of setting 1 (the p set samples VIN through
+ota_settle at ss_cold, datasheet run: s1, the 0.4 V step of setting 1 (the p set samples VIN through
 the op-amp, the lowest feedback factor and heaviest load), settles to 0.2 mV in 40.5 ns; s2, the
 convert step of setting 2, which CDS keeps to 9 mV, in 41.8 ns, the bench's figure against 50 ns.
 
@@ -217,7 +300,7 @@ convert step of setting 2, which CDS keeps to 9 mV, in 41.8 ns, the bench's figu
 
 ![resolve time](ds_comp_resolve.png)
 
-benches/comp.sp as `signoff sim` composed it at tt and ss_hot (this session), copied into
+benches/comp.sp as `signoff sim` composed it at tt and ss_hot (datasheet run), copied into
 build/datasheet/ with its ±0.4 mV steps replaced by ±0.1, 0.2, 0.4, 1, 4 and 10 mV; the bench plants
 2 mV of offset on the preamplifier's pair and on the latch's, towards a 0, as a die might have. The
 time is from STB's 50 % crossing to q at 90 % (a 1) or 10 % (a 0) of VDD. From 0.2 to 10 mV it falls
@@ -231,34 +314,44 @@ The 0.4 mV points repeat the comp bench's own figures.
 
 ![op-amp layout](ash_ota_layout.png)
 
-ash_ota (376.5 × 164.9 µm) and ash_cmfb (112.8 × 54.1 µm; both from this session's `make layout`)
+ash_ota (376.5 × 164.9 µm) and ash_cmfb (112.8 × 54.1 µm; both from the datasheet run's `make layout`)
 drawn by `layout/ash_ota.py`: common-centroid
 input pair with dummies, mirrored second stages, symmetric Miller capacitors.
 
 ## Not met or not shown yet
 
-Each row of `signoff/pending`, in plain words:
+Each row of `signoff/pending` as this issue was written, in plain words, with what the tree now
+holds. Where a row's figure comes from this landing's CI run, see the README's results; a row that
+fails there stays in pending with its figure.
 
 - **dc_mismatch** (row of the specification, ≤ 3 LSB with fixed-seed mismatch): no value. Six of
   eight mismatch runs of the whole converter stopped with ngspice's 'timestep too small', each
   exactly at a CLK rising edge; the two that ran read 1.5 LSB (tt) and 0.7 LSB (ss_cold). The cause
   at the clock edge is not found yet (design notes, 'The whole converter at k = 8').
-- **model_sndr, model_testmode, model_match**: pending says the model is not built yet. The model is
-  now in the tree (`model/converter.py`, `model/run_model.py`, `model/run_match.py`); README's run
-  predates it, and the rows stand in pending. The curves above are one die of the model, not the rows.
+- **model_sndr, model_testmode, model_match**: pending says the model and the test mode are not
+  built yet. Both are in the tree: the model (`model/converter.py`, the bench `model/run_model.py`,
+  `model/run_match.py`) and the test mode's verdict (`model/testmode.py`). The model run read
+  testmode_agree 40 of 40 at ss_hot (threshold 0.53 LSB); the three rows' figures at their corners
+  come from this landing's CI run: see the README's results. The curves above are one die of the
+  model, not the rows.
 - **flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast**: pending says the
-  controller's flow script is not built yet. It is now in the tree (`flow/run.sh`); the design notes
-  record SW arriving 0.348 ns after the 0.70 ns CKSW-to-MEN window at the slow corner
-  (flow_setup_slow -0.348 ns), the other four rows met, from `signoff sim ... flow`. Open: the fix
-  lies in ash_clkgen's window or in where SW is registered.
+  controller's flow script is not built yet. It is in the tree (`flow/run.sh`, the bench flow); the
+  design notes record SW arriving 0.348 ns after the 0.70 ns CKSW-to-MEN window at the slow corner
+  (flow_setup_slow -0.348 ns), the other four rows met, from `signoff sim ... flow`; this landing's
+  run: see the README's results. Open: the fix lies in ash_clkgen's window or in where SW is
+  registered.
 - **startup_cm** (design review R7, output common mode within 20 mV of VCM before the first
   conversion): pending reads 1.3 to 10.5 mV at the four corners, but 26.5 mV at the crossing
   ff 105 C 1.14 V bcs. The design review's later runs (R2: ota_settle with the op-amp from its
   extraction) read 0.4 to 12.0 mV at the four corners and 9.9 mV at that crossing.
 - **ci_time** (design review R11): adc_dc took 18 min at ss_cold on the first cut and carries about
   880 MOS against 600; not measured on this landing.
-- **n3_inputs** (design review N3): the twelve bin-centre inputs at tt and ss_hot not run yet with
-  this circuit.
+- **n3_inputs** (design review N3): pending says the twelve bin-centre inputs at tt and ss_hot are
+  not run yet. The design review now records them (`tools/review_runs.py N3`, once, outside CI, the
+  op-amp from its extraction): every code within one of its bin, but the positive half reads one
+  low, a gain error of about -0.18 % (err_fine +0.39 LSB at code 40 to -1.33 LSB at 985, tt), with a
+  step of 0.55 LSB at the mid-scale carry; the model with the same parasitics gives every code
+  right. Open (pending n3_gain, in the design review).
 - **n5_vds** (design review N5): pending reads the input pair's Vds - Vdsat at 36 mV at the bcs
   crossings against 50, with no bias for RX yet that does not follow the resistor. The design
   review's later runs (R2) read the pair at 67.7 mV at ff 105 C 1.14 V bcs and 85.8 mV at ss 0 C bcs.
@@ -270,9 +363,15 @@ Each row of `signoff/pending`, in plain words:
   still use the schematic op-amp. `signoff/ashledger.toml` now simulates the drawn op-amp's own
   extraction in every bench (ota_settle above is one); README's run predates that.
 - **model, fault_model**: the model and the planted circuit fault that moves a figure of the model:
-  pending says not built; both are now in the tree (the fault is core_unit_missing, a unit of C_sc1
-  left out, for model_sndr), and README's run predates them.
-- **testmode**: the one-pin production test mode (R10) is not built; TEST is ignored and UNC is 0.
+  pending says not built; both are in the tree. The fault is core_unit_missing
+  (`tests/faults/core_unit_missing.patch`, a [[fault]] of `signoff/ashledger.toml`: the eighth 1 pF
+  unit of C_sc on side 1 left out, which must fail model_sndr); whether this landing's CI run
+  catches it: see the README's results.
+- **testmode**: the one-pin production test mode (R10) is in the tree: ash_ctrl's TEST, UNC, the
+  untracked arm and b9 forced through DSEL, checked by the controller bench (tb/tb_ash_ctrl.sv;
+  figures under [Electrical characteristics](#electrical-characteristics)), and the verdict's
+  threshold in the model (row model_testmode). Open: the one transistor run in test mode at tt that
+  the review asks for; `tools/review_runs.py R10` is in the tree, and no run of it is recorded.
 - **flow**: see the flow rows above.
 - **datasheet**: this document; it stays listed until the lead's landing removes the row.
 
