@@ -2,7 +2,7 @@ Ashledger: review findings and what covers each
 ===============================================
 
 One row for each finding of the plan's review (R1 to R11) and of the review of the first cut (N1 to
-N9), both in *Ashledger design review*, and for cases 2 and 3 of the second review of the plan (the
+N9), both in *Ashledger design review*, and for the five cases of the second review of the plan (the
 project's issue 4). Each row gives the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it with what it printed. Figures are schematic (transistors, estimated
 wire loads) unless they say model; each names its run. "Once, outside CI" marks a run made by hand in
@@ -129,7 +129,7 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        untracked sequence's charges; unc right at every DRDY. Model bench (`signoff sim ... model
        --corner ss_hot`, this session, block figures from the schematic): testmode_agree 40 of 40
        (threshold 0.53 LSB, 2 dies over 1 LSB). CI: row model_testmode at every corner. The
-       transistor run: see case 4
+       transistor run: see case 4 below
    * - R11
      - CI time of the long runs
      - medium
@@ -237,3 +237,36 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - edge bench with ash_ctrl through d_cosim (`signoff sim ... edge`, this session): TRKE falls
        and STB rises 0.18 to 0.36 ns after CLK rising (row edge_trk_open <= 0.5 ns); a phase whose
        STB does not match the previous phase's TRK counts as a wrong state: 0
+   * - case 1
+     - test mode blind to one sign of capacitor mismatch
+     - high
+     - held for the plan. The uncancelled arm runs in column R on half the pairs and in column S on
+       the other half; the suggested column-S arm (keep C_sig, clear C_ref after a first share from
+       C_rc) is itself blind to both signs, so the column-S arm starts from C_sc: setting 2S puts
+       the reference there (design notes, 'The model's test mode'); the verdict takes the larger
+       column
+     - tests/test_testmode.py (pytest in CI, model): C_sig/C_ref 0.994 moves column R's code by one
+       and 1.006 column S's, with b9 forced either way; the model flags both (uncancelled INL 1.49
+       and 1.50 LSB). Controller bench (`sh tb/rtl_bench.sh`, ideal charge model): mean abs(dcode)
+       R 0, S 1.0 at 1.006; R 1.0, S 0 at 0.994
+   * - case 4
+     - the forced b9 cannot reach the switches that the comparator steers
+     - high
+     - held for the plan. DSEL carries the pair's setting for each comparator value,
+       {sel1, sel0, d2, d1}; ash_swdrv chooses with a kit mux2 (x = CMP ? sel1 : sel0) and
+       ash_ctrl forces a choice by making them equal (phase 2's b9; every phi3 of the uncancelled
+       arm)
+     - controller bench: the bench's comparator decided against the forced b9 in 16 of 16
+       conversions and the codes stayed 512/511; tests/test_swdrv.py checks the decided groups'
+       logic and a forced choice on ash_swdrv's netlist; the transistor run (adc_dc in test mode at
+       tt, `python3 tools/review_runs.py R10`): RUN_R10
+   * - case 5
+     - the controller bench's equal capacitors cannot see an error in the mismatch tracking
+     - high
+     - held for the plan. The bench's charge model runs C_sig/C_ref 1.02 and 0.98 and checks after
+       every pair that C_ic and the retained reference carry no first-order error, in all eight
+       sequence cases
+     - controller bench (`sh tb/rtl_bench.sh`, in CI as row rtl_failures): largest pair-end error
+       0.25 alpha^2 of q against 2 alpha^2, every case reached (8 to 27 pairs a case and order); the
+       planted ADD/ADD slip (tests/faults/ctrl_addadd_untracked.patch, tests/test_rtl_faults.py in
+       CI) gives 14421 failures, 332 at the pair ends, with every code right at equal capacitors
