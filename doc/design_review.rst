@@ -224,6 +224,18 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        and comparator, this session): code 242, err_fine -0.97 LSB (first cut: 247, residue error
        3.37 mV). dc_mismatch in `bash .ci/run` on a clean clone of this landing: 1.5 and 0.7 LSB in
        the two runs that finished; six stopped with 'timestep too small' at a CLK edge: open
+   * - case 1
+     - test mode blind to one sign of capacitor mismatch
+     - high
+     - held for the plan. The uncancelled arm runs in column R on half the pairs and in column S on
+       the other half; the suggested column-S arm (keep C_sig, clear C_ref after a first share from
+       C_rc) is itself blind to both signs, so the column-S arm starts from C_sc: setting 2S puts
+       the reference there (design notes, 'The model's test mode'); the verdict takes the larger
+       column
+     - tests/test_testmode.py (pytest in CI, model): C_sig/C_ref 0.994 moves column R's code by one
+       and 1.006 column S's, with b9 forced either way; the model flags both (uncancelled INL 1.49
+       and 1.50 LSB). Controller bench (`sh tb/rtl_bench.sh`, ideal charge model): mean abs(dcode)
+       R 0, S 1.0 at 1.006; R 1.0, S 0 at 0.994
    * - case 2
      - the noise budget does not close at k = 4
      - high
@@ -237,18 +249,6 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - edge bench with ash_ctrl through d_cosim (`signoff sim ... edge`, this session): TRKE falls
        and STB rises 0.18 to 0.36 ns after CLK rising (row edge_trk_open <= 0.5 ns); a phase whose
        STB does not match the previous phase's TRK counts as a wrong state: 0
-   * - case 1
-     - test mode blind to one sign of capacitor mismatch
-     - high
-     - held for the plan. The uncancelled arm runs in column R on half the pairs and in column S on
-       the other half; the suggested column-S arm (keep C_sig, clear C_ref after a first share from
-       C_rc) is itself blind to both signs, so the column-S arm starts from C_sc: setting 2S puts
-       the reference there (design notes, 'The model's test mode'); the verdict takes the larger
-       column
-     - tests/test_testmode.py (pytest in CI, model): C_sig/C_ref 0.994 moves column R's code by one
-       and 1.006 column S's, with b9 forced either way; the model flags both (uncancelled INL 1.49
-       and 1.50 LSB). Controller bench (`sh tb/rtl_bench.sh`, ideal charge model): mean abs(dcode)
-       R 0, S 1.0 at 1.006; R 1.0, S 0 at 0.994
    * - case 4
      - the forced b9 cannot reach the switches that the comparator steers
      - high
