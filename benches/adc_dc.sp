@@ -75,7 +75,7 @@ vp_t p_t 0 {T}
 xadc VINP VINN REFP REFN VCM IBIAS CLK
 + SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19
 + SW20 SW21 SW22 SW23 SW24 SW25 SW26 SW27 SW28 SW29
-+ DSEL0 DSEL1 DSEL2 AZ TRK CKSW CMP CMPV vdd 0 ash_adc
++ DSEL0 DSEL1 DSEL2 DSEL3 AZ TRK CKSW CMP CMPV vdd 0 ash_adc
 
 * ---- the controller through d_cosim ------------------------------------------------------------------
 * reset and test pin from the bench, with the macro's signals into the digital side
@@ -85,18 +85,18 @@ vtst_src tsta 0 0
 xlck ckq CKSW vdd 0 sg13g2_buf_4
 aadc [ckq rsta CMP tsta] [dcksw drst dcmp dtst] bridge_in
 .model bridge_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
-* ports MSB first: din = {test, cmp, rst_n, cksw}; sw_o[29:0]; st_o = {unc, drdy, dout[9:0], trk, az, dsel}
+* ports MSB first: din = {test, cmp, rst_n, cksw}; sw_o[29:0]; st_o = {unc, drdy, dout[9:0], trk, az, dsel[3:0]}
 actrl [dtst dcmp drst dcksw]
 + [dsw29 dsw28 dsw27 dsw26 dsw25 dsw24 dsw23 dsw22 dsw21 dsw20 dsw19 dsw18 dsw17 dsw16 dsw15
 +  dsw14 dsw13 dsw12 dsw11 dsw10 dsw9 dsw8 dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0
-+  dunc ddrdy dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrk daz dds2 dds1 dds0] ash_ctrl
++  dunc ddrdy dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrk daz dds3 dds2 dds1 dds0] ash_ctrl
 * clock-to-output of the controller's registers: dfrbpq_1 in the kit's Liberty at this supply
 .param tco = {vdd < 1.17 ? 400e-12 : (vdd > 1.23 ? 200e-12 : 260e-12)}
 .model ash_ctrl d_cosim simulation="$ROOT/build/cosim/ash_ctrl_cosim.so" delay={tco}
 aout [dsw0 dsw1 dsw2 dsw3 dsw4 dsw5 dsw6 dsw7 dsw8 dsw9 dsw10 dsw11 dsw12 dsw13 dsw14 dsw15 dsw16
-+ dsw17 dsw18 dsw19 dsw20 dsw21 dsw22 dsw23 dsw24 dsw25 dsw26 dsw27 dsw28 dsw29 dds0 dds1 dds2 daz dtrk]
++ dsw17 dsw18 dsw19 dsw20 dsw21 dsw22 dsw23 dsw24 dsw25 dsw26 dsw27 dsw28 dsw29 dds0 dds1 dds2 dds3 daz dtrk]
 + [bsw0 bsw1 bsw2 bsw3 bsw4 bsw5 bsw6 bsw7 bsw8 bsw9 bsw10 bsw11 bsw12 bsw13 bsw14 bsw15 bsw16
-+ bsw17 bsw18 bsw19 bsw20 bsw21 bsw22 bsw23 bsw24 bsw25 bsw26 bsw27 bsw28 bsw29 bds0 bds1 bds2 baz btrk]
++ bsw17 bsw18 bsw19 bsw20 bsw21 bsw22 bsw23 bsw24 bsw25 bsw26 bsw27 bsw28 bsw29 bds0 bds1 bds2 bds3 baz btrk]
 + bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 * each controller output drives the macro through the output resistance of a small stdcell
@@ -133,6 +133,7 @@ rsw29 bsw29 SW29 1k
 rds0 bds0 DSEL0 1k
 rds1 bds1 DSEL1 1k
 rds2 bds2 DSEL2 1k
+rds3 bds3 DSEL3 1k
 raz baz AZ 1k
 rtrk btrk TRK 1k
 * the code and DRDY, for measurement only

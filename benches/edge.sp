@@ -35,15 +35,15 @@ vrst rsta 0 pwl(0 0 45.7n 0 45.8n {vdd})
 vtst tsta 0 0
 aadc [ckq rsta cmp tsta] [dcksw drst dcmp dtst] bridge_in
 .model bridge_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
-* ports MSB first: din = {test, cmp, rst_n, cksw}; sw_o[29:0]; st_o = {unc, drdy, dout[9:0], trk, az, dsel}
+* ports MSB first: din = {test, cmp, rst_n, cksw}; sw_o[29:0]; st_o = {unc, drdy, dout[9:0], trk, az, dsel[3:0]}
 actrl [dtst dcmp drst dcksw]
 + [dsw29 dsw28 dsw27 dsw26 dsw25 dsw24 dsw23 dsw22 dsw21 dsw20 dsw19 dsw18 dsw17 dsw16 dsw15 dsw14 dsw13 dsw12 dsw11 dsw10 dsw9 dsw8 dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0
-+ dunc ddrdy dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrk daz dds2 dds1 dds0] ash_ctrl
++ dunc ddrdy dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dtrk daz dds3 dds2 dds1 dds0] ash_ctrl
 * clock-to-output of the controller's registers: dfrbpq_1 in the kit's Liberty at this supply
 .param tco = {vdd < 1.17 ? 400e-12 : (vdd > 1.23 ? 200e-12 : 260e-12)}
 .model ash_ctrl d_cosim simulation="$ROOT/build/cosim/ash_ctrl_cosim.so" delay={tco}
-aout [dsw0 dsw1 dsw2 dsw3 dsw4 dsw5 dsw6 dsw7 dsw8 dsw9 dsw10 dsw11 dsw12 dsw13 dsw14 dsw15 dsw16 dsw17 dsw18 dsw19 dsw20 dsw21 dsw22 dsw23 dsw24 dsw25 dsw26 dsw27 dsw28 dsw29 dds0 dds1 dds2 daz dtrk]
-+ [bsw0 bsw1 bsw2 bsw3 bsw4 bsw5 bsw6 bsw7 bsw8 bsw9 bsw10 bsw11 bsw12 bsw13 bsw14 bsw15 bsw16 bsw17 bsw18 bsw19 bsw20 bsw21 bsw22 bsw23 bsw24 bsw25 bsw26 bsw27 bsw28 bsw29 bdsel0 bdsel1 bdsel2 baz btrk] bridge_out
+aout [dsw0 dsw1 dsw2 dsw3 dsw4 dsw5 dsw6 dsw7 dsw8 dsw9 dsw10 dsw11 dsw12 dsw13 dsw14 dsw15 dsw16 dsw17 dsw18 dsw19 dsw20 dsw21 dsw22 dsw23 dsw24 dsw25 dsw26 dsw27 dsw28 dsw29 dds0 dds1 dds2 dds3 daz dtrk]
++ [bsw0 bsw1 bsw2 bsw3 bsw4 bsw5 bsw6 bsw7 bsw8 bsw9 bsw10 bsw11 bsw12 bsw13 bsw14 bsw15 bsw16 bsw17 bsw18 bsw19 bsw20 bsw21 bsw22 bsw23 bsw24 bsw25 bsw26 bsw27 bsw28 bsw29 bdsel0 bdsel1 bdsel2 bdsel3 baz btrk] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 * each controller output through the output resistance of a small stdcell (as adc_dc)
 rsw0 bsw0 sw0 1k
@@ -79,6 +79,7 @@ rsw29 bsw29 sw29 1k
 rdsel0 bdsel0 dsel0 1k
 rdsel1 bdsel1 dsel1 1k
 rdsel2 bdsel2 dsel2 1k
+rdsel3 bdsel3 dsel3 1k
 raz baz az 1k
 rtrk btrk trk 1k
 * the clock generator and its loads
@@ -112,7 +113,7 @@ ccm4 cm4 0 50f
 ccm6 cm6 0 50f
 ccm8 cm8 0 50f
 * the drivers and the core
-xdr vdd_dr 0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk
+xdr vdd_dr 0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 dsel0 dsel1 dsel2 dsel3 cmp cmpv mena menb men az trk
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb s_ip_tn s_ip_tnb s_ip_bo s_ip_bob s_ip_tv s_ip_tvb s_ip_bv s_ip_bvb s_rc_ref s_rc_refb s_rc_tv s_rc_tvb s_c_join s_c_joinb s_rc_tc s_rc_tcb s_rc_bv s_rc_bvb s_rc_bo s_rc_bob s_sc_vin s_sc_vinb s_sc_tv s_sc_tvb s_sc_tc s_sc_tcb s_sc_bv s_sc_bvb s_sc_bd s_sc_bdb s_sc_bx s_sc_bxb s_sc_bo s_sc_bob s_ic_tc s_ic_tcb s_ic_bo s_ic_bob s_ic_tv s_ic_tvb s_ic_bv s_ic_bvb s_cn_v s_cn_vb s_rst s_rstb
 + aze trke ash_swdrv
 xcore vinp vinn refp refn vcm sn1 sn2 out1 out2
@@ -123,7 +124,7 @@ xcore vinp vinn refp refn vcm sn1 sn2 out1 out2
 .options rshunt=1e9
 .control
 set filetype=binary
-save v(clk) v(cksw) v(stb) v(men) v(mena) v(menb) v(aze) v(trke) v(cmpv) v(ck1) v(ck2) v(s_rp_ref) v(s_rp_tv) v(s_p_join) v(s_rp_tn) v(s_rp_bo) v(s_rp_bv) v(s_sp_vin) v(s_sp_tv) v(s_sp_tn) v(s_sp_bv) v(s_sp_bd) v(s_sp_bx) v(s_ip_tn) v(s_ip_bo) v(s_ip_tv) v(s_ip_bv) v(s_rc_ref) v(s_rc_tv) v(s_c_join) v(s_rc_tc) v(s_rc_bv) v(s_rc_bo) v(s_sc_vin) v(s_sc_tv) v(s_sc_tc) v(s_sc_bv) v(s_sc_bd) v(s_sc_bx) v(s_sc_bo) v(s_ic_tc) v(s_ic_bo) v(s_ic_tv) v(s_ic_bv) v(s_cn_v) v(s_rst) v(s_rp_refb) v(s_rp_tvb) v(s_p_joinb) v(s_rp_tnb) v(s_rp_bob) v(s_rp_bvb) v(s_sp_vinb) v(s_sp_tvb) v(s_sp_tnb) v(s_sp_bvb) v(s_sp_bdb) v(s_sp_bxb) v(s_ip_tnb) v(s_ip_bob) v(s_ip_tvb) v(s_ip_bvb) v(s_rc_refb) v(s_rc_tvb) v(s_c_joinb) v(s_rc_tcb) v(s_rc_bvb) v(s_rc_bob) v(s_sc_vinb) v(s_sc_tvb) v(s_sc_tcb) v(s_sc_bvb) v(s_sc_bdb) v(s_sc_bxb) v(s_sc_bob) v(s_ic_tcb) v(s_ic_bob) v(s_ic_tvb) v(s_ic_bvb) v(s_cn_vb) v(s_rstb) v(cmp) v(sw0) v(sw1) v(sw2) v(sw3) v(sw4) v(sw5) v(sw6) v(sw7) v(sw8) v(sw9) v(sw10) v(sw11) v(sw12) v(sw13) v(sw14) v(sw15) v(sw16) v(sw17) v(sw18) v(sw19) v(sw20) v(sw21) v(sw22) v(sw23) v(sw24) v(sw25) v(sw26) v(sw27) v(sw28) v(sw29) v(dsel0) v(dsel1) v(dsel2) v(az) v(trk) v(vdd_ck) vck#branch vdr#branch
+save v(clk) v(cksw) v(stb) v(men) v(mena) v(menb) v(aze) v(trke) v(cmpv) v(ck1) v(ck2) v(s_rp_ref) v(s_rp_tv) v(s_p_join) v(s_rp_tn) v(s_rp_bo) v(s_rp_bv) v(s_sp_vin) v(s_sp_tv) v(s_sp_tn) v(s_sp_bv) v(s_sp_bd) v(s_sp_bx) v(s_ip_tn) v(s_ip_bo) v(s_ip_tv) v(s_ip_bv) v(s_rc_ref) v(s_rc_tv) v(s_c_join) v(s_rc_tc) v(s_rc_bv) v(s_rc_bo) v(s_sc_vin) v(s_sc_tv) v(s_sc_tc) v(s_sc_bv) v(s_sc_bd) v(s_sc_bx) v(s_sc_bo) v(s_ic_tc) v(s_ic_bo) v(s_ic_tv) v(s_ic_bv) v(s_cn_v) v(s_rst) v(s_rp_refb) v(s_rp_tvb) v(s_p_joinb) v(s_rp_tnb) v(s_rp_bob) v(s_rp_bvb) v(s_sp_vinb) v(s_sp_tvb) v(s_sp_tnb) v(s_sp_bvb) v(s_sp_bdb) v(s_sp_bxb) v(s_ip_tnb) v(s_ip_bob) v(s_ip_tvb) v(s_ip_bvb) v(s_rc_refb) v(s_rc_tvb) v(s_c_joinb) v(s_rc_tcb) v(s_rc_bvb) v(s_rc_bob) v(s_sc_vinb) v(s_sc_tvb) v(s_sc_tcb) v(s_sc_bvb) v(s_sc_bdb) v(s_sc_bxb) v(s_sc_bob) v(s_ic_tcb) v(s_ic_bob) v(s_ic_tvb) v(s_ic_bvb) v(s_cn_vb) v(s_rstb) v(cmp) v(sw0) v(sw1) v(sw2) v(sw3) v(sw4) v(sw5) v(sw6) v(sw7) v(sw8) v(sw9) v(sw10) v(sw11) v(sw12) v(sw13) v(sw14) v(sw15) v(sw16) v(sw17) v(sw18) v(sw19) v(sw20) v(sw21) v(sw22) v(sw23) v(sw24) v(sw25) v(sw26) v(sw27) v(sw28) v(sw29) v(dsel0) v(dsel1) v(dsel2) v(dsel3) v(az) v(trk) v(vdd_ck) vck#branch vdr#branch
 tran 50p 1453n 0 0.5n
 meas tran ick avg vck#branch from=5n to=1433n
 meas tran idr avg vdr#branch from=5n to=1433n
@@ -135,6 +136,6 @@ if idr < 0
   let p_drv = -idr * v(vdd_ck)[0] * 1e6
   echo "p_drv_uw = $&p_drv"
 end
-write edge.raw v(clk) v(cksw) v(stb) v(men) v(mena) v(menb) v(aze) v(trke) v(cmpv) v(ck1) v(ck2) v(s_rp_ref) v(s_rp_tv) v(s_p_join) v(s_rp_tn) v(s_rp_bo) v(s_rp_bv) v(s_sp_vin) v(s_sp_tv) v(s_sp_tn) v(s_sp_bv) v(s_sp_bd) v(s_sp_bx) v(s_ip_tn) v(s_ip_bo) v(s_ip_tv) v(s_ip_bv) v(s_rc_ref) v(s_rc_tv) v(s_c_join) v(s_rc_tc) v(s_rc_bv) v(s_rc_bo) v(s_sc_vin) v(s_sc_tv) v(s_sc_tc) v(s_sc_bv) v(s_sc_bd) v(s_sc_bx) v(s_sc_bo) v(s_ic_tc) v(s_ic_bo) v(s_ic_tv) v(s_ic_bv) v(s_cn_v) v(s_rst) v(s_rp_refb) v(s_rp_tvb) v(s_p_joinb) v(s_rp_tnb) v(s_rp_bob) v(s_rp_bvb) v(s_sp_vinb) v(s_sp_tvb) v(s_sp_tnb) v(s_sp_bvb) v(s_sp_bdb) v(s_sp_bxb) v(s_ip_tnb) v(s_ip_bob) v(s_ip_tvb) v(s_ip_bvb) v(s_rc_refb) v(s_rc_tvb) v(s_c_joinb) v(s_rc_tcb) v(s_rc_bvb) v(s_rc_bob) v(s_sc_vinb) v(s_sc_tvb) v(s_sc_tcb) v(s_sc_bvb) v(s_sc_bdb) v(s_sc_bxb) v(s_sc_bob) v(s_ic_tcb) v(s_ic_bob) v(s_ic_tvb) v(s_ic_bvb) v(s_cn_vb) v(s_rstb) v(cmp) v(sw0) v(sw1) v(sw2) v(sw3) v(sw4) v(sw5) v(sw6) v(sw7) v(sw8) v(sw9) v(sw10) v(sw11) v(sw12) v(sw13) v(sw14) v(sw15) v(sw16) v(sw17) v(sw18) v(sw19) v(sw20) v(sw21) v(sw22) v(sw23) v(sw24) v(sw25) v(sw26) v(sw27) v(sw28) v(sw29) v(dsel0) v(dsel1) v(dsel2) v(az) v(trk)
+write edge.raw v(clk) v(cksw) v(stb) v(men) v(mena) v(menb) v(aze) v(trke) v(cmpv) v(ck1) v(ck2) v(s_rp_ref) v(s_rp_tv) v(s_p_join) v(s_rp_tn) v(s_rp_bo) v(s_rp_bv) v(s_sp_vin) v(s_sp_tv) v(s_sp_tn) v(s_sp_bv) v(s_sp_bd) v(s_sp_bx) v(s_ip_tn) v(s_ip_bo) v(s_ip_tv) v(s_ip_bv) v(s_rc_ref) v(s_rc_tv) v(s_c_join) v(s_rc_tc) v(s_rc_bv) v(s_rc_bo) v(s_sc_vin) v(s_sc_tv) v(s_sc_tc) v(s_sc_bv) v(s_sc_bd) v(s_sc_bx) v(s_sc_bo) v(s_ic_tc) v(s_ic_bo) v(s_ic_tv) v(s_ic_bv) v(s_cn_v) v(s_rst) v(s_rp_refb) v(s_rp_tvb) v(s_p_joinb) v(s_rp_tnb) v(s_rp_bob) v(s_rp_bvb) v(s_sp_vinb) v(s_sp_tvb) v(s_sp_tnb) v(s_sp_bvb) v(s_sp_bdb) v(s_sp_bxb) v(s_ip_tnb) v(s_ip_bob) v(s_ip_tvb) v(s_ip_bvb) v(s_rc_refb) v(s_rc_tvb) v(s_c_joinb) v(s_rc_tcb) v(s_rc_bvb) v(s_rc_bob) v(s_sc_vinb) v(s_sc_tvb) v(s_sc_tcb) v(s_sc_bvb) v(s_sc_bdb) v(s_sc_bxb) v(s_sc_bob) v(s_ic_tcb) v(s_ic_bob) v(s_ic_tvb) v(s_ic_bvb) v(s_cn_vb) v(s_rstb) v(cmp) v(sw0) v(sw1) v(sw2) v(sw3) v(sw4) v(sw5) v(sw6) v(sw7) v(sw8) v(sw9) v(sw10) v(sw11) v(sw12) v(sw13) v(sw14) v(sw15) v(sw16) v(sw17) v(sw18) v(sw19) v(sw20) v(sw21) v(sw22) v(sw23) v(sw24) v(sw25) v(sw26) v(sw27) v(sw28) v(sw29) v(dsel0) v(dsel1) v(dsel2) v(dsel3) v(az) v(trk)
 .endc
 .end

@@ -1,31 +1,9 @@
 #!/usr/bin/env python3
-"""Writes benches/edge.sp and benches/edge_seq.json: the phase-edge bench of design review R4.
+"""Writes benches/edge.sp and benches/edge_seq.json: the phase-edge bench of design review R4, ash_clkgen
+and ash_swdrv on ash_core's switch gates, from ash_ctrl through d_cosim (`make cosim`), read by
+meas/edges.py.
 
-ash_clkgen and ash_swdrv drive the real core's switch gates (ash_core with its capacitors, every plate
-at vcm) from the real controller: rtl/ash_ctrl.sv through ngspice's d_cosim (build/cosim, `make
-cosim`), as adc_dc runs it. The controller is held in reset over the first phase, warms up for
-WARMUP phases in the reset configuration, and runs a conversion's first twelve phases (pair 1 and
-the first half of pair 2), 21 phases and 1.45 us in all.
-
-The controller's clock is CKSW after a controller clock buffer (kit buf_4); its outputs leave
-through a 100 ps bridge and 1 kOhm each. Its registers' clock-to-output is the d_cosim delay,
-from the kit's Liberty for sg13g2_dfrbpq_1 (0.1 ns clock edge into 23 fF) at the deck's supply:
-0.40 ns on the slow corners' 1.14 V (slow file, 1.08 V 125 C: 0.39), 0.26 ns at 1.2 V (typical
-file: 0.26), 0.20 ns at 1.26 V (fast file, 1.32 V -40 C: 0.18). The comparator is a pair of
-buffered PWL sources, valid only under STB: in every phase that strobes, CMPV rises when it
-decides (early, at 1.0 ns; about with MEN at tt, at 2.4 ns; late, at 6 ns; CMP once 50 ps after
-CMPV, as a latch's SR stage may be) and falls when its strobe ends at CLK falling; CMP moves only
-in the phases that strobe (those after a convert phase: the decision phases), as the latch holds it; the decision phases (controller phases 2, 4, 8, 10: bench phases 11,
-13, 17, 19) see each kind and both values. Loads: STB the latch's clock input, CK1/CK2 the CMFB's
-switches, AZE/TRKE the comparator's switches (small TGs), MEN/MENA/MENB and CKSW the route ash_adc
-estimates. The op-amp is absent: its inputs carry their input capacitance and a bench-only 100 kOhm
-to vcm, its outputs 1 kOhm to vcm.
-
-The deck writes the gate nets and the controller's outputs to edge.raw; meas/edges.py reads it with
-edge_seq.json, takes each phase's groups from the controller's outputs as ash_swdrv decodes them,
-and prints the figures. The deck prints the clock generator's and the drivers' supply power itself.
-
-Usage: python3 benches/gen_edge.py
+python3 benches/gen_edge.py
 """
 import json
 import os
@@ -42,8 +20,9 @@ WARMUP = 8         # ash_ctrl's phases in the reset configuration after reset
 N_PHASES = 1 + WARMUP + 12   # reset, warm-up, and conversion phases 0 .. 11
 T_RST = T0 + PERIOD / 2 + 5.0       # ns: reset released while CLK is low in the first phase
 GROUPS = [g for g, _ in settings.GROUPS]
-# comparator per bench phase: (cmp, CMPV after CLK rising, ns); the decision phases 11, 13, 17, 19,
-# the only ones that strobe, see early, with MEN, late and with MEN again, and both values
+# comparator per bench phase: (cmp, CMPV after CLK rising, ns); the decision phases 11, 13, 17, 19
+# (controller phases 2, 4, 8, 10), the only ones that strobe, see early, with MEN, late and with MEN
+# again, and both values; CMP 50 ps after CMPV with MEN, as a latch's SR stage may be
 EARLY, WITH_MEN, LATE = 1.0, 2.4, 6.0
 COMPARATOR = {11: (1, EARLY), 13: (0, WITH_MEN), 17: (0, LATE), 19: (1, WITH_MEN)}
 KINDS = (EARLY, WITH_MEN, LATE)
@@ -81,7 +60,7 @@ def main():
     clk_pts = [(0.0, 0)]
     for k in range(N_PHASES):
         clk_pts += [(T0 + k * PERIOD, 1), (T0 + k * PERIOD + PERIOD / 2, 0)]
-    ctrl = [f"sw{k}" for k in range(30)] + ["dsel0", "dsel1", "dsel2", "az", "trk"]
+    ctrl = [f"sw{k}" for k in range(30)] + ["dsel0", "dsel1", "dsel2", "dsel3", "az", "trk"]
 
     L = []
     L.append("* edge: Ashledger's phase edge at the switch gates (design review R4); written by benches/gen_edge.py")
@@ -121,14 +100,16 @@ def main():
     L.append("vtst tsta 0 0")
     L.append("aadc [ckq rsta cmp tsta] [dcksw drst dcmp dtst] bridge_in")
     L.append(".model bridge_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)")
-    L.append("* ports MSB first: din = {test, cmp, rst_n, cksw}; sw_o[29:0]; st_o = {unc, drdy, dout[9:0], trk, az, dsel}")
+    L.append("* ports MSB first: din = {test, cmp, rst_n, cksw}; sw_o[29:0]; st_o = {unc, drdy, dout[9:0], trk, az, dsel[3:0]}")
     L.append("actrl [dtst dcmp drst dcksw]")
     L.append("+ [" + " ".join(f"dsw{k}" for k in range(29, -1, -1)))
-    L.append("+ dunc ddrdy " + " ".join(f"dd{k}" for k in range(9, -1, -1)) + " dtrk daz dds2 dds1 dds0] ash_ctrl")
+    L.append("+ dunc ddrdy " + " ".join(f"dd{k}" for k in range(9, -1, -1)) + " dtrk daz dds3 dds2 dds1 dds0] ash_ctrl")
+    # dfrbpq_1, 0.1 ns clock edge into 23 fF: slow Liberty (1.08 V 125 C) 0.39 ns, typical 0.26, fast
+    # (1.32 V -40 C) 0.18
     L.append("* clock-to-output of the controller's registers: dfrbpq_1 in the kit's Liberty at this supply")
     L.append(".param tco = {vdd < 1.17 ? 400e-12 : (vdd > 1.23 ? 200e-12 : 260e-12)}")
     L.append('.model ash_ctrl d_cosim simulation="$ROOT/build/cosim/ash_ctrl_cosim.so" delay={tco}')
-    dig = [f"dsw{k}" for k in range(30)] + ["dds0", "dds1", "dds2", "daz", "dtrk"]
+    dig = [f"dsw{k}" for k in range(30)] + ["dds0", "dds1", "dds2", "dds3", "daz", "dtrk"]
     L.append("aout [" + " ".join(dig) + "]")
     L.append("+ [" + " ".join(f"b{n}" for n in ctrl) + "] bridge_out")
     L.append(".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)")
@@ -161,7 +142,7 @@ def main():
     L.append("ccm2 cm2 0 50f\nccm4 cm4 0 50f\nccm6 cm6 0 50f\nccm8 cm8 0 50f")
     gate = " ".join(f"s_{g} s_{g}b" for g in GROUPS)
     L.append("* the drivers and the core")
-    L.append("xdr vdd_dr 0 " + " ".join(f"sw{k}" for k in range(30)) + " dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk")
+    L.append("xdr vdd_dr 0 " + " ".join(f"sw{k}" for k in range(30)) + " dsel0 dsel1 dsel2 dsel3 cmp cmpv mena menb men az trk")
     L.append("+ " + gate)
     L.append("+ aze trke ash_swdrv")
     L.append("xcore vinp vinn refp refn vcm sn1 sn2 out1 out2")

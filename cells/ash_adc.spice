@@ -7,7 +7,7 @@
 *   IBIAS          10 uA from the bench, into the pin
 *   CLK            14 MHz; a phase starts at its rising edge
 *   SW0..SW29      the controller's switch groups for this phase (bit list in rtl/ash_ctrl.sv)
-*   DSEL0..DSEL2   decided groups {d2inv, d2, d1}, steered by the comparator in ash_swdrv
+*   DSEL0..DSEL3   decided groups {sel1, sel0, d2, d1}, steered by the comparator in ash_swdrv
 *   AZ, TRK        comparator autozero and track, from the controller
 *   CKSW           the controller's clock (CLK + 1.5 ns, ash_clkgen)
 *   CMP, CMPV      the comparator's held decision and its valid flag
@@ -20,7 +20,7 @@
 + SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11
 + SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 SW23
 + SW24 SW25 SW26 SW27 SW28 SW29
-+ DSEL0 DSEL1 DSEL2 AZ TRK CKSW CMP CMPV VDD VSS
++ DSEL0 DSEL1 DSEL2 DSEL3 AZ TRK CKSW CMP CMPV VDD VSS
 * capacitor core: sn1 is the op-amp's inverting input, out1 its outp
 xcore VINP VINN REFP REFN VCM sn1 sn2 outp outn
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb
@@ -40,7 +40,7 @@ xclk CLK TRK stb mena menb men CKSW ck1 ck2 VDD VSS ash_clkgen
 xdrv VDD VSS
 + SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11
 + SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 SW23
-+ SW24 SW25 SW26 SW27 SW28 SW29 DSEL0 DSEL1 DSEL2 CMP CMPV mena
++ SW24 SW25 SW26 SW27 SW28 SW29 DSEL0 DSEL1 DSEL2 DSEL3 CMP CMPV mena
 + menb men AZ TRK
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb
 + s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb

@@ -1,11 +1,11 @@
 """Figures of Ashledger's phase edge at the switch gates (design review R4), from the edge bench.
 
 The bench (benches/edge.sp) writes the gate nets of ash_core's 35 switch groups (s_<g>, s_<g>b), the
-clock generator's outputs and the controller's (sw0..sw29, dsel0..2, trk, az, with CMP) to edge.raw;
+clock generator's outputs and the controller's (sw0..sw29, dsel0..3, trk, az, with CMP) to edge.raw;
 benches/edge_seq.json says when each phase starts. Each phase's groups are the controller's outputs
 2 ns before the phase ends, decoded as ash_swdrv decodes them (model/settings.py): the groups of the
 set bits, and a decided group of each pair that dsel names when CMPV rose in the phase, chosen by
-CMP (dsel0: sp_bx if CMP else sp_bd; dsel1: sc_tv if CMP ^ dsel2 else rc_tv). A sequence may list
+x = dsel3 if CMP else dsel2 (dsel0: sp_bx if x else sp_bd; dsel1: sc_tv if x else rc_tv). A sequence may list
 its phases instead (phases, initial). Figures, in ns:
 
   gap_min_ns     smallest gap between successive edges of the phase edge, at 50 % of vdd: the
@@ -118,7 +118,7 @@ def controller_phases(w, seq):
     from model import settings
     t = w["time"]
     vdd = float(np.max(w["clk"]))
-    need = [f"sw{k}" for k in range(30)] + ["dsel0", "dsel1", "dsel2", "trk", "az", "cmp", "cmpv"]
+    need = [f"sw{k}" for k in range(30)] + ["dsel0", "dsel1", "dsel2", "dsel3", "trk", "az", "cmp", "cmpv"]
     for n in need:
         if n not in w:
             raise ValueError(f"controller net {n} missing from the waveforms")
@@ -131,26 +131,27 @@ def controller_phases(w, seq):
 
     def state(at):
         bits = {b for b, i in settings.BITS.items() if high(f"sw{i}", at)}
-        return bits, [high(f"dsel{j}", at) for j in range(3)]
+        return bits, [high(f"dsel{j}", at) for j in range(4)]
 
     phases = []
     for k in range(int(seq["n_phases"])):
         tc = t0 + k * per
         late = min(tc + per - 2e-9, t[-1] - 1e-9)
-        bits, (d1, d2, d2inv) = state(late)
+        bits, (d1, d2, sel0, sel1) = state(late)
         closed = settings.groups(bits)
         m = (t > tc + 1.5e-9) & (t < late)
         cv = bool(np.any(w["cmpv"][m] > HALF * vdd))
         cmp = high("cmp", late)
+        x = sel1 if cmp else sel0
         decided = []
         if d1:
             decided += ["sp_bd", "sp_bx"]
             if cv:
-                closed.add("sp_bx" if cmp else "sp_bd")
+                closed.add("sp_bx" if x else "sp_bd")
         if d2:
             decided += ["sc_tv", "rc_tv"]
             if cv:
-                closed.add("sc_tv" if cmp != d2inv else "rc_tv")
+                closed.add("sc_tv" if x else "rc_tv")
         cmpv_ns = None
         if decided and cv:
             cmpv_ns = (first(t, w["cmpv"], HALF * vdd, 1, tc, late) - tc) * 1e9

@@ -1,27 +1,12 @@
 #!/usr/bin/env python3
-"""Switch drivers of Ashledger (cells/ash_swdrv.spice) and the taps of its clock edge (ash_clkgen),
-sized from ngspice sweeps of the kit's standard cells and of ash_tg.
+"""Switch drivers of Ashledger, cells/ash_swdrv.spice, sized from ngspice sweeps of kit cells and ash_tg.
 
-Sweeps, each at tt, ss_cold and ff_cold (kit cells on transistors, kit models):
-  gate load   charge drawn by ash_tg's en (NMOS gates) and enb (PMOS gates) pins over a full
-              complementary swing, per um of NMOS width, with both TG nodes at vcm
-  drivers     break and make (50 %), 10-90 % edges and s-to-sb skew of a nand2_2 gated by MEN and
-              either form of driver, on each group's load: the chain (NAND -> inv -> s -> inv -> sb,
-              eight MOS) and the balanced form (s one inverter after the NAND, sb a pre-driver and
-              an inverter, ten MOS)
-  delay cells sg13g2_dlygate4sd1/2/3_1 and buf_1 into one inverter
+A driver is the chain (NAND, s's inverter, sb's inverter fed from s) of least skew whose 10-90 % edges
+are <= EDGE_MAX at ss_cold, where sb lags s by <= SKEW_MAX there; else the balanced form (sb from a
+pre-driver). Groups of one break class whose bits agree in every setting share a driver. Stages, not
+sizes, set adc_dc's run time: a kit inverter is two MOS at any size.
 
-Each group drives two TGs (one a side): s carries 2 x w_<g> of NMOS gate, sb 2 x 2 w_<g> of PMOS gate,
-plus ROUTE_F of wire each. Groups of one break class whose bits agree in every setting of ash_ctrl
-share one driver and add their loads. A driver is the chain of least skew whose edges are <= EDGE_MAX at
-ss_cold (short against the 0.3 ns gaps of the phase edge, not so fast that they couple more than
-needed into the plates), where its sb lags s by <= SKEW_MAX there; where no chain does, the balanced
-form. MOS count alone sets adc_dc's run time (each kit inverter is two MOS at any size), so sizes are
-free and stages are not.
-
-Usage: python3 sizing/size_drivers.py [--write]
-  --write writes cells/ash_swdrv.spice from the chosen sizes and cells/ash_core.spice's widths,
-          and prints its MOS count.
+python3 sizing/size_drivers.py [--write]    --write: the cell, and its MOS count
 """
 import argparse
 import os
@@ -244,6 +229,7 @@ def main():
         loads = {tuple(gs): load(gs) for _n, gs, _b in drivers + alone}
         uniq = sorted(set(loads.values()))
         table = {c: driver_table(c, wd, uniq) for c in CORNERS}
+        timing = {c: decision_timing(c, wd) for c in DECISION_CORNERS}
         # a shared driver stays only where one form meets the edge limit on both groups' load
         t = table["ss_cold"]
         split = []
@@ -278,8 +264,15 @@ def main():
               f"{'/'.join(str(x) for x in d['sizes']):8s} " +
               "/".join(f"{d['fig'][c]['ms'] * 1e12:.0f}" for c in CORNERS).rjust(19) +
               f" {d['fig']['ss_cold']['skew'] * 1e12:10.0f}")
+    print(f"\ndecided pairs, CMP {CMP_AFTER_CMPV * 1e12:.0f} ps after CMPV: choice settled before phiN_valid rises "
+          "(margin), an open group's a21oi output (least)")
+    for c, (margin, dip) in timing.items():
+        print(f"  {c:8s} margin {margin * 1e12:4.0f} ps   least {dip:.2f} vdd")
+    late = [c for c, (margin, _d) in timing.items() if margin <= 0]
+    if late:
+        raise SystemExit(f"the choice settles after the held decision at {', '.join(late)}")
     if args.write:
-        write_swdrv(drivers, sel, w, cg)
+        write_swdrv(drivers, sel, w, cg, dly)
     return sel
 
 
@@ -300,93 +293,141 @@ def mos_count(path):
     return n
 
 
-def write_swdrv(drivers, sel, w, cg):
+# decided pairs: group -> (its phase's enable, choice or its inverse)
+DECIDED_INPUTS = {"sp_bd": ("phi1_valid", "choice_n"), "sp_bx": ("phi1_valid", "choice"),
+                  "sc_tv": ("phi3_valid", "choice"), "rc_tv": ("phi3_valid", "choice_n")}
+
+
+def decision_lines(dly=None):
+    """The held decision and the pair's choice, as ash_swdrv carries them; dly (ns by cell, per corner)
+    labels the delay cells."""
+    def ns(cell):
+        if not dly:
+            return ""
+        return " (" + ", ".join(f"{dly[c][cell] * 1e9:.2f}" for c in ("ff_cold", "tt", "ss_cold")) + " ns ff_cold/tt/ss_cold)"
+    return [
+        "* CMP settled before valid rises" + ns("dlygate4sd1_1"),
+        "xcmpv_late cmpv_late cmpv vdd vss sg13g2_dlygate4sd1_1",
+        "* hold cleared one delay cell after MENB falls" + ns("dlygate4sd3_1"),
+        "* (after the pairs' own break, before MEN rises)",
+        "xmenb_late menb_late menb vdd vss sg13g2_dlygate4sd3_1",
+        "xhold hold menb menb_late vdd vss sg13g2_nand2b_1",
+        "* valid = (cmpv_late | valid) & hold",
+        "xvalid_n valid_n cmpv_late valid hold vdd vss sg13g2_o21ai_1",
+        "xvalid valid valid_n vdd vss sg13g2_inv_1",
+        "xphi1_valid phi1_valid dsel0 valid vdd vss sg13g2_and2_1",
+        "xphi3_valid phi3_valid dsel1 valid vdd vss sg13g2_and2_1",
+        "* choice = cmp ? dsel3 : dsel2",
+        "xchoice choice dsel2 dsel3 cmp vdd vss sg13g2_mux2_1",
+        "xchoice_n choice_n choice vdd vss sg13g2_inv_1",
+    ]
+
+
+DECISION_CORNERS = {
+    "tt": CORNERS["tt"],
+    "ss_cold": CORNERS["ss_cold"],
+    "ff_cold": CORNERS["ff_cold"],
+    "ss_hot": dict(mos="mos_ss", vdd=1.14, temp=105),
+}
+CMP_AFTER_CMPV = 50e-12   # CMP may follow CMPV (the latch's SR stage; the edge bench's comparator)
+
+
+def decision_timing(corner, wd):
+    """The held decision against the choice: CMPV rises with DSEL = 1011 (d1, d2, choice = cmp) and CMP
+    moves CMP_AFTER_CMPV later, each way. Returns the least margin (s) from choice and choice_n
+    crossing 50 % to phi1_valid and phi3_valid doing so, and the deepest dip (fraction of vdd) of
+    the a21oi output of a group that stays open (its NAND's input)."""
+    c = DECISION_CORNERS[corner]
+    v, h = c["vdd"], c["vdd"] / 2
+    deck = (f"* decision timing {corner}\n.lib {MODELS}/cornerMOSlv.lib {c['mos']}\n.include {STDCELL}\n"
+            f".temp {c['temp']}\nvdd vdd 0 {v}\n.subckt dec cmp cmpv menb dsel0 dsel1 dsel2 dsel3 vdd vss\n"
+            + "\n".join(ln for ln in decision_lines() if not ln.startswith("*")) + "\n")
+    for g, (a1, a2) in DECIDED_INPUTS.items():
+        deck += f"xo_{g} close_{g}_n {a1} {a2} vss vdd vss sg13g2_a21oi_1\n"
+        deck += f"xn_{g} nand_{g} close_{g}_n vdd vdd vss sg13g2_nand2b_1\n"
+    deck += ".ends\n"
+    # phase 1: MENB falls at 2 ns, CMPV rises at 5 ns, CMP 0 -> 1; phase 2: the same at 22 and 25 ns, 1 -> 0
+    e = "100p"
+    deck += (f"vmb menb_s 0 pwl(0 {v} 2n {v} 2.1n 0 10n 0 10.1n {v} 22n {v} 22.1n 0 30n 0 30.1n {v})\n"
+             f"vcv cmpv_s 0 pwl(0 0 5n 0 5.1n {v} 12n {v} 12.1n 0 25n 0 25.1n {v} 32n {v} 32.1n 0)\n"
+             f"vcp cmp_s 0 pwl(0 0 {5 + CMP_AFTER_CMPV * 1e9:.3f}n 0 {5.1 + CMP_AFTER_CMPV * 1e9:.3f}n {v}"
+             f" {25 + CMP_AFTER_CMPV * 1e9:.3f}n {v} {25.1 + CMP_AFTER_CMPV * 1e9:.3f}n 0)\n"
+             "xbmb menb menb_s vdd 0 sg13g2_buf_4\nxbcv cmpv cmpv_s vdd 0 sg13g2_buf_1\n"
+             "xbcp cmp cmp_s vdd 0 sg13g2_buf_1\ncw1 cmp 0 30f\ncw2 cmpv 0 30f\ncw3 menb 0 40f\n"
+             f"vd0 dsel0 0 {v}\nvd1 dsel1 0 {v}\nvd2 dsel2 0 0\nvd3 dsel3 0 {v}\n"
+             "x1 cmp cmpv menb dsel0 dsel1 dsel2 dsel3 vdd 0 dec\n"
+             ".control\nset num_threads=1\ntran 2p 40n\n")
+    meas = []
+    for k, (a, b) in enumerate(((4e-9, 12e-9), (24e-9, 32e-9))):
+        rf = ("rise", "fall") if k == 0 else ("fall", "rise")
+        for n, d in (("choice", rf[0]), ("choice_n", rf[1])):
+            meas.append(f"meas tran t{n}{k} when v(x1.{n})={h} {d}=1 from={a:g} to={b:g}")
+        for n in ("phi1_valid", "phi3_valid"):
+            meas.append(f"meas tran t{n}{k} when v(x1.{n})={h} rise=1 from={a:g} to={b:g}")
+        # groups that stay open: cmp = 1 closes sp_bx and sc_tv, cmp = 0 sp_bd and rc_tv
+        for g in (("sp_bd", "rc_tv") if k == 0 else ("sp_bx", "sc_tv")):
+            meas.append(f"meas tran dip_{g}{k} min v(x1.close_{g}_n) from={a:g} to={b:g}")
+    deck += "\n".join(meas) + "\n.endc\n.end\n"
+    m = meas_values(run(deck, wd))
+    margin = min(m[f"t{p}{k}"] - m[f"t{n}{k}"] for k in (0, 1) for n in ("choice", "choice_n")
+                 for p in ("phi1_valid", "phi3_valid"))
+    dip = min(val for key, val in m.items() if key.startswith("dip_")) / v
+    return margin, dip
+
+
+def write_swdrv(drivers, sel, w, cg, dly):
     groups = [g for g, _ in settings.GROUPS]
     cls = dict(settings.GROUPS)
     ports = " ".join(f"sw{k}" for k in range(30))
     pairs = " ".join(f"s_{g} s_{g}b" for g in groups)
     shared = [(n, gs) for n, gs, _b in drivers if len(gs) > 1]
     L = []
-    L.append("* ash_swdrv: Ashledger's switch drivers: each of ash_core's 35 switch groups is closed when its")
-    L.append("* controller bit is set and its break signal is high (MENA for group A, the summing nodes and")
-    L.append("* bottom plates at analog ground; MENB for group B, the signal side), so every group opens at the")
-    L.append("* phase edge, A before B, and the new setting makes when MEN, MENA and MENB rise together")
-    L.append("* (design review R4). Bits that drive two groups (model/settings.py SPLIT): rp_dst -> rp_tn, rp_bo;")
-    L.append("* ip_fb -> ip_tn, ip_bo; ip_clr -> ip_tv, ip_bv; ic_fb -> ic_tc, ic_bo; ic_clr -> ic_tv, ic_bv.")
-    L.append("* Groups of one break class whose bits agree in every setting of ash_ctrl share a driver, strapped")
-    L.append("* to both groups' gate lines: " + "; ".join(" and ".join(gs) for _n, gs in shared) + ".")
-    L.append("* Their other bits are left unused (tests/test_swdrv.py fails if the settings ever part them).")
-    L.append("*")
-    L.append("* Decided groups (phi1 and phi3 wait on the comparator), dsel0 = d1, dsel1 = d2, dsel2 = d2inv:")
-    L.append("*   sp_bd = MENA & (sw9  | d1 & cv & !cmp)          sp_bx = MENA & (sw10 | d1 & cv & cmp)")
-    L.append("*   sc_tv = MENB & (sw20 | d2 & cv & (cmp ^ d2inv))  rc_tv = MENB & (sw14 | d2 & cv & !(cmp ^ d2inv))")
-    L.append("* cv is CMPV held for the rest of the phase, so a decided group stays closed if the comparator's valid")
-    L.append("* falls when its strobe ends: cv = (cmpv_d | cv) & m, cleared by m = menb | !menb_d, low for one")
-    L.append("* delay cell (about 0.36 ns) after MENB falls: after the decided groups' own break (so they open with")
-    L.append("* their class) and before MEN rises (so an early decision is ready at the make and the decided")
-    L.append("* groups make as fast as the others); CMPV must be low again by then (1.5 ns after CLK rises).")
-    L.append("* cmpv_d is CMPV after a delay cell (about 0.13 ns), so CMP has settled when cv rises and the other")
-    L.append("* group of the pair never closes for a moment. The comparator's track and autozero open at the edge:")
-    L.append("* aze = az & men, trke = trk & men.")
-    L.append("*")
-    L.append("* Drive: s carries the NMOS gates of the group's two TGs (2 x w_<g>), sb the PMOS gates (2 x 2 w_<g>).")
-    L.append("* sizing/size_drivers.py measures the TG gate load (ss_cold: "
-             f"{cg['ss_cold'][0] * 1e15:.2f} fF/um on en, {cg['ss_cold'][1] * 1e15:.2f} fF/um on enb,")
-    L.append(f"* per um of NMOS width, plus {ROUTE_F * 1e15:.0f} fF of route a net) and sweeps both driver forms on each load:")
-    L.append("* a chain, NAND x1 -> s -> sb (two inverters, s's inverter the pre-driver of sb's), where one meets")
-    L.append(f"* a 10-90 % edge <= {EDGE_MAX * 1e9:g} ns with sb within {SKEW_MAX * 1e12:.0f} ps of s at ss_cold; else the balanced form,")
-    L.append("* s one inverter after the NAND and sb a pre-driver and an inverter (the large TGs).")
-    L.append("* Kit standard cells only (ports output first): @MOS@ MOS with the cells expanded.")
-    L.append("* Supply ports first: ngspice 45 took a node of this 114-port instance, past about the")
-    L.append("* hundredth, for a parameter where it was named like one (vdd), and made it a net '{vdd}' of its")
-    L.append("* own, cut off from the supply, once any .param followed the instances (design notes, 'The whole converter').")
-    L.append(f".subckt ash_swdrv vdd vss {ports} dsel0 dsel1 dsel2 cmp cmpv mena menb men az trk")
+    L.append("* ash_swdrv: switch drivers of ash_core's groups; written by sizing/size_drivers.py --write")
+    L.append("* group closed: its bit & MENA (class A) or MENB (class B)")
+    L.append("* decided pairs, choice = cmp ? dsel3 : dsel2:")
+    L.append("*   sp_bd = MENA & (sw9 | dsel0 & valid & !choice), sp_bx = MENA & (sw10 | dsel0 & valid & choice)")
+    L.append("*   sc_tv = MENB & (sw20 | dsel1 & valid & choice), rc_tv = MENB & (sw14 | dsel1 & valid & !choice)")
+    L.append("* shared drivers: " + "; ".join(" and ".join(gs) for _n, gs in shared))
+    L.append("* kit cells only: @MOS@ MOS expanded")
+    L.append("* supply ports first (design notes, 'The whole converter')")
+    L.append(f".subckt ash_swdrv vdd vss {ports} dsel0 dsel1 dsel2 dsel3 cmp cmpv mena menb men az trk")
     L.append(f"+ {pairs}")
     L.append("+ aze trke")
-    L.append("* comparator controls, opened at the edge; x2 and x4, so they open before the first chain's s")
-    L.append("xaze azex az men vdd vss sg13g2_nand2_2")
-    L.append("xbaze aze azex vdd vss sg13g2_inv_4")
-    L.append("xtrke trkex trk men vdd vss sg13g2_nand2_2")
-    L.append("xbtrke trke trkex vdd vss sg13g2_inv_4")
-    L.append("* the decision, held until the next edge")
-    L.append("xcvd cvd cmpv vdd vss sg13g2_dlygate4sd1_1")
-    L.append("xmbd menbd menb vdd vss sg13g2_dlygate4sd3_1")
-    L.append("xclr cvm menb menbd vdd vss sg13g2_nand2b_1")
-    L.append("xcvh cvn cvd cv cvm vdd vss sg13g2_o21ai_1")
-    L.append("xcvi cv cvn vdd vss sg13g2_inv_1")
-    L.append("xcmpb cmpb cmp vdd vss sg13g2_inv_1")
-    L.append("xd1 dec1 dsel0 cv vdd vss sg13g2_and2_1")
-    L.append("xd2 dec2 dsel1 cv vdd vss sg13g2_and2_1")
-    L.append("* x2n after x2: the held decision comes a delay cell after CMP")
-    L.append("xsel2 x2 cmp dsel2 vdd vss sg13g2_xor2_1")
-    L.append("xsel2n x2n x2 vdd vss sg13g2_inv_1")
-    L.append("* drivers, in ash_core's port order; each gate net with its estimated route")
-    dec = {"sp_bd": ("dec1", "cmpb"), "sp_bx": ("dec1", "cmp"), "sc_tv": ("dec2", "x2"), "rc_tv": ("dec2", "x2n")}
+    L.append("* comparator controls: x2, x4, open before the first chain's s")
+    L.append("xaze_n aze_n az men vdd vss sg13g2_nand2_2")
+    L.append("xaze aze aze_n vdd vss sg13g2_inv_4")
+    L.append("xtrke_n trke_n trk men vdd vss sg13g2_nand2_2")
+    L.append("xtrke trke trke_n vdd vss sg13g2_inv_4")
+    L += decision_lines(dly)
+    L.append("* drivers, in ash_core's port order")
+    L.append(f"* TG gates at ss_cold: {cg['ss_cold'][0] * 1e15:.2f} fF/um on s, {cg['ss_cold'][1] * 1e15:.2f} on sb, "
+             f"+ {ROUTE_F * 1e15:.0f} fF route")
+    L.append(f"* chain where 10-90 % <= {EDGE_MAX * 1e9:g} ns, skew <= {SKEW_MAX * 1e12:.0f} ps at ss_cold; else balanced")
     for name, gs, bit in drivers:
         d = sel[name]
         n = settings.BITS[bit]
         brk = "mena" if cls[name] == "A" else "menb"
         f = d["fig"]["ss_cold"]
-        what = " and ".join(gs) + (" (shared)" if len(gs) > 1 else "")
-        L.append(f"* {what}: class {cls[name]}, bit {bit} (sw{n}), Wn {'+'.join(f'{w[g] * 1e6:g}' for g in gs)} um; "
-                 f"s {d['cs'] * 1e15:.0f} fF, sb {d['csb'] * 1e15:.0f} fF; {d['form']}, "
-                 f"10-90 % {f['tr'] * 1e9:.2f} ns, skew {f['skew'] * 1e12:.0f} ps at ss_cold")
+        what = " and ".join(gs)
+        L.append(f"* {what}: {cls[name]}, sw{n}, Wn {'+'.join(f'{w[g] * 1e6:g}' for g in gs)} um, "
+                 f"{d['cs'] * 1e15:.0f}/{d['csb'] * 1e15:.0f} fF; {d['form']}, "
+                 f"{f['tr'] * 1e9:.2f} ns, {f['skew'] * 1e12:.0f} ps")
         g = name
-        if g in dec:
-            a1, a2 = dec[g]
-            L.append(f"xy_{g} y_{g} {a1} {a2} sw{n} vdd vss sg13g2_a21oi_1")
-            L.append(f"xn_{g} n_{g} y_{g} {brk} vdd vss sg13g2_nand2b_{NAND[d['form']]}")
+        if g in DECIDED_INPUTS:
+            a1, a2 = DECIDED_INPUTS[g]
+            L.append(f"xo_{g} close_{g}_n {a1} {a2} sw{n} vdd vss sg13g2_a21oi_1")
+            L.append(f"xn_{g} nand_{g} close_{g}_n {brk} vdd vss sg13g2_nand2b_{NAND[d['form']]}")
         else:
-            L.append(f"xn_{g} n_{g} sw{n} {brk} vdd vss sg13g2_nand2_{NAND[d['form']]}")
+            L.append(f"xn_{g} nand_{g} sw{n} {brk} vdd vss sg13g2_nand2_{NAND[d['form']]}")
         if d["form"] == "chain":
             ns, nsb = d["sizes"]
-            L.append(f"xs_{g} s_{g} n_{g} vdd vss sg13g2_inv_{ns}")
+            L.append(f"xs_{g} s_{g} nand_{g} vdd vss sg13g2_inv_{ns}")
             L.append(f"xsb_{g} s_{g}b s_{g} vdd vss sg13g2_inv_{nsb}")
         else:
             ns, pre, nsb = d["sizes"]
-            L.append(f"xs_{g} s_{g} n_{g} vdd vss sg13g2_inv_{ns}")
-            L.append(f"xp_{g} p_{g} n_{g} vdd vss sg13g2_inv_{pre}")
-            L.append(f"xsb_{g} s_{g}b p_{g} vdd vss sg13g2_inv_{nsb}")
+            L.append(f"xs_{g} s_{g} nand_{g} vdd vss sg13g2_inv_{ns}")
+            L.append(f"xp_{g} pre_{g} nand_{g} vdd vss sg13g2_inv_{pre}")
+            L.append(f"xsb_{g} s_{g}b pre_{g} vdd vss sg13g2_inv_{nsb}")
         for h in gs[1:]:
             L.append(f"rj_{h} s_{g} s_{h} {STRAP_R:g}")
             L.append(f"rj_{h}b s_{g}b s_{h}b {STRAP_R:g}")

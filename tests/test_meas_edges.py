@@ -101,14 +101,15 @@ def test_controller_decode():
     c = [5e-9 + k * 71.4e-9 for k in range(3)]
     w = {"time": t, "clk": wave(t, 0, [(c[0], 1), (c[0] + 35.7e-9, 0), (c[1], 1), (c[1] + 35.7e-9, 0),
                                         (c[2], 1), (c[2] + 35.7e-9, 0)])}
-    # phase 0: rp_dst; phase 1: ip_fb and dsel0, CMP 1 with CMPV at 6 ns; phase 2: dsel1 and dsel2
-    # (d2inv), CMP 1 with CMPV at 1 ns; TRK high in phase 1
+    # phase 0: rp_dst; phase 1: ip_fb, d1 and sel1 (x = CMP), CMP 1 with CMPV at 6 ns; phase 2: d2 and
+    # sel0 (x = !CMP), CMP 1 with CMPV at 1 ns; TRK high in phase 1
     on = {"rp_dst": [(c[0] + 1.9e-9, 1), (c[1] + 1.9e-9, 0)], "ip_fb": [(c[1] + 1.9e-9, 1), (c[2] + 1.9e-9, 0)]}
     for b, i in settings.BITS.items():
         w[f"sw{i}"] = wave(t, 0, on.get(b, []))
     w["dsel0"] = wave(t, 0, [(c[1] + 1.9e-9, 1), (c[2] + 1.9e-9, 0)])
     w["dsel1"] = wave(t, 0, [(c[2] + 1.9e-9, 1)])
     w["dsel2"] = wave(t, 0, [(c[2] + 1.9e-9, 1)])
+    w["dsel3"] = wave(t, 0, [(c[1] + 1.9e-9, 1), (c[2] + 1.9e-9, 0)])
     w["trk"] = wave(t, 0, [(c[1] + 1.9e-9, 1), (c[2] + 1.9e-9, 0)])
     w["az"] = wave(t, 1, [(c[1] + 1.9e-9, 0), (c[2] + 1.9e-9, 1)])
     w["cmp"] = wave(t, 0, [(c[1] + 5.95e-9, 1)])
@@ -120,10 +121,14 @@ def test_controller_decode():
     assert ph[1]["closed"] == ["ip_bo", "ip_tn", "sp_bx"] and ph[1]["decided"] == ["sp_bd", "sp_bx"]
     assert ph[1]["cmpv_ns"] == pytest.approx(6.0, abs=2e-3)
     assert ph[1]["trk_before"] == 0 and ph[1]["az_before"] == 1
-    # CMP ^ d2inv = 0: C_rc's top plate to the virtual ground (rc_tv)
+    # x = sel1 = 0: C_rc's top plate to the virtual ground (rc_tv)
     assert ph[2]["closed"] == ["rc_tv"] and ph[2]["decided"] == ["sc_tv", "rc_tv"]
     assert ph[2]["trk_before"] == 1 and ph[2]["az_before"] == 0
-    del w["dsel2"]
+    # a forced choice (sel1 = sel0), whatever CMP: 0 in phase 1 (sp_bd), 1 in phase 2 (sc_tv)
+    w["dsel3"] = wave(t, 0, [(c[2] + 1.9e-9, 1)])
+    ph, _initial = edges.controller_phases(w, seq)
+    assert ph[1]["closed"] == ["ip_bo", "ip_tn", "sp_bd"] and ph[2]["closed"] == ["sc_tv"]
+    del w["dsel3"]
     with pytest.raises(ValueError):
         edges.controller_phases(w, seq)
 
