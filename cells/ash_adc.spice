@@ -3,7 +3,7 @@
 + SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11
 + SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 SW23
 + SW24 SW25 SW26 SW27 SW28 SW29
-+ DSEL0 DSEL1 DSEL2 AZ TRK CKSW CMP CMPV VDD VSS
++ DSEL0 DSEL1 DSEL2 DSEL3 AZ TRK CKSW CMP CMPV VDD VSS
 * capacitor core
 xcore VINP VINN REFP REFN VCM sn1 sn2 outp outn
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb
@@ -24,7 +24,7 @@ xclk CLK TRK stb mena menb men CKSW ck1 ck2 VDD VSS ash_clkgen
 xdrv VDD VSS
 + SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11
 + SW12 SW13 SW14 SW15 SW16 SW17 SW18 SW19 SW20 SW21 SW22 SW23
-+ SW24 SW25 SW26 SW27 SW28 SW29 DSEL0 DSEL1 DSEL2 CMP CMPV mena
++ SW24 SW25 SW26 SW27 SW28 SW29 DSEL0 DSEL1 DSEL2 DSEL3 CMP CMPV mena
 + menb men AZ TRK
 + s_rp_ref s_rp_refb s_rp_tv s_rp_tvb s_p_join s_p_joinb s_rp_tn s_rp_tnb s_rp_bo s_rp_bob s_rp_bv s_rp_bvb
 + s_sp_vin s_sp_vinb s_sp_tv s_sp_tvb s_sp_tn s_sp_tnb s_sp_bv s_sp_bvb s_sp_bd s_sp_bdb s_sp_bx s_sp_bxb
