@@ -632,3 +632,37 @@ that made them and say whether they come from the model, the schematic or an ext
   builds; `make check` builds it first, a bare `signoff sim` does not. Fix: the runs behind the
   datasheet's curves take the reduced extraction as an order-only prerequisite; ota_settle then read
   41.76 ns at ss_cold (s1 40.52, s2 41.76; extracted op-amp and CMFB, schematic core).
+
+## DSEL as the pair's setting (ash_swdrv, dsel {sel1, sel0, d2, d1}; figures from size_drivers.py and edge, schematic, signoff sim)
+
+- **The xor that steered phi3's pair could not take a forced choice** (design review R10, issue 4
+  case 4: in the test mode the forced b9 must reach the switches that the comparator steers).
+  phi1's pair took CMP itself (phi3's CMP ^ d2inv), so no DSEL could force phi1's choice. Fix:
+  choice = cmp ? dsel3 : dsel2 from a kit mux2_1 and one inverter, feeding both pairs, in place of
+  the xor2, its inverter and CMP's inverter: 374 MOS as before (12 + 2 for 10 + 2 + 2). The kit's
+  mux2_1 (read from its netlist) drives no wrong level on a forced choice: with both data inputs
+  equal, a move of CMP only lets its inner node float for its select inverter's delay.
+- **Checked: the choice settles before the held decision rises.** The other group of a pair must
+  not close for a moment, so choice and choice_n must be settled before phi1_valid and phi3_valid
+  rise (CMPV, a delay cell, o21ai, inverter, and2). size_drivers.py now simulates the cell's own
+  decision lines with CMP 50 ps after CMPV, each way: margins 105, 162, 65, 172 ps at tt, ss_cold,
+  ff_cold, ss_hot (the xor path it replaces: 72, 115, 43, 129 ps), and the a21oi output of the
+  group that stays open never falls below 0.98 vdd. It stops the --write where a margin is not
+  positive.
+- **Edge bench, before (main, xor) and after (mux), tt / ff_cold / ss_hot / ss_cold, as printed:**
+  gap 0.3906 / 0.3205 / 0.5615 / 0.4143 ns both; sw_gap 1.127 / 0.8816 / 1.599 / 1.367 and 1.126 /
+  0.8816 / 1.599 / 1.367; make 2.674 / 2.042 / 3.752 / 3.503 and 2.674 / 2.042 / 3.752 / 3.502;
+  make_men 0.3639 / 0.2781 / 0.4941 / 0.5739 and 0.3639 / 0.2781 / 0.4939 / 0.5729; make_cmpv
+  0.7124 / 0.5386 / 0.9157 / 0.8862 and 0.7126 / 0.5381 / 0.9148 / 0.8861; window 0.5553 / 0.4234
+  / 0.7886 / 0.7067 and 0.555 / 0.4234 / 0.7888 / 0.7066; trk_open 0.2306 / 0.168 / 0.3288 / 0.321
+  and 0.2305 / 0.1679 / 0.3289 / 0.321; skew 85.04 / 61.26 / 118.7 / 120.2 and 85.03 / 61.28 /
+  118.6 / 120.2 ps; wrong states and glitches 0. The decided groups make on the held decision,
+  which did not move.
+- **dc_tt missed at tt: 1.5 LSB, on main as well.** adc_dc (`signoff sim ... adc_dc --corner tt
+  --samples 0`, op-amp and CMFB from their reduced extraction) read codes 64, 243, 422, 600, 780, 958,
+  err_1 .. 6 +0.5, +0.3, +0.1, -1.1, -0.3, -1.5 LSB, err_fine +0.509 .. -1.286 LSB (a gain of about
+  -0.25 %), power 2.678 mW. Main's commit 1effd8b (the xor cell, the 3-bit DSEL), run the same way,
+  read the same codes and err_fine within 0.003 LSB (residues within 3 uV), so the new DSEL and the
+  mux did not cause it. README's 0.5 LSB (codes 64, 243, 422, 601, 780, 959; err_fine_lsb 0.350)
+  comes from a run that predates the op-amp's extraction in signoff/ashledger.toml. Cause not
+  found; open.
