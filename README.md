@@ -8,11 +8,10 @@ or the signal capacitor, and removes the op-amp's offset and most of its finite-
 predictive correlated double sampling, the swaps included. The technique is that of the thesis *Error
 Canceling Low Voltage SAR-ADC* (Oregon State University, 2000), sections 2.3 to 3.2.
 
-Status: second cut. Every analog block is on transistors; the op-amp and the comparator are
-redesigned for noise, the phase edge runs from the real controller, and the op-amp with its CMFB is
-drawn (DRC and LVS clean). The model, the test mode, the controller's flow and the datasheet are still
-to come, and every row not met, or not shown yet, stands in `signoff/pending` with its figure and
-reason.
+Status: third cut. Every analog block is on transistors and the op-amp with its CMFB is drawn; every
+bench simulates the op-amp from its extraction. The model, the production test mode, the controller
+through the kit's OpenROAD flow and the datasheet (doc/datasheet.md) are built. Every row not met,
+or not shown yet, stands in `signoff/pending` with its figure and reason.
 
 ## Block diagram
 
@@ -122,7 +121,8 @@ build/venv). `.ci/run` installs the Debian packages and runs
 
 `cells/` one block a file (SPICE), `rtl/` the controller and its d_cosim wrapper, `tb/` the controller
 bench and reset test, `benches/` ngspice decks, `meas/` measurements (tested), `sizing/` sweeps,
-tables and sizing scripts, `model/` the settings table reader, the ideal charge model and the noise sum, `layout/` the
-op-amp's layout script, `signoff/`
+tables and sizing scripts, `model/` the converter's model (settings table reader, charge model, noise sum, the model and
+match benches, the test mode), `flow/` the controller's OpenROAD flow, `layout/` the op-amp's layout
+script and its extraction's reduction, `signoff/`
 configuration, locked limits and pending list, `tests/` pytest (`cases/`, `faults/`), `doc/` design
 notes and the review table.

@@ -633,50 +633,36 @@ that made them and say whether they come from the model, the schematic or an ext
   datasheet's curves take the reduced extraction as an order-only prerequisite; ota_settle then read
   41.76 ns at ss_cold (s1 40.52, s2 41.76; extracted op-amp and CMFB, schematic core).
 
-## The model's test mode (model/testmode.py; figures from the model, tests/test_testmode.py and one-off runs of it)
+## DSEL as the pair's setting (ash_swdrv, dsel {sel1, sel0, d2, d1}; figures from size_drivers.py and edge, schematic, signoff sim)
 
-- **An untracked arm in column S that starts from C_rc's reference is blind to every mismatch.**
-  Issue 4 case 1 asked for half the uncancelled conversions in column S (keep C_sig, clear C_ref).
-  Run that way, the first share still takes its charge from C_rc (setting 2 puts the reference
-  there): it gives C_ic q s (s = C_s / (C_r + C_s)), C_s keeps the same q s, and the column-S shares
-  after it give back q s r (1 + s + s^2 + ...) = q s, to every order. With b9 forced on analog ground
-  the code difference was 0 at C_sig / C_ref = 0.988, 0.994, 1.006 and 1.012 alike. Fix: in the
-  column-S arm, setting 2S puts the reference on C_sc as well as C_rc (the controller bench found the
-  same, next section), in place of the sample transfer, which on analog ground carries nothing, and
-  phase 2 clears C_rc; the arm is then column S
-  from its first share, its sum is q (s - r), and 1.006 moves its code by one (column R's arm, whose
-  sum is q (r - s), moves at 0.994). The INL the test judges is column R's untracked converter on a
-  real input (column S cannot hold a real sample and the reference at once): 1.50 and 1.49 LSB at
-  1.006 and 0.994, 3.02 at 1.012 (in proportion to alpha).
-- **The tracked converter keeps a first-order INL at the quarter codes.** 0.72 LSB at C_sig / C_ref =
-  0.994 or 1.006 (codes 256 and 768), 1.49 LSB at 0.988 (model, ideal blocks). The pair's high bit is
-  decided after its first share, on a residue that still carries that share's first-order error; the
-  pair cancels the error in the charge, not in the decision already taken. No row of the
-  specification judges INL; model_sndr's dies carry it, since the model decides as the circuit does.
-- **The ramp for the INL first ran to full scale only.** With C_sc / C_rc = 0.994 the top code sat
-  beyond +0.4 V, so the ramp histogram closed the last transitions at the ramp's end: 1.68 LSB of
-  INL that was not there. Fix: the ramp runs 5 % beyond full scale (0.72 LSB then).
-- **The ramp of 8,640 inputs took 2.3 s with the machine loaded** (numpy's BLAS on every core against
-  eight ngspice runs); 0.39 s with one thread. The model bench and the Makefile set one BLAS thread.
-
-## Test mode (R10) and the controller bench's pair-end check (branch tm; figures from `sh tb/rtl_bench.sh`, ideal charge model)
-
-- **Column S's uncancelled conversion had no reference.** Built as first defined (column colU from
-  phase 2 on), the uncancelled conversions of pairs 2 and 3 gave C_rc's reference nothing to share
-  with: setting 2 loads the reference onto C_rc alone, and phase 2 in column S (7/9) clears C_rc. The
-  bench read code 1023 for 512 in pairs 2 and 6 (mean |dcode| 255.5 in column S at equal
-  capacitors; 96 and 507.5 at C_sig/C_ref 1.006 and 0.994), and the uncancelled pair-end check found
-  no reference charge (failures = 63). Fix: phase 1 of an uncancelled column-S conversion runs
-  SET_2S, the reference onto C_rc and C_sc together (C_JOIN, both bottoms at ground, no sample
-  transfer: the test-mode sample is zero), so C_sc holds q = C_sc VREF when phase 2 clears C_rc.
-  After it: every test code 512 or 511, dcode 0 at equal capacitors, failures = 0.
-- **A grounded input pins the code.** With b9 forced, the code stays at 512 or 511 while the first
-  step is larger than the sum of the rest, so only the column whose kept reference grows moves: at
-  C_sig/C_ref 1.006 mean |dcode| is 0 in column R and 1.0 in column S, at 0.994 1.0 in R and 0 in S
-  (16 test conversions each). The cancelled codes of the same pairs stay 512/511.
-- **The opposite-order check read zeros.** Declarations with initialisers inside a begin-end of the
-  bench's initial block are static and ran at time 0, before the runs they were to read. Fix:
-  declare, then assign.
-- **The pair-end check failed at equal capacitors.** The bench's node parasitics (cpar, 1e-9 of a
-  unit) leave 2.5e-7 of the last pairs' small q. Fix: a floor of 1e-6 of q on the relative check;
-  the mismatch runs hold 2 alpha^2 (the largest seen, 0.25 alpha^2 at C_sig/C_ref 1.02 and 0.98).
+- **The xor that steered phi3's pair could not take a forced choice** (design review R10, issue 4
+  case 4: in the test mode the forced b9 must reach the switches that the comparator steers).
+  phi1's pair took CMP itself (phi3's CMP ^ d2inv), so no DSEL could force phi1's choice. Fix:
+  choice = cmp ? dsel3 : dsel2 from a kit mux2_1 and one inverter, feeding both pairs, in place of
+  the xor2, its inverter and CMP's inverter: 374 MOS as before (12 + 2 for 10 + 2 + 2). The kit's
+  mux2_1 (read from its netlist) drives no wrong level on a forced choice: with both data inputs
+  equal, a move of CMP only lets its inner node float for its select inverter's delay.
+- **Checked: the choice settles before the held decision rises.** The other group of a pair must
+  not close for a moment, so choice and choice_n must be settled before phi1_valid and phi3_valid
+  rise (CMPV, a delay cell, o21ai, inverter, and2). size_drivers.py now simulates the cell's own
+  decision lines with CMP 50 ps after CMPV, each way: margins 105, 162, 65, 172 ps at tt, ss_cold,
+  ff_cold, ss_hot (the xor path it replaces: 72, 115, 43, 129 ps), and the a21oi output of the
+  group that stays open never falls below 0.98 vdd. It stops the --write where a margin is not
+  positive.
+- **Edge bench, before (main, xor) and after (mux), tt / ff_cold / ss_hot / ss_cold, as printed:**
+  gap 0.3906 / 0.3205 / 0.5615 / 0.4143 ns both; sw_gap 1.127 / 0.8816 / 1.599 / 1.367 and 1.126 /
+  0.8816 / 1.599 / 1.367; make 2.674 / 2.042 / 3.752 / 3.503 and 2.674 / 2.042 / 3.752 / 3.502;
+  make_men 0.3639 / 0.2781 / 0.4941 / 0.5739 and 0.3639 / 0.2781 / 0.4939 / 0.5729; make_cmpv
+  0.7124 / 0.5386 / 0.9157 / 0.8862 and 0.7126 / 0.5381 / 0.9148 / 0.8861; window 0.5553 / 0.4234
+  / 0.7886 / 0.7067 and 0.555 / 0.4234 / 0.7888 / 0.7066; trk_open 0.2306 / 0.168 / 0.3288 / 0.321
+  and 0.2305 / 0.1679 / 0.3289 / 0.321; skew 85.04 / 61.26 / 118.7 / 120.2 and 85.03 / 61.28 /
+  118.6 / 120.2 ps; wrong states and glitches 0. The decided groups make on the held decision,
+  which did not move.
+- **dc_tt missed at tt: 1.5 LSB, on main as well.** adc_dc (`signoff sim ... adc_dc --corner tt
+  --samples 0`, op-amp and CMFB from their reduced extraction) read codes 64, 243, 422, 600, 780, 958,
+  err_1 .. 6 +0.5, +0.3, +0.1, -1.1, -0.3, -1.5 LSB, err_fine +0.509 .. -1.286 LSB (a gain of about
+  -0.25 %), power 2.678 mW. Main's commit 1effd8b (the xor cell, the 3-bit DSEL), run the same way,
+  read the same codes and err_fine within 0.003 LSB (residues within 3 uV), so the new DSEL and the
+  mux did not cause it. README's 0.5 LSB (codes 64, 243, 422, 601, 780, 959; err_fine_lsb 0.350)
+  comes from a run that predates the op-amp's extraction in signoff/ashledger.toml. Cause not
+  found; open.
