@@ -69,9 +69,10 @@ def r10_config():
     for k in range(1, 7):
         meas += [f"let ta = tc1+{k - 1}*tconv+2.5*tph", f"meas tran cb{k} find v(CMP) at=$&ta",
                  f'echo "cmp_b9_{k} = $&cb{k}"']
+    deck, n4 = re.subn(r"^save v\(vdd\) ", "save v(CMP) v(vdd) ", deck, count=1, flags=re.M)
     deck, n3 = re.subn(r'^(echo "code_1 = \$&c1")$', "\n".join(meas) + "\n\\1", deck, flags=re.M)
-    if (n1, n2, n3) != (1, 1, 1):
-        raise RuntimeError("benches/adc_dc.sp: its test pin, inputs or first echo line was not found")
+    if (n1, n2, n3, n4) != (1, 1, 1, 1):
+        raise RuntimeError("benches/adc_dc.sp: its test pin, inputs, save line or first echo line was not found")
     os.makedirs(os.path.join(ROOT, "build", "review"), exist_ok=True)
     with open(os.path.join(ROOT, "build", "review", "adc_dc_r10.sp"), "w") as f:
         f.write(deck)
