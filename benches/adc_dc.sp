@@ -1,14 +1,7 @@
 Ashledger adc_dc: the whole converter on transistors, six DC inputs back to back
-* ash_adc (every analog block on transistors) with ash_ctrl through d_cosim (Verilator), bridges of
-* real delay and 100 ps edges. The supply ramps from zero with no initial conditions; the controller
-* is held in reset until 0.7 us, warms up for 8 phases in the reset configuration (R7), then converts
-* six DC inputs from -0.35 V to +0.35 V differential, one a conversion. Each code comes out at the
-* DRDY of the next conversion. Prints code_1 .. code_6, vin_1 .. vin_6 (the differential input each
-* conversion sampled, as measured at its source), power_mw (supply, reference,
-* analog ground and bias current, averaged over conversions 2 to 6) and cm_err_mv (the op-amp's output
-* common mode against VCM just before the first conversion); meas/adc_dc.py adds err_lsb.
+* ash_adc on transistors, ash_ctrl through d_cosim; meas/adc_dc.py adds err_lsb and err_fine
 
-* ---- timing: CLK rises at t0 + n*T; CKSW follows 1.5 ns later -------------------------------------
+* timing: CLK rises at t0 + n*T; CKSW follows 1.5 ns later
 .param T = {1/14e6}
 .param t0 = 20n
 .param tramp = 0.5u
@@ -20,7 +13,7 @@ Ashledger adc_dc: the whole converter on transistors, six DC inputs back to back
 * the six inputs (V, differential), each applied from one microsecond before its conversion
 .param v1 = -0.35 v2 = -0.21 v3 = -0.07 v4 = 0.07 v5 = 0.21 v6 = 0.35
 
-* ---- supply, references and analog ground: ramps from zero, then steady --------------------------
+* supply, references and analog ground: ramps from zero, then steady
 * VDD through a bond wire and the package (N8): 1.5 nH and 0.1 Ohm for a 1.5 mm wire, 1 nH and
 * 0.4 Ohm for the package lead, the board and its decoupling; the macro's own VDD pin sees the rest
 vdd_src vdd_s 0 pwl(0 0 {tramp} {vdd})
@@ -35,7 +28,7 @@ rvcm vcm_s VCM 100
 * bias current from the supply into the pin (10 uA)
 ibias vdd IBIAS 10u
 
-* ---- input: each side through the source resistance the datasheet states (N2) -------------------
+* input: each side through the source resistance the datasheet states (N2)
 .param rsrc = 100
 vinp_src vinp_s 0 pwl(0 0 {tramp} {vdd/2+v1/2}
 + {tc1+1*tconv-1u} {vdd/2+v1/2} {tc1+1*tconv-1u+1n} {vdd/2+v2/2}
@@ -52,11 +45,11 @@ vinn_src vinn_s 0 pwl(0 0 {tramp} {vdd/2-v1/2}
 rinp vinp_s VINP {rsrc}
 rinn vinn_s VINN {rsrc}
 
-* ---- clock: 14 MHz from a kit inverter -----------------------------------------------------------
+* clock: 14 MHz from a kit inverter
 vclk_src clkr 0 pulse({vdd} 0 {t0} 100p 100p {T/2-100p} {T})
 xclkdrv CLK clkr vdd_s 0 sg13g2_inv_4
 
-* ---- the run: to the sixth code's DRDY and 2 phases more ---------------------------------------------
+* the run: to the sixth code's DRDY and 2 phases more
 * reltol 1e-3 for this bench alone (the other benches keep the sign-off's 1e-4): the first conversion
 * at reltol 1e-3 and 1e-4 gave residues within 0.07 mV (0.09 LSB) after all 28 phases, with 2.4 times
 * fewer minutes (Ashledger design notes, 'The whole converter'); steps of at most 1 ns: at 2 ns,
@@ -69,7 +62,7 @@ vp_tc1 p_tc1 0 {tc1}
 vp_tconv p_tconv 0 {tconv}
 vp_t p_t 0 {T}
 
-* ---- the macro ------------------------------------------------------------------------------------
+* the macro
 .include $ROOT/cells/ash_comp.spice
 .include $ROOT/cells/ash_adc.spice
 xadc VINP VINN REFP REFN VCM IBIAS CLK
@@ -77,7 +70,7 @@ xadc VINP VINN REFP REFN VCM IBIAS CLK
 + SW20 SW21 SW22 SW23 SW24 SW25 SW26 SW27 SW28 SW29
 + DSEL0 DSEL1 DSEL2 DSEL3 AZ TRK CKSW CMP CMPV vdd 0 ash_adc
 
-* ---- the controller through d_cosim ------------------------------------------------------------------
+* the controller through d_cosim
 * reset and test pin from the bench, with the macro's signals into the digital side
 vrst_src rsta 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 vtst_src tsta 0 0

@@ -85,9 +85,7 @@ def rnd(w, step=0.5):
     return max(step, round(w / step) * step)
 
 
-# ---------------------------------------------------------------------------------------------
 # design choices (currents, lengths, inversion levels); everything below follows from them
-# ---------------------------------------------------------------------------------------------
 # Mirrored and replica devices share one finger width and differ only in finger count: an NMOS
 # finger of 4 um carries 30% less per um than the tables' 10 um finger at the same Vgs (narrow-width
 # effect, seen in simulation), so ratios are set by counting fingers, never by width alone, and the

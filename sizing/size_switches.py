@@ -86,7 +86,6 @@ GROUND = {"vcm", "refp", "refn", "vinp", "vinn", "out1", "out2", "vdd", "vss", "
 SUMMING = {"sn1", "sn2"}
 
 
-# ---------------------------------------------------------------------------------------------
 # ngspice sweeps of ash_tg
 
 
@@ -155,7 +154,6 @@ def sweep_charge(corner, wd, vpass, wn=10.0):
     )
 
 
-# ---------------------------------------------------------------------------------------------
 # the core's switches and capacitors
 
 
@@ -205,7 +203,6 @@ def setting_list():
     return out
 
 
-# ---------------------------------------------------------------------------------------------
 # the network of one setting
 
 
