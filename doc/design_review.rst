@@ -260,7 +260,13 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - controller bench: the bench's comparator decided against the forced b9 in 16 of 16
        conversions and the codes stayed 512/511; tests/test_swdrv.py checks the decided groups'
        logic and a forced choice on ash_swdrv's netlist; the transistor run (adc_dc in test mode at
-       tt, `python3 tools/review_runs.py R10`): RUN_R10
+       tt, `python3 tools/review_runs.py R10`, once, outside CI, this session, schematic with the
+       op-amp from its extraction, nominal capacitors): codes 512, 512 (pair R, b9 forced 1), 511,
+       510 (pair R, b9 0), 512, 512 (pair S, b9 1); CMP in phase 2 low (1e-6 V) in all six, so b9
+       forced to 1 opposed the comparator in four conversions and their codes were right. The
+       uncancelled column-R code one low at b9 = 0 is the sign of an effective C_sig below C_ref,
+       as the gain error of N3 is; over 16 pairs it would sit at mean abs(dcode) 0.5 against the
+       model's 0.53 LSB threshold at ss_hot, on a die without capacitor mismatch
    * - case 5
      - the controller bench's equal capacitors cannot see an error in the mismatch tracking
      - high
