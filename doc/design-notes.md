@@ -666,3 +666,14 @@ that made them and say whether they come from the model, the schematic or an ext
   mux did not cause it. README's 0.5 LSB (codes 64, 243, 422, 601, 780, 959; err_fine_lsb 0.350)
   comes from a run that predates the op-amp's extraction in signoff/ashledger.toml. Cause not
   found; open.
+
+## The test mode on transistors (adc_dc in test mode at tt, `python3 tools/review_runs.py R10`, once, outside CI, schematic with the op-amp from its extraction)
+
+- **The first run gave no figure** ("no such vector as v(cmp)": the deck saves only what it
+  measures). Fix: the R10 deck saves CMP.
+- **A die without mismatch read one code low in an uncancelled column-R conversion** (codes 512,
+  512; 511, 510; 512, 512 for the pairs R b9 1, R b9 0, S b9 1). Cause: the converter's own
+  effective C_sig below C_ref, the same sign and about the size of the gain error of design review
+  N3 (-0.2 %), which the model, without switch injection, does not carry. Over 16 pairs that is a
+  mean abs(dcode) near 0.5 in column R against the model's threshold of 0.53 LSB: a good die near
+  the verdict's edge. Not fixed; it closes with N3's gain error.
