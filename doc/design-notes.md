@@ -677,3 +677,19 @@ that made them and say whether they come from the model, the schematic or an ext
   N3 (-0.2 %), which the model, without switch injection, does not carry. Over 16 pairs that is a
   mean abs(dcode) near 0.5 in column R against the model's threshold of 0.53 LSB: a good die near
   the verdict's edge. Not fixed; it closes with N3's gain error.
+
+## The converter at typical after the leaner drivers (adc_dc at tt, nominal, `signoff sim ... adc_dc --corner tt --samples 0`, one run a configuration, this session, schematic core)
+
+- **dc_tt missed: 1.5 LSB** (codes 64, 243, 422, 600, 780, 958; err_fine +0.51 .. -1.29 LSB) with
+  the op-amp from its extraction and the leaner ash_swdrv, on main and on the 4-bit DSEL alike
+  (identical codes). The README's 0.5 LSB came from a run before both. Split by two runs of scratch
+  worktrees of the same commit: the schematic op-amp with the leaner drivers read 0.5 LSB, err_fine
+  +0.97 .. -0.96 (a gain error of about -0.2 % and no offset); the extracted op-amp with the drivers
+  before R11's cut (458 MOS) read 0.7 LSB, err_fine 0 .. -0.54 (gain about -0.06 %, offset -0.3
+  LSB). So the leaner drivers bring the gain error and the extraction about -0.4 LSB of offset;
+  together the +0.35 V input reads 958 for 959.5.
+- **Attempt 1, every driver balanced** (size_drivers.py with no chain allowed, 420 MOS): 1.5 LSB,
+  err_fine +0.81 .. -1.38. **Attempt 2, the in-loop groups at the summing and c nodes balanced**
+  (390 MOS): 1.5 LSB, err_fine +0.64 .. -1.21. The chains' s-to-sb skew is therefore not the cause.
+  Left: the drivers that groups now share (rp_ref with rc_ref, rp_tn with sp_tn, rc_tc with sc_tc),
+  the comparator's controls at x2/x4 and the NAND sizes; not run yet. Open: pending dc_tt.
