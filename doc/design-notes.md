@@ -691,5 +691,8 @@ that made them and say whether they come from the model, the schematic or an ext
 - **Attempt 1, every driver balanced** (size_drivers.py with no chain allowed, 420 MOS): 1.5 LSB,
   err_fine +0.81 .. -1.38. **Attempt 2, the in-loop groups at the summing and c nodes balanced**
   (390 MOS): 1.5 LSB, err_fine +0.64 .. -1.21. The chains' s-to-sb skew is therefore not the cause.
-  Left: the drivers that groups now share (rp_ref with rc_ref, rp_tn with sp_tn, rc_tc with sc_tc),
-  the comparator's controls at x2/x4 and the NAND sizes; not run yet. Open: pending dc_tt.
+  **Attempt 3, no driver shared** (rp_ref, rc_ref, rp_tn, sp_tn, rc_tc, sc_tc a driver each, 394
+  MOS): 1.5 LSB, err_fine +0.40 .. -1.20. Sharing is not the cause either. Left between the two
+  driver cells: the comparator's controls at x2/x4, the NAND sizes and the drivers' sizes (edges);
+  the drivers before R11's cut stand as the known fallback (0.7 LSB). Open: pending dc_tt, with
+  three recorded attempts.
