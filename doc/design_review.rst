@@ -133,12 +133,14 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
    * - R11
      - CI time of the long runs
      - medium
-     - adc_dc at its own reltol 1e-3 and a 2 ns step limit; a leaner ash_swdrv (chains where their
-       skew allows, one driver for groups that switch together): 458 to 374 MOS
-     - first cut: adc_dc 18.1 min at ss_cold, eight at once, about 880 MOS; k = 8 core: 24 min at
-       tt (one run, machine loaded). adc_dc's netlist, every subcircuit expanded to the kit's MOS:
-       893, now 809 (this session; 600 not reached, design notes 'Leaner switch drivers'); its run
-       time with the leaner drivers not measured yet. Open: pending (ci_time)
+     - adc_dc at its own reltol 1e-3 (steps of at most 1 ns since the clock-edge stops); a leaner
+       ash_swdrv (chains where their skew allows, one driver for groups that switch together): 458
+       to 374 MOS
+     - adc_dc's netlist, every subcircuit expanded to the kit's MOS: 809 (600 not reached, design
+       notes 'Leaner switch drivers'). `bash .ci/run` on a clean clone of this landing: each adc_dc
+       run 26 to 27 min (27 at ss_cold) with eight at once, the whole run 76 min (45 wanted). The
+       leaner drivers also brought dc_tt's gain error (design notes, 'The converter at typical after
+       the leaner drivers'). Open: pending ci_time
    * - N1
      - noise does not close 57 dB at the slow corner (52.6 dB estimated at ss_hot, k = 4)
      - high
@@ -224,7 +226,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        and comparator, this session): code 242, err_fine -0.97 LSB (first cut: 247, residue error
        3.37 mV). `make mc` (tools/mc.py, once, outside CI, this session, 30 seeds of that conversion
        at tt, the op-amp from its extraction; doc/mc_results.md): all 30 ran, codes 241 to 244,
-       err_fine -1.71 .. +1.71 LSB (sigma 0.76). dc_mismatch: row of CI at every corner, DCMISMATCH
+       err_fine -1.71 .. +1.71 LSB (sigma 0.76). dc_mismatch in `bash .ci/run` on a clean clone of this landing: 2.3 LSB at ff_cold sample 2
+       (0.5 .. 2.3 over the eight runs, all through); met
    * - case 1
      - test mode blind to one sign of capacitor mismatch
      - high

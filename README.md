@@ -38,44 +38,51 @@ replays them on the core's own netlist against Tables 2.1 to 2.4.
 ## Results
 
 Every figure below was printed by the sign-off run of this landing: `bash .ci/run` on a clean clone
-with an empty HOME, in the session that made it (`signoff run` on signoff/ashledger.toml and
-signoff/ash_ota.toml), on the commit before the landing's last, which changed only docs and
-pending reasons. The split of power by block is from the same run's ota_settle and comp. View:
-**schematic** (every block on transistors from its SPICE netlist, estimated wire loads) unless the
-row says extracted. Worst corner of tt, ss_hot, ss_cold, ff_cold unless the row names fewer.
+with an empty HOME (`signoff run` on signoff/ashledger.toml and signoff/ash_ota.toml), on the commit
+before the landing's last ones, which changed only docs and pending rows (that run's one failure
+beyond the pending rows was the row dc_mismatch left standing in pending after it had been met).
+View: **schematic core** (ash_core, ash_bias, ash_comp, ash_clkgen, ash_swdrv from their SPICE
+netlists, estimated wire loads) **with the op-amp and CMFB from their extraction** (Magic, C only, in
+every bench), unless the row says otherwise. Worst corner of tt, ss_hot, ss_cold, ff_cold and the
+three crossings (ff 105 C 1.14 V bcs, ss 0 C bcs, ff 0 C wcs) unless the row names fewer.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 0.5 LSB (codes 64, 243, 422, 601, 780, 959; err_fine_lsb 0.350) | tt | schematic | met |
-| power_tt | <= 3.6 mW | 2.65 mW (op-amp with CMFB and bias 2.36 mW in ota_settle, comparator 0.19 mW in comp) | tt | schematic | met |
-| dc_mismatch | <= 3 LSB | no value: 6 of 8 runs stop with 'timestep too small' at a CLK edge; the two that ran 1.5 and 0.7 LSB | | schematic | pending |
-| ota_settle: 0.4 V step to 0.2 mV, VIN through 100 Ohm | <= 50 ns | 39.7 ns (32.9 .. 39.7) | ss_cold | schematic | met |
-| ota_settle_drawn (signoff/ash_ota.toml) | <= 50 ns | 38.8 ns (33.8 .. 38.8) | ss_cold | extracted op-amp and CMFB (Magic, C only), schematic fixture | met |
-| ota_pm_dm, ota_pm_cm: every switch setting | >= 60, >= 45 deg | 66.4, 62.8 deg | ff_cold | schematic | met |
-| vov_margin (R2, project) | >= 50 mV | 54.5 mV | ss_hot | schematic | met |
-| noise_sndr_est (R1, N1, project): estimate from .noise | >= 58 dB | 58.09 dB at ss_hot, 58.92 dB at ss_cold | ss_hot | schematic | met |
-| comp_resolve: 0.4 mV of either sign | <= 8 ns | 2.44 ns | ss_hot | schematic | met |
-| comp_noise_max (project) | <= 80 uV | 68.7 uV | ss_hot | schematic | met |
-| comp_tau_az, comp_valid_fall (project) | <= 10, <= 0.5 ns | 8.96, 0.186 ns | ss_cold, ss_hot | schematic | met |
-| edge_gap, edge_sw_gap (R4, project) | >= 0.3 ns | 0.322, 0.866 ns | ff_cold | schematic | met |
-| edge_make (project) | <= 4 ns | 3.76 ns | ss_hot | schematic | met |
-| edge_ctrl_window, _slow; edge_trk_open (project) | >= 0.35, >= 0.6; <= 0.5 ns | 0.42, 0.70; 0.36 ns | ff_cold, ss_cold, ss_hot | schematic | met |
+| dc_tt: worst code error, six DC inputs -0.35 .. +0.35 V | <= 1 LSB | 1.5 LSB (codes 64, 243, 422, 600, 780, 958; err_fine_lsb 1.286) | tt | schematic, extracted op-amp | missed: pending |
+| dc_mismatch: the same, 2 mismatch seeds a corner | <= 3 LSB | 2.3 LSB, all 8 runs through | ff_cold sample 2 | schematic, extracted op-amp | met |
+| power_tt | <= 3.6 mW | 2.68 mW | tt | schematic, extracted op-amp | met |
+| ota_settle: 0.4 V step to 0.2 mV | <= 50 ns | 43.3 ns (33.9 .. 43.3) | ss_hot | extracted op-amp | met |
+| ota_settle_drawn (signoff/ash_ota.toml) | <= 50 ns | 43.1 ns (33.9 .. 43.1) | ss_hot | extracted op-amp and CMFB, schematic fixture | met |
+| ota_pm_dm, ota_pm_cm: every switch setting | >= 60, >= 45 deg | 62.1 (ff_cold), 63.9 deg (ff 105 C 1.14 V bcs) | | extracted op-amp | met |
+| vov_margin (R2, project) | >= 50 mV | 52.5 mV | ff 105 C 1.14 V bcs | extracted op-amp | met |
+| noise_sndr_est (R1, N1, project): estimate from .noise | >= 58 dB | 58.08 dB at ss_hot, 58.92 at ss_cold | ss_hot | schematic | met |
+| model_sndr: -1 dBFS near 240 kHz, 0.3 % capacitor sigma, worst of 8 dies | >= 57 dB | 58.16 dB at ss_hot, 59.05 at ss_cold | ss_hot | model, block figures from the benches | met |
+| model_sndr_stretch | >= 59 dB | 58.16 dB | ss_hot | model | stretch, missed |
+| model_testmode: verdict agrees with uncancelled INL > 1 LSB | >= 36 of 40 | 39 of 40 (39 .. 40) | ss_cold, ff 105 C 1.14 V bcs | model | met |
+| model_match: model against transistors, six inputs | <= 1 LSB | 1 LSB (0 .. 1) | tt | model and schematic | met |
+| comp_resolve: 0.4 mV of either sign | <= 8 ns | 2.43 ns | ss_hot | schematic | met |
+| comp_noise_max (project) | <= 80 uV | 70.6 uV | ff 105 C 1.14 V bcs | schematic | met |
+| comp_tau_az, comp_valid_fall (project) | <= 10, <= 0.5 ns | 9.24, 0.186 ns | ss_cold, ss_hot | schematic | met |
+| edge_gap, edge_sw_gap (R4, project) | >= 0.3 ns | 0.318 (ff 0 C wcs), 0.882 ns (ff_cold) | | schematic | met |
+| edge_make, edge_make_men, edge_make_cmpv (project) | <= 4, <= 2, <= 2 ns | 3.75, 0.61, 0.91 ns | ss_hot, ss 0 C bcs | schematic | met |
+| edge_ctrl_window, _slow; edge_trk_open (project) | >= 0.35, >= 0.6; <= 0.5 ns | 0.42, 0.71; 0.33 ns | ff_cold, ss_cold, ss_hot | schematic | met |
 | edge_states, edge_glitches (project) | 0 | 0, 0 | every corner | schematic | met |
-| DRC, LVS, extraction of ash_ota, ash_cmfb | clean | clean; 60,152 and 6,107 um2 | | layout | met |
+| DRC, LVS, extraction of ash_ota, ash_cmfb | clean | clean; 62,098 and 6,106 um2 | | layout | met |
 | rtl_failures, rtl_codes, rtl_reset | 0, >= 1024, 0 | 0, 1024, 0 | logic simulation | RTL | met |
-| model_sndr, model_sndr_stretch, model_testmode, model_match | | not measured: no model yet | | | pending |
-| flow_route, flow_setup/hold_slow/fast | | not measured: no flow script yet | | | pending |
-| faults ctrl_column_flag, comp_oos_phase, layout_tail_source | caught | all three caught (faults 2 of 2 in ashledger, 1 of 1 in ash_ota) | | RTL, schematic, layout | met |
+| flow_route, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0; >= 0 ns | 0; 0.366, 0.235, 0.122 ns | kit Liberty, slow and fast | routed controller | met |
+| flow_setup_slow | >= 0 ns | -0.356 ns | kit Liberty, slow | routed controller | missed: pending |
+| faults ctrl_column_flag, comp_oos_phase, core_unit_missing, layout_tail_source | caught | all four caught (rtl_failures 12482; comp_resolve no value; model_sndr 52.44 dB; LVS of ash_cmfb) | | RTL, schematic, model, layout | met |
 
-The runs behind each figure, and the review findings they close or leave open, are in the project's
-review table and design notes (both in doc/).
+The whole CI run took 76 minutes, each adc_dc run 26 to 27 minutes with eight at once (R11: pending
+ci_time). The runs behind each figure, and the review findings they close or leave open, are in the
+project's review table and design notes (both in doc/).
 
 ## Operating conditions
 
 | | value | why |
 |---|---|---|
 | supply VDD | 1.14 to 1.26 V, 0 to 105 C | the corners of the specification |
-| input source impedance | at most 100 Ohm a side | ota_settle at ss_cold (schematic, this session): C_sc's sample after one phase within 0.02 LSB at 150 Ohm and 0.07 LSB at 200 Ohm, but the first step through the source settles in 49.7 ns at 150 Ohm and 59.8 ns at 200 Ohm against 50; adc_dc and ota_settle drive VIN through 100 Ohm |
+| input source impedance | at most 100 Ohm a side | ota_settle at ss_cold (schematic, an earlier session): C_sc's sample after one phase within 0.02 LSB at 150 Ohm and 0.07 LSB at 200 Ohm, but the first step through the source settles in 49.7 ns at 150 Ohm and 59.8 ns at 200 Ohm against 50; adc_dc and ota_settle drive VIN through 100 Ohm |
 | reference and analog ground | REFP - REFN = 0.4 V around VCM = VDD/2, each through at most 100 Ohm | as the benches |
 | bias | 10 uA into IBIAS | ash_bias's reference |
 | clock | 14 MHz, 28 phases a conversion | 500 kS/s |
