@@ -9,11 +9,11 @@ correlated double sampling removes the op-amp's offset and most of its finite-ga
 swap phases too. A conversion takes 28 phases of a 14 MHz clock. The technique is that of the thesis
 *Error Canceling Low Voltage SAR-ADC* (Oregon State University, 2000), sections 2.3 to 3.2.
 
-Status: second cut. Every analog block is on transistors; the op-amp and its common-mode feedback
-are drawn (DRC and LVS clean). The controller carries the production test mode, checked by its RTL
-bench, with its threshold from the model; no transistor run in test mode is recorded yet. The
-converter's layout and several rows of the specification are not done yet: see [Not met or not
-shown yet](#not-met-or-not-shown-yet).
+Status: third cut. Every analog block is on transistors; the op-amp and its common-mode feedback
+are drawn (DRC and LVS clean) and simulated from their extraction in every bench. The controller
+carries the production test mode, checked by its RTL bench and by one transistor run, with its
+threshold from the model. The converter's layout is not drawn, and dc_tt and the controller's slow
+setup are not met: see [Not met or not shown yet](#not-met-or-not-shown-yet).
 
 ## Features
 
@@ -192,8 +192,8 @@ the mean d read 0 in column R and 1.0 in column S, at 0.994 1.0 in R and 0 in S 
 transitions, `model/testmode.py`'s (7)), in proportion to the capacitor ratio's error: 1.49 and
 1.50 LSB at C_sig/C_ref = 0.994 and 1.006, 3.02 LSB at 1.012 (model, ideal blocks). Row
 model_testmode asks that the verdict agree with that judgement on at least 36 of 40 fixed-seed model
-dies at 0.3 % capacitor-ratio sigma: 40 of 40 at ss_hot (model run), where 2 of the 40 dies were
-over 1 LSB. The other corners: see the README's results.
+dies at 0.3 % capacitor-ratio sigma: 39 or 40 of 40 at every corner (CI run), where 1 or 2 of the
+40 dies were over 1 LSB.
 
 **What it cannot.**
 - It reads one point of the transfer, mid-scale (codes 511 and 512, from analog ground). An INL
@@ -206,8 +206,11 @@ over 1 LSB. The other corners: see the README's results.
 - The input path is not exercised (setting 1T), nor the reference's value or the gain: from analog
   ground they scale every step of both arms alike.
 - T and the agreement are the model's. On silicon the verdict holds as far as the model holds the
-  transistors' codes (model_match: see the README's results); no transistor run in test mode is
-  recorded yet (`tools/review_runs.py R10`, adc_dc at tt with TEST high, is in the tree).
+  transistors' codes (model_match: 1 LSB at tt). The transistor run (`tools/review_runs.py R10`,
+  adc_dc at tt with TEST high, once, outside CI) read codes 512, 512; 511, 510; 512, 512: on a die
+  without capacitor mismatch, the column-R arm read one low with b9 forced to 0, the sign of the
+  converter's own gain error (dc_tt), which the model does not carry. Over 16 pairs that sits near
+  the threshold: until dc_tt's gain error is removed, good dies may fail the verdict.
 
 ## Operating conditions
 
@@ -223,42 +226,42 @@ over 1 LSB. The other corners: see the README's results.
 
 ## Electrical characteristics
 
-Unless a row says otherwise, a figure is from the sign-off run behind README's results table as it
-stood at commit 2a8fc35: `bash .ci/run` on a clean clone (`signoff run` on `signoff/ashledger.toml` and
-`signoff/ash_ota.toml`), worst of tt, ss_hot, ss_cold and ff_cold; "README run" below. That run
-predates the model, the test mode, the controller's flow and the op-amp's extraction in
-`signoff/ashledger.toml`; the rows whose figures come from this landing's CI run say "see the
-README's results". "Datasheet run" is a run made for the first issue of this datasheet: `signoff sim
+Unless a row says otherwise, a figure is from this landing's sign-off run, the one behind the
+README's results table: `bash .ci/run` on a clean clone (`signoff run` on `signoff/ashledger.toml`
+and `signoff/ash_ota.toml`), worst of tt, ss_hot, ss_cold, ff_cold and the three crossings (ff 105 C
+1.14 V bcs, ss 0 C bcs, ff 0 C wcs); "CI run" below. In that run every bench simulates the op-amp
+and CMFB from their extraction (Magic, capacitance only) and the rest of the macro from its SPICE
+netlists with estimated wire loads: the "extracted" column. "Schematic" is every block from its
+netlist. "Datasheet run" is a run made for the first issue of this datasheet: `signoff sim
 signoff/ashledger.toml BENCH --corner C --samples 0` on branch datasheet (commit 734c388's circuit).
-"Model run" is the model bench at ss_hot in the lead's session of this landing (`signoff sim
-signoff/ashledger.toml model --corner ss_hot`, block figures from the schematic). Schematic means
-every block on transistors from its SPICE netlist with estimated wire loads; extracted means Magic's
-extraction (capacitance only) of the drawn op-amp and CMFB, the rest schematic.
+"Model" figures take every block figure from the benches at the run's corner.
 
 | parameter | limit | model | schematic | extracted | run, corner |
 |---|---|---|---|---|---|
 | resolution | | | 10 bits | | design |
 | conversion rate | | | 500 kS/s at 14 MHz | | design |
-| DC code error, six inputs -0.35 to +0.35 V (dc_tt) | ≤ 1 LSB | | 0.5 LSB (codes 64, 243, 422, 601, 780, 959) | | adc_dc, README run, tt |
-| DC code, twelve bin-centre inputs, codes 40 to 985 (design review N3) | | | every code within one of its bin; the positive half one low, a gain error of about -0.18 % (err_fine +0.39 to -1.33 LSB at tt, +0.51 to -1.16 LSB at ss_hot) | | `tools/review_runs.py N3`, once, outside CI, the op-amp from its extraction; tt, ss_hot |
-| DC code error with mismatch (dc_mismatch) | ≤ 3 LSB | | no value: see signoff/pending (the two runs that finished read 1.5 and 0.7 LSB) | | adc_dc, README run, every corner, 2 seeds |
-| SNDR, -1 dBFS near 240 kHz, 0.3 % capacitor sigma (model_sndr) | ≥ 57 dB (59 stretch) | see the README's results | | | this landing's CI run, ss_hot and ss_cold |
-| SNDR estimate from .noise (noise_sndr_est) | ≥ 58 dB | | 58.09 dB ss_hot, 58.92 dB ss_cold | | noise, README run |
-| model against transistors (model_match) | ≤ 1 LSB | see the README's results | | | this landing's CI run, tt, ss_hot, ss_cold |
-| test-mode verdict (model_testmode) | ≥ 36 of 40 | 40 of 40 (threshold 0.53 LSB; 2 dies over 1 LSB); other corners: see the README's results | | | model run, ss_hot |
-| power (power_tt) | ≤ 3.6 mW | | 2.65 mW (op-amp, CMFB and bias 2.36; comparator 0.19) | | adc_dc, ota_settle, comp, README run, tt |
-| op-amp settling, 0.4 V to 0.2 mV, VIN through 100 Ω (ota_settle) | ≤ 50 ns | | 39.7 ns (32.9 to 39.7) | 38.8 ns (33.8 to 38.8), ota_settle_drawn; 41.8 ns, ota_settle (datasheet run) | README run, ss_cold; datasheet run, ss_cold |
-| op-amp phase margin, every switch setting (ota_pm_dm, ota_pm_cm) | ≥ 60, ≥ 45 deg | | 66.4, 62.8 deg | | ota_loop, README run, ff_cold |
-| headroom, smallest Vds - Vdsat (vov_margin) | ≥ 50 mV | | 54.5 mV | 87.3 mV at ss_cold (datasheet run) | ota_settle, README run, ss_hot |
-| comparator resolve time, 0.4 mV either sign (comp_resolve) | ≤ 8 ns | | 2.44 ns; 2.43 ns ss_hot and 1.62 ns tt (datasheet run) | | comp, README run, ss_hot |
-| comparator noise, input referred (comp_noise_max) | ≤ 80 µV rms | | 68.7 µV | | comp_noise, README run, ss_hot |
-| comparator autozero τ; STB to valid falling | ≤ 10; ≤ 0.5 ns | | 8.96; 0.186 ns | | comp, README run, ss_cold; ss_hot |
-| phase edge: gaps, make, controller window, TRK open | see [Timing](#the-phase-edge-from-clk-rising) | | 0.322, 0.866; 3.76; 0.42, 0.70; 0.36 ns | | edge, README run |
-| phase edge: wrong states, glitches | 0 | | 0, 0 | | edge, README run, every corner |
-| op-amp and CMFB layout: DRC, LVS, extraction | clean | | | clean; 60,152 and 6,107 µm² | signoff/ash_ota.toml, README run |
-| controller: RTL bench failures, codes checked, reset unknowns | 0, ≥ 1024, 0 | | 0, 1024, 0 (RTL, before the test mode); with it: see the README's results | | rtl, README run |
-| controller's test mode in its bench (design review R10) | | | every test code 512 or 511, code difference 0 at equal capacitors; 16 uncancelled pairs a column checked against the untracked sequence's charges; UNC right at every DRDY (RTL, ideal charge model) | | `sh tb/rtl_bench.sh`, branch tm |
-| controller routed, slack at slow and fast corners (flow_*) | 0 violations, slack ≥ 0 | | slow setup -0.348 ns (not met); 0 violations, slow hold 0.366, fast setup 0.236 and hold 0.123 ns; this landing's run: see the README's results | | `signoff sim signoff/ashledger.toml flow` (design notes, 'Controller through the OpenROAD flow') |
+| DC code error, six inputs -0.35 to +0.35 V (dc_tt) | ≤ 1 LSB | | 0.5 LSB (the op-amp from its schematic; a scratch run of this landing's session) | **1.5 LSB, not met** (codes 64, 243, 422, 600, 780, 958): a gain error of about -0.2 % from the switch drivers and -0.4 LSB of offset from the extracted op-amp; see signoff/pending | adc_dc, CI run, tt |
+| DC code, twelve bin-centre inputs, codes 40 to 985 (design review N3) | | | | every code within one of its bin; the positive half one low (err_fine +0.39 to -1.33 LSB at tt, +0.51 to -1.16 LSB at ss_hot) | `tools/review_runs.py N3`, once, outside CI; tt, ss_hot |
+| DC code error with mismatch (dc_mismatch) | ≤ 3 LSB | | | 2.3 LSB (0.5 to 2.3, all eight runs through) | adc_dc, CI run, ff_cold sample 2 |
+| one conversion of -0.21 V, 30 mismatch seeds (`make mc`) | | | | codes 241 to 244, err_fine -1.71 to +1.71 LSB | tools/mc.py, once, outside CI, tt |
+| SNDR, -1 dBFS near 240 kHz, 0.3 % capacitor sigma (model_sndr) | ≥ 57 dB (59 stretch) | 58.16 dB ss_hot, 59.05 dB ss_cold (stretch missed at ss_hot) | | | model, CI run |
+| SNDR estimate from .noise (noise_sndr_est) | ≥ 58 dB | 58.08 dB ss_hot, 58.92 dB ss_cold | | | noise, CI run |
+| model against transistors (model_match) | ≤ 1 LSB | 1 LSB (0 to 1) | | | model_match, CI run, tt, ss_hot, ss_cold |
+| test-mode verdict (model_testmode) | ≥ 36 of 40 | 39 of 40 (39 to 40; threshold 0.47 to 0.53 LSB) | | | model, CI run, ss_cold and ff 105 C 1.14 V bcs |
+| power (power_tt) | ≤ 3.6 mW | | | 2.68 mW | adc_dc, CI run, tt |
+| op-amp settling, 0.4 V to 0.2 mV, VIN through 100 Ω (ota_settle) | ≤ 50 ns | | | 43.3 ns (33.9 to 43.3); ota_settle_drawn 43.1 ns | ota_settle, CI run, ss_hot |
+| op-amp phase margin, every switch setting (ota_pm_dm, ota_pm_cm) | ≥ 60, ≥ 45 deg | | | 62.1 deg (ff_cold), 63.9 deg (ff 105 C 1.14 V bcs) | ota_loop, CI run |
+| headroom, smallest Vds - Vdsat (vov_margin) | ≥ 50 mV | | | 52.5 mV | ota_settle, CI run, ff 105 C 1.14 V bcs |
+| comparator resolve time, 0.4 mV either sign (comp_resolve) | ≤ 8 ns | | 2.43 ns | | comp, CI run, ss_hot |
+| comparator noise, input referred (comp_noise_max) | ≤ 80 µV rms | | 70.6 µV | | comp_noise, CI run, ff 105 C 1.14 V bcs |
+| comparator autozero τ; STB to valid falling | ≤ 10; ≤ 0.5 ns | | 9.24; 0.186 ns | | comp, CI run, ss_cold; ss_hot |
+| phase edge: gaps, make, controller window, TRK open | see [Timing](#the-phase-edge-from-clk-rising) | | 0.318, 0.882; 3.75; 0.42, 0.71; 0.33 ns | | edge, CI run |
+| phase edge: wrong states, glitches | 0 | | 0, 0 | | edge, CI run, every corner |
+| op-amp and CMFB layout: DRC, LVS, extraction | clean | | | clean; 62,098 and 6,106 µm² | signoff/ash_ota.toml, CI run |
+| controller: RTL bench failures, codes checked, reset unknowns | 0, ≥ 1024, 0 | | 0, 1024, 0 (RTL, with the test mode) | | rtl, CI run |
+| controller's test mode in its bench (design review R10) | | | every test code 512 or 511, code difference 0 at equal capacitors; 16 uncancelled pairs a column checked against the untracked sequence's charges; UNC right at every DRDY (RTL, ideal charge model) | | `sh tb/rtl_bench.sh` |
+| the test mode on transistors | | | | codes 512, 512; 511, 510; 512, 512 (pairs R b9 1, R b9 0, S b9 1); CMP against the forced b9 in four conversions | `tools/review_runs.py R10`, once, outside CI, tt |
+| controller routed, slack at slow and fast corners (flow_*) | 0 violations, slack ≥ 0 | | **slow setup -0.356 ns, not met**; 0 violations, slow hold 0.366, fast setup 0.235 and hold 0.122 ns | | flow, CI run |
 
 The figures of the curves below are from the model and from the datasheet runs, as each says.
 
@@ -320,60 +323,31 @@ input pair with dummies, mirrored second stages, symmetric Miller capacitors.
 
 ## Not met or not shown yet
 
-Each row of `signoff/pending` as this issue was written, in plain words, with what the tree now
-holds. Where a row's figure comes from this landing's CI run, see the README's results; a row that
-fails there stays in pending with its figure.
+Each row of `signoff/pending` of this landing, in plain words, with its figure from the CI run:
 
-- **dc_mismatch** (row of the specification, ≤ 3 LSB with fixed-seed mismatch): no value. Six of
-  eight mismatch runs of the whole converter stopped with ngspice's 'timestep too small', each
-  exactly at a CLK rising edge; the two that ran read 1.5 LSB (tt) and 0.7 LSB (ss_cold). The cause
-  at the clock edge is not found yet (design notes, 'The whole converter at k = 8').
-- **model_sndr, model_testmode, model_match**: pending says the model and the test mode are not
-  built yet. Both are in the tree: the model (`model/converter.py`, the bench `model/run_model.py`,
-  `model/run_match.py`) and the test mode's verdict (`model/testmode.py`). The model run read
-  testmode_agree 40 of 40 at ss_hot (threshold 0.53 LSB); the three rows' figures at their corners
-  come from this landing's CI run: see the README's results. The curves above are one die of the
-  model, not the rows.
-- **flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast**: pending says the
-  controller's flow script is not built yet. It is in the tree (`flow/run.sh`, the bench flow); the
-  design notes record SW arriving 0.348 ns after the 0.70 ns CKSW-to-MEN window at the slow corner
-  (flow_setup_slow -0.348 ns), the other four rows met, from `signoff sim ... flow`; this landing's
-  run: see the README's results. Open: the fix lies in ash_clkgen's window or in where SW is
-  registered.
-- **startup_cm** (design review R7, output common mode within 20 mV of VCM before the first
-  conversion): pending reads 1.3 to 10.5 mV at the four corners, but 26.5 mV at the crossing
-  ff 105 C 1.14 V bcs. The design review's later runs (R2: ota_settle with the op-amp from its
-  extraction) read 0.4 to 12.0 mV at the four corners and 9.9 mV at that crossing.
-- **ci_time** (design review R11): adc_dc took 18 min at ss_cold on the first cut and carries about
-  880 MOS against 600; not measured on this landing.
-- **n3_inputs** (design review N3): pending says the twelve bin-centre inputs at tt and ss_hot are
-  not run yet. The design review now records them (`tools/review_runs.py N3`, once, outside CI, the
-  op-amp from its extraction): every code within one of its bin, but the positive half reads one
-  low, a gain error of about -0.18 % (err_fine +0.39 LSB at code 40 to -1.33 LSB at 985, tt), with a
-  step of 0.55 LSB at the mid-scale carry; the model with the same parasitics gives every code
-  right. Open (pending n3_gain, in the design review).
-- **n5_vds** (design review N5): pending reads the input pair's Vds - Vdsat at 36 mV at the bcs
-  crossings against 50, with no bias for RX yet that does not follow the resistor. The design
-  review's later runs (R2) read the pair at 67.7 mV at ff 105 C 1.14 V bcs and 85.8 mV at ss 0 C bcs.
-- **crossings** (issue 6 part 5): each block's shortest bench at the three crossings with this
-  circuit; the design review (R2, R5) now records ota_settle, ota_loop, comp and comp_noise there,
-  and the crossings are corners of `signoff/ashledger.toml`; pending still lists the row.
-- **mc_record** (issue 6 part 4): `make mc` not yet run with this circuit; no records.
-- **opamp_layout**: the op-amp is drawn, DRC and LVS clean; pending says the whole converter's benches
-  still use the schematic op-amp. `signoff/ashledger.toml` now simulates the drawn op-amp's own
-  extraction in every bench (ota_settle above is one); README's run predates that.
-- **model, fault_model**: the model and the planted circuit fault that moves a figure of the model:
-  pending says not built; both are in the tree. The fault is core_unit_missing
-  (`tests/faults/core_unit_missing.patch`, a [[fault]] of `signoff/ashledger.toml`: the eighth 1 pF
-  unit of C_sc on side 1 left out, which must fail model_sndr); whether this landing's CI run
-  catches it: see the README's results.
-- **testmode**: the one-pin production test mode (R10) is in the tree: ash_ctrl's TEST, UNC, the
-  untracked arm and b9 forced through DSEL, checked by the controller bench (tb/tb_ash_ctrl.sv;
-  figures under [Electrical characteristics](#electrical-characteristics)), and the verdict's
-  threshold in the model (row model_testmode). Open: the one transistor run in test mode at tt that
-  the review asks for; `tools/review_runs.py R10` is in the tree, and no run of it is recorded.
-- **flow**: see the flow rows above.
-- **datasheet**: this document; it stays listed until the lead's landing removes the row.
+- **dc_tt** (row of the specification, ≤ 1 LSB at tt): 1.5 LSB, not met. The +0.35 V input reads
+  958 for 959.5: a gain error of about -0.2 % that came with the leaner switch drivers of design
+  review R11, and about -0.4 LSB of offset that came with the op-amp's extraction (each shown by a
+  run with the other part as before). Three attempts on the drivers (every driver balanced, the
+  in-loop groups balanced, no driver shared) each left 1.5 LSB; the drivers before R11's cut read
+  0.7 LSB with the extracted op-amp (design notes, 'The converter at typical after the leaner
+  drivers').
+- **flow_setup_slow**: -0.356 ns at the slow Liberty. SW reaches its pin about 1.0 ns after CKSW,
+  most of it the clock tree of the controller's flops, against the 0.70 ns CKSW-to-MEN window that
+  the edge bench measures at the slow corners; the fix lies in ash_clkgen's window or in where SW is
+  registered, not in the flow. The other four flow rows are met.
+- **ci_time** (design review R11): the whole CI run takes 76 minutes against 45, each adc_dc run 26
+  to 27 minutes with eight at once; adc_dc carries 809 MOS against 600.
+- **n3_gain** (design review N3): the twelve bin-centre inputs read every code within one of its bin,
+  the positive half one low (the gain error of dc_tt); a die without mismatch therefore reads one
+  code low in an uncancelled column-R test-mode conversion, which puts it near the test-mode
+  verdict's threshold (see 'Production test mode').
+
+Met in this landing and so off the list: dc_mismatch (2.3 LSB), model_sndr (58.16 dB at ss_hot;
+the stretch goal of 59 dB is met at ss_cold only), model_testmode (39 of 40 or better at every
+corner), model_match (1 LSB), the op-amp's extraction in every bench, startup_cm and n5_vds (design
+review R7, N5), the crossings as corners, `make mc`'s record, the planted fault core_unit_missing
+(model_sndr 52.44 dB under it) and the test mode with its transistor run.
 
 Not shown here: the macro's layout and area (only the op-amp and CMFB are drawn; the core's 112
 units of 26 × 26 µm come to about 0.08 mm² by the architecture's estimate), and any figure on silicon.
