@@ -128,7 +128,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        512/511 and dcode 0 at equal capacitors; 16 uncancelled pairs a column checked against the
        untracked sequence's charges; unc right at every DRDY. Model bench (`signoff sim ... model
        --corner ss_hot`, this session, block figures from the schematic): testmode_agree 40 of 40
-       (threshold 0.53 LSB, 2 dies over 1 LSB). CI: row model_testmode at every corner. The
+       (threshold 0.53 LSB, 2 dies over 1 LSB). `bash .ci/run` on a clean clone of this landing:
+       model_testmode 39 to 40 of 40 at every corner (39 at ss_cold and ff 105 C 1.14 V bcs). The
        transistor run: see case 4 below
    * - R11
      - CI time of the long runs
