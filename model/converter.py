@@ -166,21 +166,26 @@ class Core:
         self.maps[key] = G
         return G
 
-    def step(self, closed, src):
-        """One phase: (1) and (2), then (3); returns the node voltages."""
-        s = np.array([src[k] for k in SOURCES])
-        G = self._map(closed, False)
-        v = G @ np.concatenate([self.q, s, [self.p.vos]])
-        vd_ideal = v[self.ni["out1"]] - v[self.ni["out2"]]
+    def solve(self, closed, q, s, vd_before):
+        """(1) and (2), then (3), on charges q and sources s given as columns (one a conversion):
+        returns node voltages, charges after and the output difference after."""
+        x = np.vstack([q, s, np.full((1, q.shape[1]), self.p.vos)])
+        v = self._map(closed, False) @ x
+        vd = v[self.ni["out1"]] - v[self.ni["out2"]]
         if self.p.eps:
-            vd = vd_ideal + self.p.eps * (self.vd - vd_ideal)
-            v = self._map(closed, True) @ np.concatenate([self.q, s, [vd]])
-        self.q = self.D @ v
+            x[-1] = vd + self.p.eps * (vd_before - vd)
+            v = self._map(closed, True) @ x
+        q = self.D @ v
         if not self.p.cds:
-            for e in ("e1", "e2"):
-                self.q[self.names.index(e)] = 0.0
-        self.vd = v[self.ni["out1"]] - v[self.ni["out2"]]
-        return v
+            q[[self.names.index("e1"), self.names.index("e2")]] = 0.0
+        return v, q, v[self.ni["out1"]] - v[self.ni["out2"]]
+
+    def step(self, closed, src):
+        """One phase on this core's state; returns the node voltages."""
+        s = np.array([[src[k]] for k in SOURCES])
+        v, q, vd = self.solve(closed, self.q[:, None], s, np.array([self.vd]))
+        self.q, self.vd = q[:, 0], float(vd[0])
+        return v[:, 0]
 
     def freeze(self, dv):
         """(4): differential voltages dv {cap: V} frozen across the two sides of each capacitor."""
@@ -291,8 +296,6 @@ def codes_batch(p, vins, mode=None):
     state = np.zeros((4, n), int)                     # col, op1, op2, onsc of each input
     cmp = np.zeros(n, int)
     code = np.zeros(n, int)
-    o1, o2 = core.ni["out1"], core.ni["out2"]
-    ke = [core.names.index(e) for e in ("e1", "e2")]
     for ph in range(28):
         groups = {}
         key = state[0] + 2 * state[1] + 4 * state[2] + 8 * state[3] + 16 * cmp
@@ -304,19 +307,7 @@ def codes_batch(p, vins, mode=None):
             state[:, idx] = np.array([[sched.col], [sched.op1], [sched.op2], [sched.onsc]])
             groups.setdefault(names, []).extend(idx.tolist())
         for names, idx in groups.items():
-            closed = Converter._closed_of(list(names))
-            x = np.vstack([Q[:, idx], S[:, idx], np.full((1, len(idx)), p.vos)])
-            v = core._map(closed, False) @ x
-            vdi = v[o1] - v[o2]
-            if p.eps:
-                vdi = vdi + p.eps * (vd[idx] - vdi)
-                x[-1] = vdi
-                v = core._map(closed, True) @ x
-            q = core.D @ v
-            if not p.cds:
-                q[ke] = 0.0
-            Q[:, idx] = q
-            vd[idx] = v[o1] - v[o2]
+            _, Q[:, idx], vd[idx] = core.solve(Converter._closed_of(list(names)), Q[:, idx], S[:, idx], vd[idx])
         if ph in schedule.DECIDE:
             cmp = ((-vd + p.comp_vos) > 0).astype(int)
             if ph == 1 and mode is not None and mode.force is not None:
