@@ -36,9 +36,22 @@ N3_CODES = ([40, 180, 255, 256, 400, 511], [512, 620, 767, 768, 850, 985])
 N3_WANT = [f"{k}_{i}" for k in ("code", "err", "err_fine") for i in range(1, 7)] + ["err_lsb", "err_fine_lsb"]
 
 
+def write_variant(name, deck):
+    """build/review/NAME.sp and a configuration of its own that runs it as adc_dc (not committed:
+    made here each time)."""
+    os.makedirs(os.path.join(ROOT, "build", "review"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", "review", f"{name}.sp"), "w") as f:
+        f.write(deck)
+    cfg = os.path.join("build", "review", f"{name}.toml")
+    base = open(os.path.join(ROOT, CONFIG)).read()
+    with open(os.path.join(ROOT, cfg), "w") as f:
+        f.write(base.replace('deck = "benches/adc_dc.sp"', f'deck = "build/review/{name}.sp"'))
+    return cfg
+
+
 def n3_config(half):
     """A configuration of its own for adc_dc on six of the twelve inputs: the deck with v1 .. v6 set to
-    bin centres, under build/review/ (not committed: it is made here each time)."""
+    bin centres."""
     codes = N3_CODES[half]
     name = f"adc_dc_n3{'ab'[half]}"
     deck = open(os.path.join(ROOT, "benches", "adc_dc.sp")).read()
@@ -46,15 +59,7 @@ def n3_config(half):
     deck, n = re.subn(r"^\.param v1 = .*$", f".param {vals}", deck, flags=re.M)
     if n != 1:
         raise RuntimeError("benches/adc_dc.sp: its .param v1 .. v6 line was not found")
-    os.makedirs(os.path.join(ROOT, "build", "review"), exist_ok=True)
-    with open(os.path.join(ROOT, "build", "review", f"{name}.sp"), "w") as f:
-        f.write(deck)
-    cfg = os.path.join("build", "review", f"{name}.toml")
-    base = open(os.path.join(ROOT, CONFIG)).read()
-    base = base.replace('deck = "benches/adc_dc.sp"', f'deck = "build/review/{name}.sp"')
-    with open(os.path.join(ROOT, cfg), "w") as f:
-        f.write(base)
-    return cfg
+    return write_variant(name, deck)
 
 
 R10_WANT = [f"code_{i}" for i in range(1, 7)] + [f"cmp_b9_{i}" for i in range(1, 7)]
@@ -73,14 +78,7 @@ def r10_config():
     deck, n3 = re.subn(r'^(echo "code_1 = \$&c1")$', "\n".join(meas) + "\n\\1", deck, flags=re.M)
     if (n1, n2, n3, n4) != (1, 1, 1, 1):
         raise RuntimeError("benches/adc_dc.sp: its test pin, inputs, save line or first echo line was not found")
-    os.makedirs(os.path.join(ROOT, "build", "review"), exist_ok=True)
-    with open(os.path.join(ROOT, "build", "review", "adc_dc_r10.sp"), "w") as f:
-        f.write(deck)
-    cfg = os.path.join("build", "review", "adc_dc_r10.toml")
-    base = open(os.path.join(ROOT, CONFIG)).read()
-    with open(os.path.join(ROOT, cfg), "w") as f:
-        f.write(base.replace('deck = "benches/adc_dc.sp"', 'deck = "build/review/adc_dc_r10.sp"'))
-    return cfg
+    return write_variant("adc_dc_r10", deck)
 
 
 def main(argv):
