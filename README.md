@@ -37,10 +37,11 @@ replays them on the core's own netlist against Tables 2.1 to 2.4.
 
 ## Results
 
-Every figure below was printed by the sign-off run of this landing: `bash .ci/run` on a clean clone
-with an empty HOME (`signoff run` on signoff/ashledger.toml and signoff/ash_ota.toml), on the commit
-before the landing's last ones, which changed only docs and pending rows (that run's one failure
-beyond the pending rows was the row dc_mismatch left standing in pending after it had been met).
+Every figure below was printed by one sign-off run: `bash .ci/run` on a clean clone of commit 317bd09
+with an empty HOME (`signoff run` on signoff/ashledger.toml and signoff/ash_ota.toml). The commits
+after it changed docs, pending rows, and two pieces of Python that the tests cover (the model's
+one-phase solve, the review runs' deck writer); that run's one failure beyond the pending rows was
+the row dc_mismatch left standing in pending after it had been met, since removed.
 View: **schematic core** (ash_core, ash_bias, ash_comp, ash_clkgen, ash_swdrv from their SPICE
 netlists, estimated wire loads) **with the op-amp and CMFB from their extraction** (Magic, C only, in
 every bench), unless the row says otherwise. Worst corner of tt, ss_hot, ss_cold, ff_cold and the
