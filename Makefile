@@ -76,7 +76,7 @@ flow: venv
 	sh flow/run.sh
 
 # the converter at tt, nominal
-convert: venv cosim
+convert: venv cosim extracted
 	signoff sim signoff/ashledger.toml adc_dc --corner tt --samples 0
 
 # the drawn op-amp
@@ -115,11 +115,11 @@ check: test rtl cosim layout extracted
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 # more mismatch seeds, outside CI
-mc: venv cosim
+mc: venv cosim extracted
 	$(PYTHON) tools/mc.py
 
 # design review corner runs, outside CI
-review: venv
+review: venv cosim extracted
 	$(PYTHON) tools/review_runs.py
 
 # the datasheet's curves (tools/datasheet_plots.py)
