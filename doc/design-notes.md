@@ -696,3 +696,10 @@ that made them and say whether they come from the model, the schematic or an ext
   driver cells: the comparator's controls at x2/x4, the NAND sizes and the drivers' sizes (edges);
   the drivers before R11's cut stand as the known fallback (0.7 LSB). Open: pending dc_tt, with
   three recorded attempts.
+
+## A new user's make convert (clean clone, empty HOME, this session's final review)
+
+- **`make convert` could not have run on a clean clone** since every bench simulates the op-amp's
+  extraction: the target built the venv and the controller's library but not build/gds and
+  build/extracted_reduced, so `signoff sim` would stop on the missing extraction (the datasheet
+  runs met the same, 'Datasheet curves'). Fix: convert, mc and review depend on `extracted`.
