@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes benches/ota_loop.sp: the op-amp's DM and CM loop gains in every setting of the core.
+"""Writes benches/ota_loop.sp: the op-amp's DM and CM loop gains in every setting of the core, the
+test mode's 1T, 2S and U4 included.
 
 Settings from model.settings (rtl/ash_ctrl.sv), switches from cells/ash_core.spice. Run from the
 repository root:
@@ -20,7 +21,7 @@ from model import core_netlist, settings  # noqa: E402
 
 OUT = os.path.join(ROOT, "benches", "ota_loop.sp")
 CORE = os.path.join(ROOT, "cells", "ash_core.spice")
-NETS = [str(k) for k in range(1, 15)] + ["reset"]
+NETS = [str(k) for k in range(1, 15)] + ["reset", "1t", "2s", "u4"]
 DRIVEN = {"vcm", "refp", "refn", "vinp", "vinn", "out1", "out2"}
 CORE_PORTS = {"vinp", "vinn", "refp", "refn", "vcm", "sn1", "sn2", "out1", "out2"}
 SWEEP = "ac dec 20 1k 10g"

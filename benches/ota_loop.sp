@@ -1581,5 +1581,281 @@ reset
 ac dec 20 1k 10g
 wrdata loop_reset_cmi.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
 destroy all
+* network 1t
+alterparam c_rp_ref = 0
+alterparam c_rp_tv = 1
+alterparam c_p_join = 0
+alterparam c_rp_tn = 0
+alterparam c_rp_bo = 0
+alterparam c_rp_bv = 1
+alterparam c_sp_vin = 0
+alterparam c_sp_tv = 1
+alterparam c_sp_tn = 0
+alterparam c_sp_bv = 0
+alterparam c_sp_bd = 1
+alterparam c_sp_bx = 0
+alterparam c_ip_tn = 1
+alterparam c_ip_bo = 1
+alterparam c_ip_tv = 0
+alterparam c_ip_bv = 0
+alterparam c_rc_ref = 0
+alterparam c_rc_tv = 1
+alterparam c_c_join = 0
+alterparam c_rc_tc = 0
+alterparam c_rc_bv = 1
+alterparam c_rc_bo = 0
+alterparam c_sc_vin = 0
+alterparam c_sc_tv = 1
+alterparam c_sc_tc = 0
+alterparam c_sc_bv = 1
+alterparam c_sc_bd = 0
+alterparam c_sc_bx = 0
+alterparam c_sc_bo = 0
+alterparam c_ic_tc = 0
+alterparam c_ic_bo = 0
+alterparam c_ic_tv = 1
+alterparam c_ic_bv = 1
+alterparam c_cn_v = 1
+alterparam c_rst = 0
+alterparam d_c1 = 0
+alterparam d_c2 = 0
+alterparam d_ibc1 = 0
+alterparam d_ibc2 = 0
+alterparam d_ibp1 = 0
+alterparam d_ibp2 = 0
+alterparam d_itc1 = 0
+alterparam d_itc2 = 0
+alterparam d_itp1 = 0
+alterparam d_itp2 = 0
+alterparam d_rtc1 = 0
+alterparam d_rtc2 = 0
+alterparam d_rtp1 = 0
+alterparam d_rtp2 = 0
+alterparam d_sbc1 = 0
+alterparam d_sbc2 = 0
+alterparam d_sbp1 = 0
+alterparam d_sbp2 = 0
+alterparam d_sn1 = 0
+alterparam d_sn2 = 0
+alterparam d_stc1 = 0
+alterparam d_stc2 = 0
+alterparam d_stp1 = 0
+alterparam d_stp2 = 0
+alterparam vzp = 1
+alterparam vzn = -1
+alterparam izp = 0
+alterparam izn = 0
+reset
+ac dec 20 1k 10g
+wrdata loop_1t_dmv.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+alterparam vzp = 0
+alterparam vzn = 0
+alterparam izp = 1
+alterparam izn = -1
+reset
+ac dec 20 1k 10g
+wrdata loop_1t_dmi.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+alterparam vzp = 1
+alterparam vzn = 1
+alterparam izp = 0
+alterparam izn = 0
+reset
+ac dec 20 1k 10g
+wrdata loop_1t_cmv.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+alterparam vzp = 0
+alterparam vzn = 0
+alterparam izp = 1
+alterparam izn = 1
+reset
+ac dec 20 1k 10g
+wrdata loop_1t_cmi.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+* network 2s
+alterparam c_rp_ref = 1
+alterparam c_rp_tv = 0
+alterparam c_p_join = 0
+alterparam c_rp_tn = 0
+alterparam c_rp_bo = 0
+alterparam c_rp_bv = 1
+alterparam c_sp_vin = 0
+alterparam c_sp_tv = 1
+alterparam c_sp_tn = 0
+alterparam c_sp_bv = 1
+alterparam c_sp_bd = 0
+alterparam c_sp_bx = 0
+alterparam c_ip_tn = 0
+alterparam c_ip_bo = 0
+alterparam c_ip_tv = 0
+alterparam c_ip_bv = 0
+alterparam c_rc_ref = 1
+alterparam c_rc_tv = 0
+alterparam c_c_join = 1
+alterparam c_rc_tc = 0
+alterparam c_rc_bv = 1
+alterparam c_rc_bo = 0
+alterparam c_sc_vin = 0
+alterparam c_sc_tv = 0
+alterparam c_sc_tc = 0
+alterparam c_sc_bv = 1
+alterparam c_sc_bd = 0
+alterparam c_sc_bx = 0
+alterparam c_sc_bo = 0
+alterparam c_ic_tc = 1
+alterparam c_ic_bo = 1
+alterparam c_ic_tv = 0
+alterparam c_ic_bv = 0
+alterparam c_cn_v = 0
+alterparam c_rst = 0
+alterparam d_c1 = 0
+alterparam d_c2 = 0
+alterparam d_ibc1 = 0
+alterparam d_ibc2 = 0
+alterparam d_ibp1 = 0
+alterparam d_ibp2 = 0
+alterparam d_itc1 = 0
+alterparam d_itc2 = 0
+alterparam d_itp1 = 0
+alterparam d_itp2 = 0
+alterparam d_rtc1 = 1
+alterparam d_rtc2 = -1
+alterparam d_rtp1 = 1
+alterparam d_rtp2 = -1
+alterparam d_sbc1 = 0
+alterparam d_sbc2 = 0
+alterparam d_sbp1 = 0
+alterparam d_sbp2 = 0
+alterparam d_sn1 = 0
+alterparam d_sn2 = 0
+alterparam d_stc1 = 1
+alterparam d_stc2 = -1
+alterparam d_stp1 = 0
+alterparam d_stp2 = 0
+alterparam vzp = 1
+alterparam vzn = -1
+alterparam izp = 0
+alterparam izn = 0
+reset
+ac dec 20 1k 10g
+wrdata loop_2s_dmv.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+alterparam vzp = 0
+alterparam vzn = 0
+alterparam izp = 1
+alterparam izn = -1
+reset
+ac dec 20 1k 10g
+wrdata loop_2s_dmi.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+alterparam vzp = 1
+alterparam vzn = 1
+alterparam izp = 0
+alterparam izn = 0
+reset
+ac dec 20 1k 10g
+wrdata loop_2s_cmv.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+alterparam vzp = 0
+alterparam vzn = 0
+alterparam izp = 1
+alterparam izn = 1
+reset
+ac dec 20 1k 10g
+wrdata loop_2s_cmi.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+* network u4
+alterparam c_rp_ref = 0
+alterparam c_rp_tv = 0
+alterparam c_p_join = 0
+alterparam c_rp_tn = 0
+alterparam c_rp_bo = 0
+alterparam c_rp_bv = 1
+alterparam c_sp_vin = 0
+alterparam c_sp_tv = 1
+alterparam c_sp_tn = 0
+alterparam c_sp_bv = 1
+alterparam c_sp_bd = 0
+alterparam c_sp_bx = 0
+alterparam c_ip_tn = 0
+alterparam c_ip_bo = 0
+alterparam c_ip_tv = 0
+alterparam c_ip_bv = 0
+alterparam c_rc_ref = 0
+alterparam c_rc_tv = 0
+alterparam c_c_join = 0
+alterparam c_rc_tc = 0
+alterparam c_rc_bv = 1
+alterparam c_rc_bo = 0
+alterparam c_sc_vin = 0
+alterparam c_sc_tv = 0
+alterparam c_sc_tc = 0
+alterparam c_sc_bv = 1
+alterparam c_sc_bd = 0
+alterparam c_sc_bx = 0
+alterparam c_sc_bo = 0
+alterparam c_ic_tc = 0
+alterparam c_ic_bo = 0
+alterparam c_ic_tv = 0
+alterparam c_ic_bv = 0
+alterparam c_cn_v = 1
+alterparam c_rst = 1
+alterparam d_c1 = 0
+alterparam d_c2 = 0
+alterparam d_ibc1 = 0
+alterparam d_ibc2 = 0
+alterparam d_ibp1 = 0
+alterparam d_ibp2 = 0
+alterparam d_itc1 = 0
+alterparam d_itc2 = 0
+alterparam d_itp1 = 0
+alterparam d_itp2 = 0
+alterparam d_rtc1 = 0
+alterparam d_rtc2 = 0
+alterparam d_rtp1 = 0
+alterparam d_rtp2 = 0
+alterparam d_sbc1 = 0
+alterparam d_sbc2 = 0
+alterparam d_sbp1 = 0
+alterparam d_sbp2 = 0
+alterparam d_sn1 = 0
+alterparam d_sn2 = 0
+alterparam d_stc1 = 0
+alterparam d_stc2 = 0
+alterparam d_stp1 = 0
+alterparam d_stp2 = 0
+alterparam vzp = 1
+alterparam vzn = -1
+alterparam izp = 0
+alterparam izn = 0
+reset
+ac dec 20 1k 10g
+wrdata loop_u4_dmv.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+alterparam vzp = 0
+alterparam vzn = 0
+alterparam izp = 1
+alterparam izn = -1
+reset
+ac dec 20 1k 10g
+wrdata loop_u4_dmi.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+alterparam vzp = 1
+alterparam vzn = 1
+alterparam izp = 0
+alterparam izn = 0
+reset
+ac dec 20 1k 10g
+wrdata loop_u4_cmv.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
+alterparam vzp = 0
+alterparam vzn = 0
+alterparam izp = 1
+alterparam izn = 1
+reset
+ac dec 20 1k 10g
+wrdata loop_u4_cmi.txt v(ap) v(an) v(bp) v(bn) i(vprp) i(vprn)
+destroy all
 .endc
 .end

@@ -13,3 +13,17 @@ def test_generated_deck_is_current(gen):
     res = subprocess.run([sys.executable, os.path.join(ROOT, "benches", gen), "--check"],
                          capture_output=True, text=True, cwd=ROOT)
     assert res.returncode == 0, res.stdout + res.stderr
+
+
+def test_ota_loop_post_reads_every_network():
+    """signoff/ashledger.toml's ota_loop post command judges every network that the deck runs, the
+    test mode's included: a network left off its --nets list would leave the margin rows."""
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import gen_ota_loop
+    with open(os.path.join(ROOT, "signoff", "ashledger.toml")) as f:
+        text = f.read()
+    post = [ln for ln in text.splitlines() if ln.startswith("post") and "meas.loop" in ln]
+    assert len(post) == 1, post
+    nets = post[0].split("--nets", 1)[1].strip().strip('"').split()[0].split(",")
+    assert nets == gen_ota_loop.NETS
+    assert {"1t", "2s", "u4"} <= set(nets)
