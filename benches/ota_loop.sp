@@ -1683,8 +1683,8 @@ alterparam c_rp_bv = 1
 alterparam c_sp_vin = 0
 alterparam c_sp_tv = 1
 alterparam c_sp_tn = 0
-alterparam c_sp_bv = 1
-alterparam c_sp_bd = 0
+alterparam c_sp_bv = 0
+alterparam c_sp_bd = 1
 alterparam c_sp_bx = 0
 alterparam c_ip_tn = 0
 alterparam c_ip_bo = 0

@@ -12,8 +12,8 @@ their start; here they get the setting that ash_swdrv completes from it.
 Test mode (design review R10): the input at analog ground (setting 1t), b9 forced (the converter
 replaces the decision of phase 1), and in the uncancelled conversion the untracked sequence of thesis
 section 2.4 in a fixed column colu from the first share on: in column S, setting 2s puts the
-reference on C_sc as well as C_rc (C_sc's sample of analog ground has nothing to transfer) and
-phase 2 clears C_rc; every
+reference on C_sc as well as C_rc (C_sc's sample of analog ground has nothing to transfer), keeps
+C_sp on sn as 1t left it (the op-amp's feedback factor) and phase 2 clears C_rc; every
 phi3 keeps C_r (R) or C_s (S), phi4 holds (u4), phi5 and phi6 share by the high bit in colu.
 """
 

@@ -119,9 +119,10 @@ module ash_ctrl #(
   // test (R10): setting 1 at ground
   localparam logic [NSW-1:0] SET_1T = SP_TV | SP_BD | IP_FB | RP_TV | RP_BV
                                     | SC_TV | SC_BV | IC_CLR | RC_TV | RC_BV | CN_V;
-  // uncancelled S, phase 1: reference onto C_rc, C_sc
+  // uncancelled S, phase 1: reference onto C_rc, C_sc; C_sp kept on sn from 1T (its top at ground):
+  // with no c capacitor on c, it holds the loop's feedback factor below setting 2's (DM margin)
   localparam logic [NSW-1:0] SET_2S = RC_REF | C_JOIN | RC_BV | SC_BV | IC_FB
-                                    | RP_REF | RP_BV | SP_TV | SP_BV;
+                                    | RP_REF | RP_BV | SP_TV | SP_BD;
   // uncancelled phi4: every capacitor held, op-amp reset
   localparam logic [NSW-1:0] SET_U4 = RST | RP_BV | SP_TV | SP_BV | RC_BV | SC_BV | CN_V;
 

@@ -166,7 +166,8 @@ sits on b9's threshold. The uncancelled conversion is the untracked sequence of 
 section 2.4, in one column from its first share: ϕ3 keeps the column's capacitor and clears the
 other, ϕ4 holds every capacitor with the op-amp in reset (setting U4), ϕ5 and ϕ6 share by the pair's
 high bit in the same column. In column S, phase 1 puts the reference on C_sc as well as C_rc
-(setting 2S), since C_sc's sample of analog ground has nothing to transfer.
+(setting 2S), since C_sc's sample of analog ground has nothing to transfer; C_sp stays on the op-amp's
+input as 1T left it, which holds the loop's feedback factor below that of setting 2.
 
 **What comes out.** One code each 2 µs with DRDY, as in normal use, one conversion late: the first
 DRDY after TEST is sampled high carries the last normal code (UNC low), the second the cycle's first

@@ -703,3 +703,23 @@ that made them and say whether they come from the model, the schematic or an ext
   extraction: the target built the venv and the controller's library but not build/gds and
   build/extracted_reduced, so `signoff sim` would stop on the missing extraction (the datasheet
   runs met the same, 'Datasheet curves'). Fix: convert, mc and review depend on `extracted`.
+
+## The op-amp's loop in the test mode's setting 2S (ota_loop, `signoff sim signoff/ashledger.toml ota_loop --corner C`, this session, op-amp and CMFB from their reduced extraction)
+
+- **2S read 36.4 deg DM at ff 0 C 1.26 V wcs and 54.3 deg at ff_cold** (crossover 279 and 241
+  MHz), against 60. ota_loop's networks were settings 1 to 14 and reset, so the test mode's 1T, 2S
+  and U4 had never been in it. 2S puts the reference on C_rc and C_sc and leaves only C_ic on the c
+  node: a feedback factor near 1 through C_ic and C_e with almost no load, a loop that no other
+  setting closes, and its crossover lies far above every other setting's (182 MHz at most, reset's,
+  at the same corner), past the Miller compensation's reach. Fix of the bench: ota_loop runs 1t, 2s and u4 too, and a pytest holds its --nets list to the deck's.
+- **Three candidates, each in a scratch clone, 2S's DM margin at ff 0 C wcs and ff_cold**: the
+  reset loop in phase 1 (RST and CN_V in place of IC_FB, C_ic held) 63.7 and 62.1 deg, exactly
+  reset's; C_rc's bottom on the output (more load) 62.9 and 67.8 deg; C_sp kept on sn as 1T left
+  it (its top at ground, SP_BD in place of SP_BV) 111.6 and 101.1 deg, crossover 62 and 59 MHz.
+  Fix: the last. Its feedback factor, about 0.33, is below setting 2's 0.49, and it changes no
+  charge of the c set: C_sp's charge is 1T's sample of the op-amp's input level, which phase 2
+  shares into the p set's prediction only (an offset-sized change of the prediction, divided by
+  the op-amp's gain at C_e's sample). With it the controller bench's failures stay 0 and its
+  test-mode figures the same (mean abs(dcode) R 0, S 1.0 at C_sig/C_ref 1.006; R 1.0, S 0 at
+  0.994); the model at ss_cold (`signoff sim ... model --corner ss_cold`) read model_testmode 39 of
+  40 and model_sndr 59.05 dB, as before.
