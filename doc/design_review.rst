@@ -2,9 +2,9 @@ Ashledger: review findings and what covers each
 ===============================================
 
 One row for each finding of the plan's review (R1 to R11) and of the review of the first cut (N1 to
-N9), both in *Ashledger design review*, and for the five cases of the second review of the plan (the
-project's issue 4). Each row gives the failing case, its severity, the fix or the reason for none, and
-the test or run that covers it with what it printed. Figures are schematic (transistors, estimated
+N9), both in *Ashledger design review*, for the five cases of the second review of the plan (the
+project's issue 4), and for setting 2S's loop. Each row gives the failing case, its severity, the
+fix or the reason for none, and the test or run that covers it with what it printed. Figures are schematic (transistors, estimated
 wire loads) unless they say model; each names its run. "Once, outside CI" marks a run made by hand in
 a session and recorded as it printed; CI runs the rest on every landing. Rows whose run has not been
 made say so: they are on the pending list (signoff/pending) or stated open here.
@@ -139,7 +139,7 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        to 374 MOS
      - adc_dc's netlist, every subcircuit expanded to the kit's MOS: 809 (600 not reached, design
        notes 'Leaner switch drivers'). `bash .ci/run` on a clean clone of this landing: each adc_dc
-       run 26 to 27 min (27 at ss_cold) with eight at once, the whole run 76 min (45 wanted). The
+       run 27 to 32 min (31 at ss_cold) with eight at once, the whole run 82 min (45 wanted). The
        leaner drivers also brought dc_tt's gain error (design notes, 'The converter at typical after
        the leaner drivers'). Open: pending ci_time
    * - N1
@@ -281,3 +281,8 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
        0.25 alpha^2 of q against 2 alpha^2, every case reached (8 to 27 pairs a case and order); the
        planted ADD/ADD slip (tests/faults/ctrl_addadd_untracked.patch, tests/test_rtl_faults.py in
        CI) gives 14421 failures, 332 at the pair ends, with every code right at equal capacitors
+   * - 2S
+     - test-mode setting 2S: op-amp DM margin 36.4 deg
+     - high
+     - C_sp kept on sn: feedback factor below setting 2's
+     - ota_loop with 1T, 2S, U4 (CI run, extracted op-amp): 2S at least 87.8 deg; worst setting 62.1 deg

@@ -37,11 +37,9 @@ replays them on the core's own netlist against Tables 2.1 to 2.4.
 
 ## Results
 
-Every figure below was printed by one sign-off run: `bash .ci/run` on a clean clone of commit 317bd09
+Every figure below was printed by one sign-off run: `bash .ci/run` on a clean clone of commit 6f17759
 with an empty HOME (`signoff run` on signoff/ashledger.toml and signoff/ash_ota.toml). The commits
-after it changed docs, pending rows, and two pieces of Python that the tests cover (the model's
-one-phase solve, the review runs' deck writer); that run's one failure beyond the pending rows was
-the row dc_mismatch left standing in pending after it had been met, since removed.
+after it changed docs and pending rows only.
 View: **schematic core** (ash_core, ash_bias, ash_comp, ash_clkgen, ash_swdrv from their SPICE
 netlists, estimated wire loads) **with the op-amp and CMFB from their extraction** (Magic, C only, in
 every bench), unless the row says otherwise. Worst corner of tt, ss_hot, ss_cold, ff_cold and the
@@ -54,7 +52,7 @@ three crossings (ff 105 C 1.14 V bcs, ss 0 C bcs, ff 0 C wcs) unless the row nam
 | power_tt | <= 3.6 mW | 2.68 mW | tt | schematic, extracted op-amp | met |
 | ota_settle: 0.4 V step to 0.2 mV | <= 50 ns | 43.3 ns (33.9 .. 43.3) | ss_hot | extracted op-amp | met |
 | ota_settle_drawn (signoff/ash_ota.toml) | <= 50 ns | 43.1 ns (33.9 .. 43.1) | ss_hot | extracted op-amp and CMFB, schematic fixture | met |
-| ota_pm_dm, ota_pm_cm: every switch setting | >= 60, >= 45 deg | 62.1 (ff_cold), 63.9 deg (ff 105 C 1.14 V bcs) | | extracted op-amp | met |
+| ota_pm_dm, ota_pm_cm: every switch setting, the test mode's 1T, 2S and U4 included | >= 60, >= 45 deg | 62.1 (ff_cold), 63.9 deg (ff 105 C 1.14 V bcs), both in reset and U4; 2S at least 87.8 deg DM (ss 0 C bcs) | | extracted op-amp | met |
 | vov_margin (R2, project) | >= 50 mV | 52.5 mV | ff 105 C 1.14 V bcs | extracted op-amp | met |
 | noise_sndr_est (R1, N1, project): estimate from .noise | >= 58 dB | 58.08 dB at ss_hot, 58.92 at ss_cold | ss_hot | schematic | met |
 | model_sndr: -1 dBFS near 240 kHz, 0.3 % capacitor sigma, worst of 8 dies | >= 57 dB | 58.16 dB at ss_hot, 59.05 at ss_cold | ss_hot | model, block figures from the benches | met |
@@ -70,11 +68,12 @@ three crossings (ff 105 C 1.14 V bcs, ss 0 C bcs, ff 0 C wcs) unless the row nam
 | edge_states, edge_glitches (project) | 0 | 0, 0 | every corner | schematic | met |
 | DRC, LVS, extraction of ash_ota, ash_cmfb | clean | clean; 62,098 and 6,106 um2 | | layout | met |
 | rtl_failures, rtl_codes, rtl_reset | 0, >= 1024, 0 | 0, 1024, 0 | logic simulation | RTL | met |
-| flow_route, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0; >= 0 ns | 0; 0.366, 0.235, 0.122 ns | kit Liberty, slow and fast | routed controller | met |
-| flow_setup_slow | >= 0 ns | -0.356 ns | kit Liberty, slow | routed controller | missed: pending |
+| flow_route, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0; >= 0 ns | 0; 0.38, 0.232, 0.128 ns | kit Liberty, slow and fast | routed controller | met |
+| flow_setup_slow | >= 0 ns | -0.359 ns | kit Liberty, slow | routed controller | missed: pending |
 | faults ctrl_column_flag, comp_oos_phase, core_unit_missing, layout_tail_source | caught | all four caught (rtl_failures 12482; comp_resolve no value; model_sndr 52.44 dB; LVS of ash_cmfb) | | RTL, schematic, model, layout | met |
 
-The whole CI run took 76 minutes, each adc_dc run 26 to 27 minutes with eight at once (R11: pending
+The whole CI run took 82 minutes, each adc_dc run 27 to 32 minutes with eight at once, one outside run
+sharing the cores for its first 10 minutes (R11: pending
 ci_time). The runs behind each figure, and the review findings they close or leave open, are in the
 project's review table and design notes (both in doc/).
 

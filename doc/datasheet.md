@@ -251,7 +251,7 @@ signoff/ashledger.toml BENCH --corner C --samples 0` on branch datasheet (commit
 | test-mode verdict (model_testmode) | ≥ 36 of 40 | 39 of 40 (39 to 40; threshold 0.47 to 0.53 LSB) | | | model, CI run, ss_cold and ff 105 C 1.14 V bcs |
 | power (power_tt) | ≤ 3.6 mW | | | 2.68 mW | adc_dc, CI run, tt |
 | op-amp settling, 0.4 V to 0.2 mV, VIN through 100 Ω (ota_settle) | ≤ 50 ns | | | 43.3 ns (33.9 to 43.3); ota_settle_drawn 43.1 ns | ota_settle, CI run, ss_hot |
-| op-amp phase margin, every switch setting (ota_pm_dm, ota_pm_cm) | ≥ 60, ≥ 45 deg | | | 62.1 deg (ff_cold), 63.9 deg (ff 105 C 1.14 V bcs) | ota_loop, CI run |
+| op-amp phase margin, every switch setting, the test mode's 1T, 2S and U4 included (ota_pm_dm, ota_pm_cm) | ≥ 60, ≥ 45 deg | | | 62.1 deg (ff_cold), 63.9 deg (ff 105 C 1.14 V bcs), both in reset and U4; 2S at least 87.8 deg DM (ss 0 C bcs) | ota_loop, CI run |
 | headroom, smallest Vds - Vdsat (vov_margin) | ≥ 50 mV | | | 52.5 mV | ota_settle, CI run, ff 105 C 1.14 V bcs |
 | comparator resolve time, 0.4 mV either sign (comp_resolve) | ≤ 8 ns | | 2.43 ns | | comp, CI run, ss_hot |
 | comparator noise, input referred (comp_noise_max) | ≤ 80 µV rms | | 70.6 µV | | comp_noise, CI run, ff 105 C 1.14 V bcs |
@@ -262,7 +262,7 @@ signoff/ashledger.toml BENCH --corner C --samples 0` on branch datasheet (commit
 | controller: RTL bench failures, codes checked, reset unknowns | 0, ≥ 1024, 0 | | 0, 1024, 0 (RTL, with the test mode) | | rtl, CI run |
 | controller's test mode in its bench (design review R10) | | | every test code 512 or 511, code difference 0 at equal capacitors; 16 uncancelled pairs a column checked against the untracked sequence's charges; UNC right at every DRDY (RTL, ideal charge model) | | `sh tb/rtl_bench.sh` |
 | the test mode on transistors | | | | codes 512, 512; 511, 510; 512, 512 (pairs R b9 1, R b9 0, S b9 1); CMP against the forced b9 in four conversions | `tools/review_runs.py R10`, once, outside CI, tt |
-| controller routed, slack at slow and fast corners (flow_*) | 0 violations, slack ≥ 0 | | **slow setup -0.356 ns, not met**; 0 violations, slow hold 0.366, fast setup 0.235 and hold 0.122 ns | | flow, CI run |
+| controller routed, slack at slow and fast corners (flow_*) | 0 violations, slack ≥ 0 | | **slow setup -0.359 ns, not met**; 0 violations, slow hold 0.38, fast setup 0.232 and hold 0.128 ns | | flow, CI run |
 
 The figures of the curves below are from the model and from the datasheet runs, as each says.
 
@@ -333,12 +333,12 @@ Each row of `signoff/pending` of this landing, in plain words, with its figure f
   in-loop groups balanced, no driver shared) each left 1.5 LSB; the drivers before R11's cut read
   0.7 LSB with the extracted op-amp (design notes, 'The converter at typical after the leaner
   drivers').
-- **flow_setup_slow**: -0.356 ns at the slow Liberty. SW reaches its pin about 1.0 ns after CKSW,
+- **flow_setup_slow**: -0.359 ns at the slow Liberty. SW reaches its pin about 1.0 ns after CKSW,
   most of it the clock tree of the controller's flops, against the 0.70 ns CKSW-to-MEN window that
   the edge bench measures at the slow corners; the fix lies in ash_clkgen's window or in where SW is
   registered, not in the flow. The other four flow rows are met.
-- **ci_time** (design review R11): the whole CI run takes 76 minutes against 45, each adc_dc run 26
-  to 27 minutes with eight at once; adc_dc carries 809 MOS against 600.
+- **ci_time** (design review R11): the whole CI run takes 82 minutes against 45, each adc_dc run 27
+  to 32 minutes with eight at once; adc_dc carries 809 MOS against 600.
 - **n3_gain** (design review N3): the twelve bin-centre inputs read every code within one of its bin,
   the positive half one low (the gain error of dc_tt); a die without mismatch therefore reads one
   code low in an uncancelled column-R test-mode conversion, which puts it near the test-mode

@@ -711,15 +711,22 @@ that made them and say whether they come from the model, the schematic or an ext
   and U4 had never been in it. 2S puts the reference on C_rc and C_sc and leaves only C_ic on the c
   node: a feedback factor near 1 through C_ic and C_e with almost no load, a loop that no other
   setting closes, and its crossover lies far above every other setting's (182 MHz at most, reset's,
-  at the same corner), past the Miller compensation's reach. Fix of the bench: ota_loop runs 1t, 2s and u4 too, and a pytest holds its --nets list to the deck's.
+  at the same corner), past the Miller compensation's reach. Fix of the bench: ota_loop runs 1t, 2s
+  and u4 too, and a pytest holds its --nets list to the deck's.
 - **Three candidates, each in a scratch clone, 2S's DM margin at ff 0 C wcs and ff_cold**: the
   reset loop in phase 1 (RST and CN_V in place of IC_FB, C_ic held) 63.7 and 62.1 deg, exactly
   reset's; C_rc's bottom on the output (more load) 62.9 and 67.8 deg; C_sp kept on sn as 1T left
   it (its top at ground, SP_BD in place of SP_BV) 111.6 and 101.1 deg, crossover 62 and 59 MHz.
-  Fix: the last. Its feedback factor, about 0.33, is below setting 2's 0.49, and it changes no
+  Fix: the last. Its feedback factor, about 0.33 by the capacitor ratios, is below setting 2's 0.49, and it changes no
   charge of the c set: C_sp's charge is 1T's sample of the op-amp's input level, which phase 2
   shares into the p set's prediction only (an offset-sized change of the prediction, divided by
   the op-amp's gain at C_e's sample). With it the controller bench's failures stay 0 and its
   test-mode figures the same (mean abs(dcode) R 0, S 1.0 at C_sig/C_ref 1.006; R 1.0, S 0 at
   0.994); the model at ss_cold (`signoff sim ... model --corner ss_cold`) read model_testmode 39 of
-  40 and model_sndr 59.05 dB, as before.
+  40 and model_sndr 59.05 dB, as before; the transistor test-mode run (`python3 tools/review_runs.py
+  R10`, once, outside CI, schematic with the op-amp from its extraction, 27.4 min) read the same six
+  codes as before the change, 512, 512, 511, 510, 512, 512, with CMP low in every phase 2.
+- **This landing's CI run** (`bash .ci/run` on a clean clone, ota_loop at all seven corners): 2S
+  at least 87.8 deg DM (ss 0 C bcs) and 96.9 deg CM; 1T at least 82.4 deg DM; U4 the same as reset.
+  The worst over every setting stays reset's and U4's, 62.1 deg DM at ff_cold and 63.9 deg CM at
+  ff 105 C 1.14 V bcs.
