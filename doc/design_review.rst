@@ -4,10 +4,11 @@ Ashledger: review findings and what covers each
 One row for each finding of the plan's review (R1 to R11) and of the review of the first cut (N1 to
 N9), both in *Ashledger design review*, for the five cases of the second review of the plan (the
 project's issue 4), and for setting 2S's loop. Each row gives the failing case, its severity, the
-fix or the reason for none, and the test or run that covers it with what it printed. Figures are schematic (transistors, estimated
-wire loads) unless they say model; each names its run. "Once, outside CI" marks a run made by hand in
-a session and recorded as it printed; CI runs the rest on every landing. Rows whose run has not been
-made say so: they are on the pending list (signoff/pending) or stated open here.
+fix or the reason for none, and the test or run that covers it with what it printed. Figures are
+schematic (transistors, estimated wire loads) unless they say model; each names its run. "Once,
+outside CI" marks a run made by hand in a session and recorded as it printed; CI runs the rest on
+every landing. Rows whose run has not been made say so: they are on the pending list
+(signoff/pending) or stated open here.
 
 .. list-table::
    :header-rows: 1
@@ -285,4 +286,5 @@ made say so: they are on the pending list (signoff/pending) or stated open here.
      - test-mode setting 2S: op-amp DM margin 36.4 deg
      - high
      - C_sp kept on sn: feedback factor below setting 2's
-     - ota_loop with 1T, 2S, U4 (CI run, extracted op-amp): 2S at least 87.8 deg; worst setting 62.1 deg
+     - ota_loop with 1T, 2S, U4 (CI run, extracted op-amp): 2S at least 87.8 deg; worst setting
+       62.1 deg

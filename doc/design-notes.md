@@ -716,9 +716,9 @@ that made them and say whether they come from the model, the schematic or an ext
 - **Three candidates, each in a scratch clone, 2S's DM margin at ff 0 C wcs and ff_cold**: the
   reset loop in phase 1 (RST and CN_V in place of IC_FB, C_ic held) 63.7 and 62.1 deg, exactly
   reset's; C_rc's bottom on the output (more load) 62.9 and 67.8 deg; C_sp kept on sn as 1T left
-  it (its top at ground, SP_BD in place of SP_BV) 111.6 and 101.1 deg, crossover 62 and 59 MHz.
-  Fix: the last. Its feedback factor, about 0.33 by the capacitor ratios, is below setting 2's 0.49, and it changes no
-  charge of the c set: C_sp's charge is 1T's sample of the op-amp's input level, which phase 2
+  it (its top at analog ground, SP_BD in place of SP_BV) 111.6 and 101.1 deg, crossover 62 and 59
+  MHz. Fix: the last. Its feedback factor, about 0.33 by the capacitor ratios, is below setting 2's
+  0.49, and it changes no charge of the c set: C_sp's charge is 1T's sample of the op-amp's input level, which phase 2
   shares into the p set's prediction only (an offset-sized change of the prediction, divided by
   the op-amp's gain at C_e's sample). With it the controller bench's failures stay 0 and its
   test-mode figures the same (mean abs(dcode) R 0, S 1.0 at C_sig/C_ref 1.006; R 1.0, S 0 at
