@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -20,10 +21,9 @@ def test_ota_loop_post_reads_every_network():
     test mode's included: a network left off its --nets list would leave the margin rows."""
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import gen_ota_loop
-    with open(os.path.join(ROOT, "signoff", "ashledger.toml")) as f:
-        text = f.read()
-    post = [ln for ln in text.splitlines() if ln.startswith("post") and "meas.loop" in ln]
-    assert len(post) == 1, post
-    nets = post[0].split("--nets", 1)[1].strip().strip('"').split()[0].split(",")
+    with open(os.path.join(ROOT, "signoff", "ashledger.toml"), "rb") as f:
+        benches = {b["name"]: b for b in tomllib.load(f)["bench"]}
+    args = benches["ota_loop"]["post"].split()
+    nets = args[args.index("--nets") + 1].split(",")
     assert nets == gen_ota_loop.NETS
     assert {"1t", "2s", "u4"} <= set(nets)
