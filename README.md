@@ -39,7 +39,7 @@ replays them on the core's own netlist against Tables 2.1 to 2.4.
 
 Every figure below was printed by one sign-off run: `bash .ci/run` on a clean clone of commit 6f17759
 with an empty HOME (`signoff run` on signoff/ashledger.toml and signoff/ash_ota.toml). The commits
-after it changed docs and pending rows only.
+after it changed docs, pending rows and one pytest (how it reads the configuration) only.
 View: **schematic core** (ash_core, ash_bias, ash_comp, ash_clkgen, ash_swdrv from their SPICE
 netlists, estimated wire loads) **with the op-amp and CMFB from their extraction** (Magic, C only, in
 every bench), unless the row says otherwise. Worst corner of tt, ss_hot, ss_cold, ff_cold and the
