@@ -96,7 +96,7 @@ decoupling; design review N8).
     make check       # pytest, the controller bench, then signoff run on every configuration in signoff/
 
 `make convert` exits non-zero while a row it shows is missed: today dc_tt (1.5 LSB, see the
-results), which a clean clone with an empty HOME printed this session in 32 minutes.
+results), which a clean clone with an empty HOME printed this session in 29 minutes, beside a CI run.
 
 Both build what they need first, the Python environment included (build/venv, from the pinned
 requirements.txt), so on a clean clone with any HOME they are the whole set-up.
